@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+They worked concrete cases through it and reported faults they could show. The plan was then
+fixed. Rows R1 to R12 are the first review, C1 to C4 a second one. Where the part that covers a
+finding is not built yet, the row says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Current-fed ladder taps drive the 33 pF filter through 5 to 24 kOhm, so a preset settles in
+       130 to 590 ns against 160 ns. vhi reads low, the counted Kvco step reads 6 to 50% low and
+       the trim lands outside its bandwidth window or its table.
+     - breaks both bandwidth rows
+     - One unity-gain preset buffer in ``pll_lpf`` (0.3 mA, off after release) whose input is
+       switched between the taps, so its offset cancels in vhi - vlo. Settling to 1 mV in 160 ns.
+     - ``detector`` bench, ``preset_settle_ns`` at every corner; ``startup`` bench. Bandwidth rows:
+       model, not built yet.
+   * - R2
+     - With the half-period sampling delay, A*Icp = 90 uA gives 3.44 MHz, and 13% more loop gain
+       reaches 4 MHz. The pump error was missing from the budget.
+     - breaks bandwidth_high
+     - C1 = 32 pF and A*Icp = 77 uA for 2.8 MHz (phase margin 67 deg, peaking 0.93 dB); window 58
+       to 101 uA; pump error of 4% in a 22.7% budget.
+     - Loop filter values in ``pll_lpf``. Model bandwidth rows over N at every corner: not built
+       yet.
+   * - R3
+     - Counting osc/4 for 128 cycles at N = 8 gives a step of 23 counts, so one count is 8.7% of
+       Kvco against a 4% budget.
+     - breaks bandwidth_low
+     - Count oscillator cycles exactly: the divide-by-8 prescaler state ``cnt_lsb[2:0]`` freezes
+       with ``cnt_en`` and is read with the counter. The step is 92 counts, 2.2% a count.
+     - ``div`` bench, ``count_error_max``. Logic count of a known frequency: not built yet.
+   * - R4
+     - A search that keeps the band at or above target may need a whole band below vmid. At ss and
+       N = 16 vctrl then sits at 0.27 to 0.46 V. End codes are never counted, so a slow ring sets
+       cal_fail though band 0 reaches 800 MHz.
+     - breaks lock at N = 16 (ss) and N = 8 (ff)
+     - Count the bracketing neighbour and keep the nearer band, count an end band before failing,
+       and preset the nearest of vlo, vmid and vhi.
+     - Logic bench cases (end band at ss N = 16, ff N = 8, target past a band edge): not built
+       yet. ``osc`` bench gives the band overlap that the search relies on.
+   * - R5
+     - A TA that saturates beyond 100 ps drops the large-signal detector gain by A, and pull-in from
+       6% takes 25 to 42 us. A 300 ps comparison step is three times the linear range.
+     - breaks lock_time and model_agreement
+     - TA output skew at least the input skew and of the right sign out to half a reference
+       period; A kept between 4 and 8; release within 3% of frequency; comparison step of 50 ps;
+       the model uses the whole measured TA transfer.
+     - ``detector`` bench, ``ta_large_slope_min`` and ``ta_sign_errors``; ``loop`` bench starts
+       50 ps off lock. Model lock time and comparison: not built yet.
+   * - R6
+     - A starved ring whose swing follows vreg has (1/f) df/dvreg of about 0.71 /V. With 35 dB of
+       PSRR the ring path alone gives 32 to 54 ps pp at 1 MHz.
+     - breaks deterministic_jitter
+     - Ring sensitivity of at most 0.3 /V and PSRR of at least 40 dB from 1 to 3 MHz.
+     - ``osc`` bench, ``kvreg_per_v``; ``ldo`` bench, PSRR rows. Model ``dj_pp_ps``: not built yet.
+   * - R7
+     - A symmetric ring started from its operating point stays at p = n in a noiseless
+       simulator, and silicon can latch the same way. A dead ring counts zero and cal_fail ends it.
+     - breaks start-up and every oscillator and loop row
+     - ``kick`` holds ck0 low and ck4 high until POWERUP ends. A zero count returns to POWERUP
+       once.
+     - ``osc`` bench started from p = n at every corner (``start_ns``); ``startup`` bench. Logic
+       case with a dead oscillator: not built yet.
+   * - R8
+     - ``lol`` armed at release fires during acquisition, and auto recalibration picks the same
+       band again for ever.
+     - breaks lock
+     - Arm ``lol`` only once locked; no lock within 500 cycles after one retry sets cal_fail.
+     - Logic bench cases: not built yet.
+   * - R9
+     - With a divide-by-4 prescaler the counter clock reaches 224 to 340 MHz at ff.
+     - breaks the count at ff
+     - Divide-by-8 prescaler, at most 180 MHz; the flow times ``cnt_ck`` at 5 ns.
+     - Divide-by-8 in ``pll_div``. Flow slack rows: not built yet.
+   * - R10
+     - The benches as first planned cost 600 to 970 core-minutes.
+     - breaks the CI aim
+     - One transient steps every band, PSRR by .ac, short block runs inside the model and loop
+       benches, about 175 core-minutes in all.
+     - CI wall time, printed by ``.ci/run``.
+   * - R11
+     - A TA gain set by a parasitic node capacitance is no ratio of like devices, and the trim
+       never measures it.
+     - costs bandwidth margin
+     - An explicit MIM capacitor on node A and matched load units on node B; 7% per code over
+       corners. Fallback: measure A*Icp in place.
+     - ``detector`` bench, gain per code at every corner.
+   * - R12
+     - The power budget left out the regulator's dropout loss and underrated the phase buffers.
+     - costs margin
+     - 10.5 mW budget with ring power counted from vdd.
+     - ``loop`` bench, ``power_mw``.
+   * - C1
+     - In lock the gate edges meet the oscillator at a fixed phase. With 60 ps between the rising
+       and falling gate paths, every window can read 64*N +- 1, never exact, so ``locked`` never
+       comes and a good loop is shut down by cal_fail.
+     - breaks lock for some dies
+     - ``locked`` after two consecutive counts within 1 of 64*N; ``lol`` on an error of more than
+       2.
+     - Logic bench case with unequal gate delays: not built yet (logic).
+   * - C2
+     - A prescaler with no agreed carry edge or clear time reads 8*2 + 4 = 20 for 12 cycles, and
+       clearing while the gate is low conflicts with reading after it closes.
+     - breaks the Kvco count, so bandwidth
+     - ``cnt_ck`` rises on the 7-to-0 step; state and ``cnt_ck`` hold when ``cnt_en`` falls; a
+       separate ``cnt_clr`` clears them after the read.
+     - ``div`` bench, ``count_error_max`` from gated transistor runs. Comparison with the model's
+       count: not built yet.
+   * - C3
+     - No bench starts bias, regulator, ring and preset buffer from an unpowered state, so a weak
+       start-up at ss that takes 3 us, or a bias stuck at zero, passes every row.
+     - breaks calibration and lock time
+     - ``startup`` bench at every corner from vdd ramped up through ``pd`` falling, ``kick``
+       release and a vlo to vhi preset step; the model's lock time takes those times.
+     - ``startup`` bench rows. Use in the model: not built yet.
+   * - C4
+     - Only the loop runs the transistor divider, at N = 16. Wrong extension gating at N = 8 to 15
+       would lock at the wrong frequency with every row passing.
+     - breaks lock at N = 8 to 15
+     - Run the transistor divider at every N from 8 to 16 at 960 MHz with real loads at every
+       corner; any wrong output period fails.
+     - ``div`` bench, ``wrong_ratio_count``.
