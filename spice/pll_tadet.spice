@@ -72,7 +72,7 @@ xl x armg hold vdd vss pll_tadet_leg w={w}
 
 .subckt pll_tadet_half arm bothb rstb g0 g1 g2 g3 g4 g5 g6 g7 out vdd vss
 xslow x arm vdd vdd vdd vss pll_tadet_gleg w=1 wn=0.84 wp=1.68    ; unit leg, 3 x l=0.3 for a flat current
-xf0 x arm g0 bothb vdd vss pll_tadet_gleg w=1.72 wn=0.84 wp=1.68  ; A = 3*1.213^code, widths fitted in simulation
+xf0 x arm g0 bothb vdd vss pll_tadet_gleg w=1.73 wn=0.84 wp=1.68  ; A = 3*1.213^code, widths fitted in simulation
 xf1 x arm g1 bothb vdd vss pll_tadet_gleg w=2.33 wn=0.84 wp=1.68
 xf2 x arm g2 bothb vdd vss pll_tadet_gleg w=3.00 wn=1 wp=2
 xf3 x arm g3 bothb vdd vss pll_tadet_gleg w=3.80 wn=1 wp=2
