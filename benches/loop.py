@@ -22,8 +22,8 @@ TA_GAIN = int(os.environ.get("LOOP_TA_GAIN", "2"))
 ICP = int(os.environ.get("LOOP_ICP", "9"))
 TARGET = RATIO * 50e6
 
-# tuning run: two vctrl points around the expected lock voltage
-TUNE_POINTS = (0.95, 1.10)
+# tuning run: vctrl points that bracket the lock voltage at every corner
+TUNE_POINTS = (0.8, 1.0, 1.2)
 TUNE_KICK = 3e-9
 TUNE_SETTLE = 12e-9
 TUNE_HOLD = 30e-9
@@ -34,10 +34,13 @@ REF_EDGE = 100e-12
 KICK_END = 3e-9
 RELEASE = 12.3e-9
 STEP = 50e-12
-SETTLE_STOP = float(os.environ.get("LOOP_STOP", "0.9e-6"))
+SETTLE_STOP = float(os.environ.get("LOOP_STOP", "0.6e-6"))
 CHECK_CYCLES = 10
 MAX_STEP = 25e-12
 LAST_CYCLES = 10
+CORRECTION_FLOOR = 15e-12
+FILTER_C1 = 32e-12
+FILTER_C2 = 0.7e-12
 
 
 def bits(value, count):
@@ -123,16 +126,18 @@ cl1 cnt_lsb1 0 2f
 cl2 cnt_lsb2 0 2f
 
 .ic v(vctrl)={vctrl:.5f} v(xtop.xlpf.c1n)={vctrl:.5f}
-.save v(ref_clk) v(xtop.fb) v(vctrl) v(clk_q0) i(vsup)"""
-    return control(text, table, "v(ref_clk) v(xtop.fb) v(vctrl) v(clk_q0) i(vsup)", stop)
+.save v(ref_clk) v(xtop.fb) v(vctrl) v(xtop.xlpf.c1n) v(clk_q0) i(vsup)"""
+    return control(text, table, "v(ref_clk) v(xtop.fb) v(vctrl) v(xtop.xlpf.c1n) v(clk_q0) i(vsup)", stop)
 
 
 # tuning run of ring, phase buffers and regulator, for the fitted oscillator
 
 def tune_deck(vdd, table):
-    low, high = TUNE_POINTS
-    switch = TUNE_HOLD
-    stop = 2 * TUNE_HOLD
+    steps = []
+    for index, level in enumerate(TUNE_POINTS):
+        start = index * TUNE_HOLD
+        steps += [(start + (1e-9 if index else 0.0), level), (start + TUNE_HOLD, level)]
+    stop = len(TUNE_POINTS) * TUNE_HOLD
     bands = "\n".join(drive(f"band{i}", b, vdd) for i, b in enumerate(bits(BAND, 5)))
     text = f"""* ring tuning at the loop's band
 {pllmeas.prelude()}
@@ -142,7 +147,7 @@ vsup vdd 0 {vdd:.4g}
 {drive("ldo_en", 1, vdd)}
 {falling("kick", TUNE_KICK, vdd)}
 {bands}
-vctrl vctrl 0 pwl(0 {low} {switch:.4e} {low} {switch + 1e-9:.4e} {high})
+vctrl vctrl 0 pwl({" ".join(f"{t:.4e} {v}" for t, v in steps)})
 xbias vdd 0 pd ib_ldo ib_cp ib_lpf vdd vref vlo vmid vhi pll_bias
 xldo vdd 0 ldo_en vref ib_ldo vreg pll_ldo
 xvco vdd vreg 0 vctrl band0 band1 band2 band3 band4 kick ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 pll_vco
@@ -159,21 +164,32 @@ cib_lpf ib_lpf 0 1f
 
 
 def fit_oscillator(data, vdd):
-    """Frequency line through the two tuning points, and the vctrl that gives the target."""
+    """Tuning points of the ring, and the line through the pair that brackets the target."""
     edges = pllmeas.crossings(data["time"], data["v(clk_q0)"], vdd / 2, "rise")
-    low, high = TUNE_POINTS
-    f_low = pllmeas.frequency(edges, TUNE_KICK + TUNE_SETTLE, TUNE_HOLD)
-    f_high = pllmeas.frequency(edges, TUNE_HOLD + TUNE_SETTLE, 2 * TUNE_HOLD)
-    return line_fit(low, f_low, high, f_high, TARGET)
+    frequencies = []
+    for index in range(len(TUNE_POINTS)):
+        start = index * TUNE_HOLD + (TUNE_KICK if index == 0 else 0.0) + TUNE_SETTLE
+        frequencies.append(pllmeas.frequency(edges, start, (index + 1) * TUNE_HOLD))
+    return segment_fit(TUNE_POINTS, frequencies, TARGET)
 
 
-def line_fit(v_low, f_low, v_high, f_high, target):
-    if v_high <= v_low:
+def segment_fit(voltages, frequencies, target):
+    """Line through the adjacent pair of points that brackets target, or the nearest end pair."""
+    voltages = list(voltages)
+    frequencies = list(frequencies)
+    if len(voltages) < 2 or len(voltages) != len(frequencies):
+        raise pllmeas.BenchError("the fit needs two or more tuning points with a frequency each")
+    if any(b <= a for a, b in zip(voltages, voltages[1:])):
         raise pllmeas.BenchError("tuning points out of order")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise pllmeas.BenchError("ring frequency does not rise with vctrl")
+    pair = 0
+    while pair < len(voltages) - 2 and frequencies[pair + 1] < target:
+        pair += 1
+    v_low, v_high = voltages[pair], voltages[pair + 1]
+    f_low, f_high = frequencies[pair], frequencies[pair + 1]
     gain = (f_high - f_low) / (v_high - v_low)
-    if gain <= 0:
-        raise pllmeas.BenchError(f"ring frequency does not rise with vctrl ({gain / 1e6:.1f} MHz/V)")
-    return {"f_low": f_low, "f_high": f_high, "kvco": gain,
+    return {"v_low": v_low, "f_low": f_low, "kvco": gain,
             "vctrl_lock": v_low + (target - f_low) / gain}
 
 
@@ -181,7 +197,7 @@ def line_fit(v_low, f_low, v_high, f_high, target):
 
 def settle_deck(vdd, table, first, stop, pfd_release, fit):
     v_edges = (0.0, 1.8)
-    f_edges = [fit["f_low"] + fit["kvco"] * (v - TUNE_POINTS[0]) for v in v_edges]
+    f_edges = [fit["f_low"] + fit["kvco"] * (v - fit["v_low"]) for v in v_edges]
     if min(f_edges) <= 0:
         raise pllmeas.BenchError("fitted oscillator reaches zero frequency inside the rails")
     static = {"pd": 0, "ta_en": 1, "pre_en": 0, "pre_sel0": 1, "pre_sel1": 0}
@@ -266,8 +282,8 @@ def settle_figures(data, vdd, fb_name):
     }
 
 
-def check_figures(data, vdd, lead):
-    """Ten cycles of the transistor loop: count, direction of correction, power."""
+def check_figures(data, vdd):
+    """Ten cycles of the transistor loop: count, direction of each correction, power."""
     t = data["time"]
     ref = pllmeas.crossings(t, data["v(ref_clk)"], vdd / 2, "rise")
     fb = pllmeas.crossings(t, data["v(xtop.fb)"], vdd / 2, "rise")
@@ -276,29 +292,45 @@ def check_figures(data, vdd, lead):
     if fb.size < CHECK_CYCLES + 1:
         raise pllmeas.BenchError(f"only {fb.size} feedback edges in the transistor run")
     counts = [np.count_nonzero((q0 > fb[k]) & (q0 <= fb[k + 1])) for k in range(CHECK_CYCLES)]
-    errors = pllmeas.nearest_errors(ref[ref > RELEASE], fb[:CHECK_CYCLES + 1])
-    errors = errors[np.abs(errors) < REF_PERIOD / 2]
-    if errors.size < CHECK_CYCLES:
+
+    # each cycle's error, and the filter charge a quarter period before its edge and the next
+    ref = ref[(ref > fb[0] - REF_PERIOD / 2) & (ref < fb[CHECK_CYCLES - 1] + REF_PERIOD / 2)]
+    errors = pllmeas.nearest_errors(ref, fb)
+    if ref.size < CHECK_CYCLES or np.any(np.abs(errors) >= REF_PERIOD / 2):
         raise pllmeas.BenchError("feedback lost the reference in the transistor run")
-    vctrl_start = float(np.interp(fb[0], t, data["v(vctrl)"]))
-    vctrl_end = float(np.interp(fb[CHECK_CYCLES], t, data["v(vctrl)"]))
+    charge = FILTER_C1 * data["v(xtop.xlpf.c1n)"] + FILTER_C2 * data["v(vctrl)"]
+    before = np.interp(ref - REF_PERIOD / 4, t, charge)
+    after = np.interp(ref + 3 * REF_PERIOD / 4, t, charge)
+    judged, wrong = correction_signs(errors, after - before, CORRECTION_FLOOR)
+
     window = (t >= fb[1]) & (t <= fb[CHECK_CYCLES])
     supply = -np.trapezoid(data["i(vsup)"][window], t[window]) / (t[window][-1] - t[window][0])
     return {
         "count_error": float(max(abs(c - RATIO) for c in counts)),
-        "correction_sign_ok": float(correction_right(lead, vctrl_end - vctrl_start, errors[0], errors[-1])),
+        "correction_cycles": float(judged),
+        "correction_wrong": float(wrong),
+        "correction_sign_ok": float(judged > 0 and wrong == 0),
         "check_error_first_ps": errors[0] * 1e12,
         "check_error_last_ps": errors[-1] * 1e12,
         "power_mw": supply * vdd * 1e3,
     }
 
 
-def correction_right(lead, vctrl_change, first_error, last_error):
-    """Feedback late (positive error) must raise vctrl and shrink the error, and early the reverse."""
-    if lead == 0:
-        raise pllmeas.BenchError("a correction needs a non-zero starting error")
-    rising = vctrl_change > 0
-    return (rising == (lead > 0)) and abs(last_error) < abs(first_error)
+def correction_signs(errors, charges, floor):
+    """Cycles judged, and those whose filter charge moves the wrong way.
+
+    The charge on both filter capacitors counts what the pump delivered in the cycle, where
+    vctrl alone still carries the decay of earlier pulses through R. A late feedback edge
+    (positive error) must add charge and an early one must take it away. Cycles whose error is
+    inside floor, where the static phase error may rule, are not judged.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.size == 0 or errors.shape != charges.shape:
+        raise pllmeas.BenchError("correction check needs one charge step for each error")
+    judged = np.abs(errors) > floor
+    wrong = judged & (np.sign(charges) != np.sign(errors))
+    return int(np.count_nonzero(judged)), int(np.count_nonzero(wrong))
 
 
 # runs
@@ -321,14 +353,15 @@ def settle_run(vdd, workdir, fit):
 
 
 def check_run(vdd, workdir, fit):
-    align_stop = RELEASE + 2.5 * REF_PERIOD
+    # the transistor divider's first edge comes N + 2 ring cycles after release
+    align_stop = RELEASE + 1.5 * REF_PERIOD
     fb_first = run_align(lambda table: loop_deck(vdd, table, 1e-9, align_stop, 1.0, fit["vctrl_lock"]),
                          "check_align", workdir, "v(xtop.fb)")
     first, pfd_release = placed_reference(fb_first, STEP)
     stop = fb_first + (CHECK_CYCLES + 0.5) * REF_PERIOD
     table = os.path.join(workdir, "check.txt")
     pllmeas.run_deck(loop_deck(vdd, table, first, stop, pfd_release, fit["vctrl_lock"]), "check", workdir)
-    return check_figures(pllmeas.read_table(table), vdd, STEP)
+    return check_figures(pllmeas.read_table(table), vdd)
 
 
 def full_run(vdd, workdir, fit):

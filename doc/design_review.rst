@@ -22,7 +22,7 @@ finding is not built yet, the row says so, and the part stands in ``signoff/pend
      - breaks both bandwidth rows
      - One unity-gain preset buffer in ``pll_lpf`` (0.3 mA, off after release) whose input is
        switched between the taps, so its offset cancels in vhi - vlo. Settling to 1 mV in 160 ns.
-     - ``detector`` bench, ``preset_settle_ns`` at every corner; ``startup`` bench. Bandwidth rows:
+     - ``tadet`` bench, ``preset_settle_ns`` at every corner; ``startup`` bench. Bandwidth rows:
        model, not built yet.
    * - R2
      - With the half-period sampling delay, A*Icp = 90 uA gives 3.44 MHz, and 13% more loop gain
@@ -55,8 +55,8 @@ finding is not built yet, the row says so, and the part stands in ``signoff/pend
      - TA output skew at least the input skew and of the right sign out to half a reference
        period; A kept between 4 and 8; release within 3% of frequency; comparison step of 50 ps;
        the model uses the whole measured TA transfer.
-     - ``detector`` bench, ``ta_large_slope_min`` and ``ta_sign_errors``; ``loop`` bench starts
-       50 ps off lock. Model lock time and comparison: not built yet.
+     - ``tadet`` bench, ``ta_large_slope_min`` and ``ta_sign_errors`` over +-10 ns; ``loop`` bench
+       starts 50 ps off lock. Model lock time and comparison: not built yet.
    * - R6
      - A starved ring whose swing follows vreg has (1/f) df/dvreg of about 0.71 /V. With 35 dB of
        PSRR the ring path alone gives 32 to 54 ps pp at 1 MHz.
@@ -94,7 +94,8 @@ finding is not built yet, the row says so, and the part stands in ``signoff/pend
      - costs bandwidth margin
      - An explicit MIM capacitor on node A and matched load units on node B; 7% per code over
        corners. Fallback: measure A*Icp in place.
-     - ``detector`` bench, gain per code at every corner.
+     - ``tadet`` bench, gain per code at every corner. The first-cut TA sets its gain by a current
+       ratio of like legs rather than load units on node B; that structure is listed as pending.
    * - R12
      - The power budget left out the regulator's dropout loss and underrated the phase buffers.
      - costs margin

@@ -37,8 +37,9 @@ def main(real):
                 text = text.replace(".param gain=6", ".param gain=1")
             handle.write(text + "\n")
 
+    # one closed run of the mixed loop, not the two-run form
     env = dict(os.environ, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=workdir,
-               SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt_1v80_27C")
+               SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt_1v80_27C", LOOP_FULL="1")
     print(f"transistors: {' '.join(real) or 'none'}; run folder {workdir}", file=sys.stderr)
     return subprocess.call([sys.executable, os.path.join(ROOT, "benches", "loop.py")], cwd=ROOT, env=env)
 

@@ -29,11 +29,24 @@ Figures from the typical corner (tt, 1.80 V, 27 C) unless the row says otherwise
 bench that made it; all are from schematic transistors with estimated wire loads (no layout is
 drawn yet). The full set over corners is in `build/signoff/pll/` after `make test`.
 
-| figure | limit | value | from |
+| figure | limit | value at tt | from |
 |---|---|---|---|
-| loop lock error, last ten reference cycles, N = 16 | 20 ps | see below | `loop` bench, schematic |
+| loop lock error, last ten reference cycles, N = 16 | at most 20 ps | 1.09 ps | `loop` bench, settling run, schematic |
+| static phase error in the locked loop | at most 50 ps | 0.65 ps | `loop` bench, settling run, schematic |
+| ring cycles per feedback period, whole transistor loop | 16 | 16 in all ten cycles | `loop` bench, check run, schematic |
+| power of the analog blocks at 800 MHz | at most 14 mW | 7.51 mW | `loop` bench, check run, schematic |
+| output range over corners | 400 to 800 MHz | 245.7 to 937.6 MHz at the worst corners | `osc` bench, schematic |
+| least band overlap over corners | at least 10% | 21.2% (ss) | `osc` bench, schematic |
+| static phase error, worst of 30 mismatch seeds | at most 50 ps | **56.6 ps** | `detector` bench, schematic |
+| reference spur over corners (stretch) | at most -35 dBc | -68.3 dBc (ss) | `detector` bench, schematic |
 
-The datasheet in `doc/datasheet.rst` gives every block figure with its run, and
+The loop figures are from `make loop` runs of the bench in this release; the others are from the
+`signoff run` of commit ca6fdc7, whose circuits are the ones released here. The whole transistor
+loop takes 45 minutes of CPU for 0.9 us, so the `loop` bench runs the specification's two-run
+form, described in the datasheet. The logic, the loop model, the layout and the flow are not built
+yet, so lock time, bandwidth, jitter and the model's agreement are not measured.
+
+The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
 `signoff/pending` lists every row of the specification that is not met or not built yet.
 
 ## Tools
