@@ -441,9 +441,10 @@ bench, with band 2, TA gain code 2 and pump code 9 at every corner.
      - 7.52 mW
      - 7.57 mW
 
-In the check run the phase error does not stay near 50 ps. The ring's frequency creeps up by about
-0.2% over the first 100 ns after ``kick`` is released (the tuning run shows the same creep at a
-fixed vctrl), so the feedback edge drifts early and the loop pulls vctrl down to follow it. Ten
+In the check run the phase error does not stay near 50 ps. At tt the ring's frequency creeps up
+by about 0.2% over the first 100 ns after ``kick`` is released (the tuning run shows the same creep
+at a fixed vctrl), and at ss and ff the preset also lies off the tuning points, so the feedback
+edge drifts early and the loop pulls vctrl down to follow it. Ten
 cycles are too few to settle that, which is why the lock error comes from the settling run.
 
 Bring-up
