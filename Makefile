@@ -45,3 +45,17 @@ loop-behavioural: setup
 
 clean:
 	rm -rf build
+
+# control logic: lint and synthesis, Icarus reset test, logic bench
+RTL = rtl/pll_ctrl.sv rtl/pll_ctrl_count.sv rtl/pll_ctrl_trim.sv
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: rtl reset-test logic-bench
+
+rtl: $(RTL)
+	mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module pll_ctrl $(RTL)
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $(RTL); synth -top pll_ctrl; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY); \
+	  write_verilog -noattr build/rtl/pll_ctrl.v"
+	grep "Chip area" build/rtl/synth.log
