@@ -59,3 +59,9 @@ rtl: $(RTL)
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY); \
 	  write_verilog -noattr build/rtl/pll_ctrl.v"
 	grep "Chip area" build/rtl/synth.log
+
+reset-test: $(RTL) tb/reset_tb.sv
+	mkdir -p build/reset
+	iverilog -g2012 -o build/reset/reset_tb tb/reset_tb.sv $(RTL)
+	vvp -n build/reset/reset_tb | tee build/reset/reset.log
+	grep -q "^reset_unknown_outputs = [0-9]" build/reset/reset.log

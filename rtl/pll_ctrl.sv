@@ -153,6 +153,14 @@ module pll_ctrl (
   logic [2:0]  trim_ta_gain;
   logic [3:0]  trim_icp;
 
+  function automatic logic counting(input state_t value);
+    counting = value == BAND || value == KVCO || value == TRACK;
+  endfunction
+
+  function automatic logic loop_closed(input state_t value);
+    loop_closed = value == RELEASE || value == TRACK;
+  endfunction
+
   always_comb
     case (state)
       KVCO: begin
@@ -192,11 +200,17 @@ module pll_ctrl (
 
       POWERUP:
         if (timer == 9'(POWERUP_CYCLES - 1))
-          next_state = band_override ? KVCO : BAND;
+          if (band_override)
+            next_state = KVCO;
+          else
+            next_state = BAND;
 
       BAND, KVCO:
         if (read_done && zero_count) begin
-          next_state = dead_retry_used ? FAIL : POWERUP;
+          if (dead_retry_used)
+            next_state = FAIL;
+          else
+            next_state = POWERUP;
           next_cause = CAUSE_DEAD;
         end else if (read_done && state == BAND && search_last)
           next_state = KVCO;
@@ -205,7 +219,10 @@ module pll_ctrl (
 
       TRIM:
         if (trim_done) begin
-          next_state = trim_failed ? FAIL : RELEASE;
+          if (trim_failed)
+            next_state = FAIL;
+          else
+            next_state = RELEASE;
           next_cause = trim_fail_reach ? CAUSE_REACH : trim_fail_slope ? CAUSE_SLOPE
                      : trim_failed ? CAUSE_TABLE : CAUSE_NONE;
         end
@@ -218,7 +235,10 @@ module pll_ctrl (
           next_state = BAND;
         else if (acquiring && !(read_done && in_window && window_good)
                  && timer == 9'(LOCK_TIMEOUT - 1)) begin
-          next_state = lock_retry_used ? FAIL : BAND;
+          if (lock_retry_used)
+            next_state = FAIL;
+          else
+            next_state = BAND;
           next_cause = CAUSE_LOCK;
         end
 
@@ -234,8 +254,11 @@ module pll_ctrl (
     next_gate       = gate;
     next_gate_timer = gate_timer + 1'b1;
 
-    if (next_state != state || !(state inside {BAND, KVCO, TRACK})) begin
-      next_gate       = next_state inside {BAND, KVCO, TRACK} ? GATE_SETTLE : GATE_IDLE;
+    if (next_state != state || !counting(state)) begin
+      if (counting(next_state))
+        next_gate = GATE_SETTLE;
+      else
+        next_gate = GATE_IDLE;
       next_gate_timer = '0;
     end else
       case (gate)
@@ -297,11 +320,11 @@ module pll_ctrl (
     end else begin
       pd         <= next_state == OFF;
       ldo_en     <= next_state != OFF;
-      kick       <= next_state inside {OFF, POWERUP};
-      pre_en     <= next_state inside {POWERUP, BAND, KVCO, TRIM, FAIL};
-      div_rst    <= !(next_state inside {RELEASE, TRACK});
-      pfd_hold   <= !(next_state inside {RELEASE, TRACK});
-      cal_done   <= next_state inside {RELEASE, TRACK};
+      kick       <= next_state == OFF || next_state == POWERUP;
+      pre_en     <= !(next_state == OFF || loop_closed(next_state));
+      div_rst    <= !loop_closed(next_state);
+      pfd_hold   <= !loop_closed(next_state);
+      cal_done   <= loop_closed(next_state);
       cal_fail   <= next_state == FAIL;
       if (next_state == FAIL && state != FAIL)
         fail_cause <= next_cause;
@@ -463,17 +486,17 @@ module pll_ctrl (
       4'h2: rdata = {3'b000, band};
       4'h3: rdata = {5'b00000, ta_gain};
       4'h4: rdata = {4'b0000, icp};
-      4'h5: rdata = gain_k[7:0];
-      4'h6: rdata = {6'b000000, gain_k[9:8]};
+      4'h5: rdata = 8'(gain_k);
+      4'h6: rdata = 8'(gain_k >> 8);
       4'h7: rdata = {1'b0, fail_cause, cal_fail, cal_done, lol, locked};
-      4'h8: rdata = count_low[7:0];
-      4'h9: rdata = {3'b000, count_low[12:8]};
-      4'hA: rdata = count_mid[7:0];
-      4'hB: rdata = {3'b000, count_mid[12:8]};
-      4'hC: rdata = count_high[7:0];
-      4'hD: rdata = {3'b000, count_high[12:8]};
-      4'hE: rdata = count_last[7:0];
-      default: rdata = {3'b000, count_last[12:8]};
+      4'h8: rdata = 8'(count_low);
+      4'h9: rdata = 8'(count_low >> 8);
+      4'hA: rdata = 8'(count_mid);
+      4'hB: rdata = 8'(count_mid >> 8);
+      4'hC: rdata = 8'(count_high);
+      4'hD: rdata = 8'(count_high >> 8);
+      4'hE: rdata = 8'(count_last);
+      default: rdata = 8'(count_last >> 8);
     endcase
 
 endmodule
