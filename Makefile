@@ -47,7 +47,7 @@ clean:
 	rm -rf build
 
 # control logic: lint and synthesis, Icarus reset test, logic bench
-RTL = rtl/pll_ctrl.sv rtl/pll_ctrl_count.sv rtl/pll_ctrl_trim.sv
+RTL = rtl/pll_ctrl.sv
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: rtl reset-test logic-bench

@@ -104,11 +104,12 @@ module pll_ctrl (
   logic [9:0]  counter;
   logic [12:0] count_now;
 
-  pll_ctrl_count #(.WIDTH(10)) count_unit (
-    .cnt_ck  (cnt_ck),
-    .cnt_clr (cnt_clr),
-    .value   (counter)
-  );
+  // cnt_ck stops while the gate is low, so the clear must be asynchronous
+  always_ff @(posedge cnt_ck or posedge cnt_clr)
+    if (cnt_clr)
+      counter <= '0;
+    else
+      counter <= counter + 1'b1;
 
   assign count_now = {counter, cnt_lsb};
 
@@ -452,24 +453,213 @@ module pll_ctrl (
         acquiring <= 1'b0;
     end
 
-  // Trim
-  pll_ctrl_trim trim_unit (
-    .clk        (ref_clk),
-    .rst_n      (reset_n),
-    .start      (trim_start),
-    .count_low  (count_low),
-    .count_mid  (count_mid),
-    .count_high (count_high),
-    .ratio      (ratio),
-    .gain_k     (gain_k),
-    .preset     (trim_preset),
-    .done       (trim_done),
-    .fail_reach (trim_fail_reach),
-    .fail_slope (trim_fail_slope),
-    .fail_table (trim_fail_table),
-    .ta_gain    (trim_ta_gain),
-    .icp        (trim_icp)
-  );
+  // Trim. The lock point is placed on the count segment on the target's side, and the gain there
+  // is the two segment slopes interpolated linearly, which is the slope of the parabola through
+  // the three counts. One division gives the wanted A * icp = K * N / gain in units of 1/64, and a
+  // scan over the eight TA codes picks the code and pump current nearest it, codes 2 to 5 first.
+  localparam int QUOTIENT_BITS = 14;
+
+  typedef enum logic [1:0] {TRIM_IDLE, TRIM_DIVIDE, TRIM_SCAN} trim_phase_t;
+
+  // TA gain 3 * 1.213^code in units of 1/64, and 2^20 over it
+  function automatic logic [9:0] gain_q6(input logic [2:0] code);
+    case (code)
+      3'd0: gain_q6 = 10'd192;
+      3'd1: gain_q6 = 10'd233;
+      3'd2: gain_q6 = 10'd283;
+      3'd3: gain_q6 = 10'd343;
+      3'd4: gain_q6 = 10'd416;
+      3'd5: gain_q6 = 10'd504;
+      3'd6: gain_q6 = 10'd612;
+      default: gain_q6 = 10'd742;
+    endcase
+  endfunction
+
+  function automatic logic [12:0] inverse_q20(input logic [2:0] code);
+    case (code)
+      3'd0: inverse_q20 = 13'd5461;
+      3'd1: inverse_q20 = 13'd4500;
+      3'd2: inverse_q20 = 13'd3705;
+      3'd3: inverse_q20 = 13'd3057;
+      3'd4: inverse_q20 = 13'd2521;
+      3'd5: inverse_q20 = 13'd2081;
+      3'd6: inverse_q20 = 13'd1713;
+      default: inverse_q20 = 13'd1413;
+    endcase
+  endfunction
+
+  // Gain fit
+  logic signed [14:0] fit_low, fit_mid, fit_high, fit_target;
+  logic signed [14:0] slope_low, slope_high, offset, slope_side;
+  logic signed [33:0] denominator;
+  logic        [35:0] numerator;
+
+  assign fit_low    = $signed({2'b00, count_low});
+  assign fit_mid    = $signed({2'b00, count_mid});
+  assign fit_high   = $signed({2'b00, count_high});
+  assign fit_target = $signed({3'b000, ratio, 7'b0000000});
+
+  assign slope_low  = fit_mid - fit_low;
+  assign slope_high = fit_high - fit_mid;
+  assign offset     = fit_target - fit_mid;
+  assign slope_side = offset[14] ? slope_low : slope_high;
+
+  assign denominator = 34'(slope_low + slope_high) * 34'(slope_side)
+                     + 34'(slope_high - slope_low) * 34'(offset) * 34'sd2;
+  assign numerator   = {29'(gain_k) * 29'(ratio) * 29'(slope_side[13:0]), 7'b0000000};
+
+  // Preset nearest the fit_target
+  logic [14:0] distance_low, distance_mid, distance_high;
+
+  assign distance_low  = 15'(fit_low > fit_target ? fit_low - fit_target : fit_target - fit_low);
+  assign distance_mid  = 15'(fit_mid > fit_target ? fit_mid - fit_target : fit_target - fit_mid);
+  assign distance_high = 15'(fit_high > fit_target ? fit_high - fit_target : fit_target - fit_high);
+
+  always_comb
+    if (distance_low <= distance_mid && distance_low <= distance_high)
+      trim_preset = 2'd0;
+    else if (distance_mid <= distance_high)
+      trim_preset = 2'd1;
+    else
+      trim_preset = 2'd2;
+
+  // Division and code scan
+  trim_phase_t              trim_phase;
+  logic [3:0]               trim_step;
+  logic [47:0]              remainder, divisor;
+  logic [QUOTIENT_BITS-1:0] quotient;
+  logic [2:0]               trim_code;
+
+  logic [7:0]  icp_below, icp_above, icp_pick;
+  logic [17:0] product_below, product_above;
+  logic [18:0] error_below, error_above, error_pick;
+  logic        pick_valid, preferred;
+
+  assign icp_below     = 8'((27'(quotient) * 27'(inverse_q20(trim_code))) >> 20);
+  assign icp_above     = icp_below + 8'd1;
+  assign product_below = gain_q6(trim_code) * icp_below;
+  assign product_above = gain_q6(trim_code) * icp_above;
+
+  assign error_below = product_below >= 18'(quotient) ? 19'(product_below - 18'(quotient))
+                                                      : 19'(18'(quotient) - product_below);
+  assign error_above = product_above >= 18'(quotient) ? 19'(product_above - 18'(quotient))
+                                                      : 19'(18'(quotient) - product_above);
+
+  assign icp_pick   = error_above < error_below ? icp_above : icp_below;
+  assign error_pick = error_above < error_below ? error_above : error_below;
+  assign pick_valid = icp_pick >= 8'd1 && icp_pick <= 8'd15;
+  assign preferred  = trim_code >= 3'd2 && trim_code <= 3'd5;
+
+  // Best choices, this code included
+  logic        choice_valid, choice_preferred_valid;
+  logic [18:0] choice_error, choice_preferred_error;
+  logic [2:0]  choice_code, choice_preferred_code;
+  logic [3:0]  choice_icp, choice_preferred_icp;
+
+  logic        take_any, take_preferred;
+  logic        any_valid_next, preferred_valid_next;
+  logic [2:0]  any_code_next, preferred_code_next;
+  logic [3:0]  any_icp_next, preferred_icp_next;
+
+  assign take_any       = pick_valid && (!choice_valid || error_pick < choice_error);
+  assign take_preferred = pick_valid && preferred
+                          && (!choice_preferred_valid || error_pick < choice_preferred_error);
+
+  assign any_valid_next       = choice_valid || take_any;
+  assign any_code_next        = take_any ? trim_code : choice_code;
+  assign any_icp_next         = take_any ? icp_pick[3:0] : choice_icp;
+  assign preferred_valid_next = choice_preferred_valid || take_preferred;
+  assign preferred_code_next  = take_preferred ? trim_code : choice_preferred_code;
+  assign preferred_icp_next   = take_preferred ? icp_pick[3:0] : choice_preferred_icp;
+
+  logic [47:0] divisor_top;
+  logic        overflow;
+
+  assign divisor_top = 48'(denominator[32:0]) << QUOTIENT_BITS;
+  assign overflow    = 48'(numerator) >= divisor_top;
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      trim_phase             <= TRIM_IDLE;
+      trim_step              <= '0;
+      remainder              <= '0;
+      divisor                <= '0;
+      quotient               <= '0;
+      trim_code              <= '0;
+      choice_valid           <= 1'b0;
+      choice_error           <= '0;
+      choice_code            <= '0;
+      choice_icp             <= '0;
+      choice_preferred_valid <= 1'b0;
+      choice_preferred_error <= '0;
+      choice_preferred_code  <= '0;
+      choice_preferred_icp   <= '0;
+      trim_done              <= 1'b0;
+      trim_fail_reach        <= 1'b0;
+      trim_fail_slope        <= 1'b0;
+      trim_fail_table        <= 1'b0;
+      trim_ta_gain           <= 3'd3;
+      trim_icp               <= 4'd8;
+    end else begin
+      trim_done <= 1'b0;
+
+      case (trim_phase)
+        TRIM_IDLE:
+          if (trim_start) begin
+            trim_phase             <= TRIM_DIVIDE;
+            trim_step              <= 4'(QUOTIENT_BITS - 1);
+            remainder              <= 48'(numerator);
+            divisor                <= divisor_top >> 1;
+            quotient               <= '0;
+            trim_fail_reach        <= fit_target < fit_low || fit_target > fit_high;
+            trim_fail_slope        <= slope_low <= 0 || slope_high <= 0 || denominator <= 0;
+            trim_fail_table        <= overflow;
+            choice_valid           <= 1'b0;
+            choice_preferred_valid <= 1'b0;
+          end
+
+        TRIM_DIVIDE: begin
+          if (remainder >= divisor)
+            remainder <= remainder - divisor;
+          quotient  <= {quotient[QUOTIENT_BITS-2:0], remainder >= divisor};
+          divisor   <= divisor >> 1;
+          trim_step <= trim_step - 1'b1;
+          if (trim_step == 0) begin
+            trim_phase <= TRIM_SCAN;
+            trim_code  <= '0;
+          end
+        end
+
+        TRIM_SCAN: begin
+          choice_valid           <= any_valid_next;
+          choice_code            <= any_code_next;
+          choice_icp             <= any_icp_next;
+          choice_preferred_valid <= preferred_valid_next;
+          choice_preferred_code  <= preferred_code_next;
+          choice_preferred_icp   <= preferred_icp_next;
+          if (take_any)
+            choice_error <= error_pick;
+          if (take_preferred)
+            choice_preferred_error <= error_pick;
+          trim_code              <= trim_code + 1'b1;
+
+          if (trim_code == 3'd7) begin
+            trim_phase <= TRIM_IDLE;
+            trim_done  <= 1'b1;
+            if (preferred_valid_next) begin
+              trim_ta_gain <= preferred_code_next;
+              trim_icp     <= preferred_icp_next;
+            end else if (any_valid_next) begin
+              trim_ta_gain <= any_code_next;
+              trim_icp     <= any_icp_next;
+            end else
+              trim_fail_table <= 1'b1;
+          end
+        end
+
+        default: trim_phase <= TRIM_IDLE;
+      endcase
+    end
 
   // Outputs
   assign band    = band_override ? band_manual : band_cal;
