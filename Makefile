@@ -65,3 +65,6 @@ reset-test: $(RTL) tb/reset_tb.sv
 	iverilog -g2012 -o build/reset/reset_tb tb/reset_tb.sv $(RTL)
 	vvp -n build/reset/reset_tb | tee build/reset/reset.log
 	grep -q "^reset_unknown_outputs = [0-9]" build/reset/reset.log
+
+logic-bench: $(RTL) tb/logic_bench.cpp
+	sh benches/logic.sh
