@@ -59,3 +59,42 @@ rtl: $(RTL)
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY); \
 	  write_verilog -noattr build/rtl/pll_ctrl.v"
 	grep "Chip area" build/rtl/synth.log
+
+# loop model: Verilated pll_ctrl, library, pllmodel and its tests
+VERILATOR ?= verilator
+MODEL_BUILD = build/model
+MODEL_RTL = $(wildcard rtl/pll_ctrl*.sv)
+MODEL_LIBRARY = params linear loop figures
+MODEL_TESTS = $(patsubst model/%.cpp,%,$(wildcard model/test_*.cpp))
+MODEL_VERILATOR_ROOT = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+MODEL_CXXFLAGS = -std=c++17 -O2 -Wall -Wextra -Imodel -isystem $(MODEL_BUILD)/logic \
+  -isystem $(MODEL_VERILATOR_ROOT)/include -isystem $(MODEL_VERILATOR_ROOT)/include/vltstd
+
+.PHONY: model model-test
+
+model: $(MODEL_BUILD)/pllmodel
+
+$(MODEL_BUILD)/logic/Vpll_ctrl__ALL.a: $(MODEL_RTL)
+	rm -rf $(MODEL_BUILD)/logic
+	$(VERILATOR) --cc --build -j 1 -O3 --top-module pll_ctrl -Mdir $(MODEL_BUILD)/logic $(MODEL_RTL)
+
+$(MODEL_BUILD)/%.o: model/%.cpp model/*.h $(MODEL_BUILD)/logic/Vpll_ctrl__ALL.a
+	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
+
+# one archive with the model and the Verilated logic, for pllmodel and the logic bench
+$(MODEL_BUILD)/libpllmodel.a: $(patsubst %,$(MODEL_BUILD)/%.o,$(MODEL_LIBRARY)) $(MODEL_BUILD)/logic/Vpll_ctrl__ALL.a
+	rm -f $@
+	ar rcs $@ $(patsubst %,$(MODEL_BUILD)/%.o,$(MODEL_LIBRARY)) $(MODEL_BUILD)/logic/*.o
+
+$(MODEL_BUILD)/pllmodel: $(MODEL_BUILD)/main.o $(MODEL_BUILD)/libpllmodel.a
+	$(CXX) -o $@ $^ -pthread
+
+$(MODEL_BUILD)/test_%: $(MODEL_BUILD)/test_%.o $(MODEL_BUILD)/libpllmodel.a
+	$(CXX) -o $@ $^ -pthread
+
+model-test: model $(patsubst %,$(MODEL_BUILD)/%,$(MODEL_TESTS))
+	@for test in $(MODEL_TESTS); do echo "$$test"; $(MODEL_BUILD)/$$test || exit 1; done
+	@for file in tests/cases/model_params_missing_*.txt tests/cases/model_params_bad_*.txt; do \
+	  if $(MODEL_BUILD)/pllmodel $$file >/dev/null 2>&1; then echo "pllmodel accepted $$file"; exit 1; fi; \
+	done
+	@echo "model-test: bad parameter files refused"
