@@ -126,9 +126,9 @@ Sequence
      - counts at vlo, vmid and vhi, each 8 cycles to settle, 128 to count and 4 to read
      - 420
    * - TRIM
-     - gain fit, one 14-step division and a scan of the eight TA codes; the preset moves to
-       whichever of vlo, vmid and vhi counted nearest 128 * N in the first cycle
-     - 24
+     - products of the fit, one 13-step division and a two-stage scan of the eight TA codes; the
+       preset moves to whichever of vlo, vmid and vhi counted nearest 128 * N in the first cycle
+     - 25
    * - RELEASE
      - preset off and ``div_rst`` released on a rising edge, ``pfd_rst`` released on the falling
        edge that follows
@@ -142,7 +142,7 @@ Sequence
      - ``cal_fail`` high, filter preset at vmid, detector and divider held in reset
      - until enable is cleared
 
-A calibration therefore takes 638 cycles from the start of POWERUP to RELEASE, 12.76 us. A zero
+A calibration therefore takes 639 cycles from the start of POWERUP to RELEASE, 12.78 us. A zero
 count in BAND or KVCO returns to POWERUP once. Without lock 500 cycles after RELEASE the
 sequencer retries once from BAND. With auto recalibration set, ``lol`` restarts BAND, and ``lol``
 stays high until the loop locks again or it is cleared through STATUS. With the band override the
@@ -165,8 +165,9 @@ The counts c_lo, c_mid and c_hi give the slopes of the two segments, c_mid - c_l
 c_hi - c_mid, in counts per (vhi - vmid). The lock point x, in units of vhi - vmid from vmid, is
 placed on the segment on the side of the target 128 * N, and the gain there is the two segment
 slopes interpolated linearly in x between their midpoints, which is the slope of the parabola
-through the three counts. The wanted product A * icp is K * N divided by that gain, held with six
-fractional bits. For each TA code the nearest ``icp`` comes from a table of 1/A, and the code and
+through the three counts. The wanted product A * icp is K * N divided by that gain, held with five
+fractional bits. Every step of the datapath holds at most one multiplier, so that it meets the
+20 ns reference period at ss. For each TA code the nearest ``icp`` comes from a table of 1/A, and the code and
 ``icp`` whose product A * icp is nearest the wanted one are kept, among codes 2 to 5 if any of
 them has an ``icp`` from 1 to 15, otherwise among all eight. A is 3 * 1.213^code held in units of
 1/64.

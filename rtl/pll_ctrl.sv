@@ -455,11 +455,12 @@ module pll_ctrl (
 
   // Trim. The lock point is placed on the count segment on the target's side, and the gain there
   // is the two segment slopes interpolated linearly, which is the slope of the parabola through
-  // the three counts. One division gives the wanted A * icp = K * N / gain in units of 1/64, and a
+  // the three counts. One division gives the wanted A * icp = K * N / gain in units of 1/32, and a
   // scan over the eight TA codes picks the code and pump current nearest it, codes 2 to 5 first.
-  localparam int QUOTIENT_BITS = 14;
+  // Each step holds at most one multiplier, so the datapath meets the reference period at ss.
+  localparam int QUOTIENT_BITS = 13;
 
-  typedef enum logic [1:0] {TRIM_IDLE, TRIM_DIVIDE, TRIM_SCAN} trim_phase_t;
+  typedef enum logic [1:0] {TRIM_IDLE, TRIM_FORM, TRIM_DIVIDE, TRIM_SCAN} trim_phase_t;
 
   // TA gain 3 * 1.213^code in units of 1/64, and 2^20 over it
   function automatic logic [9:0] gain_q6(input logic [2:0] code);
@@ -488,28 +489,14 @@ module pll_ctrl (
     endcase
   endfunction
 
-  // Gain fit
+  // Targets and preset nearest the target
   logic signed [14:0] fit_low, fit_mid, fit_high, fit_target;
-  logic signed [14:0] slope_low, slope_high, offset, slope_side;
-  logic signed [33:0] denominator;
-  logic        [35:0] numerator;
+  logic [14:0]        distance_low, distance_mid, distance_high;
 
   assign fit_low    = $signed({2'b00, count_low});
   assign fit_mid    = $signed({2'b00, count_mid});
   assign fit_high   = $signed({2'b00, count_high});
   assign fit_target = $signed({3'b000, ratio, 7'b0000000});
-
-  assign slope_low  = fit_mid - fit_low;
-  assign slope_high = fit_high - fit_mid;
-  assign offset     = fit_target - fit_mid;
-  assign slope_side = offset[14] ? slope_low : slope_high;
-
-  assign denominator = 34'(slope_low + slope_high) * 34'(slope_side)
-                     + 34'(slope_high - slope_low) * 34'(offset) * 34'sd2;
-  assign numerator   = {29'(gain_k) * 29'(ratio) * 29'(slope_side[13:0]), 7'b0000000};
-
-  // Preset nearest the fit_target
-  logic [14:0] distance_low, distance_mid, distance_high;
 
   assign distance_low  = 15'(fit_low > fit_target ? fit_low - fit_target : fit_target - fit_low);
   assign distance_mid  = 15'(fit_mid > fit_target ? fit_mid - fit_target : fit_target - fit_mid);
@@ -523,32 +510,69 @@ module pll_ctrl (
     else
       trim_preset = 2'd2;
 
+  // Fit terms, taken with the count at vhi
+  logic signed [14:0] count_high_now, slope_sum, slope_bend, slope_side, offset;
+  logic               high_capture;
+  logic [14:0]        gain_ratio;
+
+  assign count_high_now = $signed({2'b00, count_now});
+  assign high_capture   = state == KVCO && read_done && level == VHI && !zero_count;
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      slope_sum  <= '0;
+      slope_bend <= '0;
+      slope_side <= '0;
+      offset     <= '0;
+      gain_ratio <= '0;
+    end else begin
+      gain_ratio <= gain_k * ratio;
+      if (high_capture) begin
+        slope_sum  <= count_high_now - fit_low;
+        slope_bend <= count_high_now - fit_mid - fit_mid + fit_low;
+        slope_side <= fit_target < fit_mid ? fit_mid - fit_low : count_high_now - fit_mid;
+        offset     <= fit_target - fit_mid;
+      end
+    end
+
   // Division and code scan
   trim_phase_t              trim_phase;
   logic [3:0]               trim_step;
-  logic [47:0]              remainder, divisor;
+  logic signed [28:0]       product_sum;
+  logic signed [29:0]       product_bend;
+  logic [27:0]              product_gain;
+  logic signed [31:0]       denominator;
+  logic [33:0]              numerator;
+  logic [43:0]              divisor_top;
+  logic [43:0]              remainder, divisor;
   logic [QUOTIENT_BITS-1:0] quotient;
-  logic [2:0]               trim_code;
 
+  assign denominator = 32'(product_sum) + 32'(product_bend) * 32'sd2;
+  assign numerator   = {product_gain, 6'b000000};
+  assign divisor_top = 44'(denominator[30:0]) << QUOTIENT_BITS;
+
+  // Scan: the icp estimate of a code, then its error beside the best so far
+  logic [2:0]  scan_code, estimate_code;
   logic [7:0]  icp_below, icp_above, icp_pick;
+  logic [13:0] wanted;
   logic [17:0] product_below, product_above;
   logic [18:0] error_below, error_above, error_pick;
   logic        pick_valid, preferred;
 
-  assign icp_below     = 8'((27'(quotient) * 27'(inverse_q20(trim_code))) >> 20);
+  assign wanted        = {quotient, 1'b0};
   assign icp_above     = icp_below + 8'd1;
-  assign product_below = gain_q6(trim_code) * icp_below;
-  assign product_above = gain_q6(trim_code) * icp_above;
+  assign product_below = gain_q6(estimate_code) * icp_below;
+  assign product_above = gain_q6(estimate_code) * icp_above;
 
-  assign error_below = product_below >= 18'(quotient) ? 19'(product_below - 18'(quotient))
-                                                      : 19'(18'(quotient) - product_below);
-  assign error_above = product_above >= 18'(quotient) ? 19'(product_above - 18'(quotient))
-                                                      : 19'(18'(quotient) - product_above);
+  assign error_below = product_below >= 18'(wanted) ? 19'(product_below - 18'(wanted))
+                                                    : 19'(18'(wanted) - product_below);
+  assign error_above = product_above >= 18'(wanted) ? 19'(product_above - 18'(wanted))
+                                                    : 19'(18'(wanted) - product_above);
 
   assign icp_pick   = error_above < error_below ? icp_above : icp_below;
   assign error_pick = error_above < error_below ? error_above : error_below;
   assign pick_valid = icp_pick >= 8'd1 && icp_pick <= 8'd15;
-  assign preferred  = trim_code >= 3'd2 && trim_code <= 3'd5;
+  assign preferred  = estimate_code >= 3'd2 && estimate_code <= 3'd5;
 
   // Best choices, this code included
   logic        choice_valid, choice_preferred_valid;
@@ -566,26 +590,25 @@ module pll_ctrl (
                           && (!choice_preferred_valid || error_pick < choice_preferred_error);
 
   assign any_valid_next       = choice_valid || take_any;
-  assign any_code_next        = take_any ? trim_code : choice_code;
+  assign any_code_next        = take_any ? estimate_code : choice_code;
   assign any_icp_next         = take_any ? icp_pick[3:0] : choice_icp;
   assign preferred_valid_next = choice_preferred_valid || take_preferred;
-  assign preferred_code_next  = take_preferred ? trim_code : choice_preferred_code;
+  assign preferred_code_next  = take_preferred ? estimate_code : choice_preferred_code;
   assign preferred_icp_next   = take_preferred ? icp_pick[3:0] : choice_preferred_icp;
-
-  logic [47:0] divisor_top;
-  logic        overflow;
-
-  assign divisor_top = 48'(denominator[32:0]) << QUOTIENT_BITS;
-  assign overflow    = 48'(numerator) >= divisor_top;
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
       trim_phase             <= TRIM_IDLE;
       trim_step              <= '0;
+      product_sum            <= '0;
+      product_bend           <= '0;
+      product_gain           <= '0;
       remainder              <= '0;
       divisor                <= '0;
       quotient               <= '0;
-      trim_code              <= '0;
+      scan_code              <= '0;
+      estimate_code          <= '0;
+      icp_below              <= '0;
       choice_valid           <= 1'b0;
       choice_error           <= '0;
       choice_code            <= '0;
@@ -606,17 +629,26 @@ module pll_ctrl (
       case (trim_phase)
         TRIM_IDLE:
           if (trim_start) begin
-            trim_phase             <= TRIM_DIVIDE;
-            trim_step              <= 4'(QUOTIENT_BITS - 1);
-            remainder              <= 48'(numerator);
-            divisor                <= divisor_top >> 1;
-            quotient               <= '0;
-            trim_fail_reach        <= fit_target < fit_low || fit_target > fit_high;
-            trim_fail_slope        <= slope_low <= 0 || slope_high <= 0 || denominator <= 0;
-            trim_fail_table        <= overflow;
-            choice_valid           <= 1'b0;
-            choice_preferred_valid <= 1'b0;
+            product_sum     <= slope_sum * slope_side;
+            product_bend    <= slope_bend * offset;
+            product_gain    <= gain_ratio * 28'(slope_side[12:0]);
+            trim_fail_reach <= fit_target < fit_low || fit_target > fit_high;
+            trim_fail_slope <= fit_mid <= fit_low || fit_high <= fit_mid;
+            trim_phase      <= TRIM_FORM;
           end
+
+        TRIM_FORM: begin
+          if (denominator <= 0)
+            trim_fail_slope <= 1'b1;
+          trim_fail_table        <= 44'(numerator) >= divisor_top;
+          remainder              <= 44'(numerator);
+          divisor                <= divisor_top >> 1;
+          quotient               <= '0;
+          trim_step              <= 4'(QUOTIENT_BITS - 1);
+          choice_valid           <= 1'b0;
+          choice_preferred_valid <= 1'b0;
+          trim_phase             <= TRIM_DIVIDE;
+        end
 
         TRIM_DIVIDE: begin
           if (remainder >= divisor)
@@ -626,24 +658,31 @@ module pll_ctrl (
           trim_step <= trim_step - 1'b1;
           if (trim_step == 0) begin
             trim_phase <= TRIM_SCAN;
-            trim_code  <= '0;
+            scan_code  <= '0;
+            trim_step  <= '0;
           end
         end
 
         TRIM_SCAN: begin
-          choice_valid           <= any_valid_next;
-          choice_code            <= any_code_next;
-          choice_icp             <= any_icp_next;
-          choice_preferred_valid <= preferred_valid_next;
-          choice_preferred_code  <= preferred_code_next;
-          choice_preferred_icp   <= preferred_icp_next;
-          if (take_any)
-            choice_error <= error_pick;
-          if (take_preferred)
-            choice_preferred_error <= error_pick;
-          trim_code              <= trim_code + 1'b1;
+          icp_below     <= 8'((26'(quotient) * 26'(inverse_q20(scan_code))) >> 19);
+          estimate_code <= scan_code;
+          scan_code     <= scan_code + 1'b1;
+          trim_step     <= trim_step + 1'b1;
 
-          if (trim_code == 3'd7) begin
+          if (trim_step != 0) begin
+            choice_valid           <= any_valid_next;
+            choice_code            <= any_code_next;
+            choice_icp             <= any_icp_next;
+            choice_preferred_valid <= preferred_valid_next;
+            choice_preferred_code  <= preferred_code_next;
+            choice_preferred_icp   <= preferred_icp_next;
+            if (take_any)
+              choice_error <= error_pick;
+            if (take_preferred)
+              choice_preferred_error <= error_pick;
+          end
+
+          if (trim_step == 4'd8) begin
             trim_phase <= TRIM_IDLE;
             trim_done  <= 1'b1;
             if (preferred_valid_next) begin
