@@ -94,7 +94,8 @@ Failure causes in STATUS bits 6 to 4:
      - the target count 128 * N lies outside the counts at vlo and vhi of the band found, which
        is how an end band that can't reach the target shows
    * - 2
-     - zero or negative count step between vlo, vmid and vhi, or no positive gain at the lock point
+     - zero or negative count step between vlo, vmid and vhi, a step c_hi - c_lo of 1024 or more,
+       or no positive gain at the lock point
    * - 3
      - the trim lies outside its table (no ``icp`` of 1 to 15 at any TA code)
    * - 4
@@ -126,9 +127,10 @@ Sequence
      - counts at vlo, vmid and vhi, each 8 cycles to settle, 128 to count and 4 to read
      - 420
    * - TRIM
-     - products of the fit, one 13-step division and a two-stage scan of the eight TA codes; the
-       preset moves to whichever of vlo, vmid and vhi counted nearest 128 * N in the first cycle
-     - 25
+     - products of the fit, a six-step division with two quotient bits a step, and a four-stage
+       scan of the eight TA codes; the preset moves to whichever of vlo, vmid and vhi counted
+       nearest 128 * N in the first cycle
+     - 21
    * - RELEASE
      - preset off and ``div_rst`` released on a rising edge, ``pfd_rst`` released on the falling
        edge that follows
@@ -142,7 +144,7 @@ Sequence
      - ``cal_fail`` high, filter preset at vmid, detector and divider held in reset
      - until enable is cleared
 
-A calibration therefore takes 639 cycles from the start of POWERUP to RELEASE, 12.78 us. A zero
+A calibration therefore takes 635 cycles from the start of POWERUP to RELEASE, 12.70 us. A zero
 count in BAND or KVCO returns to POWERUP once. Without lock 500 cycles after RELEASE the
 sequencer retries once from BAND. With auto recalibration set, ``lol`` restarts BAND, and ``lol``
 stays high until the loop locks again or it is cleared through STATUS. With the band override the
@@ -156,18 +158,22 @@ Counting
 ``cnt_lsb``. The logic takes the count on the fourth rising reference edge after ``cnt_en`` falls,
 when neither the counter nor the prescaler can move, and raises ``cnt_clr`` on the next edge for
 one cycle, so that the clear never races the read. The counter is 10 bits wide and clears
-asynchronously because ``cnt_ck`` stops while the gate is closed.
+asynchronously because ``cnt_ck`` stops while the gate is closed. Since the reference domain reads
+the counter only while it holds, ``cnt_ck`` and ``ref_clk`` are asynchronous clock groups for
+timing.
 
 Trim
 ----
 
-The counts c_lo, c_mid and c_hi give the slopes of the two segments, c_mid - c_lo and
-c_hi - c_mid, in counts per (vhi - vmid). The lock point x, in units of vhi - vmid from vmid, is
-placed on the segment on the side of the target 128 * N, and the gain there is the two segment
-slopes interpolated linearly in x between their midpoints, which is the slope of the parabola
-through the three counts. The wanted product A * icp is K * N divided by that gain, held with five
-fractional bits. Every step of the datapath holds at most one multiplier, so that it meets the
-20 ns reference period at ss. For each TA code the nearest ``icp`` comes from a table of 1/A, and the code and
-``icp`` whose product A * icp is nearest the wanted one are kept, among codes 2 to 5 if any of
-them has an ``icp`` from 1 to 15, otherwise among all eight. A is 3 * 1.213^code held in units of
-1/64.
+The counts c_lo, c_mid and c_hi give the slopes of the two segments, c_mid - c_lo and c_hi - c_mid,
+in counts per (vhi - vmid). The lock point x, in units of vhi - vmid from vmid, is placed on the
+segment on the side of the target 128 * N, and the gain there is the two segment slopes
+interpolated linearly in x between their midpoints, which is the slope of the parabola through the
+three counts. The wanted product A * icp is K * N divided by that gain, held with four fractional
+bits. Every step of the datapath holds one multiplier or one adder of at most 24 bits, so that it
+meets the 20 ns reference period at ss. The fit takes count steps c_hi - c_lo below 1024, which
+allows Kvco/f up to 0.62 /V over a 0.8 V span at N = 16, about twice the first cut's 0.32 /V at ff,
+and fails with cause 2 beyond that. For each TA code the nearest ``icp`` comes from a table of 1/A,
+and the code and ``icp`` whose product A * icp is nearest the wanted one are kept, among codes 2 to
+5 if any of them has an ``icp`` from 1 to 15, otherwise among all eight. A is 3 * 1.213^code held
+in units of 1/64.

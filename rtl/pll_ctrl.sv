@@ -104,7 +104,8 @@ module pll_ctrl (
   logic [9:0]  counter;
   logic [12:0] count_now;
 
-  // cnt_ck stops while the gate is low, so the clear must be asynchronous
+  // cnt_ck stops while the gate is low, so the clear must be asynchronous. The ref domain reads
+  // the counter only while it holds, so paths from it into ref_clk registers are false paths.
   always_ff @(posedge cnt_ck or posedge cnt_clr)
     if (cnt_clr)
       counter <= '0;
@@ -455,12 +456,13 @@ module pll_ctrl (
 
   // Trim. The lock point is placed on the count segment on the target's side, and the gain there
   // is the two segment slopes interpolated linearly, which is the slope of the parabola through
-  // the three counts. One division gives the wanted A * icp = K * N / gain in units of 1/32, and a
+  // the three counts. One division gives the wanted A * icp = K * N / gain in units of 1/16, and a
   // scan over the eight TA codes picks the code and pump current nearest it, codes 2 to 5 first.
-  // Each step holds at most one multiplier, so the datapath meets the reference period at ss.
-  localparam int QUOTIENT_BITS = 13;
+  // Every step holds one multiplier or one adder of at most 24 bits, to meet 20 ns at ss.
+  localparam int QUOTIENT_BITS = 12;
+  localparam int SLOPE_LIMIT   = 1024;
 
-  typedef enum logic [1:0] {TRIM_IDLE, TRIM_FORM, TRIM_DIVIDE, TRIM_SCAN} trim_phase_t;
+  typedef enum logic [2:0] {TRIM_IDLE, TRIM_FORM, TRIM_SCALE, TRIM_DIVIDE, TRIM_SCAN} trim_phase_t;
 
   // TA gain 3 * 1.213^code in units of 1/64, and 2^20 over it
   function automatic logic [9:0] gain_q6(input logic [2:0] code);
@@ -511,7 +513,9 @@ module pll_ctrl (
       trim_preset = 2'd2;
 
   // Fit terms, taken with the count at vhi
-  logic signed [14:0] count_high_now, slope_sum, slope_bend, slope_side, offset;
+  logic signed [14:0] count_high_now, slope_sum;
+  logic signed [10:0] slope_bend, offset;
+  logic [9:0]         slope_side;
   logic               high_capture;
   logic [14:0]        gain_ratio;
 
@@ -529,71 +533,83 @@ module pll_ctrl (
       gain_ratio <= gain_k * ratio;
       if (high_capture) begin
         slope_sum  <= count_high_now - fit_low;
-        slope_bend <= count_high_now - fit_mid - fit_mid + fit_low;
-        slope_side <= fit_target < fit_mid ? fit_mid - fit_low : count_high_now - fit_mid;
-        offset     <= fit_target - fit_mid;
+        slope_bend <= 11'(count_high_now - fit_mid - fit_mid + fit_low);
+        slope_side <= 10'(fit_target < fit_mid ? fit_mid - fit_low : count_high_now - fit_mid);
+        offset     <= 11'(fit_target - fit_mid);
       end
     end
 
-  // Division and code scan
+  // Products, denominator and division
   trim_phase_t              trim_phase;
   logic [3:0]               trim_step;
-  logic signed [28:0]       product_sum;
-  logic signed [29:0]       product_bend;
-  logic [27:0]              product_gain;
-  logic signed [31:0]       denominator;
-  logic [33:0]              numerator;
-  logic [43:0]              divisor_top;
-  logic [43:0]              remainder, divisor;
+  logic [19:0]              product_sum;
+  logic signed [21:0]       product_bend;
+  logic [24:0]              product_gain;
+  logic signed [23:0]       denominator;
+  logic [29:0]              numerator;
+  logic [16:0]              divisor;
+  logic [18:0]              divisor_triple;
+  logic [16:0]              remainder;
+  logic [11:0]              dividend_low;
+  logic [18:0]              partial;
   logic [QUOTIENT_BITS-1:0] quotient;
+  logic                     scale_down;
+  logic [16:0]              divisor_scaled;
+  logic [29:0]              numerator_scaled;
 
-  assign denominator = 32'(product_sum) + 32'(product_bend) * 32'sd2;
-  assign numerator   = {product_gain, 6'b000000};
-  assign divisor_top = 44'(denominator[30:0]) << QUOTIENT_BITS;
+  assign scale_down       = denominator >= 24'sd131072;
+  assign divisor_scaled   = scale_down ? 17'(denominator >>> 5) : 17'(denominator);
+  assign numerator_scaled = scale_down ? numerator >> 5 : numerator;
+  assign partial          = {remainder, dividend_low[11:10]};
 
-  // Scan: the icp estimate of a code, then its error beside the best so far
-  logic [2:0]  scan_code, estimate_code;
-  logic [7:0]  icp_below, icp_above, icp_pick;
+  // Scan pipeline: icp estimate, product, errors, then the choice
+  logic [3:0]  scan_step;
+  logic [2:0]  scan_code, estimate_code, product_code, error_code;
+  logic [6:0]  estimate, product_estimate, error_estimate;
   logic [13:0] wanted;
-  logic [17:0] product_below, product_above;
-  logic [18:0] error_below, error_above, error_pick;
-  logic        pick_valid, preferred;
+  logic [16:0] product;
+  logic [9:0]  product_gain_code;
+  logic signed [18:0] error_below, error_above;
+  logic [17:0] below, above, error_pick;
+  logic [7:0]  icp_pick;
+  logic        pick_above, pick_valid, preferred;
 
-  assign wanted        = {quotient, 1'b0};
-  assign icp_above     = icp_below + 8'd1;
-  assign product_below = gain_q6(estimate_code) * icp_below;
-  assign product_above = gain_q6(estimate_code) * icp_above;
-
-  assign error_below = product_below >= 18'(wanted) ? 19'(product_below - 18'(wanted))
-                                                    : 19'(18'(wanted) - product_below);
-  assign error_above = product_above >= 18'(wanted) ? 19'(product_above - 18'(wanted))
-                                                    : 19'(18'(wanted) - product_above);
-
-  assign icp_pick   = error_above < error_below ? icp_above : icp_below;
-  assign error_pick = error_above < error_below ? error_above : error_below;
+  assign wanted     = {quotient, 2'b00};
+  assign below      = error_below[18] ? '0 : 18'(error_below);
+  assign above      = error_above[18] ? '0 : 18'(error_above);
+  assign pick_above = above < below;
+  assign error_pick = pick_above ? above : below;
+  assign icp_pick   = pick_above ? {1'b0, error_estimate} + 8'd1 : {1'b0, error_estimate};
   assign pick_valid = icp_pick >= 8'd1 && icp_pick <= 8'd15;
-  assign preferred  = estimate_code >= 3'd2 && estimate_code <= 3'd5;
+  assign preferred  = error_code >= 3'd2 && error_code <= 3'd5;
 
   // Best choices, this code included
   logic        choice_valid, choice_preferred_valid;
-  logic [18:0] choice_error, choice_preferred_error;
+  logic [17:0] choice_error, choice_preferred_error;
   logic [2:0]  choice_code, choice_preferred_code;
   logic [3:0]  choice_icp, choice_preferred_icp;
 
-  logic        take_any, take_preferred;
+  logic        take_any, take_preferred, below_any, above_any, below_preferred, above_preferred;
   logic        any_valid_next, preferred_valid_next;
   logic [2:0]  any_code_next, preferred_code_next;
   logic [3:0]  any_icp_next, preferred_icp_next;
 
-  assign take_any       = pick_valid && (!choice_valid || error_pick < choice_error);
+  // Both errors are compared with the best at once, which keeps one comparator deep
+  assign below_any       = below < choice_error;
+  assign above_any       = above < choice_error;
+  assign below_preferred = below < choice_preferred_error;
+  assign above_preferred = above < choice_preferred_error;
+
+  assign take_any       = pick_valid && (!choice_valid || (pick_above ? above_any : below_any));
   assign take_preferred = pick_valid && preferred
-                          && (!choice_preferred_valid || error_pick < choice_preferred_error);
+                          && (!choice_preferred_valid
+                              || (pick_above ? above_preferred : below_preferred));
 
   assign any_valid_next       = choice_valid || take_any;
-  assign any_code_next        = take_any ? estimate_code : choice_code;
+  assign any_code_next        = take_any ? error_code : choice_code;
   assign any_icp_next         = take_any ? icp_pick[3:0] : choice_icp;
   assign preferred_valid_next = choice_preferred_valid || take_preferred;
-  assign preferred_code_next  = take_preferred ? estimate_code : choice_preferred_code;
+  assign preferred_code_next  = take_preferred ? error_code : choice_preferred_code;
   assign preferred_icp_next   = take_preferred ? icp_pick[3:0] : choice_preferred_icp;
 
   always_ff @(posedge ref_clk or negedge reset_n)
@@ -603,12 +619,25 @@ module pll_ctrl (
       product_sum            <= '0;
       product_bend           <= '0;
       product_gain           <= '0;
-      remainder              <= '0;
+      denominator            <= '0;
+      numerator              <= '0;
       divisor                <= '0;
+      divisor_triple         <= '0;
+      remainder              <= '0;
+      dividend_low           <= '0;
       quotient               <= '0;
+      scan_step              <= '0;
       scan_code              <= '0;
+      estimate               <= '0;
       estimate_code          <= '0;
-      icp_below              <= '0;
+      product_code           <= '0;
+      product_estimate       <= '0;
+      product                <= '0;
+      product_gain_code      <= '0;
+      error_code             <= '0;
+      error_estimate         <= '0;
+      error_below            <= '0;
+      error_above            <= '0;
       choice_valid           <= 1'b0;
       choice_error           <= '0;
       choice_code            <= '0;
@@ -629,47 +658,77 @@ module pll_ctrl (
       case (trim_phase)
         TRIM_IDLE:
           if (trim_start) begin
-            product_sum     <= slope_sum * slope_side;
+            product_sum     <= slope_sum[9:0] * slope_side;
             product_bend    <= slope_bend * offset;
-            product_gain    <= gain_ratio * 28'(slope_side[12:0]);
+            product_gain    <= gain_ratio * slope_side;
             trim_fail_reach <= fit_target < fit_low || fit_target > fit_high;
-            trim_fail_slope <= fit_mid <= fit_low || fit_high <= fit_mid;
+            trim_fail_slope <= fit_mid <= fit_low || fit_high <= fit_mid
+                               || slope_sum >= 15'(SLOPE_LIMIT);
             trim_phase      <= TRIM_FORM;
           end
 
         TRIM_FORM: begin
+          denominator <= $signed({4'b0000, product_sum}) + 24'(product_bend) * 24'sd2;
+          numerator   <= {product_gain, 5'b00000};
+          trim_phase  <= TRIM_SCALE;
+        end
+
+        // A large denominator and the numerator drop five bits, so the divider stays 19 bits wide
+        TRIM_SCALE: begin
           if (denominator <= 0)
             trim_fail_slope <= 1'b1;
-          trim_fail_table        <= 44'(numerator) >= divisor_top;
-          remainder              <= 44'(numerator);
-          divisor                <= divisor_top >> 1;
+          trim_fail_table        <= (numerator_scaled >> QUOTIENT_BITS) >= 30'(divisor_scaled);
+          divisor                <= divisor_scaled;
+          divisor_triple         <= 19'(divisor_scaled) * 19'd3;
+          remainder              <= 17'(numerator_scaled >> QUOTIENT_BITS);
+          dividend_low           <= numerator_scaled[11:0];
           quotient               <= '0;
-          trim_step              <= 4'(QUOTIENT_BITS - 1);
-          choice_valid           <= 1'b0;
-          choice_preferred_valid <= 1'b0;
+          trim_step              <= 4'(QUOTIENT_BITS / 2 - 1);
           trim_phase             <= TRIM_DIVIDE;
         end
 
+        // Two quotient bits a step
         TRIM_DIVIDE: begin
-          if (remainder >= divisor)
-            remainder <= remainder - divisor;
-          quotient  <= {quotient[QUOTIENT_BITS-2:0], remainder >= divisor};
-          divisor   <= divisor >> 1;
-          trim_step <= trim_step - 1'b1;
+          if (partial >= divisor_triple) begin
+            remainder <= 17'(partial - divisor_triple);
+            quotient  <= {quotient[QUOTIENT_BITS-3:0], 2'd3};
+          end else if (partial >= 19'({divisor, 1'b0})) begin
+            remainder <= 17'(partial - 19'({divisor, 1'b0}));
+            quotient  <= {quotient[QUOTIENT_BITS-3:0], 2'd2};
+          end else if (partial >= 19'(divisor)) begin
+            remainder <= 17'(partial - 19'(divisor));
+            quotient  <= {quotient[QUOTIENT_BITS-3:0], 2'd1};
+          end else begin
+            remainder <= 17'(partial);
+            quotient  <= {quotient[QUOTIENT_BITS-3:0], 2'd0};
+          end
+          dividend_low <= {dividend_low[9:0], 2'b00};
+          trim_step    <= trim_step - 1'b1;
           if (trim_step == 0) begin
-            trim_phase <= TRIM_SCAN;
-            scan_code  <= '0;
-            trim_step  <= '0;
+            trim_phase             <= TRIM_SCAN;
+            scan_step              <= '0;
+            scan_code              <= '0;
+            choice_valid           <= 1'b0;
+            choice_preferred_valid <= 1'b0;
           end
         end
 
         TRIM_SCAN: begin
-          icp_below     <= 8'((26'(quotient) * 26'(inverse_q20(scan_code))) >> 19);
-          estimate_code <= scan_code;
-          scan_code     <= scan_code + 1'b1;
-          trim_step     <= trim_step + 1'b1;
+          estimate          <= 7'((25'(quotient) * 25'(inverse_q20(scan_code))) >> 18);
+          estimate_code     <= scan_code;
+          product           <= gain_q6(estimate_code) * estimate;
+          product_gain_code <= gain_q6(estimate_code);
+          product_estimate  <= estimate;
+          product_code      <= estimate_code;
+          error_below       <= $signed({5'b00000, wanted}) - $signed({2'b00, product});
+          error_above       <= $signed({2'b00, product}) + $signed({9'b000000000, product_gain_code})
+                               - $signed({5'b00000, wanted});
+          error_estimate    <= product_estimate;
+          error_code        <= product_code;
+          scan_code         <= scan_code + 1'b1;
+          scan_step         <= scan_step + 1'b1;
 
-          if (trim_step != 0) begin
+          if (scan_step >= 4'd3) begin
             choice_valid           <= any_valid_next;
             choice_code            <= any_code_next;
             choice_icp             <= any_icp_next;
@@ -682,7 +741,7 @@ module pll_ctrl (
               choice_preferred_error <= error_pick;
           end
 
-          if (trim_step == 4'd8) begin
+          if (scan_step == 4'd10) begin
             trim_phase <= TRIM_IDLE;
             trim_done  <= 1'b1;
             if (preferred_valid_next) begin

@@ -44,8 +44,8 @@ constexpr int cause_lock = 4;
 
 constexpr int k_default = 473;
 
-// POWERUP 50, BAND 144, KVCO 420 and TRIM 25 cycles before RELEASE
-constexpr int sequence_cycles = 639;
+// POWERUP 50, BAND 144, KVCO 420 and TRIM 21 cycles before RELEASE
+constexpr int sequence_cycles = 635;
 constexpr int neighbour_cycles = 24;
 constexpr int band_cycles = 144;
 constexpr int calibration_limit = 1000;
