@@ -272,3 +272,30 @@ Whole transistor loop too slow for CI
   Fix: the loop bench runs the two-run form, a settling run with a fitted oscillator and divider
   around the transistor detector, pump, filter and bias, and ten reference cycles of the whole
   transistor loop started in lock. The whole loop stays a make target.
+
+Control logic (pll_ctrl)
+------------------------
+
+Trim slower than the reference period
+  Cause: the first trim formed its numerator from three multipliers in series, compared it with
+  a product of the counts in the same cycle, and divided on a 44-bit subtractor. Yosys synthesis
+  on the ss_100C_1v60 library with OpenSTA, ideal wires and ref_clk at 20 ns, gave -12.1 ns of
+  setup slack, and still -10.3 ns once the products had a step of their own.
+  Fix: the fit terms are taken with the count at vhi, every step holds one multiplier or one adder
+  of at most 24 bits, the division takes two quotient bits a step on a 19-bit divider, and the
+  code scan is a four-stage pipeline. The same run gives +4.0 ns, and TRIM takes 21 cycles.
+
+Submodules not found
+  Cause: with the counter and the trim in files of their own, a build that verilates
+  rtl/pll_ctrl.sv alone stops on the missing modules, and two modules in one file fail
+  ``verilator -Wall`` on the file name.
+  Fix: pll_ctrl is one module in rtl/pll_ctrl.sv.
+
+Dead-ring retry spent on every start
+  Cause: the loop model started the regulator's ready time only once the bias was ready, so the
+  ring began 1.52 us after pd fell (parameter file tests/cases/model_params_tt.txt), after the
+  1 us of POWERUP. The first band count read zero and the one return to POWERUP, meant for a dead
+  ring, was spent on every start, 74 cycles late. The startup bench measures both times from pd
+  falling.
+  Fix: the model starts both times at pd falling, and every calibrating case of the logic bench
+  checks that it powers up once and releases 635 cycles after POWERUP began.

@@ -346,7 +346,7 @@ module pll_ctrl (
       endcase
     end
 
-  // The detector reset is released on the falling edge after RELEASE, half a period from any rising edge
+  // The detector reset is released on the falling edge after RELEASE, away from rising edges
   always_ff @(negedge ref_clk or negedge reset_n)
     if (!reset_n)
       pfd_rst <= 1'b1;
@@ -562,7 +562,7 @@ module pll_ctrl (
   assign numerator_scaled = scale_down ? numerator >> 5 : numerator;
   assign partial          = {remainder, dividend_low[11:10]};
 
-  // Scan pipeline: icp estimate, product, errors, then the choice
+  // Code scan in four stages
   logic [3:0]  scan_step;
   logic [2:0]  scan_code, estimate_code, product_code, error_code;
   logic [6:0]  estimate, product_estimate, error_estimate;
