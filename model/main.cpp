@@ -82,6 +82,7 @@ int step_response(const Params& params, const std::map<std::string, double>& opt
     codes.icp = static_cast<int>(options.at("--icp"));
     loop.hold(codes);
     loop.run(10e-6);
+    loop.run_until(loop.reference_edge(loop.reference_edges()) - 0.5 * loop.ref_period());
     double static_error = loop.phase_error();
 
     // step on the next reference edge

@@ -1,0 +1,135 @@
+// Event-driven loop: known answers
+#include "figures.h"
+#include "linear.h"
+#include "loop.h"
+#include "test_check.h"
+
+using namespace pll;
+
+namespace {
+
+Params tt() { return load_params("tests/cases/model_params_tt.txt", Mode::figures); }
+
+}
+
+int main() {
+    const Codes codes{16, 8, 2, 10, true};
+
+    // reference phase step: the error jumps by minus the step and returns to the static error
+    {
+        Loop loop(tt());
+        loop.hold(codes);
+        loop.run(10e-6);
+        loop.run_until(loop.reference_edge(loop.reference_edges()) - 0.5 * loop.ref_period());
+        double before = loop.phase_error();
+        loop.clear_comparisons();
+        loop.jump_reference(50e-12);
+        loop.run(4e-6);
+        const auto& c = loop.comparisons();
+        check::near(c.front().error(), before - 50e-12, 0.05e-12, "step reaches the detector whole");
+        check::that(c[1].error() > c[0].error(), "the loop pulls the error back");
+        check::near(c.back().error(), before, 0.5e-12, "static error again 4 us after the step");
+        check::near(before, 1.66e-12, 0.3e-12, "static error from TA offset and pump mismatch");
+    }
+
+    // the same step with the TA bypassed takes longer to come back
+    {
+        Loop fast(tt()), slow(tt());
+        Codes bypass = codes;
+        bypass.ta_en = false;
+        fast.hold(codes);
+        slow.hold(bypass);
+        for (Loop* loop : {&fast, &slow}) {
+            loop->run(10e-6);
+            loop->clear_comparisons();
+            loop->jump_reference(50e-12);
+            loop->run(0.4e-6);
+        }
+        double after_fast = std::fabs(fast.phase_error() - 1.66e-12);
+        double after_slow = std::fabs(slow.phase_error());
+        check::that(after_slow > 2 * after_fast, "TA gain speeds the loop");
+    }
+
+    // jitter transfer by modulation against the sampled linear loop, and near the continuous one
+    {
+        Loop loop(tt());
+        loop.hold(codes);
+        loop.run(10e-6);
+        LoopGain linear = loop_gain(loop.params(), 16, 8, 2, 10, loop.c1_voltage());
+        Bandwidth measured = measure_bandwidth(loop, linear);
+        double sampled = bandwidth_hz(linear);
+        double continuous = bandwidth_hz(linear, Form::continuous);
+        check::near(measured.bandwidth_hz, sampled, 0.03 * sampled, "bandwidth against sampled loop");
+        check::near(measured.bandwidth_hz, continuous, 0.15 * continuous,
+                    "bandwidth against continuous loop");
+        check::near(measured.peaking_db, peaking_db(linear), 0.1, "peaking against sampled loop");
+    }
+
+    // a quarter of the pump current narrows the loop
+    {
+        Params params = tt();
+        for (auto* currents : {&params.icp_up_a, &params.icp_dn_a})
+            for (double& current : *currents)
+                current /= 4;
+        Loop loop(params);
+        loop.hold(codes);
+        loop.run(10e-6);
+        LoopGain full = loop_gain(tt(), 16, 8, 2, 10, loop.c1_voltage());
+        LoopGain linear = loop_gain(params, 16, 8, 2, 10, loop.c1_voltage());
+        Bandwidth measured = measure_bandwidth(loop, linear);
+        check::that(measured.bandwidth_hz < 0.6 * bandwidth_hz(full), "weak pump, lower bandwidth");
+    }
+
+    // counts of a known frequency through the logic and the prescaler
+    {
+        Params params = tt();
+        for (auto& row : params.tune_hz)
+            for (size_t i = 0; i < row.size(); ++i)
+                row[i] = 700e6 + 250e6 * (params.tune_v[i] - params.tune_v.front());
+        Loop loop(params);
+        Calibration cal = calibrate(loop, 16);
+        double window = 128 / params.fref_hz;
+        double counts[] = {cal.count_low, cal.count_mid, cal.count_high};
+        double volts[] = {params.vlo_v, params.vmid_v, params.vhi_v};
+        for (int i = 0; i < 3; ++i)
+            check::near(counts[i], params.ring_hz(0, volts[i]) * window, 1.0,
+                        "count at preset " + std::to_string(i));
+        bool same = false;
+        for (const auto& gate : loop.gates())
+            same |= gate.preset && gate.pre_sel == 1 && gate.count == cal.count_mid &&
+                    std::fabs(gate.close_s - gate.open_s - window) < 1e-12;
+        check::that(same, "logic reads the prescaler's own count");
+    }
+
+    // calibration at each end of the ratio range
+    for (int ratio : {8, 16}) {
+        Loop loop(tt());
+        LockRun run = lock_run(loop, ratio, 40e-6);
+        double vctrl = loop.c1_voltage();
+        check::that(run.calibration.done && run.locked, "N = " + std::to_string(ratio) + " locks");
+        check::near(loop.params().ring_hz(run.calibration.band, vctrl), ratio * 50e6, 1e3,
+                    "ring at N times the reference");
+        check::that(run.lock_time_s > 10e-6 && run.lock_time_s < 20e-6,
+                    "lock time inside calibration plus acquisition");
+    }
+
+    // dead ring: back to power-up once, then cal_fail with the dead cause
+    {
+        Loop loop(tt());
+        loop.kill_ring();
+        Calibration cal = calibrate(loop, 16);
+        check::that(cal.failed && !cal.done, "dead ring fails calibration");
+        check::near(cal.fail_cause, 5, 0, "fail cause dead ring");
+    }
+
+    // a large phase jump in lock comes back through the TA's large-signal range
+    {
+        Loop loop(tt());
+        loop.hold(codes);
+        loop.run(10e-6);
+        loop.jump_reference(-4e-9);
+        loop.run(6e-6);
+        check::near(loop.phase_error(), 1.66e-12, 1e-12, "4 ns jump recovered");
+    }
+    return check::result();
+}
