@@ -272,3 +272,29 @@ Whole transistor loop too slow for CI
   Fix: the loop bench runs the two-run form, a settling run with a fitted oscillator and divider
   around the transistor detector, pump, filter and bias, and ten reference cycles of the whole
   transistor loop started in lock. The whole loop stays a make target.
+
+Loop model
+----------
+
+Ratio write lost in the reset synchroniser
+  Cause: the model wrote N on the first reference edge after ``rst_n`` rose, while the registers
+  were still held by the two-flop synchroniser, so every calibration ran at N = 16.
+  Fix: the model waits three reference cycles after ``rst_n`` before it writes a register.
+
+Continuous loop formula off by 11%
+  Cause: the half-period delay treats the detector as a hold over the whole period, but the pump
+  charge is an impulse and the C2 pole (13.7 ns) is close to the period, so the continuous form
+  gave 2.71 MHz where the event-driven loop measured 2.43 MHz at N = 16 on the test file.
+  Fix: the sampled form sums the ring's response to each charge at the following feedback edges
+  and agrees within 0.2%. It is the linear check and the loop shape for the jitter sums. The
+  continuous form is still printed.
+
+Transfer phase flipped
+  Cause: stopping the reference modulation reset its start time before the fit read it, so the
+  phase of the measured transfer came out 180 degrees off at some frequencies.
+  Fix: the start time is taken before the modulation stops.
+
+Regulator start counted from bias ready
+  Cause: the first model started the regulator's ready time when the bias was ready, while the
+  startup bench measures both from ``pd`` falling, so the ring started up to 170 ns late.
+  Fix: both times run from ``pd`` falling (and ``ldo_en`` rising).

@@ -491,7 +491,10 @@ double Loop::ta_output(double skew) const {
     double linear = params_.ta_linear_s;
     if (std::fabs(input) <= linear)
         return gain * input;
-    return std::copysign(gain * linear + params_.ta_large_slope * (std::fabs(input) - linear), input);
+
+    // Beyond its linear range the TA is held to its least measured output/input ratio, so a
+    // TA that saturates gives the slow pull-in it would give in silicon.
+    return std::copysign(std::max(gain * linear, params_.ta_large_slope * std::fabs(input)), input);
 }
 
 void Loop::detector_edge(bool reference) {

@@ -122,6 +122,25 @@ int main() {
         check::near(cal.fail_cause, 5, 0, "fail cause dead ring");
     }
 
+    // a TA that saturates beyond its linear range pulls in slower than one that keeps its gain
+    {
+        double remaining[2];
+        for (int i = 0; i < 2; ++i) {
+            Params params = tt();
+            params.ta_large_slope = i == 0 ? 1.0 : params.ta_gain.at(2);
+            Loop loop(params);
+            loop.hold(codes);
+            loop.run(10e-6);
+            loop.run_until(loop.reference_edge(loop.reference_edges()) - 0.5 * loop.ref_period());
+            loop.clear_comparisons();
+            loop.jump_reference(-2e-9);
+            loop.run_cycles(10);
+            remaining[i] = loop.comparisons().at(8).error();
+        }
+        check::that(remaining[0] > 1.5 * remaining[1] && remaining[1] > 0,
+                    "saturating TA pulls in slower");
+    }
+
     // a large phase jump in lock comes back through the TA's large-signal range
     {
         Loop loop(tt());
