@@ -4,6 +4,7 @@
 #include "loop.h"
 #include "params.h"
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
@@ -22,8 +23,9 @@ void usage(FILE* out) {
                  "       pllmodel PARAMS --step-ps PS --ratio N --band B --ta-gain G --icp C "
                  "--step-out FILE\n\n"
                  "With PARAMS alone the model prints lock time, bandwidth and peaking at every N,\n"
-                 "random jitter (an estimate, from block noise and the ring's phase noise, each\n"
-                 "shaped by the linear loop, with a table of sources) and deterministic jitter.\n"
+                 "deterministic jitter, and random jitter. Random jitter (rj_800_ps and every\n"
+                 "rj_src_* line) is an estimate from block .noise and the ring's phase noise, each\n"
+                 "source shaped by the sampled linear loop.\n"
                  "--trim-only runs the calibration alone and prints codes and counts.\n"
                  "--step-ps holds the codes, starts in lock, delays the reference by PS and\n"
                  "writes 'time_s error_s' at every comparison from the step on.\n");
@@ -246,9 +248,17 @@ int main(int argc, char** argv) {
             return 2;
         }
     }
-    if (options.count("--ratio") && (options["--ratio"] < 8 || options["--ratio"] > 16)) {
-        std::fprintf(stderr, "pllmodel: --ratio must be 8 to 16\n");
-        return 2;
+    const std::map<std::string, std::pair<int, int>> ranges = {
+        {"--ratio", {8, 16}}, {"--band", {0, 31}}, {"--ta-gain", {0, 7}}, {"--icp", {1, 15}}};
+    for (const auto& [option, range] : ranges) {
+        if (!options.count(option))
+            continue;
+        double value = options[option];
+        if (value != std::floor(value) || value < range.first || value > range.second) {
+            std::fprintf(stderr, "pllmodel: %s must be a whole number from %d to %d\n",
+                         option.c_str(), range.first, range.second);
+            return 2;
+        }
     }
 
     try {
