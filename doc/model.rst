@@ -196,9 +196,9 @@ beside it are the inputs that must be refused.
 Library
 -------
 
-The logic bench links ``build/model/libpllmodel.a`` and includes ``model/loop.h`` and
-``model/figures.h`` (with ``-Imodel -isystem build/model/logic`` and Verilator's include
-directories, and ``-pthread``).
+The logic bench includes ``model/loop.h`` and ``model/figures.h`` and links
+``build/model/libpllmodel.a`` with ``-pthread``. The headers need no Verilator include, so
+``-std=c++17 -Imodel`` is enough to compile against them.
 
 .. list-table::
    :header-rows: 1

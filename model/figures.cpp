@@ -201,6 +201,22 @@ Bandwidth measure_bandwidth(Loop& loop, const LoopGain& linear) {
     return result;
 }
 
+StepResponse step_response(Loop& loop, const Codes& codes, double step_s, double settle_s,
+                           double record_s) {
+    StepResponse response;
+    loop.hold(codes);
+    loop.run(settle_s);
+
+    // stop between edges so that no comparison straddles the step
+    loop.run_until(loop.reference_edge(loop.reference_edges()) - 0.5 * loop.ref_period());
+    response.static_error_s = loop.phase_error();
+    loop.clear_comparisons();
+    loop.jump_reference(step_s);
+    loop.run(record_s);
+    response.comparisons = loop.comparisons();
+    return response;
+}
+
 Pick largest(const std::vector<double>& values) {
     if (values.empty())
         throw std::runtime_error("largest of nothing");

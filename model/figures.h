@@ -68,6 +68,15 @@ struct Bandwidth {
 // -3 dB frequency and peaking by reference modulation, started near the linear figures
 Bandwidth measure_bandwidth(Loop& loop, const LoopGain& linear);
 
+struct StepResponse {
+    double static_error_s = 0;
+    std::vector<Comparison> comparisons; // from the first stepped reference edge on
+};
+
+// Holds the codes, settles in lock, then delays the reference by step_s
+StepResponse step_response(Loop& loop, const Codes& codes, double step_s, double settle_s,
+                           double record_s);
+
 struct Pick {
     double value;
     size_t index;

@@ -64,7 +64,7 @@ void require_calibrated(const Calibration& cal) {
                                              : std::string(" did not finish")));
 }
 
-int trim_only(const Params& params, int ratio) {
+int run_trim(const Params& params, int ratio) {
     Loop loop(params);
     Calibration cal = calibrate(loop, ratio);
     print_calibration(cal);
@@ -74,7 +74,7 @@ int trim_only(const Params& params, int ratio) {
     return 0;
 }
 
-int step_response(const Params& params, const std::map<std::string, double>& options,
+int run_step(const Params& params, const std::map<std::string, double>& options,
                   const std::string& out_path) {
     Loop loop(params);
     Codes codes;
@@ -82,20 +82,13 @@ int step_response(const Params& params, const std::map<std::string, double>& opt
     codes.band = static_cast<int>(options.at("--band"));
     codes.ta_gain = static_cast<int>(options.at("--ta-gain"));
     codes.icp = static_cast<int>(options.at("--icp"));
-    loop.hold(codes);
-    loop.run(10e-6);
-    loop.run_until(loop.reference_edge(loop.reference_edges()) - 0.5 * loop.ref_period());
-    double static_error = loop.phase_error();
-
-    // step on the next reference edge
-    loop.clear_comparisons();
-    loop.jump_reference(options.at("--step-ps") * 1e-12);
-    loop.run(4e-6);
+    StepResponse response =
+        step_response(loop, codes, options.at("--step-ps") * 1e-12, 10e-6, 4e-6);
 
     std::ofstream out(out_path);
     if (!out)
         throw std::runtime_error("cannot write " + out_path);
-    const auto& comparisons = loop.comparisons();
+    const auto& comparisons = response.comparisons;
     double start = comparisons.front().ref_s;
     char line[64];
     for (const auto& c : comparisons) {
@@ -108,7 +101,7 @@ int step_response(const Params& params, const std::map<std::string, double>& opt
     double final_error = 0;
     double settle = settling_time(comparisons, start, 1e-12, 0.5e-6, &final_error);
     print("step_ps", options.at("--step-ps"));
-    print("static_error_ps", static_error * 1e12);
+    print("static_error_ps", response.static_error_s * 1e12);
     print("first_error_ps", comparisons.front().error() * 1e12);
     print("final_error_ps", final_error * 1e12);
     print("settle_1ps_us", settle * 1e6);
@@ -119,7 +112,7 @@ int step_response(const Params& params, const std::map<std::string, double>& opt
     return 0;
 }
 
-int figures(const Params& params) {
+int run_figures(const Params& params) {
     std::vector<double> lock_times, bandwidths, peakings, linear_bandwidths, linear_peakings;
     std::vector<double> continuous_bandwidths;
     std::map<int, LoopGain> gains;
@@ -265,10 +258,10 @@ int main(int argc, char** argv) {
         Mode mode = trim ? Mode::trim : step ? Mode::step : Mode::figures;
         Params params = load_params(params_path, mode);
         if (trim)
-            return trim_only(params, static_cast<int>(options["--ratio"]));
+            return run_trim(params, static_cast<int>(options["--ratio"]));
         if (step)
-            return step_response(params, options, step_out);
-        return figures(params);
+            return run_step(params, options, step_out);
+        return run_figures(params);
     } catch (const ParamError& error) {
         std::fprintf(stderr, "pllmodel: %s\n", error.what());
         return 3;

@@ -18,18 +18,14 @@ int main() {
     // reference phase step: the error jumps by minus the step and returns to the static error
     {
         Loop loop(tt());
-        loop.hold(codes);
-        loop.run(10e-6);
-        loop.run_until(loop.reference_edge(loop.reference_edges()) - 0.5 * loop.ref_period());
-        double before = loop.phase_error();
-        loop.clear_comparisons();
-        loop.jump_reference(50e-12);
-        loop.run(4e-6);
-        const auto& c = loop.comparisons();
+        StepResponse response = step_response(loop, codes, 50e-12, 10e-6, 4e-6);
+        const auto& c = response.comparisons;
+        double before = response.static_error_s;
         check::near(c.front().error(), before - 50e-12, 0.05e-12, "step reaches the detector whole");
         check::that(c[1].error() > c[0].error(), "the loop pulls the error back");
         check::near(c.back().error(), before, 0.5e-12, "static error again 4 us after the step");
         check::near(before, 1.66e-12, 0.3e-12, "static error from TA offset and pump mismatch");
+        check::that(c.size() == 200, "a comparison at every reference edge for 4 us");
     }
 
     // the same step with the TA bypassed takes longer to come back
