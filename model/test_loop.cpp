@@ -76,20 +76,19 @@ int main() {
         check::that(measured.bandwidth_hz < 0.6 * bandwidth_hz(full), "weak pump, lower bandwidth");
     }
 
-    // counts of a known frequency through the logic and the prescaler
+    // counts of a known frequency through the logic and the prescaler: every preset gives a
+    // whole number of ring cycles in 128 reference cycles, so the count is exact
     {
         Params params = tt();
         for (auto& row : params.tune_hz)
             for (size_t i = 0; i < row.size(); ++i)
-                row[i] = 700e6 + 250e6 * (params.tune_v[i] - params.tune_v.front());
+                row[i] = 700.390625e6 + 250e6 * (params.tune_v[i] - params.tune_v.front());
         Loop loop(params);
         Calibration cal = calibrate(loop, 16);
         double window = 128 / params.fref_hz;
-        double counts[] = {cal.count_low, cal.count_mid, cal.count_high};
-        double volts[] = {params.vlo_v, params.vmid_v, params.vhi_v};
-        for (int i = 0; i < 3; ++i)
-            check::near(counts[i], params.ring_hz(0, volts[i]) * window, 1.0,
-                        "count at preset " + std::to_string(i));
+        check::near(cal.count_low, 1793, 0, "count at vlo");
+        check::near(cal.count_mid, 2049, 0, "count at vmid");
+        check::near(cal.count_high, 2305, 0, "count at vhi");
         bool same = false;
         for (const auto& gate : loop.gates())
             same |= gate.preset && gate.pre_sel == 1 && gate.count == cal.count_mid &&
