@@ -76,6 +76,7 @@ model: $(MODEL_BUILD)/pllmodel
 
 $(MODEL_BUILD)/logic/Vpll_ctrl__ALL.a: $(MODEL_RTL)
 	rm -rf $(MODEL_BUILD)/logic
+	mkdir -p $(MODEL_BUILD)/logic
 	$(VERILATOR) --cc --build -j 1 -O3 --top-module pll_ctrl -Mdir $(MODEL_BUILD)/logic $(MODEL_RTL)
 
 $(MODEL_BUILD)/%.o: model/%.cpp model/*.h $(MODEL_BUILD)/logic/Vpll_ctrl__ALL.a
