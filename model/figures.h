@@ -41,7 +41,7 @@ struct Calibration {
 Calibration calibrate(Loop& loop, int ratio, int max_cycles = 3000);
 
 // Time from start_s until every later error stays within tolerance_s of the final error,
-// which is the mean over the last settle_window_s; negative if the run never settles
+// which is the mean over the last final_window_s; negative if the run never settles
 double settling_time(const std::vector<Comparison>& comparisons, double start_s,
                      double tolerance_s, double final_window_s, double* final_error_s);
 
