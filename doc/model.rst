@@ -107,6 +107,8 @@ With the parameter file alone, ``pllmodel`` calibrates and locks the loop at eve
        (settled gain plus the fast part with ``ring_kvreg_tau_s``) are shaped by 1 − H, the
        reference buffer and divider delays by H, and the phase buffer delay enters directly. The
        table of rejection carries no phase, so the four terms are added in magnitude.
+       ``dj_event_n16_pp_ps`` checks it in the time domain at N = 16, with the sine on vdd in the
+       event-driven loop and the regulator's phase taken as zero, so it comes out lower.
    * - ``trim_*_nN``, ``count_*_nN``
      - Band, TA gain and pump codes, and the counts at vlo, vmid and vhi read from the
        registers, at N = 8, 12 and 16.
@@ -225,6 +227,8 @@ The logic bench includes ``model/loop.h`` and ``model/figures.h`` and links
      - delays of the count gate's opening and closing edges
    * - ``loop.jump_reference(s)``, ``loop.modulate_reference(a, f)``
      - move every later reference edge, or modulate their phase
+   * - ``loop.set_supply_ripple(v, f)``
+     - a sine on vdd through the regulator and ring and the reference and divider delays
    * - ``loop.hold(codes)``
      - fixed codes in place of the logic, loop placed in lock
    * - ``calibrate(loop, N)``, ``lock_run(loop, N, s)``
@@ -260,7 +264,7 @@ hand-written test input, not from a corner's benches. The run took 0.9 CPU-secon
      -
      -
    * - deterministic jitter, 20 mV on vdd
-     - 21.0 ps pp at 1 MHz
+     - 21.0 ps pp at 1 MHz (12.6 in the time domain)
      -
      -
 

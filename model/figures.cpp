@@ -201,6 +201,29 @@ Bandwidth measure_bandwidth(Loop& loop, const LoopGain& linear) {
     return result;
 }
 
+double measure_supply_jitter(Loop& loop, double freq_hz, double amplitude_v, double settle_s,
+                             double window_s) {
+    loop.set_supply_ripple(amplitude_v, freq_hz);
+    loop.run(settle_s);
+
+    // output edge deviation from an ideal clock at N times the reference
+    const double step = 1e-9;
+    double carrier = loop.control().ndiv * loop.params().fref_hz;
+    double start = loop.time(), phase = loop.ring_phase();
+    int samples = static_cast<int>(std::ceil(window_s * freq_hz) / freq_hz / step);
+    std::vector<double> times, deviations;
+    for (int k = 0; k <= samples; ++k) {
+        double t = start + k * step;
+        loop.run_until(t);
+        times.push_back(t);
+        deviations.push_back(t - start - (loop.ring_phase() - phase) / carrier +
+                             loop.params().phbuf_delay_per_v * loop.supply(t));
+    }
+    loop.set_supply_ripple(0, 0);
+    auto fit = fit_sine(times, deviations, 2 * pi * freq_hz);
+    return 2 * std::hypot(fit[2], fit[3]);
+}
+
 StepResponse step_response(Loop& loop, const Codes& codes, double step_s, double settle_s,
                            double record_s) {
     StepResponse response;

@@ -68,6 +68,11 @@ struct Bandwidth {
 // -3 dB frequency and peaking by reference modulation, started near the linear figures
 Bandwidth measure_bandwidth(Loop& loop, const LoopGain& linear);
 
+// Output peak-to-peak jitter for a sine on vdd, from the ring's phase on a 1 ns grid plus the
+// phase buffer delay, loop in lock
+double measure_supply_jitter(Loop& loop, double freq_hz, double amplitude_v, double settle_s,
+                             double window_s);
+
 struct StepResponse {
     double static_error_s = 0;
     std::vector<Comparison> comparisons; // from the first stepped reference edge on

@@ -276,12 +276,31 @@ double Loop::reference_deviation(double nominal_s) const {
 
 double Loop::reference_edge(long index) const {
     double nominal = index * ref_period();
-    return nominal + reference_deviation(nominal);
+    return nominal + reference_deviation(nominal) + params_.refbuf_delay_per_v * supply(nominal);
 }
 
 double Loop::falling_edge(long index) const {
     double nominal = (index + 0.5) * ref_period();
-    return nominal + reference_deviation(nominal);
+    return nominal + reference_deviation(nominal) + params_.refbuf_delay_per_v * supply(nominal);
+}
+
+// supply
+
+void Loop::set_supply_ripple(double amplitude_v, double freq_hz) {
+    ripple_v_ = amplitude_v;
+    ripple_hz_ = freq_hz;
+    if (amplitude_v == 0)
+        return;
+    std::complex<double> s(0, 2 * pi * freq_hz);
+    double tau = params_.ring_kvreg_tau_s;
+    std::complex<double> sensitivity =
+        params_.ring_kvreg_per_v +
+        (params_.ring_kvreg_fast_per_v - params_.ring_kvreg_per_v) * s * tau / (1.0 + s * tau);
+    ripple_ring_per_v_ = params_.ldo_rejection(freq_hz) * sensitivity;
+}
+
+double Loop::supply(double time_s) const {
+    return ripple_v_ == 0 ? 0.0 : ripple_v_ * std::sin(2 * pi * ripple_hz_ * time_s);
 }
 
 // filter and ring
@@ -332,14 +351,18 @@ double Loop::vctrl_after(double dt) const {
     return vc;
 }
 
-double Loop::frequency_at(double vctrl) const {
+double Loop::frequency_at(double vctrl, double time_s) const {
     if (dead_)
         return 0;
-    return ring_scale_ * params_.ring_hz(effective().band, vctrl);
+    double f = ring_scale_ * params_.ring_hz(effective().band, vctrl);
+    if (ripple_v_ == 0)
+        return f;
+    std::complex<double> phasor = std::polar(ripple_v_, 2 * pi * ripple_hz_ * time_s - pi / 2);
+    return f * (1 + std::real(ripple_ring_per_v_ * phasor));
 }
 
 double Loop::ring_hz() const {
-    return ring_running() ? frequency_at(vc_) : 0.0;
+    return ring_running() ? frequency_at(vc_, t_) : 0.0;
 }
 
 double Loop::phase_after(double dt) const {
@@ -353,9 +376,10 @@ double Loop::phase_after(double dt) const {
     double cycles = 0;
     for (int i = 0; i < steps; ++i) {
         double middle = (i + 0.5) * h;
-        cycles += 5.0 / 9 * frequency_at(vctrl_after(middle - node * h / 2)) +
-                  8.0 / 9 * frequency_at(vctrl_after(middle)) +
-                  5.0 / 9 * frequency_at(vctrl_after(middle + node * h / 2));
+        double early = middle - node * h / 2, late = middle + node * h / 2;
+        cycles += 5.0 / 9 * frequency_at(vctrl_after(early), t_ + early) +
+                  8.0 / 9 * frequency_at(vctrl_after(middle), t_ + middle) +
+                  5.0 / 9 * frequency_at(vctrl_after(late), t_ + late);
     }
     return cycles * h / 2;
 }
@@ -363,14 +387,14 @@ double Loop::phase_after(double dt) const {
 double Loop::crossing(double cycles, double limit) const {
     double low = 0;
     double high = limit;
-    double f = frequency_at(vc_);
+    double f = frequency_at(vc_, t_);
     double s = f > 0 ? std::min(cycles / f, limit) : 0.5 * limit;
     for (int i = 0; i < 60 && high - low > 1e-17; ++i) {
         double error = phase_after(s) - cycles;
         if (std::fabs(error) < 1e-12)
             break;
         (error < 0 ? low : high) = s;
-        double slope = frequency_at(vctrl_after(s));
+        double slope = frequency_at(vctrl_after(s), t_ + s);
         double next = slope > 0 ? s - error / slope : -1;
         s = next > low && next < high ? next : 0.5 * (low + high);
     }
@@ -456,7 +480,7 @@ void Loop::run_cycles(int cycles) { run_until(reference_edge(ref_index_ + cycles
 
 void Loop::ring_edge() {
     if (div_running_ && phi_ >= fb_phi_) {
-        fb_arrivals_.push_back(t_ + params_.div_delay_s);
+        fb_arrivals_.push_back(t_ + params_.div_delay_s + params_.div_delay_per_v * supply(t_));
         fb_phi_ += effective().ndiv;
     }
     if (counting_ && prescaler_count() % 4 == 0)

@@ -3,6 +3,7 @@
 
 #include "params.h"
 
+#include <complex>
 #include <deque>
 #include <limits>
 #include <memory>
@@ -95,6 +96,11 @@ public:
     double reference_deviation(double nominal_s) const;
     double modulation_start() const { return mod_start_; }
 
+    // Sine of peak amplitude_v on vdd: through the regulator and the ring's vreg sensitivity,
+    // and through the reference buffer and divider delays. The regulator's phase is taken as 0.
+    void set_supply_ripple(double amplitude_v, double freq_hz);
+    double supply(double time_s) const;
+
     // observation
     double phase_error() const;
     const std::vector<Comparison>& comparisons() const { return comparisons_; }
@@ -120,7 +126,7 @@ private:
     Drive drive() const;
     double vctrl_after(double dt) const;
     void network_after(double dt, double& vc, double& v1) const;
-    double frequency_at(double vctrl) const;
+    double frequency_at(double vctrl, double time_s) const;
     double phase_after(double dt) const;
     double crossing(double cycles, double limit) const;
     void advance(double dt);
@@ -167,6 +173,11 @@ private:
     double mod_amplitude_ = 0;
     double mod_freq_ = 0;
     double mod_start_ = 0;
+
+    // supply ripple
+    double ripple_v_ = 0;
+    double ripple_hz_ = 0;
+    std::complex<double> ripple_ring_per_v_;
 
     // divider
     bool div_running_ = false;

@@ -115,6 +115,8 @@ int run_step(const Params& params, const std::map<std::string, double>& options,
 int run_figures(const Params& params) {
     std::vector<double> lock_times, bandwidths, peakings, linear_bandwidths, linear_peakings;
     std::vector<double> continuous_bandwidths;
+    const double sweep_mhz[] = {1, 2, 3, 5, 7, 10, 14, 20};
+    std::vector<double> event_ripple;
     std::map<int, LoopGain> gains;
 
     for (int ratio = 8; ratio <= 16; ++ratio) {
@@ -147,6 +149,11 @@ int run_figures(const Params& params) {
         print("bw_continuous" + n + "_mhz", continuous_bandwidths.back() * 1e-6);
         print("peaking" + n + "_db", measured.peaking_db);
         print("peaking_linear" + n + "_db", linear_peakings.back());
+
+        // time-domain check of the supply path, regulator phase taken as zero
+        if (ratio == 16)
+            for (double f : sweep_mhz)
+                event_ripple.push_back(measure_supply_jitter(loop, f * 1e6, 20e-3, 5e-6, 2e-6));
     }
 
     // random jitter at 800 MHz, an estimate
@@ -157,8 +164,7 @@ int run_figures(const Params& params) {
         print("rj_src_" + term.name + "_ps", term.rms_s * 1e12);
     }
 
-    // deterministic jitter, worst frequency and N
-    const double sweep_mhz[] = {1, 2, 3, 5, 7, 10, 14, 20};
+    // deterministic jitter, worst frequency and N, the four paths added in magnitude
     std::vector<double> ripple;
     for (double f : sweep_mhz) {
         std::vector<double> over_ratio;
@@ -179,6 +185,7 @@ int run_figures(const Params& params) {
     print("rj_800_ps", std::sqrt(total) * 1e12);
     print("dj_pp_ps", dj.value * 1e12);
     print("dj_worst_mhz", sweep_mhz[dj.index]);
+    print("dj_event_n16_pp_ps", largest(event_ripple).value * 1e12);
     print("peaking_db", largest(peakings).value);
     print("peaking_linear_db", largest(linear_peakings).value);
     return 0;

@@ -145,5 +145,33 @@ int main() {
         loop.run(6e-6);
         check::near(loop.phase_error(), 1.66e-12, 1e-12, "4 ns jump recovered");
     }
+    // supply ripple in the event-driven loop against the linear sum, one path at a time
+    {
+        const char* names[] = {"ring", "reference buffer", "divider", "phase buffer"};
+        for (int path = 0; path < 4; ++path) {
+            Params params = tt();
+            if (path != 0)
+                params.ring_kvreg_per_v = params.ring_kvreg_fast_per_v = 0;
+            if (path != 1)
+                params.refbuf_delay_per_v = 0;
+            if (path != 2)
+                params.div_delay_per_v = 0;
+            if (path != 3)
+                params.phbuf_delay_per_v = 0;
+            for (double f : {1e6, 7e6}) {
+                if (path > 0 && path < 3 && f > 5e6)
+                    continue;
+                Loop loop(params);
+                loop.hold(codes);
+                loop.run(5e-6);
+                LoopGain linear = loop_gain(params, 16, 8, 2, 10, loop.c1_voltage());
+                double expected = supply_jitter_pp(params, linear, f, 0.02);
+                check::near(measure_supply_jitter(loop, f, 0.02, 5e-6, 2e-6), expected,
+                            0.05 * expected,
+                            std::string(names[path]) + " path at " + std::to_string(int(f / 1e6)) +
+                                " MHz");
+            }
+        }
+    }
     return check::result();
 }
