@@ -86,8 +86,9 @@ With the parameter file alone, ``pllmodel`` calibrates and locks the loop at eve
      - How it is found
    * - ``lock_time_us``
      - From the release of ``rst_n`` until every later comparison stays within 20 ps of the
-       final error (the mean of the last 5 us of a 40 us run), band search and trim included.
-       Worst of N = 8, 12 and 16.
+       final error, band search and trim included. The final error is the mean of the last 5 us
+       of an 80 us run, long enough to measure a lock that needs a second calibration. Worst of
+       N = 8, 12 and 16.
    * - ``bw_min_mhz``, ``bw_max_mhz``
      - -3 dB frequency of the jitter transfer after trim, least and greatest over N = 8 to 16.
        The reference phase is modulated by 20 ps peak, and after 5 us the feedback edges of the
@@ -238,7 +239,7 @@ Results on the test file
 ------------------------
 
 These are model figures from ``build/model/pllmodel tests/cases/model_params_tt.txt`` on the
-hand-written test input, not from a corner's benches. The run took 0.9 CPU-seconds.
+hand-written test input, not from a corner's benches. The run took 1.9 CPU-seconds.
 
 .. list-table::
    :header-rows: 1

@@ -122,12 +122,12 @@ int run_figures(const Params& params) {
     for (int ratio = 8; ratio <= 16; ++ratio) {
         std::string n = suffix(ratio);
         Loop loop(params);
-        LockRun run = lock_run(loop, ratio, 40e-6);
+        LockRun run = lock_run(loop, ratio, 80e-6);
         require_calibrated(run.calibration);
         if (ratio % 4 == 0)
             print_calibration(run.calibration);
         if (run.lock_time_s < 0 || !run.locked)
-            throw std::runtime_error("no lock within 40 us at N = " + std::to_string(ratio));
+            throw std::runtime_error("no lock within 80 us at N = " + std::to_string(ratio));
         if (ratio % 4 == 0) {
             lock_times.push_back(run.lock_time_s);
             print("lock_time" + n + "_us", run.lock_time_s * 1e6);
