@@ -2,7 +2,7 @@ Loop model
 ==========
 
 The loop model is an event-driven C++ simulator of the strobe PLL built around the Verilated
-``pll_ctrl``. It runs the whole calibration and the locked loop in about a second, so we use it
+``pll_ctrl``. It runs a calibration and the locked loop in a fraction of a second, so we use it
 for cold start, lock time, bandwidth, jitter and the phase step that the loop bench compares with
 the transistor loop. Every block enters through figures that the block benches measure at the
 corner, read from a plain parameter file. Nothing in ``model/`` holds a constant of a block.
