@@ -47,7 +47,7 @@ clean:
 	rm -rf build
 
 # control logic: lint and synthesis, Icarus reset test, logic bench
-RTL = rtl/pll_ctrl.sv rtl/pll_ctrl_count.sv rtl/pll_ctrl_trim.sv
+RTL = rtl/pll_ctrl.sv
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: rtl reset-test logic-bench
@@ -59,6 +59,15 @@ rtl: $(RTL)
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY); \
 	  write_verilog -noattr build/rtl/pll_ctrl.v"
 	grep "Chip area" build/rtl/synth.log
+
+reset-test: $(RTL) tb/reset_tb.sv
+	mkdir -p build/reset
+	iverilog -g2012 -o build/reset/reset_tb tb/reset_tb.sv $(RTL)
+	vvp -n build/reset/reset_tb | tee build/reset/reset.log
+	grep -q "^reset_unknown_outputs = [0-9]" build/reset/reset.log
+
+logic-bench: $(RTL) tb/logic_bench.cpp
+	sh benches/logic.sh
 
 # loop model: Verilated pll_ctrl, library, pllmodel and its tests
 VERILATOR ?= verilator
