@@ -41,7 +41,7 @@ struct Calibration {
 Calibration calibrate(Loop& loop, int ratio, int max_cycles = 3000);
 
 // Time from start_s until every later error stays within tolerance_s of the final error,
-// which is the mean over the last settle_window_s; negative if the run never settles
+// which is the mean over the last final_window_s; negative if the run never settles
 double settling_time(const std::vector<Comparison>& comparisons, double start_s,
                      double tolerance_s, double final_window_s, double* final_error_s);
 
@@ -67,6 +67,20 @@ struct Bandwidth {
 
 // -3 dB frequency and peaking by reference modulation, started near the linear figures
 Bandwidth measure_bandwidth(Loop& loop, const LoopGain& linear);
+
+// Output peak-to-peak jitter for a sine on vdd, from the ring's phase on a 1 ns grid plus the
+// phase buffer delay, loop in lock
+double measure_supply_jitter(Loop& loop, double freq_hz, double amplitude_v, double settle_s,
+                             double window_s);
+
+struct StepResponse {
+    double static_error_s = 0;
+    std::vector<Comparison> comparisons; // from the first stepped reference edge on
+};
+
+// Holds the codes, settles in lock, then delays the reference by step_s
+StepResponse step_response(Loop& loop, const Codes& codes, double step_s, double settle_s,
+                           double record_s);
 
 struct Pick {
     double value;

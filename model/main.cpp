@@ -4,6 +4,7 @@
 #include "loop.h"
 #include "params.h"
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
@@ -22,8 +23,9 @@ void usage(FILE* out) {
                  "       pllmodel PARAMS --step-ps PS --ratio N --band B --ta-gain G --icp C "
                  "--step-out FILE\n\n"
                  "With PARAMS alone the model prints lock time, bandwidth and peaking at every N,\n"
-                 "random jitter (an estimate, from block noise and the ring's phase noise, each\n"
-                 "shaped by the linear loop, with a table of sources) and deterministic jitter.\n"
+                 "deterministic jitter, and random jitter. Random jitter (rj_800_ps and every\n"
+                 "rj_src_* line) is an estimate from block .noise and the ring's phase noise, each\n"
+                 "source shaped by the sampled linear loop.\n"
                  "--trim-only runs the calibration alone and prints codes and counts.\n"
                  "--step-ps holds the codes, starts in lock, delays the reference by PS and\n"
                  "writes 'time_s error_s' at every comparison from the step on.\n");
@@ -62,7 +64,7 @@ void require_calibrated(const Calibration& cal) {
                                              : std::string(" did not finish")));
 }
 
-int trim_only(const Params& params, int ratio) {
+int run_trim(const Params& params, int ratio) {
     Loop loop(params);
     Calibration cal = calibrate(loop, ratio);
     print_calibration(cal);
@@ -72,7 +74,7 @@ int trim_only(const Params& params, int ratio) {
     return 0;
 }
 
-int step_response(const Params& params, const std::map<std::string, double>& options,
+int run_step(const Params& params, const std::map<std::string, double>& options,
                   const std::string& out_path) {
     Loop loop(params);
     Codes codes;
@@ -80,19 +82,13 @@ int step_response(const Params& params, const std::map<std::string, double>& opt
     codes.band = static_cast<int>(options.at("--band"));
     codes.ta_gain = static_cast<int>(options.at("--ta-gain"));
     codes.icp = static_cast<int>(options.at("--icp"));
-    loop.hold(codes);
-    loop.run(10e-6);
-    double static_error = loop.phase_error();
-
-    // step on the next reference edge
-    loop.clear_comparisons();
-    loop.jump_reference(options.at("--step-ps") * 1e-12);
-    loop.run(4e-6);
+    StepResponse response =
+        step_response(loop, codes, options.at("--step-ps") * 1e-12, 10e-6, 4e-6);
 
     std::ofstream out(out_path);
     if (!out)
         throw std::runtime_error("cannot write " + out_path);
-    const auto& comparisons = loop.comparisons();
+    const auto& comparisons = response.comparisons;
     double start = comparisons.front().ref_s;
     char line[64];
     for (const auto& c : comparisons) {
@@ -105,7 +101,7 @@ int step_response(const Params& params, const std::map<std::string, double>& opt
     double final_error = 0;
     double settle = settling_time(comparisons, start, 1e-12, 0.5e-6, &final_error);
     print("step_ps", options.at("--step-ps"));
-    print("static_error_ps", static_error * 1e12);
+    print("static_error_ps", response.static_error_s * 1e12);
     print("first_error_ps", comparisons.front().error() * 1e12);
     print("final_error_ps", final_error * 1e12);
     print("settle_1ps_us", settle * 1e6);
@@ -116,20 +112,22 @@ int step_response(const Params& params, const std::map<std::string, double>& opt
     return 0;
 }
 
-int figures(const Params& params) {
+int run_figures(const Params& params) {
     std::vector<double> lock_times, bandwidths, peakings, linear_bandwidths, linear_peakings;
     std::vector<double> continuous_bandwidths;
+    const double sweep_mhz[] = {1, 2, 3, 5, 7, 10, 14, 20};
+    std::vector<double> event_ripple;
     std::map<int, LoopGain> gains;
 
     for (int ratio = 8; ratio <= 16; ++ratio) {
         std::string n = suffix(ratio);
         Loop loop(params);
-        LockRun run = lock_run(loop, ratio, 40e-6);
+        LockRun run = lock_run(loop, ratio, 80e-6);
         require_calibrated(run.calibration);
         if (ratio % 4 == 0)
             print_calibration(run.calibration);
         if (run.lock_time_s < 0 || !run.locked)
-            throw std::runtime_error("no lock within 40 us at N = " + std::to_string(ratio));
+            throw std::runtime_error("no lock within 80 us at N = " + std::to_string(ratio));
         if (ratio % 4 == 0) {
             lock_times.push_back(run.lock_time_s);
             print("lock_time" + n + "_us", run.lock_time_s * 1e6);
@@ -151,6 +149,11 @@ int figures(const Params& params) {
         print("bw_continuous" + n + "_mhz", continuous_bandwidths.back() * 1e-6);
         print("peaking" + n + "_db", measured.peaking_db);
         print("peaking_linear" + n + "_db", linear_peakings.back());
+
+        // time-domain check of the supply path, regulator phase taken as zero
+        if (ratio == 16)
+            for (double f : sweep_mhz)
+                event_ripple.push_back(measure_supply_jitter(loop, f * 1e6, 20e-3, 5e-6, 2e-6));
     }
 
     // random jitter at 800 MHz, an estimate
@@ -161,8 +164,7 @@ int figures(const Params& params) {
         print("rj_src_" + term.name + "_ps", term.rms_s * 1e12);
     }
 
-    // deterministic jitter, worst frequency and N
-    const double sweep_mhz[] = {1, 2, 3, 5, 7, 10, 14, 20};
+    // deterministic jitter, worst frequency and N, the four paths added in magnitude
     std::vector<double> ripple;
     for (double f : sweep_mhz) {
         std::vector<double> over_ratio;
@@ -183,6 +185,7 @@ int figures(const Params& params) {
     print("rj_800_ps", std::sqrt(total) * 1e12);
     print("dj_pp_ps", dj.value * 1e12);
     print("dj_worst_mhz", sweep_mhz[dj.index]);
+    print("dj_event_n16_pp_ps", largest(event_ripple).value * 1e12);
     print("peaking_db", largest(peakings).value);
     print("peaking_linear_db", largest(linear_peakings).value);
     return 0;
@@ -245,19 +248,27 @@ int main(int argc, char** argv) {
             return 2;
         }
     }
-    if (options.count("--ratio") && (options["--ratio"] < 8 || options["--ratio"] > 16)) {
-        std::fprintf(stderr, "pllmodel: --ratio must be 8 to 16\n");
-        return 2;
+    const std::map<std::string, std::pair<int, int>> ranges = {
+        {"--ratio", {8, 16}}, {"--band", {0, 31}}, {"--ta-gain", {0, 7}}, {"--icp", {1, 15}}};
+    for (const auto& [option, range] : ranges) {
+        if (!options.count(option))
+            continue;
+        double value = options[option];
+        if (value != std::floor(value) || value < range.first || value > range.second) {
+            std::fprintf(stderr, "pllmodel: %s must be a whole number from %d to %d\n",
+                         option.c_str(), range.first, range.second);
+            return 2;
+        }
     }
 
     try {
         Mode mode = trim ? Mode::trim : step ? Mode::step : Mode::figures;
         Params params = load_params(params_path, mode);
         if (trim)
-            return trim_only(params, static_cast<int>(options["--ratio"]));
+            return run_trim(params, static_cast<int>(options["--ratio"]));
         if (step)
-            return step_response(params, options, step_out);
-        return figures(params);
+            return run_step(params, options, step_out);
+        return run_figures(params);
     } catch (const ParamError& error) {
         std::fprintf(stderr, "pllmodel: %s\n", error.what());
         return 3;
