@@ -299,6 +299,7 @@ Dead-ring retry spent on every start
   falling.
   Fix: the model starts both times at pd falling, and every calibrating case of the logic bench
   checks that it powers up once and releases 635 cycles after POWERUP began.
+
 Loop model
 ----------
 
