@@ -144,12 +144,15 @@ Sequence
      - ``cal_fail`` high, filter preset at vmid, detector and divider held in reset
      - until enable is cleared
 
-A calibration therefore takes 635 cycles from the start of POWERUP to RELEASE, 12.70 us. A zero
-count in BAND or KVCO returns to POWERUP once. Without lock 500 cycles after RELEASE the
-sequencer retries once from BAND. With auto recalibration set, ``lol`` restarts BAND, and ``lol``
-stays high until the loop locks again or it is cleared through STATUS. With the band override the
-search is skipped and KVCO runs on the manual band. With the trim override the trim still runs,
-but ``ta_gain`` and ``icp`` come from the manual codes and a trim outside its table does not fail.
+The search keeps the count nearest 16 * N of every band it has counted, and both bands that bracket
+the target are among its trials except when band 0 at vmid is slower than the target, so the
+neighbour step is what counts band 0. A calibration takes 635 cycles from the start of POWERUP to
+RELEASE, 12.70 us. A zero count in BAND or KVCO returns to POWERUP once. Without lock 500 cycles
+after RELEASE the sequencer retries once from BAND. With auto recalibration set, ``lol`` restarts
+BAND, and ``lol`` stays high until the loop locks again or it is cleared through STATUS. With the
+band override the search is skipped and KVCO runs on the manual band. With the trim override the
+trim still runs, but ``ta_gain`` and ``icp`` come from the manual codes and a trim outside its
+table does not fail.
 
 Counting
 --------

@@ -721,7 +721,8 @@ module pll_ctrl (
           product_estimate  <= estimate;
           product_code      <= estimate_code;
           error_below       <= $signed({5'b00000, wanted}) - $signed({2'b00, product});
-          error_above       <= $signed({2'b00, product}) + $signed({9'b000000000, product_gain_code})
+          error_above       <= $signed({2'b00, product})
+                               + $signed({9'b000000000, product_gain_code})
                                - $signed({5'b00000, wanted});
           error_estimate    <= product_estimate;
           error_code        <= product_code;

@@ -67,10 +67,12 @@ public:
         std::printf("  %s: failed: %s\n", name_.c_str(), what.c_str());
     }
 
-    void note(const std::string& text) const { std::printf("  %s: %s\n", name_.c_str(), text.c_str()); }
+    void note(const std::string& text) const {
+        std::printf("  %s: %s\n", name_.c_str(), text.c_str());
+    }
 
     void finish() {
-        std::printf("case %-22s %s\n", name_.c_str(), case_failures_ ? "miss" : "pass");
+        std::printf("case %-26s %s\n", name_.c_str(), case_failures_ ? "miss" : "pass");
         if (case_failures_)
             misses_.push_back(name_);
     }
@@ -96,7 +98,6 @@ struct Trace {
     int powerups = 0;
     long powerup_at = -1;
     int releases = 0;
-    int recalibrations = 0;
     long cal_done_at = -1;
     long cal_fail_at = -1;
     long locked_at = -1;
@@ -190,8 +191,6 @@ private:
             else
                 ++trace.pfd_release_late;
         }
-        if (now.div_rst && !was.div_rst && was.cal_done)
-            ++trace.recalibrations;
         if (now.cal_done && !was.cal_done)
             trace.cal_done_at = trace.cycle;
         if (now.cal_fail && !was.cal_fail)
@@ -517,6 +516,76 @@ void case_disturbance(Bench& bench, const Params& params, bool phase_jump) {
     bench.finish();
 }
 
+// A ring too fast for N = 8 even in band 31 at vlo
+void case_unreachable_fast(Bench& bench, const Params& base) {
+    bench.start("unreachable_fast");
+    const int ratio = 8;
+    double target = ratio * base.fref_hz;
+    Params params = scaled(base, 1.05 * target / base.ring_hz(31, base.vlo_v));
+    Harness h(params);
+    h.release_reset();
+    h.calibrate(ratio);
+    h.run_until([&] { return h.trace.cal_fail_at >= 0; }, calibration_limit);
+    bench.check(h.trace.cal_fail_at >= 0, "cal_fail within " + std::to_string(calibration_limit) +
+                                              " cycles");
+    bench.check(h.read(reg_band) == 31, "end band 31 kept");
+    bench.check(h.trace.releases == 0, "loop never released");
+    check_failed_at_vmid(bench, h, cause_reach);
+    bench.finish();
+}
+
+// A new N after lock: lol, then a calibration at the new ratio
+void case_ratio_change(Bench& bench, const Params& params) {
+    bench.start("ratio_change");
+    Harness h(params);
+    h.release_reset();
+    h.calibrate(16);
+    h.run_until([&] { return h.trace.locked_at >= 0 || h.trace.cal_fail_at >= 0; },
+                calibration_limit + lock_limit);
+    h.cycles(200);
+    bench.check(h.loop.control().locked, "locked at N = 16");
+    h.trace.locked_at = -1;
+    h.trace.releases = 0;
+    h.write(reg_ratio, 12);
+    h.run_until([&] { return h.trace.lol_at >= 0; }, 300);
+    bench.check(h.trace.lol_at >= 0, "lol after the ratio changed");
+    h.run_until([&] { return h.trace.locked_at >= 0 || h.trace.cal_fail_at >= 0; },
+                calibration_limit + lock_limit);
+    bench.check(h.trace.releases == 1 && h.trace.locked_at >= 0, "recalibrated and locked");
+    h.cycles(300);
+    long last = h.read_wide(reg_count_last);
+    bench.check(std::labs(last - 64L * 12) <= 1,
+                "64-cycle count " + std::to_string(last) + " within 1 of 768");
+    bench.finish();
+}
+
+// Without auto recalibration lol stays until written off, and the loop pulls in by itself
+void case_lol_held(Bench& bench, const Params& params) {
+    bench.start("lol_without_recalibration");
+    Harness h(params);
+    h.release_reset();
+    h.calibrate(16, k_default, ctrl_default & ~ctrl_auto_recal);
+    h.run_until([&] { return h.trace.locked_at >= 0 || h.trace.cal_fail_at >= 0; },
+                calibration_limit + lock_limit);
+    h.cycles(200);
+    bench.check(h.loop.control().locked, "locked before the jump");
+    h.trace.releases = 0;
+    h.loop.jump_reference(0.45 * h.period());
+    h.run_until([&] { return h.trace.lol_at >= 0; }, 300);
+    bench.check(h.trace.lol_at >= 0, "lol after the jump");
+    Control c = h.loop.control();
+    bench.check(!c.div_rst && !c.pfd_rst && !c.pre_en, "loop left closed");
+    bench.check((h.read(reg_status) & 0x02) != 0, "status shows lol");
+    h.write(reg_status, 0x02);
+    bench.check(!h.loop.control().lol && (h.read(reg_status) & 0x02) == 0,
+                "writing one to status bit 1 clears lol");
+    h.trace.locked_at = -1;
+    h.run_until([&] { return h.trace.locked_at >= 0; }, lock_limit);
+    bench.check(h.trace.locked_at >= 0, "locked again without a calibration");
+    bench.check(h.trace.releases == 0, "no new release");
+    bench.finish();
+}
+
 // A loop that can't lock: one retry, then cal_fail at vmid
 void case_no_lock(Bench& bench, const Params& base) {
     bench.start("no_lock_retry");
@@ -664,6 +733,9 @@ int main(int argc, char** argv) {
         case_disturbance(bench, params, true);
         case_disturbance(bench, params, false);
         case_no_lock(bench, params);
+        case_unreachable_fast(bench, params);
+        case_ratio_change(bench, params);
+        case_lol_held(bench, params);
         case_registers(bench, params);
         case_manual(bench, params);
         case_reset_in_calibration(bench, params);
