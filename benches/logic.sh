@@ -19,6 +19,9 @@ verilator --cc --exe --build --build-jobs 1 -Wall --Mdir "$work/obj" -o logic_be
   > "$work/build.log" 2>&1 || { tail -20 "$work/build.log"; exit 1; }
 
 # cases
-"$work/obj/logic_bench" "$params" | tee "$work/bench.log"
+status=0
+"$work/obj/logic_bench" "$params" > "$work/bench.log" || status=$?
+cat "$work/bench.log"
+[ "$status" -eq 0 ] || exit "$status"
 grep -q "^cases_run = [0-9][0-9]*$" "$work/bench.log"
 grep -q "^failed_checks = [0-9][0-9]*$" "$work/bench.log"
