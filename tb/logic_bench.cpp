@@ -449,6 +449,15 @@ void case_dead_ring(Bench& bench, const Params& params) {
     bench.check(h.trace.powerups == 2, "power-up twice, saw " + std::to_string(h.trace.powerups));
     bench.check(h.trace.releases == 0, "loop never released");
     check_failed_at_vmid(bench, h, cause_dead);
+
+    // a ring that starts later calibrates once enable is set again
+    h.loop.kill_ring(false);
+    h.calibrate(16);
+    h.run_until([&] { return h.trace.locked_at >= 0 || h.trace.cal_fail_at >= 0; },
+                calibration_limit + lock_limit);
+    bench.check(h.trace.locked_at >= 0 && h.trace.powerups == 1,
+                "locks after enable is set again, with one power-up");
+    bench.check((h.read(reg_status) & 0x78) == 0, "failure cause cleared");
     bench.finish();
 }
 
