@@ -45,3 +45,66 @@ loop-behavioural: setup
 
 clean:
 	rm -rf build
+
+# control logic: lint and synthesis, Icarus reset test, logic bench
+RTL = rtl/pll_ctrl.sv
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: rtl reset-test logic-bench
+
+rtl: $(RTL)
+	mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module pll_ctrl $(RTL)
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $(RTL); synth -top pll_ctrl; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY); \
+	  write_verilog -noattr build/rtl/pll_ctrl.v"
+	grep "Chip area" build/rtl/synth.log
+
+reset-test: $(RTL) tb/reset_tb.sv
+	mkdir -p build/reset
+	iverilog -g2012 -o build/reset/reset_tb tb/reset_tb.sv $(RTL)
+	vvp -n build/reset/reset_tb | tee build/reset/reset.log
+	grep -q "^reset_unknown_outputs = [0-9]" build/reset/reset.log
+
+logic-bench: $(RTL) tb/logic_bench.cpp
+	sh benches/logic.sh
+
+# loop model: Verilated pll_ctrl, library, pllmodel and its tests
+VERILATOR ?= verilator
+MODEL_BUILD = build/model
+MODEL_RTL = $(wildcard rtl/pll_ctrl*.sv)
+MODEL_LIBRARY = params linear loop figures
+MODEL_TESTS = $(patsubst model/%.cpp,%,$(wildcard model/test_*.cpp))
+MODEL_VERILATOR_ROOT = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+MODEL_CXXFLAGS = -std=c++17 -O2 -Wall -Wextra -Imodel -isystem $(MODEL_BUILD)/logic \
+  -isystem $(MODEL_VERILATOR_ROOT)/include -isystem $(MODEL_VERILATOR_ROOT)/include/vltstd
+
+.PHONY: model model-test
+
+model: $(MODEL_BUILD)/pllmodel
+
+$(MODEL_BUILD)/logic/Vpll_ctrl__ALL.a: $(MODEL_RTL)
+	rm -rf $(MODEL_BUILD)/logic
+	mkdir -p $(MODEL_BUILD)/logic
+	$(VERILATOR) --cc --build -j 1 -O3 --top-module pll_ctrl -Mdir $(MODEL_BUILD)/logic $(MODEL_RTL)
+
+$(MODEL_BUILD)/%.o: model/%.cpp model/*.h $(MODEL_BUILD)/logic/Vpll_ctrl__ALL.a
+	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
+
+# one archive with the model and the Verilated logic, for pllmodel and the logic bench
+$(MODEL_BUILD)/libpllmodel.a: $(patsubst %,$(MODEL_BUILD)/%.o,$(MODEL_LIBRARY)) $(MODEL_BUILD)/logic/Vpll_ctrl__ALL.a
+	rm -f $@
+	ar rcs $@ $(patsubst %,$(MODEL_BUILD)/%.o,$(MODEL_LIBRARY)) $(MODEL_BUILD)/logic/*.o
+
+$(MODEL_BUILD)/pllmodel: $(MODEL_BUILD)/main.o $(MODEL_BUILD)/libpllmodel.a
+	$(CXX) -o $@ $^ -pthread
+
+$(MODEL_BUILD)/test_%: $(MODEL_BUILD)/test_%.o $(MODEL_BUILD)/libpllmodel.a
+	$(CXX) -o $@ $^ -pthread
+
+model-test: model $(patsubst %,$(MODEL_BUILD)/%,$(MODEL_TESTS))
+	@for test in $(MODEL_TESTS); do echo "$$test"; $(MODEL_BUILD)/$$test || exit 1; done
+	@for file in tests/cases/model_params_missing_*.txt tests/cases/model_params_bad_*.txt; do \
+	  if $(MODEL_BUILD)/pllmodel $$file >/dev/null 2>&1; then echo "pllmodel accepted $$file"; exit 1; fi; \
+	done
+	@echo "model-test: bad parameter files refused"
