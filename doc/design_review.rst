@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 They worked concrete cases through it and reported faults they could show. The plan was then
-fixed. Rows R1 to R12 are the first review, C1 to C4 a second one. Where the part that covers a
-finding is not built yet, the row says so, and the part stands in ``signoff/pending``.
+fixed. Rows R1 to R12 are the first review, C1 to C4 a second one. Rows D1 to D11 come from the
+review of the first cut, and E1 to E5 from the review of the plan revised after it. Where the part
+that covers a finding is not built yet, the row says so, and the part stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +133,107 @@ finding is not built yet, the row says so, and the part stands in ``signoff/pend
      - Run the transistor divider at every N from 8 to 16 at 960 MHz with real loads at every
        corner; any wrong output period fails.
      - ``div`` bench, ``wrong_ratio_count``.
+   * - D1
+     - The loop bench's ten transistor cycles did not start in lock. The error ran from +48 ps to
+       -84 ps at tt (-292 ps at ff) while the regulator settled, and the check judged only the
+       sign of each correction, so a pump at a fifth of its current passed.
+     - the lock rows on transistors can't fail
+     - The check run starts from the settled operating point with vctrl from a tuning run of the
+       same deck, and each cycle's filter charge is judged against A*Icp*dt within 20%.
+     - ``loop`` bench at every corner; the weak-pump record in ``doc/failures.rst``.
+   * - D2
+     - The detector bench measured static phase error at TA code 3 and pump code 12 under a
+       comment naming codes 2 and 9. Over 30 seeds the pump moved the zero crossing 8.6 ps rms
+       with vctrl, and the worst seed gave 56.6 ps.
+     - breaks static_phase_error
+     - The bench runs the codes the trim picks at that corner, the pump's pu and pdn nodes and
+       switches are equalised, and the pump's charge per cycle at zero skew has a row of its own.
+     - ``detector`` bench.
+   * - D3
+     - The ss and ff loop runs used tt's hand codes, about 1.4 MHz and 4.3 MHz of bandwidth, and
+       a 0.6 us settling run left a settling tail in the static figure.
+     - the corner runs were not the trimmed loop
+     - Codes from the logic's trim at each corner, and a settling run of at least 2 us ended by a
+       stated criterion.
+     - ``loop`` bench at every corner.
+   * - D4
+     - The ring's frequency jumped 0.96 /V just after a vreg step and settled to 0.40 /V, because
+       node pb lagged vreg by 4 to 5 ns, and the osc bench held vreg ideal at 1.40 V.
+     - deterministic jitter read up to 1.5 times low at 20 MHz
+     - pb decoupled to vreg; the ring's vreg-to-frequency transfer from its step response and the
+       regulator's PSRR from .ac go to the model, checked by one 20 MHz sine through the real
+       regulator.
+     - ``osc`` bench; ``ring_supply`` and ``ldo_psrr`` decks in the ``model`` bench;
+       ``dj_pp_ps``.
+   * - D5
+     - The regulator's 1.2 nF of MIM took 0.60 mm2, 97% of the PLL's capacitor area.
+     - floorplan
+     - MOS capacitance on the regulator output, and an area table by block.
+     - ``doc/area.rst``; ``ldo`` bench rows.
+   * - D6
+     - The spur used a ring gain of 120 MHz/V where the ring measures 98 to 258 MHz/V.
+     - spur 4 to 7 dB optimistic at tt and ff
+     - The detector bench measures the ring's gain at its own corner.
+     - ``detector`` bench, ``ref_spur_dbc``.
+   * - D7
+     - ``pfd_rst`` was released on a reference rising edge and raced that edge's set pulse.
+     - first comparison may be lost
+     - Release on the falling edge.
+     - Logic bench; ``pll_ctrl`` RELEASE state.
+   * - D8
+     - The first cut's CI used about 415 CPU-minutes, 90 detector transients and three check runs
+       above all.
+     - work would not land on a 2-core machine
+     - One transient a seed, settled operating points loaded, shorter runs where the figure has
+       settled, KLU in transients; ``.ci/run`` prints its CPU total against 240 CPU-minutes.
+     - ``.ci/run``.
+   * - D9
+     - Every bench was a Python script that wrote its deck, so no bench could be rerun by hand.
+     - style, duplication
+     - New benches are plain decks with a post script only where ngspice can't compute the figure.
+     - The benches; the ones still in Python are listed in ``signoff/pending``.
+   * - D10
+     - The first-cut TA is a dual-slope current-ratio circuit with a 2.5 ns ramp, the opposite end
+       of its noise relation, with 565 ps of slow-leg mismatch referred through T/A and a 5.4 ns
+       reset at ss.
+     - breaks static_phase_error and ta_reset
+     - The charge-transfer TA with an explicit node-A capacitor and code-selected node-B units,
+       drawn and extracted.
+     - Not built yet; ``tadet_structure`` in ``signoff/pending``.
+   * - D11
+     - ``make loop`` printed every figure and exited 2 on the unprinted ``step_mismatch_pct``.
+     - the main command looks broken
+     - ``make loop`` exits 0 when the loop runs and its rows hold, and says what is not built.
+     - README's first command on a clean clone.
+   * - E1
+     - A 2 us settling run, the check run, repeated block runs in the loop bench, 20 quad seeds
+       and 30 detector seeds came to more than twice the 200 CPU-minute table.
+     - CI would not land
+     - 240 CPU-minutes with each bench's share set from measured rates; the loop bench takes its
+       own tuning and short TA and pump runs and starts from a settled operating point.
+     - ``.ci/run`` CPU total.
+   * - E2
+     - Measuring A*Icp in place can't work: ring phases are 156 ps apart at least, integration
+       onto C1 tracks R*C, and counting takes about 23 us.
+     - both bandwidth rows, lock time
+     - Dropped. The TA holds its gain contract over corners by construction.
+     - ``tadet`` bench gain rows over corners.
+   * - E3
+     - The drawn detector's row asked for the trim's code, which a bench of the detector alone
+       can't know.
+     - the drawn row would be judged at a stale code
+     - The drawn row takes the worst over every gain code, stepped in one transient.
+     - Not built yet (drawn detector).
+   * - E4
+     - The trim counted the chord from vlo to vhi, while bandwidth follows the local gain, up to
+       20% off at ss.
+     - bandwidth_low at ss
+     - Counts at vlo, vmid and vhi, and the trim uses the gain fitted at the vctrl of lock. The
+       model's tuning curve has five or more points a band.
+     - ``model`` bench bandwidth rows at every corner and N.
+   * - E5
+     - Faults and crossings came last, after the layout.
+     - fault and crossing rules
+     - The logic fault and the circuit fault that moves a model row come with the logic and the
+       model, the crossings run when the corners close.
+     - ``[[fault]]`` entries; ``doc/crossings.rst``.
