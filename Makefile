@@ -108,3 +108,18 @@ model-test: model $(patsubst %,$(MODEL_BUILD)/%,$(MODEL_TESTS))
 	  if $(MODEL_BUILD)/pllmodel $$file >/dev/null 2>&1; then echo "pllmodel accepted $$file"; exit 1; fi; \
 	done
 	@echo "model-test: bad parameter files refused"
+
+# shortest bench of each block once at the crossings of the specification's ranges, outside CI
+CROSSING_CORNERS = ss_1v71_m40C ff_1v71_125C ss_1v71_125C_rclow ff_1v89_m40C_rchigh
+CROSSING_BENCHES = ldo startup osc div tadet
+
+.PHONY: crossings
+
+crossings: setup
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo "== $$bench $$corner"; \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+	    > build/crossings/$$bench-$$corner.log 2>&1 || echo "failed: $$bench $$corner"; \
+	  grep -E "^($$bench |row )" build/crossings/$$bench-$$corner.log || tail -5 build/crossings/$$bench-$$corner.log; \
+	done; done
