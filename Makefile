@@ -110,16 +110,19 @@ model-test: model $(patsubst %,$(MODEL_BUILD)/%,$(MODEL_TESTS))
 	@echo "model-test: bad parameter files refused"
 
 # shortest bench of each block once at the crossings of the specification's ranges, outside CI
+# (make -j8 crossings runs them side by side)
 CROSSING_CORNERS = ss_1v71_m40C ff_1v71_125C ss_1v71_125C_rclow ff_1v89_m40C_rchigh
 CROSSING_BENCHES = ldo startup osc div tadet
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),crossing-$(bench)-$(corner)))
 
-.PHONY: crossings
+.PHONY: crossings $(CROSSING_RUNS)
 
-crossings: setup
+crossings: $(CROSSING_RUNS)
+	@cat $(patsubst crossing-%,build/crossings/%.rows,$(CROSSING_RUNS))
+
+$(CROSSING_RUNS): crossing-%: setup
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-	  echo "== $$bench $$corner"; \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
-	    > build/crossings/$$bench-$$corner.log 2>&1 || echo "failed: $$bench $$corner"; \
-	  grep -E "^($$bench |row )" build/crossings/$$bench-$$corner.log || tail -5 build/crossings/$$bench-$$corner.log; \
-	done; done
+	@bench=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2-); \
+	$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$* \
+	  > build/crossings/$*.log 2>&1 || echo "failed: $$bench $$corner" >> build/crossings/$*.log; \
+	{ echo "== $$bench $$corner"; grep -E "^($$bench |row |failed)" build/crossings/$*.log; } > build/crossings/$*.rows
