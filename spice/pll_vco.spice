@@ -7,6 +7,10 @@
 * four pseudo-differential stages with the twist closing the loop, so ck(k) lags
 * ck0 by k*45 degrees. The pull-downs share vgnd, which the sink below holds, so
 * the sink current rather than vreg sets the frequency.
+*
+* Every bias node whose devices sit on vreg is decoupled to vreg, and vgnd too,
+* so that a fast vreg step moves them as a slow one does. Decoupled to vss they
+* lagged vreg by 4 to 5 ns and the ring answered a fast step twice as strongly.
 xn0 ck0 ck3 ck4 kick vgnd vreg vdd vss band0 band1 band2 band3 band4 pll_vco_node
 xn1 ck1 ck4 ck5 vss vgnd vreg vdd vss band0 band1 band2 band3 band4 pll_vco_node
 xn2 ck2 ck5 ck6 vss vgnd vreg vdd vss band0 band1 band2 band3 band4 pll_vco_node
@@ -27,7 +31,7 @@ xmrun vgnd kickb vsink vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=2
 * ring current sink
 xmsk0 vsink nd vss vss sky130_fd_pr__nfet_01v8 w=290 l=0.5 ad=84.1 as=84.1 pd=580.6 ps=580.6  ; fixed share, wide for low vdsat
 xmsk1 vsink vn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 ad=43.5 as=43.5 pd=300.6 ps=300.6  ; vctrl share
-xcgnd vgnd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcgnd vgnd vreg sky130_fd_pr__cap_mim_m3_1 w=45 l=45  ; 4 pF, well above the sink drains' own
 cw_vgnd vgnd 0 10f  ; 100 um of met2 to the eight nodes
 
 * V to I from vctrl
@@ -40,9 +44,11 @@ xmpd vx vg vreg vreg sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58
 xmsf vreg vx vg vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; level shift
 xmsh vg nb vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=1 ad=3.712 as=3.712 pd=26.18 ps=26.18  ; follower bias
 xmpm vn vg vreg vreg sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; matches xmpd
+xcvg vg vreg sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; 0.8 pF holds the mirror's vsg
 xmnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * fixed current, beta multiplier on vreg
+xcpb pb vreg sky130_fd_pr__cap_mim_m3_1 w=70 l=70  ; 10 pF against about 0.4 pF from pb to vss
 xmbp1 pb pb vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; wide for headroom, short for speed
 xmbp2 nb pb vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmbn2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -58,7 +64,7 @@ xmnd2 nd nd vss vss sky130_fd_pr__nfet_01v8 w=76 l=0.5 ad=22.04 as=22.04 pd=152.
 * start-up
 xmst1 st vss vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-up
 xmst2 st nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmst3 pb st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmst3 pb st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pulls 10 pF of pb down within 0.2 us
 .ends pll_vco
 
 * One ring node: inverter from the node three ahead, latch inverter from the
