@@ -1,6 +1,6 @@
 * pll_vco band table, start, supply step and power on pll_ldo
 
-.param t0=100n tband=13n half=6.5n edge=0.1n
+.param t0=100n tband=6.5n edge=0.1n
 
 * supply and controls
 vsup vdd 0 {vdd}
@@ -23,7 +23,7 @@ chi vhi 0 20f
 vstep vreg vldo pwl(0 0 30n 0 30.05n 0.025 90n 0.025 90.05n 0)
 
 * Band 2 at vctrl 0.9 V until t0, then every band from 0 to 31, each for
-* tband, at vctrl 0.5 V in its first half and 1.3 V in its second.
+* tband, at vctrl 0.5 V, and again at 1.3 V. The band counter wraps by itself.
 vkick kick_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 rkick kick_src kick 1k
 vband0 band0_src 0 pulse(0 {vdd} {t0+tband} {edge} {edge} {tband-edge} {2*tband})
@@ -37,8 +37,7 @@ rband1 band1_src band1 1k
 rband2 band2_src band2 1k
 rband3 band3_src band3 1k
 rband4 band4_src band4 1k
-vtune tune tune_low pulse(0 0.8 {t0+half} {edge} {edge} {half-edge} {tband})
-vtune_low tune_low 0 pwl(0 0.9 {t0-edge} 0.9 {t0} 0.5)
+vtune tune 0 pwl(0 0.9 {t0-edge} 0.9 {t0} 0.5 {t0+32*tband-edge} 0.5 {t0+32*tband} 1.3)
 rtune tune vctrl 1k
 
 * ring, phase buffers and their loads
@@ -107,19 +106,27 @@ if kvreg_early_per_v > kvreg_settled_per_v
   let kvreg_per_v = kvreg_early_per_v
 end
 
-* one period of each band at each end of the tuning window, 2.5 ns after the switch
+* Each band at each end of the tuning window, from the first half period 2.5 ns
+* after the switch. ck0 - ck4 is odd over half a period by the ring's symmetry,
+* so any two adjacent crossings are half a period apart, and the slowest band
+* still fits its 6.5 ns. Band 0 at 1.3 V waits 5 ns, for the vctrl step.
 let f_low = vector(32)
 let f_high = vector(32)
 let k = 0
 while k < 32
-  let from = 100n + k * 13n + 2.5n
-  meas tran t_a when dq=0 rise=1 from=$&from > meas.log
-  meas tran t_b when dq=0 rise=2 from=$&from > meas.log
-  let f_low[k] = 1 / (t_b - t_a)
-  let from = from + 6.5n
-  meas tran t_a when dq=0 rise=1 from=$&from > meas.log
-  meas tran t_b when dq=0 rise=2 from=$&from > meas.log
-  let f_high[k] = 1 / (t_b - t_a)
+  let from = 100n + k * 6.5n + 2.5n
+  unlet t_a t_b
+  meas tran t_a when dq=0 cross=1 from=$&from > meas.log
+  meas tran t_b when dq=0 cross=2 from=$&from > meas.log
+  let f_low[k] = 0.5 / (t_b - t_a)
+  let from = 100n + (32 + k) * 6.5n + 2.5n
+  if k = 0
+    let from = from + 2.5n
+  end
+  unlet t_a t_b
+  meas tran t_a when dq=0 cross=1 from=$&from > meas.log
+  meas tran t_b when dq=0 cross=2 from=$&from > meas.log
+  let f_high[k] = 0.5 / (t_b - t_a)
   let k = k + 1
 end
 let f_lowest_mhz = vecmin(f_low) / 1e6
@@ -138,6 +145,9 @@ while k < 31
   end
   let k = k + 1
 end
+
+* band table for the datasheet
+print f_low f_high > osc_bands.txt
 
 * least overlap of adjacent bands as a share of the narrower span
 let span = f_high - f_low

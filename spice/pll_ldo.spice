@@ -47,13 +47,13 @@ xrf1 vreg fb vss sky130_fd_pr__res_high_po w=0.69 l=200 ; 100 kOhm, 7 uA
 xrf2 fb vss vss sky130_fd_pr__res_high_po w=0.69 l=200
 xcff vreg fb sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; matches the input pair capacitance at fb, so the divider stays flat
 
-* output capacitor, 1.2 nF in six tiles
-xco1 vreg vss sky130_fd_pr__cap_mim_m3_1 w=400 l=250
-xco2 vreg vss sky130_fd_pr__cap_mim_m3_1 w=400 l=250
-xco3 vreg vss sky130_fd_pr__cap_mim_m3_1 w=400 l=250
-xco4 vreg vss sky130_fd_pr__cap_mim_m3_1 w=400 l=250
-xco5 vreg vss sky130_fd_pr__cap_mim_m3_1 w=400 l=250
-xco6 vreg vss sky130_fd_pr__cap_mim_m3_1 w=400 l=250
+* output capacitor, 1.35 nF in 0.15 mm2
+* The gate array is 340 units of 20 by 20 um, each with a series resistance near
+* 30 ohm, and two MIM tiles lie over it on metal 3 and 4. The same 1.35 nF in MIM
+* alone would take 0.68 mm2.
+xco vss vreg vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=340
+xcm1 vreg vss sky130_fd_pr__cap_mim_m3_1 w=270 l=270
+xcm2 vreg vss sky130_fd_pr__cap_mim_m3_1 w=270 l=270
 
 * off state
 xoffg pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

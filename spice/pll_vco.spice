@@ -44,7 +44,6 @@ xmpd vx vg vreg vreg sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58
 xmsf vreg vx vg vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; level shift
 xmsh vg nb vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=1 ad=3.712 as=3.712 pd=26.18 ps=26.18  ; follower bias
 xmpm vn vg vreg vreg sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; matches xmpd
-xcvg vg vreg sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; 0.8 pF holds the mirror's vsg
 xmnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * fixed current, beta multiplier on vreg
