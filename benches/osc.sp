@@ -24,6 +24,8 @@ vstep vreg vldo pwl(0 0 30n 0 30.05n 0.025 90n 0.025 90.05n 0)
 
 * Band 2 at vctrl 0.9 V until t0, then every band from 0 to 31, each for
 * tband, at vctrl 0.5 V, and again at 1.3 V. The band counter wraps by itself.
+* The tuning path takes about 5 ns to settle, so vctrl falls to 0.5 V 10 ns
+* before t0, and band 0 at 1.3 V is read in a third pass.
 vkick kick_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 rkick kick_src kick 1k
 vband0 band0_src 0 pulse(0 {vdd} {t0+tband} {edge} {edge} {tband-edge} {2*tband})
@@ -37,7 +39,7 @@ rband1 band1_src band1 1k
 rband2 band2_src band2 1k
 rband3 band3_src band3 1k
 rband4 band4_src band4 1k
-vtune tune 0 pwl(0 0.9 {t0-edge} 0.9 {t0} 0.5 {t0+32*tband-edge} 0.5 {t0+32*tband} 1.3)
+vtune tune 0 pwl(0 0.9 {t0-10n} 0.9 {t0-10n+edge} 0.5 {t0+32*tband-edge} 0.5 {t0+32*tband} 1.3)
 rtune tune vctrl 1k
 
 * ring, phase buffers and their loads
@@ -55,7 +57,8 @@ cdivtap divtap 0 5f
 
 .control
 set num_threads=1
-tran 20p 516n 0 20p
+set noprintscale
+tran 20p 523n 0 20p
 let dq = v(ck0) - v(ck4)
 
 * Periods are whole cycles of ck0 - ck4 between rising crossings. Helper
@@ -109,7 +112,7 @@ end
 * Each band at each end of the tuning window, from the first half period 2.5 ns
 * after the switch. ck0 - ck4 is odd over half a period by the ring's symmetry,
 * so any two adjacent crossings are half a period apart, and the slowest band
-* still fits its 6.5 ns. Band 0 at 1.3 V waits 5 ns, for the vctrl step.
+* still fits its 6.5 ns.
 let f_low = vector(32)
 let f_high = vector(32)
 let k = 0
@@ -121,7 +124,7 @@ while k < 32
   let f_low[k] = 0.5 / (t_b - t_a)
   let from = 100n + (32 + k) * 6.5n + 2.5n
   if k = 0
-    let from = from + 2.5n
+    let from = 100n + 64 * 6.5n + 2.5n
   end
   unlet t_a t_b
   meas tran t_a when dq=0 cross=1 from=$&from > meas.log

@@ -11,7 +11,7 @@ OFFSETS = (("osc_pn_100k_dbc", 1e5), ("osc_pn_1m_dbc", 1e6), ("osc_pn_10m_dbc", 
 TARGET_HZ = 800e6
 NODES = 8
 BIAS_POINTS = 8
-KICKS = 24
+KICKS = 20
 SCALARS = ("ring_f_hz", "kvco_hz_per_v", "kick_charge_c")
 
 
@@ -153,7 +153,7 @@ def figures(workdir):
     bias_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
     isf = periodic_interp(bias_phases, phases, kick_isf)
 
-    spectra = [read_spectrum(os.path.join(workdir, f"ring_noise_node{i}.txt")) for i in range(BIAS_POINTS)]
+    spectra = [read_spectrum(os.path.join(workdir, f"ring_noise_node{i}")) for i in range(BIAS_POINTS)]
     fm_freq, fm_power = read_spectrum(os.path.join(workdir, "ring_noise_fm.txt"))
     white = np.array([power[-1] for _, power in spectra])
     result = {}

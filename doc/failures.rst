@@ -135,6 +135,27 @@ Pull-up limited at ss
   fell to 0.065 /V and the band overlap went negative.
   Fix: smaller fixed sink and larger vctrl sink; the ss overlap is 20.9%.
 
+Fast supply step read twice the settled sensitivity
+  Cause: the ring's bias node pb and the shared pull-down node vgnd were decoupled to vss, so they
+  lagged a vreg step by 4 to 5 ns, and for that time the sink current and the pull-down drive both
+  rose. The first 2 ns after a 25 mV step read 1.08 /V against 0.39 /V settled (tt, ring on a bench
+  supply, hand run).
+  Fix: 10 pF of MIM from pb to vreg, and the vgnd capacitor (now 4 pF) returned to vreg. The first
+  3 ns after the step read 0.43 /V against 0.37 /V settled (osc deck, tt). The settled figure still
+  misses 0.3 /V; see the pending list.
+
+Decoupled mirror gate slowed the tuning path
+  Cause: a 0.8 pF capacitor from the vctrl mirror's gate vg to vreg, added with the others, loaded
+  the follower that drives vg, and the band table read lower frequencies at vctrl 1.3 V than at
+  0.5 V.
+  Fix: removed. vg carries only the vctrl share of the sink current and needs no decoupling.
+
+Band windows inside the tuning settling
+  Cause: the first plain osc deck switched vctrl between 0.5 and 1.3 V inside each band's slot,
+  and the tuning path takes about 5 ns to settle to 1%, so the spans read short.
+  Fix: the deck sweeps all 32 bands at 0.5 V and then again at 1.3 V, so only the band switch
+  settles within a slot, and it reads a half period, which fits the slowest band in 6.5 ns.
+
 Time-amplified detector (pll_tadet)
 -----------------------------------
 
@@ -254,6 +275,16 @@ Tap capacitors slowed the preset
   Cause: 0.2 pF on each ladder tap slowed the recovery from the preset switch's charge, 174 ns at
   ss.
   Fix: 18 fF taps; 159 ns at ss.
+
+Output capacitor area
+  Cause: the 1.2 nF MIM output capacitor took 0.60 mm2, several times the rest of the PLL.
+  Fix: 340 nfet gate units of 20 by 20 um (1.06 nF) with two 270 by 270 um MIM tiles over them
+  (0.29 nF), 0.15 mm2 in all.
+
+Phase margin lost with the gate capacitor alone
+  Cause: 0.99 nF of nfet gates alone moved the output pole up, and the margin at 3 mA fell to
+  42.5 deg at tt. A shorter lag resistor restored 53.6 deg but cost 1.5 dB of PSRR at 3 MHz.
+  Fix: the MIM tiles over the gate array, which bring back the capacitance without area.
 
 Closed loop
 -----------

@@ -79,7 +79,7 @@ def test_spectrum_interpolation_on_log_axes():
 
 # a whole run folder
 
-def write_run(folder, kicks=24, density=1e-11, scalars=None):
+def write_run(folder, kicks=20, density=1e-11, scalars=None):
     scalars = scalars or "ring_f_hz = 8.000000e+08\nkvco_hz_per_v = 1.000000e+08\nkick_charge_c = 2.000000e-15\n"
     (folder / "ring_noise_scalars.txt").write_text(scalars)
     rows = ["Index   kick_phase      kick_shift_s", "-" * 40]
@@ -88,7 +88,7 @@ def write_run(folder, kicks=24, density=1e-11, scalars=None):
     (folder / "ring_noise_kicks.txt").write_text("\n".join(rows) + "\n")
     spectrum = "".join(f" {f:.6e}  {density:.6e}\n" for f in (1e4, 1e5, 1e6, 1e7, 1e8, 1e9))
     for i in range(8):
-        (folder / f"ring_noise_node{i}.txt").write_text(spectrum)
+        (folder / f"ring_noise_node{i}").write_text(spectrum)
     (folder / "ring_noise_fm.txt").write_text("".join(f" {f:.6e}  0.000000e+00\n" for f in (1e4, 1e9)))
 
 
@@ -103,13 +103,13 @@ def test_run_folder_known_answer(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     write_run(tmp_path)
-    os.remove(tmp_path / "ring_noise_node3.txt")
+    os.remove(tmp_path / "ring_noise_node3")
     with pytest.raises(rn.NoiseError):
         rn.figures(str(tmp_path))
 
 
 def test_short_kick_table_fails(tmp_path):
-    write_run(tmp_path, kicks=20)
+    write_run(tmp_path, kicks=16)
     with pytest.raises(rn.NoiseError):
         rn.figures(str(tmp_path))
 
