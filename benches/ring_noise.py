@@ -13,6 +13,7 @@ NODES = 8
 BIAS_POINTS = 8
 KICKS = 20
 SCALARS = ("ring_f_hz", "kvco_hz_per_v", "kick_charge_c")
+WRAP = 0.05
 
 
 class NoiseError(Exception):
@@ -107,12 +108,16 @@ def spectrum_at(freq, power, target):
 # impulse sensitivity and phase noise
 
 def sensitivity(phases, shifts, period, charge):
-    """Phase change per injected charge (rad/C) at each kick; an earlier edge is a positive change."""
+    """Phase change per injected charge (rad/C) at each kick; an earlier edge is a positive change.
+
+    A kick that lands on the crossing it is timed from reads a phase just below 0 or
+    just above 1, which wraps round; one further out means the deck lost a crossing.
+    """
     phases = np.asarray(phases, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
-    if np.any(phases < 0) or np.any(phases >= 1):
+    if np.any(phases < -WRAP) or np.any(phases >= 1 + WRAP):
         raise NoiseError("a kick phase lies outside one cycle")
-    return phases, -2 * math.pi * shifts / period / charge
+    return np.mod(phases, 1.0), -2 * math.pi * shifts / period / charge
 
 
 def periodic_interp(points, phases, values):

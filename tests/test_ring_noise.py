@@ -59,6 +59,13 @@ def test_sensitivity_sign_and_size():
     assert isf[1] == pytest.approx(-2 * isf[0])
 
 
+def test_a_kick_on_its_crossing_wraps_round():
+    phases, _ = rn.sensitivity([-0.01, 1.01, 0.5], [0.0, 0.0, 0.0], 1e-9, 1e-15)
+    assert phases == pytest.approx([0.99, 0.01, 0.5])
+    with pytest.raises(rn.NoiseError):
+        rn.sensitivity([-0.2, 0.5], [0.0, 0.0], 1e-9, 1e-15)
+
+
 def test_interpolation_wraps_and_ignores_order():
     phases = np.array([0.1, 0.4, 0.9])
     values = np.array([1.0, 4.0, 9.0])
