@@ -3,7 +3,7 @@
 * The figures are an estimate. We take the impulse sensitivity of node ck0 from
 * 20 kicks of 2 fC in one transient, the noise of one ring node's devices by .noise
 * with the node held at eight bias points of the cycle, and the sink and bias noise
-* by .noise of a second ring with its nodes held, referred to vctrl through the
+* by .noise of the ring with its nodes held, referred to vctrl through the
 * measured Kvco. The post script combines them for all eight nodes and scales the
 * result to 800 MHz. The held ring's vss current also carries the bias branches'
 * own noise, which does not move the frequency, so that part errs high.
@@ -13,16 +13,19 @@ vsup vdd 0 {vdd}
 vring vreg 0 1.4
 
 * ring near 800 MHz: band 2, vctrl 0.9 V, then 0.92 V from 19 ns for Kvco
-vkick kick_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vkick kick_src kick_shift pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vkick_shift kick_shift 0 0
 rkick kick_src kick 1k noisy=0
 vband0 band0 0 0
 vband1 band1 0 {vdd}
 vband2 band2 0 0
 vband3 band3 0 0
 vband4 band4 0 0
-vtune tune 0 pwl(0 0.9 19n 0.9 19.1n 0.92)
+vtune tune 0 dc 0.9 ac 1 pwl(0 0.9 19n 0.9 19.1n 0.92)
 rtune tune vctrl 1k noisy=0
-xvco vdd vreg 0 vctrl band0 band1 band2 band3 band4 kick ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 pll_vco
+xvco vdd vreg vss_ring vctrl band0 band1 band2 band3 band4 kick ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 pll_vco
+vsense vss_ring 0 0
+hsense sense 0 vsense 1
 xphbuf vdd 0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 clk_q0 clk_q90 clk_q180 clk_q270 divtap pll_phbuf
 cq0 clk_q0 0 100f
 cq90 clk_q90 0 100f
@@ -42,20 +45,24 @@ vprobe_opp probe_opp 0 0.7
 vprobe_gnd probe_gnd 0 0.3
 hprobe probe_sense 0 vprobe_out 1
 
-* A second ring with its eight nodes held at one bias point, for the noise of
-* its sink current, which reads as a voltage on sink_sense.
-xsink vdd vreg sink_vss sink_tune band0 band1 band2 band3 band4 0 hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7 pll_vco
-vsink_tune sink_tune 0 dc 0.92 ac 1
-vsink_vss sink_vss 0 0
-hsink sink_sense 0 vsink_vss 1
+* Sources that hold the ring's nodes at one bias point for .noise; during the
+* transient they hang on 1 TOhm.
 vhold0 hold0 0 0.7
+rhold0 hold0 ck0 1e12 noisy=0
 vhold1 hold1 0 0.7
+rhold1 hold1 ck1 1e12 noisy=0
 vhold2 hold2 0 0.7
+rhold2 hold2 ck2 1e12 noisy=0
 vhold3 hold3 0 0.7
+rhold3 hold3 ck3 1e12 noisy=0
 vhold4 hold4 0 0.7
+rhold4 hold4 ck4 1e12 noisy=0
 vhold5 hold5 0 0.7
+rhold5 hold5 ck5 1e12 noisy=0
 vhold6 hold6 0 0.7
+rhold6 hold6 ck6 1e12 noisy=0
 vhold7 hold7 0 0.7
+rhold7 hold7 ck7 1e12 noisy=0
 
 * start from p = n with kick held
 .ic v(ck0)=0.7 v(ck1)=0.7 v(ck2)=0.7 v(ck3)=0.7 v(ck4)=0.7 v(ck5)=0.7 v(ck6)=0.7 v(ck7)=0.7
@@ -123,25 +130,35 @@ print kick_charge_c >> ring_noise_scalars.txt
 print kick_phase kick_shift_s > ring_noise_kicks.txt
 print bias_out bias_in bias_opp bias_gnd > ring_noise_bias.txt
 
-* sink and bias noise of the second ring referred to its vctrl, its node k held
-* where ck0 was k eighths of a cycle earlier
+* sink and bias noise referred to vctrl, with kick low and node k held where
+* ck0 was k eighths of a cycle earlier
 let value = bias_out[0]
 alter @vhold0[dc] = $&value
+alter rhold0 = 1e-3
 let value = bias_out[7]
 alter @vhold1[dc] = $&value
+alter rhold1 = 1e-3
 let value = bias_out[6]
 alter @vhold2[dc] = $&value
+alter rhold2 = 1e-3
 let value = bias_out[5]
 alter @vhold3[dc] = $&value
+alter rhold3 = 1e-3
 let value = bias_out[4]
 alter @vhold4[dc] = $&value
+alter rhold4 = 1e-3
 let value = bias_out[3]
 alter @vhold5[dc] = $&value
+alter rhold5 = 1e-3
 let value = bias_out[2]
 alter @vhold6[dc] = $&value
+alter rhold6 = 1e-3
 let value = bias_out[1]
 alter @vhold7[dc] = $&value
-noise v(sink_sense) vsink_tune dec 10 1e4 1e9
+alter rhold7 = 1e-3
+let low = -v(vdd)[0]
+alter @vkick_shift[dc] = $&low
+noise v(sense) vtune dec 10 1e4 1e9
 setplot noise1
 wrdata ring_noise_fm.txt inoise_spectrum
 setplot tran1
