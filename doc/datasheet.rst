@@ -81,7 +81,11 @@ are the ones in this release. The corners are tt at 1.80 V and 27 C, ss at 1.71 
 high R and C, and ff at 1.89 V and -40 C with low R and C. Every figure is from schematic
 transistors. A figure in bold misses its limit and stands in ``signoff/pending``.
 
-Oscillator and phases (``osc`` bench: regulator, ring and phase buffers)
+Oscillator and phases (``osc``, ``ring_supply`` and ``ring_noise`` benches)
+
+The figures in this table come from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the
+circuits of commit dcae937, with the regulator of that commit feeding the ring, and are from
+schematic transistors. Phase noise is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -98,50 +102,84 @@ Oscillator and phases (``osc`` bench: regulator, ring and phase buffers)
      - 274.4 MHz
    * - highest frequency, band 0 at vctrl 1.3 V
      - at least 800 MHz
-     - 964.6 MHz
-     - 937.6 MHz
-     - 1063.9 MHz
+     - 960.6 MHz
+     - 929.2 MHz
+     - 1064.5 MHz
    * - least overlap of adjacent bands
      - at least 10%
-     - 63.1%
-     - 21.2%
-     - 72.6%
-   * - start from p = n after kick
+     - 60.6%
+     - 21.5%
+     - 72.3%
+   * - start from p = n after kick, band 2
      - at most 20 ns
-     - 3.9 ns
-     - 4.9 ns
-     - 3.6 ns
-   * - ring supply sensitivity (1/f) df/dvreg
+     - 3.42 ns
+     - 4.86 ns
+     - 4.16 ns
+   * - ring supply sensitivity, worse of 0.3 ns and 50 ns after a 25 mV step
      - at most 0.3 /V
-     - **0.39 /V**
-     - **0.52 /V**
-     - **0.61 /V**
-   * - Kvco near 800 MHz
-     - (plan 120 MHz/V)
-     - 183 MHz/V
-     - 99 MHz/V
-     - 246 MHz/V
-   * - systematic quadrature spacing error
+     - **0.44 /V**
+     - **0.60 /V**
+     - **0.53 /V**
+   * - the same settled (``ring_supply``)
      -
-     - 0.39 deg
-     - 0.05 deg
-     - 0.63 deg
-   * - ring power from vreg near 800 MHz
-     - (plan 3 mW)
-     - 1.97 mW
-     - 2.28 mW
-     - 1.88 mW
-   * - phase buffer power near 800 MHz
-     - (plan 3.5 mW)
-     - 3.75 mW
-     - 3.64 mW
-     - 4.00 mW
+     - 0.38 /V
+     - 0.60 /V
+     - 0.45 /V
+   * - the same just after the step, one-pole fit (``ring_supply``)
+     -
+     - 0.44 /V
+     - 0.55 /V
+     - 0.54 /V
+   * - time constant of the fit (``ring_supply``)
+     -
+     - 22.4 ns
+     - 7.7 ns
+     - 11.7 ns
+   * - 20 mV at 20 MHz on vdd, (1/f) df per volt of vdd (``ring_supply``)
+     -
+     - 0.0180 /V
+     - 0.0211 /V
+     - 0.0182 /V
+   * - the same predicted from vreg ripple and the step fit
+     -
+     - 0.0047 /V
+     - 0.0078 /V
+     - 0.0047 /V
+   * - Kvco in band 2 at vctrl 0.9 V (``ring_noise``)
+     -
+     - 204 MHz/V
+     - 142 MHz/V
+     - 272 MHz/V
+   * - ring power from vreg, band 2 at vctrl 0.9 V
+     - at most 3 mW
+     - 1.96 mW
+     - 2.17 mW
+     - 1.94 mW
+   * - phase noise at 1 MHz, scaled to 800 MHz, estimate
+     - at most -95 dBc/Hz
+     - **-77.2 dBc/Hz**
+     - **-76.2 dBc/Hz**
+     - **-76.6 dBc/Hz**
+   * - phase noise at 100 kHz and 10 MHz, estimate
+     -
+     - -51.0 and -105.1 dBc/Hz
+     - -50.4 and -104.4 dBc/Hz
+     - -49.9 and -104.0 dBc/Hz
 
-The ring's supply sensitivity misses its budget. The pfet threshold in this model set is close to
-1 V, so a ring on 1.4 V has little overdrive and its frequency follows vreg. We moved the ring's
-pull-downs onto a shared node held by a current sink, which took the figure from 1.7 /V to 0.39 /V
-at tt. What is left comes from the sink's own reference and output conductance. The ring's gain
-also spreads by 2.5 times over corners, which the bandwidth trim has to absorb.
+The ring's supply sensitivity still misses its budget. In the first cut the bias node pb and the
+shared pull-down node vgnd were decoupled to vss and lagged a vreg step by 4 to 5 ns, so a fast
+step read up to 1.5 /V. Both now hold to vreg, and a fast step reads within 0.1 /V of a slow one,
+but the settled figure stays near 0.38 /V at tt and 0.6 /V at ss. With the sink's gate held still
+the ring alone reads 0.14 /V at tt and 0.52 /V at ss, so the rest is the ring itself: the
+pull-ups on 1.4 V have about 0.4 V of overdrive against a pfet threshold near 1 V.
+
+The 20 MHz sine on vdd moves the ring three to four times more than the regulator's ripple on vreg
+and the ring's step response predict, so a path from vdd to the ring's frequency that bypasses the
+regulator dominates at 20 MHz. The phase noise estimate is set by the sink and bias flicker noise
+through Kvco; the ring nodes' own devices give about -95 dBc/Hz at 1 MHz at tt. The ring's gain spreads
+over corners, which the bandwidth trim has to absorb. The osc deck reads each band's frequency from
+a half period of ck0 - ck4, which by the ring's symmetry is exact, so every band is read within
+6.5 ns of its switch in one transient.
 
 Detector, pump and filter (``tadet`` bench)
 
@@ -247,6 +285,10 @@ clear on ``cnt_clr``, so the count is 8 times the ``cnt_ck`` edges plus ``cnt_ls
 
 Bias, regulator and start-up (``ldo`` and ``startup`` benches)
 
+The regulator rows come from ``signoff sim signoff/pll.toml ldo --corner CORNER`` on the circuits of
+commit dcae937, with 1.35 nF of output capacitance; the start-up rows are those of the first cut's
+run except where the note below says otherwise.
+
 .. list-table::
    :header-rows: 1
 
@@ -269,17 +311,17 @@ Bias, regulator and start-up (``ldo`` and ``startup`` benches)
      - at least 40 dB
      - 42.0 dB
      - 40.3 dB
-     - 42.7 dB
+     - 42.6 dB
    * - least PSRR, 3 to 20 MHz
      - at least 35 dB
-     - 38.1 dB
-     - 36.9 dB
-     - 39.9 dB
+     - 39.0 dB
+     - 37.1 dB
+     - 41.1 dB
    * - least phase margin, 0.3 and 3 mA
      - at least 45 deg
-     - 49.6 deg
-     - 53.2 deg
-     - 47.7 deg
+     - 53.6 deg
+     - 54.0 deg
+     - 54.2 deg
    * - bias ready after pd falls
      - at most 500 ns
      - 168 ns
@@ -296,8 +338,12 @@ Bias, regulator and start-up (``ldo`` and ``startup`` benches)
      - 159 ns
      - 120 ns
 
-The regulator carries 1.2 nF of MIM capacitor, about 0.6 mm2, because 400 pF left the PSRR at
-20 MHz at 24 dB. The preset after power-up meets 160 ns at ss with less than 1 ns to spare.
+The regulator's output capacitor is 1.35 nF: 340 nfet gate units of 20 by 20 um (1.06 nF) with two
+270 by 270 um MIM tiles over them (0.29 nF), 0.15 mm2 in all, where the first cut's 1.2 nF of MIM
+alone took 0.60 mm2. Gate capacitance alone (0.99 nF) cost 7 degrees of phase margin at 3 mA.
+``ldo_psrr`` gives the rejection at 1, 2, 3, 5, 10 and 20 MHz for the model: 42.4, 40.6, 41.3, 43.4,
+42.1 and 37.0 dB at ss and 47.9, 43.7, 42.6, 43.3, 47.1 and 41.0 dB at ff. The area of every block
+is in ``doc/area.rst``. The preset after power-up meets 160 ns at ss with less than 1 ns to spare.
 
 TA gain per code (``tadet`` bench, same run)
 
