@@ -85,7 +85,9 @@ Oscillator and phases (``osc``, ``ring_supply`` and ``ring_noise`` benches)
 
 The figures in this table come from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the
 circuits of commit dcae937, with the regulator of that commit feeding the ring, and are from
-schematic transistors. Phase noise is an estimate.
+schematic transistors. Phase noise is an estimate; at ss and ff it comes from the ``ring_noise``
+deck of commit 89567e4, which took the sink noise from a second ring with its nodes held, and at
+tt from this release's deck, which holds the ring itself (-77.2 dBc/Hz at 1 MHz with the older deck).
 
 .. list-table::
    :header-rows: 1
@@ -157,12 +159,12 @@ schematic transistors. Phase noise is an estimate.
      - 1.94 mW
    * - phase noise at 1 MHz, scaled to 800 MHz, estimate
      - at most -95 dBc/Hz
-     - **-77.2 dBc/Hz**
+     - **-77.1 dBc/Hz**
      - **-76.2 dBc/Hz**
      - **-76.6 dBc/Hz**
    * - phase noise at 100 kHz and 10 MHz, estimate
      -
-     - -51.0 and -105.1 dBc/Hz
+     - -50.9 and -105.0 dBc/Hz
      - -50.4 and -104.4 dBc/Hz
      - -49.9 and -104.0 dBc/Hz
 

@@ -144,6 +144,15 @@ Fast supply step read twice the settled sensitivity
   3 ns after the step read 0.43 /V against 0.37 /V settled (osc deck, tt). The settled figure still
   misses 0.3 /V; see the pending list.
 
+Supply sensitivity left in the ring itself
+  Cause: with pb and vgnd decoupled the settled figure stayed at 0.38 /V at tt and 0.60 /V at ss.
+  Hand runs with the sink's gate held by a large capacitor read 0.14 /V at tt and 0.52 /V at ss,
+  so at ss most of it is the ring's pull-ups, which have about 0.4 V of overdrive on 1.4 V.
+  Longer core devices cut the reference's own vreg dependence by a fifth at most, a pfet cascode
+  referred to vreg has no headroom, and an nfet from the sink gate to vss driven by vreg cancelled
+  the bias part at tt and ff but only a fifth of it at ss.
+  Fix: none yet; the row is listed as missed after three attempts.
+
 Decoupled mirror gate slowed the tuning path
   Cause: a 0.8 pF capacitor from the vctrl mirror's gate vg to vreg, added with the others, loaded
   the follower that drives vg, and the band table read lower frequencies at vctrl 1.3 V than at
