@@ -45,3 +45,8 @@ loop-behavioural: setup
 
 clean:
 	rm -rf build
+
+# area estimate of every block from the netlists
+.PHONY: area
+area:
+	$(PYTHON) benches/area.py
