@@ -288,8 +288,9 @@ clear on ``cnt_clr``, so the count is 8 times the ``cnt_ck`` edges plus ``cnt_ls
 Bias, regulator and start-up (``ldo`` and ``startup`` benches)
 
 The regulator rows come from ``signoff sim signoff/pll.toml ldo --corner CORNER`` on the circuits of
-commit dcae937, with 1.35 nF of output capacitance; the start-up rows are those of the first cut's
-run except where the note below says otherwise.
+commit dcae937, with 1.35 nF of output capacitance. The start-up rows at tt come from
+``signoff sim signoff/pll.toml startup --corner tt_1v80_27C`` on the same circuits, and at ss and
+ff from the first cut's run with 1.2 nF, which this release has not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -331,7 +332,7 @@ run except where the note below says otherwise.
      - 261 ns
    * - vreg ready after pd falls
      - at most 1000 ns
-     - 572 ns
+     - 567 ns
      - 737 ns
      - 409 ns
    * - preset vlo to vhi after power-up
@@ -343,8 +344,9 @@ run except where the note below says otherwise.
 The regulator's output capacitor is 1.35 nF: 340 nfet gate units of 20 by 20 um (1.06 nF) with two
 270 by 270 um MIM tiles over them (0.29 nF), 0.15 mm2 in all, where the first cut's 1.2 nF of MIM
 alone took 0.60 mm2. Gate capacitance alone (0.99 nF) cost 7 degrees of phase margin at 3 mA.
-``ldo_psrr`` gives the rejection at 1, 2, 3, 5, 10 and 20 MHz for the model: 42.4, 40.6, 41.3, 43.4,
-42.1 and 37.0 dB at ss and 47.9, 43.7, 42.6, 43.3, 47.1 and 41.0 dB at ff. The area of every block
+``ldo_psrr`` gives the rejection at 1, 2, 3, 5, 10 and 20 MHz for the model: 45.4, 42.3, 42.1, 43.9,
+45.0 and 38.9 dB at tt, 42.4, 40.6, 41.3, 43.4, 42.1 and 37.0 dB at ss, and 47.9, 43.7, 42.6, 43.3,
+47.1 and 41.0 dB at ff. The area of every block
 is in ``doc/area.rst``. The preset after power-up meets 160 ns at ss with less than 1 ns to spare.
 
 TA gain per code (``tadet`` bench, same run)
