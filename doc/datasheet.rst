@@ -85,9 +85,10 @@ Oscillator and phases (``osc``, ``ring_supply`` and ``ring_noise`` benches)
 
 The figures in this table come from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the
 circuits of commit dcae937, with the regulator of that commit feeding the ring, and are from
-schematic transistors. Phase noise is an estimate; at ss and ff it comes from the ``ring_noise``
-deck of commit 89567e4, which took the sink noise from a second ring with its nodes held, and at
-tt from this release's deck, which holds the ring itself (-77.2 dBc/Hz at 1 MHz with the older deck).
+schematic transistors. Phase noise is an estimate; at ff it comes from the ``ring_noise`` deck of
+commit 89567e4, which took the sink noise from a second ring with its nodes held, and at tt and ss
+from this release's deck, which holds the ring itself (the older deck gave -77.2 and -76.2 dBc/Hz
+at 1 MHz there).
 
 .. list-table::
    :header-rows: 1
@@ -160,12 +161,12 @@ tt from this release's deck, which holds the ring itself (-77.2 dBc/Hz at 1 MHz 
    * - phase noise at 1 MHz, scaled to 800 MHz, estimate
      - at most -95 dBc/Hz
      - **-77.1 dBc/Hz**
-     - **-76.2 dBc/Hz**
+     - **-76.0 dBc/Hz**
      - **-76.6 dBc/Hz**
    * - phase noise at 100 kHz and 10 MHz, estimate
      -
      - -50.9 and -105.0 dBc/Hz
-     - -50.4 and -104.4 dBc/Hz
+     - -50.3 and -104.3 dBc/Hz
      - -49.9 and -104.0 dBc/Hz
 
 The ring's supply sensitivity still misses its budget. In the first cut the bias node pb and the
@@ -177,7 +178,9 @@ pull-ups on 1.4 V have about 0.4 V of overdrive against a pfet threshold near 1 
 
 The 20 MHz sine on vdd moves the ring three to four times more than the regulator's ripple on vreg
 and the ring's step response predict, so a path from vdd to the ring's frequency that bypasses the
-regulator dominates at 20 MHz. The phase noise estimate is set by the sink and bias flicker noise
+regulator dominates at 20 MHz. Hand runs of the ``ring_supply`` deck at tt with one block on a clean
+vdd point at the ring's own vdd pin, which drives the run switch's gate through the kick inverter:
+0.0110 /V with that pin clean and 0.0271 /V with the phase buffers clean. The phase noise estimate is set by the sink and bias flicker noise
 through Kvco; the ring nodes' own devices give about -95 dBc/Hz at 1 MHz at tt. The ring's gain spreads
 over corners, which the bandwidth trim has to absorb. The osc deck reads each band's frequency from
 a half period of ck0 - ck4, which by the ring's symmetry is exact, so every band is read within
