@@ -126,3 +126,8 @@ $(CROSSING_RUNS): crossing-%: setup
 	$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$* \
 	  > build/crossings/$*.log 2>&1 || echo "failed: $$bench $$corner" >> build/crossings/$*.log; \
 	{ echo "== $$bench $$corner"; grep -E "^($$bench |row |failed)" build/crossings/$*.log; } > build/crossings/$*.rows
+
+# area estimate of every block from the netlists
+.PHONY: area
+area:
+	$(PYTHON) benches/area.py
