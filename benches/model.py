@@ -332,6 +332,11 @@ def run_model(params_path, arguments=()):
 
 # bench
 
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def measure_blocks(env, workdir, decks):
     """Run the decks present in benches/ and return their figures by name."""
     results = {}
@@ -339,7 +344,9 @@ def measure_blocks(env, workdir, decks):
         if not os.path.isfile(os.path.join(ROOT, "benches", name + ".sp")):
             print(f"note: benches/{name}.sp is not present, so its parameters are missing", file=sys.stderr)
             continue
+        before = children_cpu()
         figures, folder = run_deck(name, workdir, env)
+        print(f"{name} cpu {children_cpu() - before:.0f} s", file=sys.stderr)
         if name == "tune":
             figures["table"] = read_tune(os.path.join(folder, "tune.txt"))
         results[name] = figures
@@ -354,8 +361,7 @@ def main():
     with open(params_path, "w") as handle:
         handle.write("# loop model parameters from the block decks at this corner, written by benches/model.py\n")
         handle.write(parameters(env, results))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"block decks cpu {used.ru_utime + used.ru_stime:.0f} s", file=sys.stderr)
+    print(f"block decks cpu {children_cpu():.0f} s", file=sys.stderr)
 
     figures, text = run_model(params_path)
     with open(os.path.join(workdir, "model.log"), "w") as handle:
@@ -363,8 +369,7 @@ def main():
     need(figures, LOCKED_FIGURES, "pllmodel")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}", flush=True)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"model bench cpu {used.ru_utime + used.ru_stime:.0f} s", file=sys.stderr)
+    print(f"model bench cpu {children_cpu():.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

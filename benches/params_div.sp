@@ -30,25 +30,23 @@ cl0 cnt_lsb0 0 2f
 cl1 cnt_lsb1 0 2f
 cl2 cnt_lsb2 0 2f
 
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
 let period = 1.25n
 let release = 5.85n
-tran 25p 50n 0 25p
+tran 25p 31n 0 25p
 
 * Tap edges come every period from the first, so each fb edge finds the tap edge that
 * launched it. The release count is that edge less the whole ring cycles before release, less N.
 let tapmid = 0.8
 let half = @vdd[dc] / 2
-meas tran tapfirst when v(tap)=$&tapmid rise=1
-meas tran fbfirst when v(fb)=$&half rise=1 td=$&release
-meas tran fbsecond when v(fb)=$&half rise=2 td=$&release
+meas tran tapfirst when v(tap)=$&tapmid rise=1 > meas.log
+meas tran fbfirst when v(fb)=$&half rise=1 td=$&release > meas.log
 let launch = floor((fbfirst - tapfirst) / period)
 let div_delay_s = fbfirst - tapfirst - launch * period
 let div_release_cycles = launch - floor((release - tapfirst) / period) - 16
-let div_period_cycles = (fbsecond - fbfirst) / period
-print div_delay_s div_release_cycles div_period_cycles
+print div_delay_s div_release_cycles
 .endc
 .end

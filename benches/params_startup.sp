@@ -45,7 +45,7 @@ cq270 clk_q270 0 100f
 xdiv1 divtap divckb vdd 0 pll_div_inv wn=0.84 wp=1.68
 xdiv2 divckb divck vdd 0 pll_div_inv wn=2 wp=4
 
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -58,20 +58,20 @@ tran 10p $&stop 0 1n
 * final values over the last 50 ns before each event
 let tailstart = kickfall - 50n
 let presettail = kickfall - 20n
-meas tran cp_final avg i(vmcp) from=$&tailstart to=$&kickfall
-meas tran lpf_final avg i(vmlpf) from=$&tailstart to=$&kickfall
-meas tran vreg_final avg v(vreg) from=$&tailstart to=$&kickfall
-meas tran vhi_final avg v(vctrl) from=$&presettail to=$&kickfall
+meas tran cp_final avg i(vmcp) from=$&tailstart to=$&kickfall > meas.log
+meas tran lpf_final avg i(vmlpf) from=$&tailstart to=$&kickfall > meas.log
+meas tran vreg_final avg v(vreg) from=$&tailstart to=$&kickfall > meas.log
+meas tran vhi_final avg v(vctrl) from=$&presettail to=$&kickfall > meas.log
 
 * last exit from each band, less the time of the event
 let cp_error = abs(i(vmcp) - cp_final) / abs(cp_final)
 let lpf_error = abs(i(vmlpf) - lpf_final) / abs(lpf_final)
 let vreg_error = abs(v(vreg) - vreg_final) / vreg_final
 let preset_error = abs(v(vctrl) - vhi_final)
-meas tran cp_ready when cp_error=0.05 cross=last from=$&pdfall to=$&presetstep
-meas tran lpf_ready when lpf_error=0.05 cross=last from=$&pdfall to=$&presetstep
-meas tran vreg_ready when vreg_error=0.01 cross=last from=$&pdfall to=$&kickfall
-meas tran preset_ready when preset_error=1m cross=last from=$&presetstep to=$&kickfall
+meas tran cp_ready when cp_error=0.05 cross=last from=$&pdfall to=$&presetstep > meas.log
+meas tran lpf_ready when lpf_error=0.05 cross=last from=$&pdfall to=$&presetstep > meas.log
+meas tran vreg_ready when vreg_error=0.01 cross=last from=$&pdfall to=$&kickfall > meas.log
+meas tran preset_ready when preset_error=1m cross=last from=$&presetstep to=$&kickfall > meas.log
 let bias_ready_s = max(cp_ready, lpf_ready) - pdfall
 let vreg_ready_s = vreg_ready - pdfall
 let preset_settle_s = preset_ready - presetstep
@@ -83,7 +83,7 @@ let edges = 0 * vector(16)
 let count = 0
 let tfrom = kickfall
 while count lt 16
-  meas tran edge when ring=0 rise=1 td=$&tfrom
+  meas tran edge when ring=0 rise=1 td=$&tfrom > meas.log
   let edges[count] = edge
   let tfrom = edge + 10p
   let count = count + 1

@@ -34,30 +34,30 @@ vc3 icp3 0 {vdd}
 xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 ib_cp vctrl pll_cp
 vctl vctrl 0 0.9
 
-.options method=trap trtol=1
+.options method=trap trtol=1 klu
 
 .control
 set num_threads=1
 
 * schedule
-* Cycle 0 falls in reset. Each code gets a zero-skew spacer, 7 ns into which the code
-* changes, and then its skews. The end codes also get
-* the large skews that show the linear range and the large-signal slope.
+* Cycle 0 falls in reset, and the last cycle has zero skew for the pulse overlap. A code
+* changes 7 ns into the cycle before its first skew, which is always a small one, so
+* code 0 takes its skews from large to small and code 7 from small to large.
 let vsupply = @vdd[dc]
 let period = 20n
 let tfirst = 10n
 let tedge = 100p
 let thigh = 4n
-set short = ( 50 )
-set long = ( 50 100 200 500 1000 3000 )
 
 let cycles = 2
 foreach code 0 1 2 3 4 5 6 7
-  set magnitudes = ( $short )
-  if $code eq 0 or $code eq 7
-    set magnitudes = ( $long )
+  set magnitudes = ( 50 )
+  if $code eq 0
+    set magnitudes = ( 3000 1000 200 100 50 )
   end
-  let cycles = cycles + 1
+  if $code eq 7
+    set magnitudes = ( 50 100 200 1000 3000 )
+  end
   foreach magnitude $magnitudes
     let cycles = cycles + 2
   end
@@ -66,15 +66,14 @@ end
 let skew = 0 * vector(cycles)
 let codes = 0 * vector(cycles)
 let cycle = 1
-let previous = 0
 foreach code 0 1 2 3 4 5 6 7
-  set magnitudes = ( $short )
-  if $code eq 0 or $code eq 7
-    set magnitudes = ( $long )
+  set magnitudes = ( 50 )
+  if $code eq 0
+    set magnitudes = ( 3000 1000 200 100 50 )
   end
-  let codes[cycle] = previous
-  let previous = $code
-  let cycle = cycle + 1
+  if $code eq 7
+    set magnitudes = ( 50 100 200 1000 3000 )
+  end
   foreach magnitude $magnitudes
     let skew[cycle] = -$magnitude * 1p
     let skew[cycle + 1] = $magnitude * 1p
@@ -132,22 +131,24 @@ foreach bit 0 1 2
 end
 
 let tstop = tfirst + cycles * period
-tran 5p $&tstop 0 50p
+tran 5p $&tstop 0 200p
 
 * up width less dn width in every measured cycle, named by code and skew
 let half = vsupply / 2
 let cycle = 1
 foreach code 0 1 2 3 4 5 6 7
-  set magnitudes = ( $short )
-  if $code eq 0 or $code eq 7
-    set magnitudes = ( $long )
+  set magnitudes = ( 50 )
+  if $code eq 0
+    set magnitudes = ( 3000 1000 200 100 50 )
   end
-  let cycle = cycle + 1
+  if $code eq 7
+    set magnitudes = ( 50 100 200 1000 3000 )
+  end
   foreach magnitude $magnitudes
     foreach sign m p
       let from = tfirst + cycle * period - 4n
-      meas tran wup trig v(up) val=$&half rise=1 td=$&from targ v(up) val=$&half fall=1 td=$&from
-      meas tran wdn trig v(dn) val=$&half rise=1 td=$&from targ v(dn) val=$&half fall=1 td=$&from
+      meas tran wup trig v(up) val=$&half rise=1 td=$&from targ v(up) val=$&half fall=1 td=$&from > meas.log
+      meas tran wdn trig v(dn) val=$&half rise=1 td=$&from targ v(dn) val=$&half fall=1 td=$&from > meas.log
       let ta_out_c$code$sign$magnitude = wup - wdn
       print ta_out_c$code$sign$magnitude
       let cycle = cycle + 1
@@ -155,12 +156,12 @@ foreach code 0 1 2 3 4 5 6 7
   end
 end
 
-* overlap of up and dn in the last spacer, at zero skew
+* overlap of up and dn in the last cycle, at zero skew
 let from = tfirst + (cycles - 1) * period - 4n
-meas tran uprise when v(up)=$&half rise=1 td=$&from
-meas tran upfall when v(up)=$&half fall=1 td=$&from
-meas tran dnrise when v(dn)=$&half rise=1 td=$&from
-meas tran dnfall when v(dn)=$&half fall=1 td=$&from
+meas tran uprise when v(up)=$&half rise=1 td=$&from > meas.log
+meas tran upfall when v(up)=$&half fall=1 td=$&from > meas.log
+meas tran dnrise when v(dn)=$&half rise=1 td=$&from > meas.log
+meas tran dnfall when v(dn)=$&half fall=1 td=$&from > meas.log
 let pfd_reset_s = min(upfall, dnfall) - max(uprise, dnrise)
 print pfd_reset_s
 .endc

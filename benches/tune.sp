@@ -38,7 +38,7 @@ cq90 clk_q90 0 100f
 cq180 clk_q180 0 100f
 cq270 clk_q270 0 100f
 
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -46,8 +46,12 @@ set num_threads=1
 * schedule
 * vctrl steps up once a level and settles in band 31, where it is slowest. Within a
 * level the bands step down from 31 to 0, so each step opens one bank switch, the
-* slowest event to settle. Slots are sized from a period estimate with 30% margin,
-* and a point whose period does not fit its slot is written as zero.
+* slowest event to settle, and every level sees the same history. Each slot waits one
+* period estimate, three after bit 3 or 4 opens, and then has room for an eighth and a
+* whole period 25% longer than the estimate. A point whose period does not fit its
+* slot is written as zero, which fails the model bench.
+* An opened plate charges through its keeper for tens of ns, so the bands just after
+* bit 3 or 4 opens still read up to about 0.5% low.
 let vsupply = @vdd[dc]
 let nlevels = 5
 let vfirst = 0.5
@@ -77,11 +81,14 @@ while level lt nlevels
   while band ge 0
     let guess = 1.04n * (1 + 0.076 * band) * (1 + 0.22 * (1.3 - vc))
     let settle = guess
+    if band eq 7 or band eq 15 or band eq 23
+      let settle = 3 * guess
+    end
     if band eq 31
       let settle = tlevel
     end
     let slotstart[slot] = t + settle
-    let slotend[slot] = t + settle + 1.3 * 1.125 * guess + 0.1n
+    let slotend[slot] = t + settle + 1.25 * 1.125 * guess + 0.1n
     let slotband[slot] = band
     let slotvctrl[slot] = vc
     let slot = slot + 1
@@ -135,9 +142,9 @@ alter @vctl[pwl] = vpoints
 tran 20p $&tstop 0 20p
 
 * presets
-meas tran vlo_v find v(vlo) at=$&tstart
-meas tran vmid_v find v(vmid) at=$&tstart
-meas tran vhi_v find v(vhi) at=$&tstart
+meas tran vlo_v find v(vlo) at=$&tstart > meas.log
+meas tran vmid_v find v(vmid) at=$&tstart > meas.log
+meas tran vhi_v find v(vhi) at=$&tstart > meas.log
 print vlo_v vmid_v vhi_v
 
 * one period from the first of eight phase crossings in each slot
@@ -155,7 +162,7 @@ while slot lt nslots
   foreach name d0 d1 d2 d3
     foreach edge rise fall
       let crossing = 1
-      meas tran crossing when $name=0 $edge=1 td=$&from
+      meas tran crossing when $name=0 $edge=1 td=$&from > meas.log
       if crossing lt first
         let first = crossing
         set signal = $name
@@ -164,7 +171,7 @@ while slot lt nslots
     end
   end
   let second = 1
-  meas tran second when $signal=0 $direction=2 td=$&from
+  meas tran second when $signal=0 $direction=2 td=$&from > meas.log
   let freq = 0
   if second lt slotend[slot]
     let freq = 1 / (second - first)

@@ -298,3 +298,25 @@ Regulator start counted from bias ready
   Cause: the first model started the regulator's ready time when the bias was ready, while the
   startup bench measures both from ``pd`` falling, so the ring started up to 170 ns late.
   Fix: both times run from ``pd`` falling (and ``ldo_en`` rising).
+
+Model bench (benches/model.py and its decks)
+--------------------------------------------
+
+Feedback pulses out of order
+  Cause: ngspice's ``vector(n)`` holds 0 to n - 1, not zeros, so the skew and code tables of the TA
+  deck started from their indices and the feedback PWL had times that went backwards.
+  Fix: every table the control section fills is made as ``0 * vector(n)``.
+
+Band readings low after a bank switch opens
+  Cause: an opened bank capacitor's plate charges through its long keeper, so the ring's period
+  keeps falling for tens of ns. One period after bit 4 opened (band 16 to 15 at vctrl 0.9 V, tt)
+  the period read 2.41 ns against 2.378 ns 75 ns later, 1.3% off, while closing a switch settles
+  within a cycle.
+  Fix: the tuning deck steps the bands down, so each step opens one switch and every vctrl level
+  has the same history, and waits three periods after bit 3 or 4 opens. The bands just after
+  those steps still read up to about 0.5% low.
+
+Helper measures printed as figures
+  Cause: each ``meas`` in a control loop prints its result, so the bench saw the same name many
+  times and refused the log.
+  Fix: helper measures write to ``meas.log`` in the deck's folder, and only the figures are printed.

@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import model  # noqa: E402
 
 GAINS = [3 * 1.213 ** code for code in range(8)]
-LONG = (50, 100, 200, 500, 1000, 3000)
+LONG = (50, 100, 200, 1000, 3000)
 
 
 def ta_output(gain, skew, offset=0.0, linear=None, squeeze=0.8, slope=1.5):
@@ -129,8 +129,6 @@ def test_ta_linear_range_is_the_least_of_the_end_codes():
     for sign in (-1, 1):
         skew = sign * 200e-12
         figures[model.ta_skew_name(0, skew)] = ta_output(GAINS[0], skew)
-        skew = sign * 500e-12
-        figures[model.ta_skew_name(0, skew)] = ta_output(GAINS[0], skew)
     assert model.ta_figures(figures)["ta_linear_s"] == pytest.approx(150e-12, rel=0.02)
 
 
@@ -148,7 +146,7 @@ def test_ta_missing_code_fails():
 
 def test_ta_missing_point_fails():
     figures = ta_deck_figures()
-    del figures[model.ta_skew_name(7, -500e-12)]
+    del figures[model.ta_skew_name(7, -1000e-12)]
     with pytest.raises(model.BenchError):
         model.ta_figures(figures)
 
