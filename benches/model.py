@@ -19,6 +19,7 @@ TA_LINEAR_ERROR = 0.10
 # decks of our own, then those of the ring, quad and detector benches
 OWN_DECKS = ("tune", "params_cp", "params_lpf", "params_ta", "params_div", "params_startup")
 SHARED_DECKS = ("ring_supply", "ldo_psrr", "ring_noise", "supply_delay", "det_noise")
+POST_SCRIPTS = {"ring_noise": "benches/ring_noise.py"}
 
 PSRR_POINTS = (("psrr_1m_db", 1e6), ("psrr_2m_db", 2e6), ("psrr_3m_db", 3e6),
                ("psrr_5m_db", 5e6), ("psrr_10m_db", 10e6), ("psrr_20m_db", 20e6))
@@ -100,7 +101,19 @@ def run_deck(name, workdir, env, timeout=3600):
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(done.stdout)
     check_log(done.stdout, name, done.returncode)
-    return parse_figures(done.stdout, name), folder
+    figures = parse_figures(done.stdout, name)
+    if name in POST_SCRIPTS:
+        post = subprocess.run([sys.executable, os.path.join(ROOT, POST_SCRIPTS[name]), folder], cwd=ROOT,
+                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, timeout=timeout)
+        with open(os.path.join(folder, name + ".post.log"), "w") as handle:
+            handle.write(post.stdout + post.stderr)
+        if post.returncode != 0:
+            raise BenchError(f"{name}: {POST_SCRIPTS[name]} exited {post.returncode}: {post.stderr.strip()}")
+        for key, value in parse_figures(post.stdout, POST_SCRIPTS[name]).items():
+            if key in figures:
+                raise BenchError(f"{name}: {key} printed by both the deck and its script")
+            figures[key] = value
+    return figures, folder
 
 
 def need(figures, keys, name):
