@@ -48,7 +48,8 @@ set num_threads=1
 * level the bands step down from 31 to 0, so each step opens one bank switch, the
 * slowest event to settle, and every level sees the same history. Each slot waits one
 * period estimate, three after bit 3 or 4 opens, and then has room for an eighth and a
-* whole period 25% longer than the estimate. A point whose period does not fit its
+* half of a period 25% longer than the estimate. The differential phases are symmetric
+* to 0.02%, so half a period gives the frequency. A point whose period does not fit its
 * slot is written as zero, which fails the model bench.
 * An opened plate charges through its keeper for tens of ns, so the bands just after
 * bit 3 or 4 opens still read up to about 0.5% low.
@@ -88,7 +89,7 @@ while level lt nlevels
       let settle = tlevel
     end
     let slotstart[slot] = t + settle
-    let slotend[slot] = t + settle + 1.25 * 1.125 * guess + 0.1n
+    let slotend[slot] = t + settle + 1.25 * 0.625 * guess + 0.1n
     let slotband[slot] = band
     let slotvctrl[slot] = vc
     let slot = slot + 1
@@ -97,7 +98,7 @@ while level lt nlevels
   end
   let level = level + 1
 end
-let tstop = t
+let tstop = t + 2n
 
 * band bit waveforms, each switching at the end of the slot before
 let bit = 0
@@ -147,7 +148,7 @@ meas tran vmid_v find v(vmid) at=$&tstart > meas.log
 meas tran vhi_v find v(vhi) at=$&tstart > meas.log
 print vlo_v vmid_v vhi_v
 
-* one period from the first of eight phase crossings in each slot
+* half a period from the first of eight phase crossings in each slot
 let d0 = v(ck0) - v(ck4)
 let d1 = v(ck1) - v(ck5)
 let d2 = v(ck2) - v(ck6)
@@ -157,24 +158,34 @@ let slot = 0
 while slot lt nslots
   let from = slotstart[slot]
   let first = 1
+  let rising = 1
   set signal = d0
-  set direction = rise
   foreach name d0 d1 d2 d3
-    foreach edge rise fall
-      let crossing = 1
-      meas tran crossing when $name=0 $edge=1 td=$&from > meas.log
-      if crossing lt first
-        let first = crossing
-        set signal = $name
-        set direction = $edge
-      end
+    let crossing = 1
+    meas tran crossing when $name=0 rise=1 td=$&from > meas.log
+    if crossing lt first
+      let first = crossing
+      let rising = 1
+      set signal = $name
+    end
+    let crossing = 1
+    meas tran crossing when $name=0 fall=1 td=$&from > meas.log
+    if crossing lt first
+      let first = crossing
+      let rising = 0
+      set signal = $name
     end
   end
+  let after = first + 1p
   let second = 1
-  meas tran second when $signal=0 $direction=2 td=$&from > meas.log
+  if rising eq 1
+    meas tran second when $signal=0 fall=1 td=$&after > meas.log
+  else
+    meas tran second when $signal=0 rise=1 td=$&after > meas.log
+  end
   let freq = 0
   if second lt slotend[slot]
-    let freq = 1 / (second - first)
+    let freq = 0.5 / (second - first)
   end
   let code = slotband[slot]
   let vc = slotvctrl[slot]
