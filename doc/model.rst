@@ -270,7 +270,6 @@ hand-written test input, not from a corner's benches. The run took 1.9 CPU-secon
      -
 
 The random-jitter estimate splits into 4.1 ps from the ring, 2.8 ps from the detector and pump,
-0.56 ps from the filter resistor and 1.0 ps from the phase buffers. The trim's default K of 473
-was set with the continuous form, so on this file it gives about 10% less bandwidth than the
-design's 2.8 MHz. A K of about 530 would put the middle of the range near 2.8 MHz (540 gave
-2.72 to 3.03 MHz on the same file).
+0.56 ps from the filter resistor and 1.0 ps from the phase buffers. The trim's default K is set
+from the transistor parameters of the model bench at its three corners, not from this file, so
+on this hand-written file the bandwidth sits below the design's 2.8 MHz.

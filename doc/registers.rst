@@ -47,13 +47,13 @@ Register map
    * - 0x5
      - TRIM_K_LOW
      - read, write
-     - 0xD9
+     - 0x7C
      - bits 7 to 0 of the trim constant K
    * - 0x6
      - TRIM_K_HIGH
      - read, write
      - 0x01
-     - bits 9 and 8 of K (K resets to 473)
+     - bits 9 and 8 of K (K resets to 380)
    * - 0x7
      - STATUS
      - read; write 1 to bit 1

@@ -52,7 +52,7 @@ module pll_ctrl (
   localparam int LOCK_TIMEOUT   = 500;
   localparam int READ_CYCLES    = 4;
 
-  localparam logic [9:0] GAIN_K_DEFAULT = 10'd473;
+  localparam logic [9:0] GAIN_K_DEFAULT = 10'd380;
 
   // Reset synchroniser
   logic [1:0] reset_sync;

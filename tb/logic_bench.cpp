@@ -42,7 +42,7 @@ constexpr int cause_reach = 1;
 constexpr int cause_dead = 5;
 constexpr int cause_lock = 4;
 
-constexpr int k_default = 473;
+constexpr int k_default = 380;
 
 // POWERUP 50, BAND 144, KVCO 420 and TRIM 21 cycles before RELEASE
 constexpr int sequence_cycles = 635;
@@ -625,7 +625,7 @@ void case_registers(Bench& bench, const Params& params) {
     bench.check(h.read(reg_ctrl) == ctrl_default, "control resets to enable, auto, TA on");
     bench.check(h.read(reg_ratio) == 16, "N resets to 16");
     bench.check(h.read(reg_k_low) == (k_default & 0xff) && h.read(reg_k_high) == k_default >> 8,
-                "K resets to 473");
+                "K resets to 380");
 
     h.write(reg_ratio, 5);
     bench.check(h.read(reg_ratio) == 8 && h.loop.control().ndiv == 8, "N below 8 clamps to 8");
