@@ -53,14 +53,23 @@ xcg2 vdd vss icp2 vbpc vbnc pcg2 ncg2 pll_cp_gate
 xcg3 vdd vss icp3 vbpc vbnc pcg3 ncg3 pll_cp_gate
 
 * steering switches
+* The nmos halves are low-threshold, so each gate conducts well at mid-rail. With regular
+* devices neither half was strongly on near vctrl = 0.9 V, and the up and down sides switched
+* unequally there.
 xmsu1 vctrl upb pu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small for low injection
-xmsu2 vctrl up pu vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; cancels the pmos feedthrough
+xmsu2 vctrl up pu vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; on at mid-rail, equal to the pmos
 xmsu3 dump up pu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches the vctrl side
-xmsu4 dump upb pu vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; matches the vctrl side
-xmsd1 vctrl dn pdn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; small for low injection
-xmsd2 vctrl dnb pdn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; cancels the nmos feedthrough
-xmsd3 dump dnb pdn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; matches the vctrl side
+xmsu4 dump upb pu vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches the vctrl side
+xmsd1 vctrl dn pdn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; on at mid-rail, equal to the pmos
+xmsd2 vctrl dnb pdn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small for low injection
+xmsd3 dump dnb pdn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches the vctrl side
 xmsd4 dump dn pdn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches the vctrl side
+
+* node matching
+* pu carries the pmos cascode drains and pdn the nmos ones. Each node gets an off copy of the
+* other's drains, so both hold the same junctions and overlaps at every vctrl.
+xmpu_match pu vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15  ; as the nmos cascodes
+xmpdn_match pdn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=15  ; as the pmos cascodes
 
 * dump node
 xbuf vdd vss vctrl dump ib vbpc vbn pll_cp_buffer

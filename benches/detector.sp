@@ -1,0 +1,325 @@
+* detector, pump and filter at the trim codes, with the ring's gain for the trim and the spur
+
+* The logic and the loop model don't exist yet, so the bench finds the trim codes itself. It
+* runs the ring in band 2 at the ladder's vlo, vmid and vhi, fits the local gain at 800 MHz by the
+* contract's trim rule (parabola through the three counts, counts unrounded, K = 473, N = 16),
+* picks ta_gain and icp, and only then runs the detector. Band 2 reaches 800 MHz between vmid and
+* vhi at every corner, so it stands in for the band search. With nominal devices this picks
+* ta_gain 3 and icp 10 at tt, 2 and 15 at ss, and 3 and 8 at ff; each run prints its own codes.
+
+* The three pumps sit at vctrl 0.5, 0.9 and 1.3 V and take the same up and dn from one detector,
+* so one transient covers three vctrl points and three skews. Each pump has its own filter, its
+* vctrl held through 1 Ohm, and its own unit current from a bias sink.
+
+.param trim_k = 473
+.param ratio = 16
+.param fref = 50e6
+.param skew = 40p
+.csparam trim_k = {trim_k}
+.csparam ratio = {ratio}
+.csparam fref = {fref}
+.csparam skew_s = {skew}
+
+* timeline
+* The rings run from 0 to 11 ns. The detector run leaves reset at 4 ns and meets reference edges
+* at 12, 32 and 52 ns with fb at -skew, 0 and +skew.
+.param t_release = 4n
+.param t_first = 12n
+.param period = 20n
+.param edge = 100p
+
+.options method=trap klu
+
+vsup vdd 0 {vdd}
+vpd pd 0 0
+vldo_en ldo_en 0 {vdd}
+
+* reference and feedback, 100 ps edges through 100 Ohm
+vrefclk ref_s 0 pulse(0 {vdd} {t_first - edge/2} {edge} {edge} {period/2 - edge} {period})
+rref ref_s ref 100
+vfbclk fb_s 0 pwl(0 0
++ {t_first - skew - edge/2} 0 {t_first - skew + edge/2} {vdd}
++ {t_first + period/2 - skew - edge/2} {vdd} {t_first + period/2 - skew + edge/2} 0
++ {t_first + period - edge/2} 0 {t_first + period + edge/2} {vdd}
++ {t_first + 1.5*period - edge/2} {vdd} {t_first + 1.5*period + edge/2} 0
++ {t_first + 2*period + skew - edge/2} 0 {t_first + 2*period + skew + edge/2} {vdd}
++ {t_first + 2.5*period + skew - edge/2} {vdd} {t_first + 2.5*period + skew + edge/2} 0)
+rfb fb_s fb 100
+
+* controls through 1 kOhm; the codes start at 2 and 13 and are set again once the rings are measured
+vrst rst_s 0 pwl(0 {vdd} {t_release} {vdd} {t_release + edge} 0)
+rrst rst_s pfd_rst 1k
+vta_en ta_en 0 {vdd}
+vg0 g0_s 0 0
+vg1 g1_s 0 {vdd}
+vg2 g2_s 0 0
+rg0 g0_s ta_gain0 1k
+rg1 g1_s ta_gain1 1k
+rg2 g2_s ta_gain2 1k
+vi0 i0_s 0 {vdd}
+vi1 i1_s 0 0
+vi2 i2_s 0 {vdd}
+vi3 i3_s 0 {vdd}
+ri0 i0_s icp0 1k
+ri1 i1_s icp1 1k
+ri2 i2_s icp2 1k
+ri3 i3_s icp3 1k
+vpre pre_en 0 0
+vsel0 pre_sel0 0 {vdd}
+vsel1 pre_sel1 0 0
+
+* rings, band 2, kick released at 1 ns
+vkick kick_s 0 pwl(0 {vdd} 1n {vdd} {1n + edge} 0)
+rkick kick_s kick 1k
+vb0 band0 0 0
+vb1 band1 0 {vdd}
+vb2 band2 0 0
+vb3 band3 0 0
+vb4 band4 0 0
+
+* bias
+* Two bias cells give the eight unit currents that three regulators, four pumps and the
+* filters need; the filters' preset buffers are off and share one.
+xbias vdd 0 pd ib_ldo_mid ib_mid ib_lpf ib_ldo_lo vref vlo vmid vhi pll_bias
+xbias2 vdd 0 pd ib_ldo_hi ib_lo ib_hi ib_z vref2 vlo2 vmid2 vhi2 pll_bias
+
+* three rings at vlo, vmid and vhi
+* Each ring has its own regulator and phase buffers, and its vctrl copies a ladder tap through
+* 100 Ohm, as the preset buffer would hold it. Started together, the rings share their
+* start-up drift, which then cancels in the gain.
+elo tune_lo_s 0 vlo 0 1
+emid tune_mid_s 0 vmid 0 1
+ehi tune_hi_s 0 vhi 0 1
+rtune_lo tune_lo_s tune_lo 100
+rtune_mid tune_mid_s tune_mid 100
+rtune_hi tune_hi_s tune_hi 100
+xldo_lo vdd 0 ldo_en vref ib_ldo_lo vreg_lo pll_ldo
+xldo_mid vdd 0 ldo_en vref ib_ldo_mid vreg_mid pll_ldo
+xldo_hi vdd 0 ldo_en vref ib_ldo_hi vreg_hi pll_ldo
+xvco_lo vdd vreg_lo 0 tune_lo band0 band1 band2 band3 band4 kick l0 l1 l2 l3 l4 l5 l6 l7 pll_vco
+xvco_mid vdd vreg_mid 0 tune_mid band0 band1 band2 band3 band4 kick m0 m1 m2 m3 m4 m5 m6 m7 pll_vco
+xvco_hi vdd vreg_hi 0 tune_hi band0 band1 band2 band3 band4 kick h0 h1 h2 h3 h4 h5 h6 h7 pll_vco
+xphbuf_lo vdd 0 l0 l1 l2 l3 l4 l5 l6 l7 clk_lo lq90 lq180 lq270 ltap pll_phbuf
+xphbuf_mid vdd 0 m0 m1 m2 m3 m4 m5 m6 m7 clk_mid mq90 mq180 mq270 mtap pll_phbuf
+xphbuf_hi vdd 0 h0 h1 h2 h3 h4 h5 h6 h7 clk_hi hq90 hq180 hq270 htap pll_phbuf
+clq0 clk_lo 0 100f
+clq90 lq90 0 100f
+clq180 lq180 0 100f
+clq270 lq270 0 100f
+cltap ltap 0 4f
+cmq0 clk_mid 0 100f
+cmq90 mq90 0 100f
+cmq180 mq180 0 100f
+cmq270 mq270 0 100f
+cmtap mtap 0 4f
+chq0 clk_hi 0 100f
+chq90 hq90 0 100f
+chq180 hq180 0 100f
+chq270 hq270 0 100f
+chtap htap 0 4f
+
+* detector and three pumps
+xtadet vdd 0 ref fb ta_en ta_gain0 ta_gain1 ta_gain2 pfd_rst up upb dn dnb pll_tadet
+xcp_lo vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 ib_lo vctrl_lo pll_cp
+xcp_mid vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 ib_mid vctrl_mid pll_cp
+xcp_hi vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 ib_hi vctrl_hi pll_cp
+
+* filters
+xlpf_lo vdd 0 vctrl_lo pre_en pre_sel0 pre_sel1 vlo vmid vhi ib_lpf pll_lpf
+xlpf_mid vdd 0 vctrl_mid pre_en pre_sel0 pre_sel1 vlo vmid vhi ib_lpf pll_lpf
+xlpf_hi vdd 0 vctrl_hi pre_en pre_sel0 pre_sel1 vlo vmid vhi ib_lpf pll_lpf
+
+* vctrl held; each hold source takes its pump's charge
+vhold_lo hold_lo 0 0.5
+vhold_mid hold_mid 0 0.9
+vhold_hi hold_hi 0 1.3
+rhold_lo hold_lo vctrl_lo 1
+rhold_mid hold_mid vctrl_mid 1
+rhold_hi hold_hi vctrl_hi 1
+
+* filter impedance at the reference frequency
+* A fourth filter at 0.9 V, loaded by an idle pump, takes a 1 uA cosine at 50 MHz. The cosine
+* carries no net charge, so the slow R*C1 mode stays quiet and the last cycle gives the
+* impedance without a second operating point for .ac.
+xlpf_z vdd 0 vz pre_en pre_sel0 pre_sel1 vlo vmid vhi ib_lpf pll_lpf
+xcp_z vdd 0 0 vdd 0 vdd icp0 icp1 icp2 icp3 ib_z vz pll_cp
+vz_dc z_dc 0 0.9
+rz_dc z_dc vz 10meg
+iz 0 vz sin(0 1u {fref} 0 0 90)
+
+.ic v(xlpf_lo.c1n)=0.5 v(xlpf_mid.c1n)=0.9 v(xlpf_hi.c1n)=1.3 v(xlpf_z.c1n)=0.9
+
+.control
+set num_threads=1
+save v(clk_lo) v(clk_mid) v(clk_hi) v(vlo) v(vmid) v(vhi) v(vdd) v(up) v(dn) v(vz) i(vhold_lo) i(vhold_mid) i(vhold_hi)
+
+* rings
+tran 5p 11n 0 50p
+let half = v(vdd)[0]/2
+meas tran lo_a when v(clk_lo)=$&half rise=1 td=5.5n
+meas tran lo_b when v(clk_lo)=$&half rise=4 td=5.5n
+meas tran mid_a when v(clk_mid)=$&half rise=1 td=5.5n
+meas tran mid_b when v(clk_mid)=$&half rise=4 td=5.5n
+meas tran hi_a when v(clk_hi)=$&half rise=1 td=5.5n
+meas tran hi_b when v(clk_hi)=$&half rise=4 td=5.5n
+meas tran vlo_v find v(vlo) at=5n
+meas tran vmid_v find v(vmid) at=5n
+meas tran vhi_v find v(vhi) at=5n
+let count_lo = 3/(lo_b - lo_a)*128/fref
+let count_mid = 3/(mid_b - mid_a)*128/fref
+let count_hi = 3/(hi_b - hi_a)*128/fref
+
+* gain at lock, parabola through the three counts in steps of vhi - vmid
+let target = 128*ratio
+let slope = (count_hi - count_lo)/2
+let bend = (count_hi + count_lo)/2 - count_mid
+let miss = target - count_mid
+let x_lock = 2*miss/(slope + slope/abs(slope)*sqrt(slope*slope + 4*bend*miss))
+let s_lock = slope + 2*bend*x_lock
+let vctrl_lock_v = vmid_v + x_lock*(vhi_v - vmid_v)
+let kvco_mhz_per_v = s_lock*fref/128/(vhi_v - vmid_v)/1e6
+
+* trim: A(code)*icp*s_lock nearest K*N, codes 2 to 5 first, every code if none fits
+let goal = trim_k*ratio
+let best = 1e30
+let trim_ta_gain = -1
+let trim_icp = -1
+foreach first 2 0
+  if trim_ta_gain < 0
+    let code = $first
+    let last = 5
+    if $first = 0
+      let last = 7
+    end
+    while code <= last
+      let gain = 3*1.213^code
+      let icp = floor(goal/(gain*s_lock) + 0.5)
+      if icp >= 1
+        if icp <= 15
+          let error = abs(gain*icp*s_lock - goal)
+          if error < best
+            let best = error
+            let trim_ta_gain = code
+            let trim_icp = icp
+          end
+        end
+      end
+      let code = code + 1
+    end
+  end
+end
+let gain_icp_ua = 3*1.213^trim_ta_gain*trim_icp*1.25
+print count_lo count_mid count_hi vctrl_lock_v kvco_mhz_per_v trim_ta_gain trim_icp gain_icp_ua
+if trim_ta_gain < 0
+  echo "Error: the trim finds no code with icp from 1 to 15"
+  quit 1
+end
+
+* codes to the detector and pumps; rings off
+let vdd_v = v(vdd)[0]
+let level = vdd_v*(trim_ta_gain - 2*floor(trim_ta_gain/2))
+alter vg0 dc = level
+let level = vdd_v*(floor(trim_ta_gain/2) - 2*floor(trim_ta_gain/4))
+alter vg1 dc = level
+let level = vdd_v*floor(trim_ta_gain/4)
+alter vg2 dc = level
+let level = vdd_v*(trim_icp - 2*floor(trim_icp/2))
+alter vi0 dc = level
+let level = vdd_v*(floor(trim_icp/2) - 2*floor(trim_icp/4))
+alter vi1 dc = level
+let level = vdd_v*(floor(trim_icp/4) - 2*floor(trim_icp/8))
+alter vi2 dc = level
+let level = vdd_v*floor(trim_icp/8)
+alter vi3 dc = level
+alter vldo_en dc = 0
+
+* detector and pumps
+* The tighter truncation tolerance keeps the TA's slow ramp accurate at a 200 ps step ceiling.
+option trtol=1
+tran 5p 67n 0 200p
+let half = v(vdd)[0]/2
+
+* charge of each pump over each reference cycle
+meas tran q_lo_early integ i(vhold_lo) from=7n to=27n
+meas tran q_lo_zero integ i(vhold_lo) from=27n to=47n
+meas tran q_lo_late integ i(vhold_lo) from=47n to=67n
+meas tran q_mid_early integ i(vhold_mid) from=7n to=27n
+meas tran q_mid_zero integ i(vhold_mid) from=27n to=47n
+meas tran q_mid_late integ i(vhold_mid) from=47n to=67n
+meas tran q_hi_early integ i(vhold_hi) from=7n to=27n
+meas tran q_hi_zero integ i(vhold_hi) from=27n to=47n
+meas tran q_hi_late integ i(vhold_hi) from=47n to=67n
+
+* detector output skew, up width less dn width
+meas tran up_early trig v(up) val=$&half rise=1 td=7n targ v(up) val=$&half fall=1 td=7n
+meas tran dn_early trig v(dn) val=$&half rise=1 td=7n targ v(dn) val=$&half fall=1 td=7n
+meas tran up_zero trig v(up) val=$&half rise=1 td=27n targ v(up) val=$&half fall=1 td=27n
+meas tran dn_zero trig v(dn) val=$&half rise=1 td=27n targ v(dn) val=$&half fall=1 td=27n
+meas tran up_late trig v(up) val=$&half rise=1 td=47n targ v(up) val=$&half fall=1 td=47n
+meas tran dn_late trig v(dn) val=$&half rise=1 td=47n targ v(dn) val=$&half fall=1 td=47n
+
+* zero crossings, least-squares line through the three skews
+let q_lo = vector(3)
+let q_lo[0] = q_lo_early
+let q_lo[1] = q_lo_zero
+let q_lo[2] = q_lo_late
+let q_mid = vector(3)
+let q_mid[0] = q_mid_early
+let q_mid[1] = q_mid_zero
+let q_mid[2] = q_mid_late
+let q_hi = vector(3)
+let q_hi[0] = q_hi_early
+let q_hi[1] = q_hi_zero
+let q_hi[2] = q_hi_late
+let out = vector(3)
+let out[0] = up_early - dn_early
+let out[1] = up_zero - dn_zero
+let out[2] = up_late - dn_late
+let ta_gain_measured = (out[2] - out[0])/(2*skew_s)
+let zero_out = -mean(out)/ta_gain_measured
+let zero_lo = -mean(q_lo)/((q_lo[2] - q_lo[0])/(2*skew_s))
+let zero_mid = -mean(q_mid)/((q_mid[2] - q_mid[0])/(2*skew_s))
+let zero_hi = -mean(q_hi)/((q_hi[2] - q_hi[0])/(2*skew_s))
+let zeros = vector(3)
+let zeros[0] = zero_lo
+let zeros[1] = zero_mid
+let zeros[2] = zero_hi
+let spe_ps = 1e12*vecmax(abs(zeros))
+let spe_lo_ps = 1e12*zero_lo
+let spe_mid_ps = 1e12*zero_mid
+let spe_hi_ps = 1e12*zero_hi
+let spe_spread_ps = 1e12*(vecmax(zeros) - vecmin(zeros))
+let ta_zero_ps = 1e12*zero_out
+let gain_icp_measured_ua = 1e6*(q_mid[2] - q_mid[0])/(2*skew_s)
+
+* pump charge where the detector's up and dn are equally wide
+let q_equal = vector(3)
+let q_equal[0] = mean(q_lo) + (q_lo[2] - q_lo[0])/(2*skew_s)*zero_out
+let q_equal[1] = mean(q_mid) + (q_mid[2] - q_mid[0])/(2*skew_s)*zero_out
+let q_equal[2] = mean(q_hi) + (q_hi[2] - q_hi[0])/(2*skew_s)*zero_out
+let cp_charge_fc = 1e15*vecmax(abs(q_equal))
+let cp_charge_ps = 1e-3*cp_charge_fc/(gain_icp_measured_ua*1e-6)
+let cp_charge_lo_fc = 1e15*q_equal[0]
+let cp_charge_mid_fc = 1e15*q_equal[1]
+let cp_charge_hi_fc = 1e15*q_equal[2]
+print ta_gain_measured gain_icp_measured_ua ta_zero_ps spe_lo_ps spe_mid_ps spe_hi_ps spe_spread_ps spe_ps
+print cp_charge_lo_fc cp_charge_mid_fc cp_charge_hi_fc cp_charge_fc cp_charge_ps
+
+* first harmonic of the vmid pump's current in the zero-skew cycle
+let i_cos = i(vhold_mid)*cos(2*pi*fref*time)
+let i_sin = i(vhold_mid)*sin(2*pi*fref*time)
+meas tran a_cos integ i_cos from=27n to=47n
+meas tran a_sin integ i_sin from=27n to=47n
+let ripple_current = 2*fref*sqrt(a_cos^2 + a_sin^2)
+
+let v_cos = v(vz)*cos(2*pi*fref*time)
+let v_sin = v(vz)*sin(2*pi*fref*time)
+meas tran b_cos integ v_cos from=47n to=67n
+meas tran b_sin integ v_sin from=47n to=67n
+let filter_ohm = 2*fref*sqrt(b_cos^2 + b_sin^2)/1u
+let ripple_v = ripple_current*filter_ohm
+let ref_spur_dbc = 20*log10(tran1.kvco_mhz_per_v*1e6*ripple_v/(2*fref))
+print ripple_current filter_ohm ripple_v ref_spur_dbc
+.endc
+
+.end
