@@ -1,11 +1,11 @@
 * detector, pump and filter at the trim codes, with the ring's gain for the trim and the spur
 
 * The logic and the loop model don't exist yet, so the bench finds the trim codes itself. It
-* runs the ring in band 2 at the ladder's vlo, vmid and vhi, fits the local gain at 800 MHz by the
-* contract's trim rule (parabola through the three counts, counts unrounded, K = 473, N = 16),
-* picks ta_gain and icp, and only then runs the detector. Band 2 reaches 800 MHz between vmid and
-* vhi at every corner, so it stands in for the band search. With nominal devices this picks
-* ta_gain 3 and icp 10 at tt, 2 and 15 at ss, and 3 and 8 at ff; each run prints its own codes.
+* runs three rings in band 2 at the ladder's vlo, vmid and vhi, fits the local gain at 800 MHz
+* by the contract's trim rule (parabola through the three counts, counts unrounded, K = 473,
+* N = 16), picks ta_gain and icp, and only then runs the detector. Band 2 reaches 800 MHz inside
+* the window at every corner, so it stands in for the band search. With nominal devices this
+* picks ta_gain 5 and icp 7 at tt; each run prints its codes.
 
 * The three pumps sit at vctrl 0.5, 0.9 and 1.3 V and take the same up and dn from one detector,
 * so one transient covers three vctrl points and three skews. Each pump has its own filter, its
@@ -21,7 +21,7 @@
 .csparam skew_s = {skew}
 
 * timeline
-* The rings run from 0 to 11 ns. The detector run leaves reset at 4 ns and meets reference edges
+* The ring runs from 0 to 38 ns. The detector run leaves reset at 4 ns and meets reference edges
 * at 12, 32 and 52 ns with fb at -skew, 0 and +skew.
 .param t_release = 4n
 .param t_first = 12n
@@ -68,7 +68,7 @@ vpre pre_en 0 0
 vsel0 pre_sel0 0 {vdd}
 vsel1 pre_sel1 0 0
 
-* rings, band 2, kick released at 1 ns
+* ring, band 2, kick released at 1 ns
 vkick kick_s 0 pwl(0 {vdd} 1n {vdd} {1n + edge} 0)
 rkick kick_s kick 1k
 vb0 band0 0 0
@@ -78,45 +78,33 @@ vb3 band3 0 0
 vb4 band4 0 0
 
 * bias
-* Two bias cells give the eight unit currents that three regulators, four pumps and the
-* filters need; the filters' preset buffers are off and share one.
-xbias vdd 0 pd ib_ldo_mid ib_mid ib_lpf ib_ldo_lo vref vlo vmid vhi pll_bias
-xbias2 vdd 0 pd ib_ldo_hi ib_lo ib_hi ib_z vref2 vlo2 vmid2 vhi2 pll_bias
+* Two bias cells give the eight unit currents that the regulator, four pumps and the filters
+* need; the filters' preset buffers are off and share one.
+xbias vdd 0 pd ib_ldo ib_mid ib_lpf ib_z vref vlo vmid vhi pll_bias
+xbias2 vdd 0 pd ib_spare ib_lo ib_hi ib_spare2 vref2 vlo2 vmid2 vhi2 pll_bias
+xspare ib_spare ib_spare vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8  ; a block's diode on the spare sink
+xspare2 ib_spare2 ib_spare2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8  ; a block's diode on the spare sink
 
-* three rings at vlo, vmid and vhi
-* Each ring has its own regulator and phase buffers, and its vctrl copies a ladder tap through
-* 100 Ohm, as the preset buffer would hold it. Started together, the rings share their
-* start-up drift, which then cancels in the gain.
-elo tune_lo_s 0 vlo 0 1
-emid tune_mid_s 0 vmid 0 1
-ehi tune_hi_s 0 vhi 0 1
-rtune_lo tune_lo_s tune_lo 100
-rtune_mid tune_mid_s tune_mid 100
-rtune_hi tune_hi_s tune_hi 100
-xldo_lo vdd 0 ldo_en vref ib_ldo_lo vreg_lo pll_ldo
-xldo_mid vdd 0 ldo_en vref ib_ldo_mid vreg_mid pll_ldo
-xldo_hi vdd 0 ldo_en vref ib_ldo_hi vreg_hi pll_ldo
-xvco_lo vdd vreg_lo 0 tune_lo band0 band1 band2 band3 band4 kick l0 l1 l2 l3 l4 l5 l6 l7 pll_vco
-xvco_mid vdd vreg_mid 0 tune_mid band0 band1 band2 band3 band4 kick m0 m1 m2 m3 m4 m5 m6 m7 pll_vco
-xvco_hi vdd vreg_hi 0 tune_hi band0 band1 band2 band3 band4 kick h0 h1 h2 h3 h4 h5 h6 h7 pll_vco
-xphbuf_lo vdd 0 l0 l1 l2 l3 l4 l5 l6 l7 clk_lo lq90 lq180 lq270 ltap pll_phbuf
-xphbuf_mid vdd 0 m0 m1 m2 m3 m4 m5 m6 m7 clk_mid mq90 mq180 mq270 mtap pll_phbuf
-xphbuf_hi vdd 0 h0 h1 h2 h3 h4 h5 h6 h7 clk_hi hq90 hq180 hq270 htap pll_phbuf
-clq0 clk_lo 0 100f
-clq90 lq90 0 100f
-clq180 lq180 0 100f
-clq270 lq270 0 100f
-cltap ltap 0 4f
-cmq0 clk_mid 0 100f
-cmq90 mq90 0 100f
-cmq180 mq180 0 100f
-cmq270 mq270 0 100f
-cmtap mtap 0 4f
-chq0 clk_hi 0 100f
-chq90 hq90 0 100f
-chq180 hq180 0 100f
-chq270 hq270 0 100f
-chtap htap 0 4f
+* ring tuning
+* One ring is measured at all three taps, as the trim measures it, because mismatch between
+* separate rings would bend the fit. The bench copies the ladder taps onto the ring's vctrl
+* through 100 Ohm, as the preset buffer holds it but without its 160 ns a step: vmid until
+* 14 ns, vhi until 26 ns, then vlo. The ring's tuning path settles in about 8 ns.
+vwmid wmid 0 pwl(0 1 14n 1 {14n + edge} 0)
+vwhi whi 0 pwl(0 0 14n 0 {14n + edge} 1 26n 1 {26n + edge} 0)
+vwlo wlo 0 pwl(0 0 26n 0 {26n + edge} 1)
+btune tune_s 0 v = v(vmid)*v(wmid) + v(vhi)*v(whi) + v(vlo)*v(wlo)
+rtune tune_s tune 100
+
+* ring, regulator and phase buffers with their loads
+xldo vdd 0 ldo_en vref ib_ldo vreg pll_ldo
+xvco vdd vreg 0 tune band0 band1 band2 band3 band4 kick ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 pll_vco
+xphbuf vdd 0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 clk_q0 clk_q90 clk_q180 clk_q270 divtap pll_phbuf
+cq0 clk_q0 0 100f
+cq90 clk_q90 0 100f
+cq180 clk_q180 0 100f
+cq270 clk_q270 0 100f
+cdiv divtap 0 4f
 
 * detector and three pumps
 xtadet vdd 0 ref fb ta_en ta_gain0 ta_gain1 ta_gain2 pfd_rst up upb dn dnb pll_tadet
@@ -151,23 +139,23 @@ iz 0 vz sin(0 1u {fref} 0 0 90)
 
 .control
 set num_threads=1
-save v(clk_lo) v(clk_mid) v(clk_hi) v(vlo) v(vmid) v(vhi) v(vdd) v(up) v(dn) v(vz) i(vhold_lo) i(vhold_mid) i(vhold_hi)
+save v(clk_q0) v(vlo) v(vmid) v(vhi) v(vdd) v(up) v(dn) v(vz) i(vhold_lo) i(vhold_mid) i(vhold_hi)
 
-* rings
-tran 5p 11n 0 50p
+* ring
+tran 5p 38n 0 50p
 let half = v(vdd)[0]/2
-meas tran lo_a when v(clk_lo)=$&half rise=1 td=5.5n
-meas tran lo_b when v(clk_lo)=$&half rise=4 td=5.5n
-meas tran mid_a when v(clk_mid)=$&half rise=1 td=5.5n
-meas tran mid_b when v(clk_mid)=$&half rise=4 td=5.5n
-meas tran hi_a when v(clk_hi)=$&half rise=1 td=5.5n
-meas tran hi_b when v(clk_hi)=$&half rise=4 td=5.5n
+meas tran mid_a when v(clk_q0)=$&half rise=1 td=10n
+meas tran mid_b when v(clk_q0)=$&half rise=3 td=10n
+meas tran hi_a when v(clk_q0)=$&half rise=1 td=22n
+meas tran hi_b when v(clk_q0)=$&half rise=3 td=22n
+meas tran lo_a when v(clk_q0)=$&half rise=1 td=33.5n
+meas tran lo_b when v(clk_q0)=$&half rise=3 td=33.5n
 meas tran vlo_v find v(vlo) at=5n
 meas tran vmid_v find v(vmid) at=5n
 meas tran vhi_v find v(vhi) at=5n
-let count_lo = 3/(lo_b - lo_a)*128/fref
-let count_mid = 3/(mid_b - mid_a)*128/fref
-let count_hi = 3/(hi_b - hi_a)*128/fref
+let count_lo = 2/(lo_b - lo_a)*128/fref
+let count_mid = 2/(mid_b - mid_a)*128/fref
+let count_hi = 2/(hi_b - hi_a)*128/fref
 
 * gain at lock, parabola through the three counts in steps of vhi - vmid
 let target = 128*ratio
@@ -215,7 +203,7 @@ if trim_ta_gain < 0
   quit 1
 end
 
-* codes to the detector and pumps; rings off
+* codes to the detector and pumps; ring off
 let vdd_v = v(vdd)[0]
 let level = vdd_v*(trim_ta_gain - 2*floor(trim_ta_gain/2))
 alter vg0 dc = level

@@ -22,12 +22,10 @@ STEP = "5p"
 MAX_STEP = "50p"
 EXTRA_OPTIONS = "trtol=1 klu"
 
-# The end codes get the whole sweep, the codes between a shorter one. Each list
-# rises monotonically, so no two feedback edges come closer than a period.
-FULL_SWEEP = [-10e-9, -3e-9, -1e-9, -500e-12, -200e-12, -100e-12, -50e-12, -25e-12, 0.0,
-              25e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 3e-9, 10e-9]
-SHORT_SWEEP = [-10e-9, -1e-9, -100e-12, -50e-12, -25e-12, 0.0, 25e-12, 50e-12, 100e-12, 1e-9, 10e-9]
-FULL_CODES = (0, 7)
+# One sweep for every code. Three skews within +-50 ps give the gain, +-100 ps the linearity,
+# and +-1 and +-10 ns the sign and the large-signal slope. The list rises monotonically, so no
+# two feedback edges come closer than a period.
+SWEEP = [-10e-9, -1e-9, -100e-12, -50e-12, 0.0, 50e-12, 100e-12, 1e-9, 10e-9]
 BYPASS_SWEEP = [-1e-9, -100e-12, 0.0, 100e-12, 1e-9]
 POWER_CYCLES = 3
 POWER_CODE = 3
@@ -44,8 +42,7 @@ def plan():
     cycles = [(None, 0, 1, "reset")]
     for code in CODES:
         cycles.append((0.0, code, 1, "spacer"))
-        sweep = FULL_SWEEP if code in FULL_CODES else SHORT_SWEEP
-        cycles += [(skew, code, 1, "sweep") for skew in sweep]
+        cycles += [(skew, code, 1, "sweep") for skew in SWEEP]
     cycles.append((0.0, POWER_CODE, 0, "spacer"))
     cycles += [(skew, POWER_CODE, 0, "bypass") for skew in BYPASS_SWEEP]
     cycles.append((0.0, POWER_CODE, 1, "spacer"))

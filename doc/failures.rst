@@ -78,6 +78,23 @@ Shared run folder
   Cause: two bench runs in one folder overwrote each other's files and showed a false 3% error.
   Fix: one folder a run, as the benches now make.
 
+Pump charge moved with vctrl
+  Cause: the steering gates were regular-threshold transmission gates, and near vctrl = 0.9 V
+  neither half was strongly on. The up node then sat 0.24 V above vctrl and the down node 0.17 V
+  below it, so the two sides switched unequally, and pu carried twice the drain junctions of pdn.
+  Driven by the detector at zero skew, the pump's net charge per cycle was -0.03, +0.80 and
+  -0.44 fC at vctrl 0.5, 0.9 and 1.3 V (tt, ta_gain 2, icp 13), 17 ps of spread at the input.
+  Fix: low-threshold nmos halves of the same width as the pmos, and an off copy of the other
+  node's cascode drains on pu and pdn. The charge is now -0.13, -0.16 and -0.20 fC, 1 ps of spread.
+  Wider switches alone (0.85 fC of spread) and the node copies alone (0.89 fC) were not enough.
+
+Pump bias slow after a code change
+  Cause: a code bit that turns on pulls its cascode gates from the rail to vbpc, an 80 kOhm node,
+  which then took over 100 ns to recover; a bench that changed the codes 10 ns ahead of the first
+  edge read 4 fC too much in the first cycle.
+  Fix: the detector bench sets the trim codes before a fresh operating point. The logic sets the
+  codes long before release.
+
 Ring oscillator and phase buffers (pll_vco, pll_phbuf)
 ------------------------------------------------------
 
@@ -182,6 +199,22 @@ Rounded stimulus times
   Cause: PWL times printed with six significant digits rounded late skews by up to 5 ps; a unit
   test caught it.
   Fix: ten digits.
+
+Detector bench at hand-picked codes
+  Cause: the first bench measured static phase error at ta_gain 3 and icp 12 under a comment that
+  named the loop's codes 2 and 9, and it ran 90 transients a corner.
+  Fix: the bench runs three rings at vlo, vmid and vhi, applies the trim rule and only then runs
+  the detector at the codes it picked, with three pumps at three vctrl points on one transient.
+
+Operating point lost with the detector released
+  Cause: with pfd_rst low at the operating point the reset loop has no unique state, and gmin and
+  source stepping all failed, which cost over 100 s a run.
+  Fix: the decks hold the detector in reset at the operating point and release it at 1 ns.
+
+Device bypass gave a false operating point
+  Cause: .options bypass=1 cut the transient by a third, but the operating point came out with the
+  bias core off and vlo at 0.82 V.
+  Fix: no bypass.
 
 Bias and regulator (pll_bias, pll_ldo)
 --------------------------------------

@@ -69,7 +69,7 @@ def test_output_skews_empty_input_fails():
 
 # transfer figures
 
-SKEWS = np.array(detector_ta.FULL_SWEEP)
+SKEWS = np.array(detector_ta.SWEEP)
 
 
 def test_transfer_figures_of_an_ideal_amplifier():
@@ -100,8 +100,8 @@ def test_transfer_figures_linearity_and_large_slope_in_both_orders():
 
 def test_transfer_figures_count_wrong_signs():
     outputs = 4.0 * SKEWS
-    outputs[SKEWS == 3e-9] = -1e-9
-    outputs[SKEWS == -25e-12] = 1e-12
+    outputs[SKEWS == 1e-9] = -1e-9
+    outputs[SKEWS == -50e-12] = 1e-12
     assert detector_ta.transfer_figures(SKEWS, outputs)["sign_errors"] == 2
 
 
