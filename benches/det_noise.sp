@@ -6,10 +6,10 @@
 * at half supply, gives the current noise of a channel as it crosses threshold; over the ramp time
 * and divided by the leg current it gives each channel's timing noise, referred through A. Both
 * are sampled once a reference period. The codes default to tt's trim codes from the detector
-* bench (ta_gain 2, icp 13); a bench at another corner sets them with .param lines after these.
+* bench (ta_gain 5, icp 7); a bench at another corner sets them with .param lines after these.
 
-.param ta_code = 2
-.param icp_code = 13
+.param ta_code = 5
+.param icp_code = 7
 .csparam ta_code = {ta_code}
 .csparam icp_code = {icp_code}
 .csparam fref = 50e6

@@ -1,11 +1,12 @@
 * detector, pump and filter at the trim codes, with the ring's gain for the trim and the spur
 
 * The logic and the loop model don't exist yet, so the bench finds the trim codes itself. It
-* runs three rings in band 2 at the ladder's vlo, vmid and vhi, fits the local gain at 800 MHz
-* by the contract's trim rule (parabola through the three counts, counts unrounded, K = 473,
-* N = 16), picks ta_gain and icp, and only then runs the detector. Band 2 reaches 800 MHz inside
-* the window at every corner, so it stands in for the band search. With nominal devices this
-* picks ta_gain 5 and icp 7 at tt; each run prints its codes.
+* runs the ring in band 2 at the ladder's vmid, vhi and vlo in turn, fits the local gain at
+* 800 MHz by the contract's trim rule (parabola through the three counts, counts unrounded,
+* K = 473, N = 16), picks ta_gain and icp, and only then runs the detector. Band 2 reaches 800 MHz
+* inside the window at every corner, so it stands in for the band search. With nominal devices
+* this picks ta_gain 5 and icp 7 at tt, 4 and 13 at ss, and 2 and 13 at ff; each run prints its
+* codes.
 
 * The three pumps sit at vctrl 0.5, 0.9 and 1.3 V and take the same up and dn from one detector,
 * so one transient covers three vctrl points and three skews. Each pump has its own filter, its
@@ -46,7 +47,7 @@ vfbclk fb_s 0 pwl(0 0
 + {t_first + 2.5*period + skew - edge/2} {vdd} {t_first + 2.5*period + skew + edge/2} 0)
 rfb fb_s fb 100
 
-* controls through 1 kOhm; the codes start at 2 and 13 and are set again once the rings are measured
+* controls through 1 kOhm; the codes start at 2 and 13 and are set again once the ring is measured
 vrst rst_s 0 pwl(0 {vdd} {t_release} {vdd} {t_release + edge} 0)
 rrst rst_s pfd_rst 1k
 vta_en ta_en 0 {vdd}

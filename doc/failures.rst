@@ -216,6 +216,18 @@ Device bypass gave a false operating point
   bias core off and vlo at 0.82 V.
   Fix: no bypass.
 
+Three rings bent the gain fit
+  Cause: to save time the bench first ran three rings at once, one at each tap. Under mismatch
+  the rings differ by a few percent, which bent the parabola: at seed 1 the fitted gain read
+  270 MHz/V against 175 nominal, and the trim picked icp 8 for 13.
+  Fix: one ring stepped through the three taps, 12 ns a tap, as the trim measures it.
+
+No ring edge at mismatch seed 1
+  Cause: at seed 1 the phase buffer output of the bench's ring never crossed half supply in the
+  37 ns after kick, so the bench found no counts and stopped. Seeds 2 to 8 start normally.
+  Fix: none yet; the bench fails that run rather than guessing codes, and the start at that seed
+  is listed for the ring.
+
 Bias and regulator (pll_bias, pll_ldo)
 --------------------------------------
 
