@@ -215,6 +215,12 @@ first-cut TA. The reference spur, from the pump's ripple through the filter and 
 measured at that corner, is -79.3 dBc at tt, -79.6 dBc at ss and -72.6 dBc at ff (stretch limit
 -35 dBc).
 
+The detector and pump timing noise at the detector input (``det_noise`` deck, schematic, an
+estimate from .noise at the bias points, ta_gain 5 and icp 7 at every corner) is 5.3e-32 s^2/Hz at
+tt, 1.0e-31 at ss and 3.0e-32 at ff, one-sided and white, about 0.23 fs/sqrt(Hz) at tt, of which
+the pump gives 83%. The reference buffer's delay changes by -7.4 ps/V of vdd at tt, -4.5 at ss and
+-6.9 at ff.
+
 Divider (``div`` bench)
 
 .. list-table::
