@@ -31,8 +31,10 @@ pending:
 # what CI runs
 test: tests lock signoff pending
 
-# the typical-corner transistor loop
+# The loop bench at one corner, e.g. make loop CORNER=ss_1v71_125C. Until the C++ loop model
+# is built, signoff sim counts model_agreement as not measured and exits 1.
 loop: setup
+	@test -x build/model/pllmodel || echo "loop: build/model/pllmodel is not built, so loop.step_mismatch_pct (model_agreement) is not measured; the other loop rows are run and judged"
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # one bench at one corner, e.g. make bench BENCH=osc CORNER=ss_1v71_125C

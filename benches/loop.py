@@ -1,95 +1,156 @@
-"""Closed loop at N = 16 from preset codes, started 50 ps off lock.
-
-The whole transistor loop takes over 30 minutes a corner, so the bench runs the two-run form:
-a settling run with a behavioural oscillator and divider fitted at this corner around the
-transistor detector, pump, filter and bias, and ten reference cycles of the whole transistor
-loop started in lock. LOOP_FULL=1 runs the whole transistor loop to the end instead.
-"""
+"""Closed loop at N = 16 in the two-run form, with the trim's codes at this corner."""
 
 import os
+import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import detector_ta  # noqa: E402
 import pllmeas  # noqa: E402
 
-# preset codes, chosen at tt from the osc and tadet benches
 RATIO = 16
-BAND = int(os.environ.get("LOOP_BAND", "2"))
-TA_GAIN = int(os.environ.get("LOOP_TA_GAIN", "2"))
-ICP = int(os.environ.get("LOOP_ICP", "9"))
-TARGET = RATIO * 50e6
-
-# tuning run: vctrl points that bracket the lock voltage at every corner
-TUNE_POINTS = (0.8, 1.0, 1.2)
-TUNE_KICK = 3e-9
-TUNE_SETTLE = 12e-9
-TUNE_HOLD = 30e-9
-
-# timeline of the loop runs
 REF_PERIOD = 20e-9
 REF_EDGE = 100e-12
-KICK_END = 3e-9
-RELEASE = 12.3e-9
-STEP = 50e-12
-SETTLE_STOP = float(os.environ.get("LOOP_STOP", "0.6e-6"))
+TARGET = RATIO / REF_PERIOD
+
+# Trim rule of the logic, computed here from the tuning run until the model's --trim-only
+# runs: K is the logic's reset default, A(code) its table, counts over 128 reference cycles.
+TRIM_K = 473.0
+COUNT_CYCLES = 128
+PREFERRED_GAIN_CODES = range(2, 6)
+GAIN_CODES = range(8)
+PUMP_CODES = range(1, 16)
+
+# The band search is emulated over bands 0 to 6, and fails where they miss 800 MHz at vmid.
+BAND_CANDIDATES = range(7)
+
+# tuning run of bias, regulator, ring and phase buffers
+TUNE_START = 15e-9
+TUNE_SETTLE = 3e-9
+TUNE_POINT = 8e-9
+
+# tuning run of pll_top whose end state starts the check run
+PRESET_KICK = 3e-9
+PRESET_DIV_RELEASE = 5e-9
+PRESET_HOLDS = ((18e-9, 32e-9), (37e-9, 51e-9), (56e-9, 72e-9))
+PRESET_NUDGE = 0.02
+PRESET_COUNT = 10
+PRESET_STOP = PRESET_HOLDS[-1][1]
+
+# check run
 CHECK_CYCLES = 10
-MAX_STEP = 25e-12
+CHECK_LEAD = 12e-9
+STEP = 50e-12
+JUDGE_FLOOR = 10e-12
+CHARGE_TOLERANCE = 0.2
+
+# settling run
+SETTLE_LOCK = 0.1e-6
+SETTLE_AFTER_STEP = 2.0e-6
+SETTLE_BAND = 0.5e-12
 LAST_CYCLES = 10
-CORRECTION_FLOOR = 15e-12
-FILTER_C1 = 32e-12
-FILTER_C2 = 0.7e-12
+FB_DELAY = 30e-12
+
+# TA and pump runs
+TA_SKEWS = (-50e-12, -25e-12, 0.0, 25e-12, 50e-12)
+MODEL = os.path.join("build", "model", "pllmodel")
+
+
+class Timer:
+    """CPU-seconds of the ngspice runs of this bench, by run."""
+
+    def __init__(self):
+        self.runs = {}
+
+    def run(self, text, name, workdir, stops=0):
+        start = os.times()
+        log = run_stopped(text, name, workdir, stops) if stops else pllmeas.run_deck(text, name, workdir)
+        end = os.times()
+        self.runs[name] = (end.children_user + end.children_system
+                           - start.children_user - start.children_system)
+        return log
+
+    def total(self):
+        return sum(self.runs.values())
+
+
+def run_stopped(text, name, workdir, stops):
+    """Run a deck whose transient pauses at stops conditions, checking the log as run_deck does.
+
+    Each pause prints an interruption line, which is dropped only after its own stop condition.
+    """
+    deck = os.path.join(workdir, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=3600)
+    with open(os.path.join(workdir, name + ".log"), "w") as handle:
+        handle.write(done.stdout)
+    kept = []
+    met = 0
+    pending = False
+    for line in done.stdout.splitlines():
+        low = line.strip().lower()
+        if "condition met: stop" in low:
+            met += 1
+            pending = True
+            continue
+        if pending and (low.endswith("simulation interrupted") or low.startswith("doanalyses:")):
+            if low.endswith("simulation interrupted"):
+                pending = False
+            continue
+        kept.append(line)
+    if met != stops:
+        raise pllmeas.BenchError(f"{name}: {met} of {stops} stop conditions met")
+    pllmeas.check_log("\n".join(kept), name, done.returncode)
+    return done.stdout
 
 
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def reference_pwl(vdd, first, stop):
-    """50 MHz reference with 100 ps edges, the first rising edge at first."""
-    points = [(0.0, 0.0)]
-    edge = first
-    while edge < stop:
-        fall = edge + REF_PERIOD / 2
-        points += [(edge - REF_EDGE / 2, 0.0), (edge + REF_EDGE / 2, vdd),
-                   (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
-        edge += REF_PERIOD
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-
-
 def drive(name, level, vdd):
     return f"v{name} {name}_src 0 {level * vdd:.4g}\nr{name} {name}_src {name} 1k"
 
 
-def falling(name, at, vdd):
-    return (f"v{name} {name}_src 0 pwl(0 {vdd:.4g} {at:.6e} {vdd:.4g} {at + 100e-12:.6e} 0)\n"
-            f"r{name} {name}_src {name} 1k")
+def pwl_drive(name, points, vdd):
+    body = " ".join(f"{t:.6e} {level * vdd:.4g}" for t, level in points)
+    return f"v{name} {name}_src 0 pwl({body})\nr{name} {name}_src {name} 1k"
 
 
-def control_sources(vdd, pfd_release):
-    static = {"pd": 0, "ldo_en": 1, "ta_en": 1, "pre_en": 0, "pre_sel0": 1, "pre_sel1": 0,
-              "cnt_en": 0, "cnt_clr": 1}
-    static.update({f"band{i}": b for i, b in enumerate(bits(BAND, 5))})
-    static.update({f"ta_gain{i}": b for i, b in enumerate(bits(TA_GAIN, 3))})
-    static.update({f"icp{i}": b for i, b in enumerate(bits(ICP, 4))})
-    static.update({f"n{i}": b for i, b in enumerate(bits(RATIO, 5))})
-    lines = [drive(name, level, vdd) for name, level in static.items()]
-
-    # kick and the two resets fall with a 100 ps edge; open loop keeps the detector in reset
-    lines.append(falling("kick", KICK_END, vdd))
-    lines.append(falling("div_rst", RELEASE, vdd))
-    lines.append(falling("pfd_rst", pfd_release, vdd))
-    return "\n".join(lines)
+def falling(at):
+    return [(0.0, 1), (at, 1), (at + REF_EDGE, 0)]
 
 
-def control(text, table, vectors, stop, max_step=MAX_STEP):
-    return f"""{text}
-.tran {max_step / 5:.3e} {stop:.6e} 0 {max_step:.3e}
-.control
+def reference_pwl(vdd, edges, stop, high_first=False):
+    """50 MHz reference with 100 ps edges rising at each time in edges, low before the first.
+
+    With high_first it starts high and falls half a period before the first rising edge.
+    """
+    points = [(0.0, 0.0)]
+    if high_first:
+        fall = edges[0] - REF_PERIOD / 2
+        points = [(0.0, vdd), (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
+    for edge in edges:
+        fall = edge + REF_PERIOD / 2
+        points += [(edge - REF_EDGE / 2, 0.0), (edge + REF_EDGE / 2, vdd),
+                   (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
+    if stop > points[-1][0]:
+        points.append((stop, 0.0))
+    return " ".join(f"{t:.9e} {v:.4g}" for t, v in points)
+
+
+def transient(step, stop, max_step):
+    return f".tran {step:.3e} {stop:.6e} 0 {max_step:.3e}"
+
+
+def control(table, vectors, analysis="run"):
+    return f""".control
 set num_threads=1
-run
+{analysis}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -99,55 +160,53 @@ wrdata {table} {vectors}
 """
 
 
-# whole transistor loop
+# ring tuning: every candidate band at vlo, vmid and vhi
 
-def loop_deck(vdd, table, first, stop, pfd_release, vctrl):
-    text = f"""* strobe PLL, whole transistor loop
-{pllmeas.prelude(["spice/pll_top.spice"])}
-.options method=trap
-vsup vdd 0 {vdd:.4g}
-vref ref_src 0 pwl({reference_pwl(vdd, first, stop)})
-rref ref_src ref_clk 100
-{control_sources(vdd, pfd_release)}
+def tune_plan():
+    """(band, tap, start, stop) of each tuning point."""
+    plan = []
+    at = TUNE_START
+    for band in BAND_CANDIDATES:
+        for tap in ("vlo", "vmid", "vhi"):
+            plan.append((band, tap, at, at + TUNE_POINT))
+            at += TUNE_POINT
+    return plan
 
-xtop vdd 0 ref_clk pd ldo_en kick band0 band1 band2 band3 band4
-+ ta_en ta_gain0 ta_gain1 ta_gain2 pfd_rst icp0 icp1 icp2 icp3
-+ pre_en pre_sel0 pre_sel1 n0 n1 n2 n3 n4 div_rst cnt_en cnt_clr
-+ clk_q0 clk_q90 clk_q180 clk_q270 cnt_ck cnt_lsb0 cnt_lsb1 cnt_lsb2 vctrl pll_top
-
-* output loads
-cq0 clk_q0 0 100f
-cq90 clk_q90 0 100f
-cq180 clk_q180 0 100f
-cq270 clk_q270 0 100f
-cck cnt_ck 0 2f
-cl0 cnt_lsb0 0 2f
-cl1 cnt_lsb1 0 2f
-cl2 cnt_lsb2 0 2f
-
-.ic v(vctrl)={vctrl:.5f} v(xtop.xlpf.c1n)={vctrl:.5f}
-.save v(ref_clk) v(xtop.fb) v(vctrl) v(xtop.xlpf.c1n) v(clk_q0) i(vsup)"""
-    return control(text, table, "v(ref_clk) v(xtop.fb) v(vctrl) v(xtop.xlpf.c1n) v(clk_q0) i(vsup)", stop)
-
-
-# tuning run of ring, phase buffers and regulator, for the fitted oscillator
 
 def tune_deck(vdd, table):
-    steps = []
-    for index, level in enumerate(TUNE_POINTS):
-        start = index * TUNE_HOLD
-        steps += [(start + (1e-9 if index else 0.0), level), (start + TUNE_HOLD, level)]
-    stop = len(TUNE_POINTS) * TUNE_HOLD
-    bands = "\n".join(drive(f"band{i}", b, vdd) for i, b in enumerate(bits(BAND, 5)))
-    text = f"""* ring tuning at the loop's band
+    plan = tune_plan()
+    stop = plan[-1][3]
+    band_lines = []
+    for bit in range(5):
+        points = [(0.0, (plan[0][0] >> bit) & 1)]
+        for previous, entry in zip(plan, plan[1:]):
+            old, new = (previous[0] >> bit) & 1, (entry[0] >> bit) & 1
+            if old != new:
+                points += [(entry[2], old), (entry[2] + REF_EDGE, new)]
+        band_lines.append(pwl_drive(f"band{bit}", points, vdd))
+    selects = []
+    for tap in ("vlo", "vmid", "vhi"):
+        points = [(0.0, 1 if plan[0][1] == tap else 0)]
+        for previous, entry in zip(plan, plan[1:]):
+            old, new = int(previous[1] == tap), int(entry[1] == tap)
+            if old != new:
+                points += [(entry[2], old), (entry[2] + REF_EDGE, new)]
+        body = " ".join(f"{t:.6e} {level}" for t, level in points)
+        selects.append(f"vs_{tap} s_{tap} 0 pwl({body})")
+    text = f"""* ring tuning at the ladder taps, every candidate band
 {pllmeas.prelude()}
-.options method=trap
+.options method=trap klu
 vsup vdd 0 {vdd:.4g}
 {drive("pd", 0, vdd)}
 {drive("ldo_en", 1, vdd)}
-{falling("kick", TUNE_KICK, vdd)}
-{bands}
-vctrl vctrl 0 pwl({" ".join(f"{t:.4e} {v}" for t, v in steps)})
+{pwl_drive("kick", falling(PRESET_KICK), vdd)}
+{chr(10).join(band_lines)}
+
+* vctrl follows the selected ladder tap, as the preset buffer holds it in calibration
+{chr(10).join(selects)}
+bvctrl vctrl_src 0 v = v(s_vlo)*v(vlo) + v(s_vmid)*v(vmid) + v(s_vhi)*v(vhi)
+rvctrl vctrl_src vctrl 10
+
 xbias vdd 0 pd ib_ldo ib_cp ib_lpf vdd vref vlo vmid vhi pll_bias
 xldo vdd 0 ldo_en vref ib_ldo vreg pll_ldo
 xvco vdd vreg 0 vctrl band0 band1 band2 band3 band4 kick ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 pll_vco
@@ -156,76 +215,430 @@ cq0 clk_q0 0 100f
 cq90 clk_q90 0 100f
 cq180 clk_q180 0 100f
 cq270 clk_q270 0 100f
+* divider input, estimated
 cdiv divtap 0 4f
 cib_cp ib_cp 0 1f
 cib_lpf ib_lpf 0 1f
-.save v(clk_q0)"""
-    return control(text, table, "v(clk_q0)", stop, 20e-12)
+{transient(5e-12, stop, 20e-12)}
+.save v(clk_q0) v(vlo) v(vmid) v(vhi)
+"""
+    return text + control(table, "v(clk_q0) v(vlo) v(vmid) v(vhi)")
 
 
-def fit_oscillator(data, vdd):
-    """Tuning points of the ring, and the line through the pair that brackets the target."""
-    edges = pllmeas.crossings(data["time"], data["v(clk_q0)"], vdd / 2, "rise")
-    frequencies = []
-    for index in range(len(TUNE_POINTS)):
-        start = index * TUNE_HOLD + (TUNE_KICK if index == 0 else 0.0) + TUNE_SETTLE
-        frequencies.append(pllmeas.frequency(edges, start, (index + 1) * TUNE_HOLD))
-    return segment_fit(TUNE_POINTS, frequencies, TARGET)
+def tune_figures(data, vdd):
+    """Ladder taps and the ring frequency at each band and tap."""
+    t = data["time"]
+    edges = pllmeas.crossings(t, data["v(clk_q0)"], vdd / 2, "rise")
+    taps = {tap: float(np.interp(t[-1], t, data[f"v({tap})"])) for tap in ("vlo", "vmid", "vhi")}
+    table = {}
+    for band, tap, start, stop in tune_plan():
+        table.setdefault(band, {})[tap] = pllmeas.frequency(edges, start + TUNE_SETTLE, stop)
+    return taps, table
 
 
-def segment_fit(voltages, frequencies, target):
-    """Line through the adjacent pair of points that brackets target, or the nearest end pair."""
-    voltages = list(voltages)
-    frequencies = list(frequencies)
-    if len(voltages) < 2 or len(voltages) != len(frequencies):
-        raise pllmeas.BenchError("the fit needs two or more tuning points with a frequency each")
-    if any(b <= a for a, b in zip(voltages, voltages[1:])):
-        raise pllmeas.BenchError("tuning points out of order")
-    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
-        raise pllmeas.BenchError("ring frequency does not rise with vctrl")
-    pair = 0
-    while pair < len(voltages) - 2 and frequencies[pair + 1] < target:
-        pair += 1
-    v_low, v_high = voltages[pair], voltages[pair + 1]
-    f_low, f_high = frequencies[pair], frequencies[pair + 1]
-    gain = (f_high - f_low) / (v_high - v_low)
-    return {"v_low": v_low, "f_low": f_low, "kvco": gain,
-            "vctrl_lock": v_low + (target - f_low) / gain}
+# trim rule
+
+def band_search(vmid_frequency, target):
+    """Band the logic keeps: of the two bands around the target at vmid, the nearer.
+
+    Frequency falls as the code rises. An end band is kept when the target lies beyond it.
+    """
+    bands = sorted(vmid_frequency)
+    if not bands:
+        raise pllmeas.BenchError("band search has no bands")
+    frequencies = [vmid_frequency[band] for band in bands]
+    if any(b >= a for a, b in zip(frequencies, frequencies[1:])):
+        raise pllmeas.BenchError("ring frequency does not fall as the band code rises")
+    if frequencies[0] < target and bands[0] != 0:
+        raise pllmeas.BenchError(f"band {bands[0]} is already slower than the target at vmid")
+    if frequencies[-1] > target and bands[-1] != 31:
+        raise pllmeas.BenchError(f"band {bands[-1]} is still faster than the target at vmid")
+    best = min(bands, key=lambda band: abs(vmid_frequency[band] - target))
+    return best
 
 
-# settling run: fitted oscillator and divider around transistor detector, pump and filter
+def local_gain(taps, frequencies, target):
+    """Counts at the taps, the vctrl of lock and the gain there, from a parabola through the three.
 
-def settle_deck(vdd, table, first, stop, pfd_release, fit):
-    v_edges = (0.0, 1.8)
-    f_edges = [fit["f_low"] + fit["kvco"] * (v - fit["v_low"]) for v in v_edges]
-    if min(f_edges) <= 0:
-        raise pllmeas.BenchError("fitted oscillator reaches zero frequency inside the rails")
+    Gain is in counts per (vhi - vmid). The taps must be near equally spaced, as the ladder makes
+    them, and the count must rise with vctrl.
+    """
+    volts = np.array([taps["vlo"], taps["vmid"], taps["vhi"]])
+    counts = np.array([frequencies[tap] for tap in ("vlo", "vmid", "vhi")]) * COUNT_CYCLES * REF_PERIOD
+    if not (volts[0] < volts[1] < volts[2]) or not (counts[0] < counts[1] < counts[2]):
+        raise pllmeas.BenchError("taps or counts out of order")
+    span = volts[2] - volts[1]
+    x = (volts - volts[1]) / span
+    curve = np.polyfit(x, counts, 2)
+    goal = target * COUNT_CYCLES * REF_PERIOD
+    roots = np.roots(curve - np.array([0.0, 0.0, goal]))
+    roots = roots[np.isreal(roots)].real
+    slopes = np.polyval(np.polyder(curve), roots)
+    roots = roots[slopes > 0]
+    if roots.size == 0:
+        raise pllmeas.BenchError("the count parabola never reaches the target on a rising part")
+    lock = roots[np.argmin(np.abs(roots))]
+    return {"counts": counts, "x_lock": float(lock), "vctrl_lock": float(volts[1] + lock * span),
+            "gain_counts": float(np.polyval(np.polyder(curve), lock)), "span_v": span}
+
+
+def ta_gain_contract(code):
+    return 3.0 * 1.213 ** code
+
+
+def trim_codes(gain_counts, ratio=RATIO, k=TRIM_K):
+    """TA gain code and pump code whose A*icp*s is nearest K*N.
+
+    Codes 2 to 5 (A from 4 to 8) are tried first; the others only when no pump code brings
+    those within 10% of the goal.
+    """
+    if not gain_counts > 0:
+        raise pllmeas.BenchError(f"ring gain {gain_counts} counts is not positive")
+    goal = k * ratio
+
+    def best(codes):
+        pairs = [(abs(ta_gain_contract(g) * c * gain_counts - goal) / goal, g, c)
+                 for g in codes for c in PUMP_CODES]
+        return min(pairs)
+
+    error, gain_code, pump_code = best(PREFERRED_GAIN_CODES)
+    if error > 0.1:
+        error, gain_code, pump_code = best(GAIN_CODES)
+    return gain_code, pump_code, error
+
+
+# pll_top tuning run at the trimmed band, whose end state starts the check run
+
+def top_lines(vdd, band, gain_code, pump_code, sources):
+    levels = {"pd": 0, "ldo_en": 1, "ta_en": 1, "pre_en": 0, "pre_sel0": 1, "pre_sel1": 0,
+              "cnt_en": 0, "cnt_clr": 1}
+    levels.update({f"band{i}": b for i, b in enumerate(bits(band, 5))})
+    levels.update({f"ta_gain{i}": b for i, b in enumerate(bits(gain_code, 3))})
+    levels.update({f"icp{i}": b for i, b in enumerate(bits(pump_code, 4))})
+    levels.update({f"n{i}": b for i, b in enumerate(bits(RATIO, 5))})
+    for name in sources:
+        levels.pop(name, None)
+    lines = [drive(name, level, vdd) for name, level in levels.items()]
+    lines += [pwl_drive(name, points, vdd) for name, points in sources.items()]
+    return "\n".join(lines) + f"""
+xtop vdd 0 ref_clk pd ldo_en kick band0 band1 band2 band3 band4
++ ta_en ta_gain0 ta_gain1 ta_gain2 pfd_rst icp0 icp1 icp2 icp3
++ pre_en pre_sel0 pre_sel1 n0 n1 n2 n3 n4 div_rst cnt_en cnt_clr
++ clk_q0 clk_q90 clk_q180 clk_q270 cnt_ck cnt_lsb0 cnt_lsb1 cnt_lsb2 vctrl pll_top
+cq0 clk_q0 0 100f
+cq90 clk_q90 0 100f
+cq180 clk_q180 0 100f
+cq270 clk_q270 0 100f
+cck cnt_ck 0 2f
+cl0 cnt_lsb0 0 2f
+cl1 cnt_lsb1 0 2f
+cl2 cnt_lsb2 0 2f"""
+
+
+def preset_deck(vdd, table, snapshot, codes, vctrl):
+    band, gain_code, pump_code = codes
+    sources = {"kick": falling(PRESET_KICK), "div_rst": falling(PRESET_DIV_RELEASE),
+               "pfd_rst": [(0.0, 1)]}
+    level = vdd / 2
+    text = f"""* pll_top at the preset vctrl, detector held in reset
+{pllmeas.prelude(["spice/pll_top.spice"])}
+.options method=trap klu
+vsup vdd 0 {vdd:.4g}
+* reference high, as the check run that starts from this state begins
+vref ref_clk_src 0 {vdd:.4g}
+rref ref_clk_src ref_clk 100
+{top_lines(vdd, band, gain_code, pump_code, sources)}
+
+* vctrl held by the bench while the regulator and ring settle
+vhold vctrl_hold 0 dc {vctrl:.6f}
+rhold vctrl_hold vctrl 10
+.ic v(xtop.xlpf.c1n)={vctrl:.6f}
+.save v(clk_q0) v(xtop.fb) v(xtop.vreg) v(vctrl)
+"""
+    # Hold vctrl at the estimate, then 20 mV above, then at the secant's lock voltage. wrnodev
+    # writes every node voltage as .ic lines, but only while a run is stopped, and it takes a
+    # name in the run folder because ngspice lowers the case of the line.
+    (a_from, a_to), (b_from, b_to), _ = PRESET_HOLDS
+    analysis = f"""stop when time = {a_to:.6e}
+stop when time = {b_to:.6e}
+stop when time = {PRESET_STOP:.6e}
+tran 5e-12 {PRESET_STOP + 0.2e-9:.6e} 0 25e-12
+meas tran first_a when v(clk_q0)={level:.4f} rise=1 from={a_from:.6e}
+meas tran last_a when v(clk_q0)={level:.4f} rise={PRESET_COUNT + 1} from={a_from:.6e}
+alter vhold dc = {vctrl + PRESET_NUDGE:.6f}
+resume
+meas tran first_b when v(clk_q0)={level:.4f} rise=1 from={b_from:.6e}
+meas tran last_b when v(clk_q0)={level:.4f} rise={PRESET_COUNT + 1} from={b_from:.6e}
+let held_a = {PRESET_COUNT} / (last_a - first_a)
+let held_b = {PRESET_COUNT} / (last_b - first_b)
+let moved = {vctrl + PRESET_NUDGE:.6f} + ({TARGET:.6e} - held_b) * {PRESET_NUDGE:.6f} / (held_b - held_a)
+alter vhold dc = moved
+resume
+wrnodev {os.path.basename(snapshot)}
+resume"""
+    return text + control(table, "v(clk_q0) v(xtop.fb) v(xtop.vreg) v(vctrl)", analysis)
+
+
+def preset_figures(data, vdd):
+    """vctrl and ring frequency at each hold, the drift over the last, and the last feedback edge."""
+    t = data["time"]
+    keep = t <= PRESET_STOP
+    t = t[keep]
+    q0 = pllmeas.crossings(t, data["v(clk_q0)"][keep], vdd / 2, "rise")
+    fb = pllmeas.crossings(t, data["v(xtop.fb)"][keep], vdd / 2, "rise")
+    vctrl = data["v(vctrl)"][keep]
+    holds = [(float(np.interp(stop - 1e-9, t, vctrl)), pllmeas.frequency(q0, start, stop))
+             for start, stop in PRESET_HOLDS]
+    start, stop = PRESET_HOLDS[-1]
+    middle = 0.5 * (start + stop)
+    early = pllmeas.frequency(q0, start, middle)
+    late = pllmeas.frequency(q0, middle, stop)
+    fb = fb[fb > PRESET_DIV_RELEASE]
+    if fb.size < 2:
+        raise pllmeas.BenchError("no feedback edges in the pll_top tuning run")
+    return {"holds": holds, "drift_ppm": 1e6 * (late - early) / holds[-1][1], "fb_last": float(fb[-1])}
+
+
+def secant_lock(holds, target=TARGET):
+    """vctrl for the target from the last hold, on the gain of the first two, and that gain."""
+    (v_a, f_a), (v_b, f_b), (v_c, f_c) = holds
+    if abs(v_b - v_a) < 1e-3 or not (f_b - f_a) / (v_b - v_a) > 0:
+        raise pllmeas.BenchError(f"pll_top holds {1e3 * (v_b - v_a):.2f} mV and "
+                                 f"{(f_b - f_a) / 1e6:.3f} MHz apart give no rising gain")
+    gain = (f_b - f_a) / (v_b - v_a)
+    return v_c + (target - f_c) / gain, gain
+
+
+def load_snapshot(path, overrides):
+    """.ic lines of a wrnodev file, with the nodes in overrides set to their values."""
+    if not os.path.isfile(path):
+        raise pllmeas.BenchError(f"missing operating point {path}")
+    lines = []
+    seen = set()
+    with open(path) as handle:
+        for line in handle:
+            if not line.startswith(".ic v("):
+                continue
+            node = line[6:line.index(")")]
+            if node in ("vctrl_hold",):
+                continue
+            seen.add(node)
+            if node in overrides:
+                line = f".ic v({node}) = {overrides[node]:.6f}\n"
+            lines.append(line)
+    missing = set(overrides) - seen
+    if missing or len(lines) < 100:
+        raise pllmeas.BenchError(f"operating point {path} lacks {sorted(missing) or 'most nodes'}")
+    return "".join(lines)
+
+
+# check run: ten reference cycles of the whole transistor loop from the loaded operating point
+
+def check_timing(fb_last, stop_time, f_hold, f_lock, lead):
+    """First feedback edge at least lead into the check run, with the edges after it.
+
+    The ring's phase carries over from the tuning run, so the cycles left to the next feedback
+    edge are counted at the hold frequency and run at the lock frequency.
+    """
+    if not (f_hold > 0 and f_lock > 0):
+        raise pllmeas.BenchError("frequencies must be positive")
+    period = RATIO / f_lock
+    left = fb_last + RATIO / f_hold - stop_time
+    while left <= 0:
+        left += RATIO / f_hold
+    first = left * f_hold / f_lock
+    while first < lead:
+        first += period
+    return first, period
+
+
+def check_deck(vdd, table, snapshot, codes, fb_first, period, stop):
+    band, gain_code, pump_code = codes
+    # the detector leaves reset just after a falling reference edge, as the logic releases it
+    reference = [fb_first - STEP + k * period for k in range(CHECK_CYCLES + 1)]
+    release = reference[0] - REF_PERIOD / 2 + 1e-9
+    sources = {"kick": [(0.0, 0)], "div_rst": [(0.0, 0)], "pfd_rst": falling(release)}
+    text = f"""* strobe PLL, whole transistor loop from the settled operating point
+{pllmeas.prelude(["spice/pll_top.spice"])}
+.options method=trap klu
+vsup vdd 0 {vdd:.4g}
+vref ref_clk_src 0 pwl({reference_pwl(vdd, reference, stop, high_first=True)})
+rref ref_clk_src ref_clk 100
+{top_lines(vdd, band, gain_code, pump_code, sources)}
+{snapshot}
+{transient(5e-12, stop, 25e-12)}
+.save v(ref_clk) v(xtop.fb) v(vctrl) v(xtop.xlpf.c1n) v(clk_q0) i(vsup)
+"""
+    return text + control(table, "v(ref_clk) v(xtop.fb) v(vctrl) v(xtop.xlpf.c1n) v(clk_q0) i(vsup)")
+
+
+def cycle_charges(t, charge, ref_edges):
+    """Filter charge gained from a quarter period before each reference edge to the next's."""
+    before = np.interp(ref_edges - REF_PERIOD / 4, t, charge)
+    after = np.interp(ref_edges + 3 * REF_PERIOD / 4, t, charge)
+    return after - before
+
+
+def judge_charges(errors, charges, gain_charge, static_error, floor=JUDGE_FLOOR):
+    """Worst charge error in percent of A*Icp*(error - static error), over the judged cycles.
+
+    A cycle is judged where its error lies more than floor from the static error. A charge of
+    the wrong sign counts as an error of at least 100%.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.size == 0 or errors.shape != charges.shape:
+        raise pllmeas.BenchError("charge check needs one charge for each error")
+    if not gain_charge > 0:
+        raise pllmeas.BenchError("A*Icp must be positive")
+    offsets = errors - static_error
+    judged = np.abs(offsets) > floor
+    if not np.any(judged):
+        raise pllmeas.BenchError("no cycle of the check run has an error to judge")
+    expected = gain_charge * offsets[judged]
+    ratio = charges[judged] / expected
+    worst = float(np.max(np.abs(ratio - 1)))
+    return 100 * worst, int(np.count_nonzero(judged)), int(np.count_nonzero(ratio <= 0))
+
+
+def check_figures(data, vdd, capacitance, gain_charge, static_error):
+    """Ring count, filter charge against A*Icp*dt, error trend and power over ten cycles."""
+    t = data["time"]
+    ref = pllmeas.crossings(t, data["v(ref_clk)"], vdd / 2, "rise")
+    fb = pllmeas.crossings(t, data["v(xtop.fb)"], vdd / 2, "rise")
+    q0 = pllmeas.crossings(t, data["v(clk_q0)"], vdd / 2, "rise")
+    if ref.size < CHECK_CYCLES or fb.size < CHECK_CYCLES + 1:
+        raise pllmeas.BenchError(f"{ref.size} reference and {fb.size} feedback edges in the check run")
+    ref = ref[:CHECK_CYCLES]
+    errors = pllmeas.nearest_errors(ref, fb)
+    if np.any(np.abs(errors) >= REF_PERIOD / 4):
+        raise pllmeas.BenchError("feedback lost the reference in the check run")
+    fb = fb[fb > ref[0] - REF_PERIOD / 2][:CHECK_CYCLES + 1]
+    counts = [np.count_nonzero((q0 > fb[k]) & (q0 <= fb[k + 1])) for k in range(fb.size - 1)]
+
+    charge = capacitance["c1"] * data["v(xtop.xlpf.c1n)"] + capacitance["c2"] * data["v(vctrl)"]
+    charges = cycle_charges(t, charge, ref)
+    charge_error, judged, wrong = judge_charges(errors, charges, gain_charge, static_error)
+    shrinks = abs(errors[-1] - static_error) < 0.5 * abs(errors[0] - static_error)
+
+    window = (t >= fb[0]) & (t <= fb[-1])
+    supply = -np.trapezoid(data["i(vsup)"][window], t[window]) / (t[window][-1] - t[window][0])
+    return {
+        "count_error": float(max(abs(c - RATIO) for c in counts)),
+        "charge_error_pct": charge_error,
+        "correction_cycles": float(judged),
+        "correction_wrong": float(wrong),
+        "correction_sign_ok": float(wrong == 0 and charge_error <= 100 * CHARGE_TOLERANCE and shrinks),
+        "check_error_first_ps": errors[0] * 1e12,
+        "check_error_last_ps": errors[-1] * 1e12,
+        "power_mw": supply * vdd * 1e3,
+    }
+
+
+# TA gain, pump current and filter capacitance at this corner
+
+def ta_gain(workdir, timer, gain_code):
+    vdd = pllmeas.corner_vdd()
+    cycles = [(None, gain_code, 1, "reset"), (0.0, gain_code, 1, "spacer")]
+    cycles += [(skew, gain_code, 1, "sweep") for skew in TA_SKEWS]
+    timer.run(detector_ta.deck(cycles, vdd, "ta.txt"), "ta", workdir)
+    data = pllmeas.read_table(os.path.join(workdir, "ta.txt"))
+    skews, _ = detector_ta.output_skews(data["time"], data["v(up)"], data["v(dn)"], vdd / 2,
+                                        len(cycles) - 1)
+    slope, _ = detector_ta.line_fit(TA_SKEWS, skews[1:], max(abs(s) for s in TA_SKEWS))
+    return slope
+
+
+def pump_deck(vdd, pump_code, vctrl):
+    levels = {f"icp{i}": b for i, b in enumerate(bits(pump_code, 4))}
+    levels.update({"pre_en": 0, "pre_sel0": 1, "pre_sel1": 0})
+    lines = "\n".join(drive(name, level, vdd) for name, level in levels.items())
+    return f"""* pump current at the trimmed code, filter capacitance
+{pllmeas.prelude()}
+vsup vdd 0 {vdd:.4g}
+vup up 0 0
+vupb upb 0 {vdd:.4g}
+vdn dn 0 0
+vdnb dnb 0 {vdd:.4g}
+{lines}
+xbias vdd 0 0 ib_ldo ib_cp ib_lpf vdd vref vlo vmid vhi pll_bias
+cib_ldo ib_ldo 0 1f
+xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 ib_cp pump pll_cp
+vpump pump 0 {vctrl:.6f}
+xlpf vdd 0 filter pre_en pre_sel0 pre_sel1 vlo vmid vhi ib_lpf pll_lpf
+vfilter filter 0 dc {vctrl:.6f} ac 1
+.control
+set num_threads=1
+alter vup dc={vdd:.4g}
+alter vupb dc=0
+op
+let up_a = i(vpump)
+print up_a
+alter vup dc=0
+alter vupb dc={vdd:.4g}
+alter vdn dc={vdd:.4g}
+alter vdnb dc=0
+op
+let dn_a = -i(vpump)
+print dn_a
+ac lin 1 10e3 10e3
+let total_f = -imag(i(vfilter)) / (2 * pi * 10e3)
+print total_f
+ac lin 1 2e9 2e9
+let fast_f = -imag(i(vfilter)) / (2 * pi * 2e9)
+print fast_f
+.endc
+.end
+"""
+
+
+def pump_figures(log):
+    values = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in ("up_a", "dn_a", "total_f", "fast_f"):
+            values[parts[0].strip()] = float(parts[1])
+    missing = {"up_a", "dn_a", "total_f", "fast_f"} - set(values)
+    if missing:
+        raise pllmeas.BenchError(f"pump run printed no {sorted(missing)}")
+    if min(values.values()) <= 0:
+        raise pllmeas.BenchError(f"pump run gave a value that is not positive: {values}")
+    return values
+
+
+# settling run: fitted oscillator and divider around transistor bias, detector, pump and filter
+
+def oscillator_line(vctrl_lock, gain, span=0.3):
+    """Fitted oscillator: the pll_top secant around the vctrl of lock, as d_osc control points."""
+    grid = np.array([vctrl_lock - span, vctrl_lock + span])
+    freq = TARGET + gain * (grid - vctrl_lock)
+    if freq[0] <= 0:
+        raise pllmeas.BenchError("fitted oscillator reaches zero frequency")
+    return grid, freq
+
+
+def settle_deck(vdd, table, curve, codes, vctrl, reference, stop):
+    _, gain_code, pump_code = codes
+    grid, freq = curve
     static = {"pd": 0, "ta_en": 1, "pre_en": 0, "pre_sel0": 1, "pre_sel1": 0}
-    static.update({f"ta_gain{i}": b for i, b in enumerate(bits(TA_GAIN, 3))})
-    static.update({f"icp{i}": b for i, b in enumerate(bits(ICP, 4))})
+    static.update({f"ta_gain{i}": b for i, b in enumerate(bits(gain_code, 3))})
+    static.update({f"icp{i}": b for i, b in enumerate(bits(pump_code, 4))})
     sources = "\n".join(drive(name, level, vdd) for name, level in static.items())
+    release = reference[0] + 1e-9
     text = f"""* strobe PLL settling, fitted oscillator and divider
 {pllmeas.prelude()}
-.options method=trap
+.options method=trap klu
 vsup vdd 0 {vdd:.4g}
-vref ref_src 0 pwl({reference_pwl(vdd, first, stop)})
-rref ref_src ref_clk 100
+vref ref_clk_src 0 pwl({reference_pwl(vdd, reference, stop)})
+rref ref_clk_src ref_clk 100
 {sources}
-{falling("div_rst", RELEASE, vdd)}
-{falling("pfd_rst", pfd_release, vdd)}
+{pwl_drive("pfd_rst", falling(release), vdd)}
 
-* fitted oscillator, divide by {RATIO}, released with div_rst
-aosc vctrl osc_d fitted_osc
-.model fitted_osc d_osc(cntl_array=[{v_edges[0]} {v_edges[1]}] freq_array=[{f_edges[0]:.6e} {f_edges[1]:.6e}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)
-aadc [div_rst] [rst_d] rst_adc
-.model rst_adc adc_bridge(in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1e-13 fall_delay=1e-13)
-ainv rst_d run_d run_inv
-.model run_inv d_inverter(rise_delay=1e-13 fall_delay=1e-13)
-agate [osc_d run_d] osc_run run_and
-.model run_and d_and(rise_delay=1e-13 fall_delay=1e-13)
-adiv osc_run fb_d fitted_div
-.model fitted_div d_fdiv(div_factor={RATIO} high_cycles=1 i_count=1 rise_delay=1e-13 fall_delay=1e-13)
+* fitted oscillator and divider as one oscillator at the feedback rate
+afb vctrl fb_d fitted_divided
+.model fitted_divided d_osc(cntl_array=[{" ".join(f"{v:.4f}" for v in grid)}]
++ freq_array=[{" ".join(f"{f / RATIO:.6e}" for f in freq)}]
++ duty_cycle={1 / RATIO:.6f} init_phase=0 rise_delay=1e-13 fall_delay=1e-13)
 adac [fb_d] [fb_drive] fb_dac
 .model fb_dac dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=60e-12 t_fall=60e-12)
 rfb fb_drive fb 100
@@ -235,165 +648,190 @@ xtadet vdd 0 ref_clk fb ta_en ta_gain0 ta_gain1 ta_gain2 pfd_rst up upb dn dnb p
 xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 ib_cp vctrl pll_cp
 xlpf vdd 0 vctrl pre_en pre_sel0 pre_sel1 vlo vmid vhi ib_lpf pll_lpf
 cib_ldo ib_ldo 0 1f
+* ring input, estimated
+cvco vctrl 0 20f
 
-.ic v(vctrl)={fit["vctrl_lock"]:.5f} v(xlpf.c1n)={fit["vctrl_lock"]:.5f}
-.save v(ref_clk) v(fb) v(vctrl) i(vsup)"""
-    return control(text, table, "v(ref_clk) v(fb) v(vctrl) i(vsup)", stop)
-
-
-# measurements
-
-def first_edge_after(t, v, level, after):
-    edges = pllmeas.crossings(t, v, level, "rise")
-    edges = edges[edges > after]
-    if edges.size == 0:
-        raise pllmeas.BenchError(f"no feedback edge after {after * 1e9:.1f} ns")
-    return float(edges[0])
+.ic v(vctrl)={vctrl:.6f} v(xlpf.c1n)={vctrl:.6f}
+{transient(10e-12, stop, 200e-12)}
+.save v(ref_clk) v(fb)
+"""
+    return text + control(table, "v(ref_clk) v(fb)")
 
 
-def placed_reference(fb_first, lead):
-    """Reference edges placed so that one leads the first feedback edge by lead.
+def settle_first_edge(curve, vctrl):
+    """First feedback edge of the fitted divider at vctrl, 10 ns into the run or later.
 
-    The detector leaves reset just after the reference edge before that one, as the logic
-    releases it, so no reference edge reaches it ahead of the first feedback edge.
+    d_osc starts at phase zero and rises when the phase reaches one less the duty cycle; the
+    bridge's 60 ps ramp puts the crossing FB_DELAY later.
     """
-    target = fb_first - lead
-    if target - REF_PERIOD < RELEASE:
-        raise pllmeas.BenchError("first feedback edge comes less than a period after release")
-    first = target - REF_PERIOD * np.floor((target - 1e-9) / REF_PERIOD)
-    return first, target - REF_PERIOD + 1e-9
+    grid, freq = curve
+    period = RATIO / float(np.interp(vctrl, grid, freq))
+    first = (1 - 1 / RATIO) * period + FB_DELAY
+    while first < 10e-9:
+        first += period
+    return first
 
 
-def settle_figures(data, vdd, fb_name):
+def settle_reference(fb_first, step_at):
+    """Reference edges on the feedback edges, moved STEP earlier from the edge at step_at on."""
+    edges = []
+    k = 0
+    while True:
+        edge = fb_first + k * REF_PERIOD
+        if edge > step_at + SETTLE_AFTER_STEP + REF_PERIOD:
+            break
+        edges.append(edge - (STEP if edge > step_at - REF_PERIOD / 2 else 0.0))
+        k += 1
+    return edges
+
+
+def settle_figures(data, vdd, step_at):
+    """Phase error after the step at each reference edge, less its final value, and the lock figures.
+
+    The run counts as settled when the mean error of the last ten cycles lies within
+    SETTLE_BAND of the mean of the ten before them.
+    """
     t = data["time"]
     ref = pllmeas.crossings(t, data["v(ref_clk)"], vdd / 2, "rise")
-    fb = pllmeas.crossings(t, data[fb_name], vdd / 2, "rise")
-    ref = ref[ref > RELEASE]
-    if ref.size < LAST_CYCLES + 2 or fb.size < 3:
-        raise pllmeas.BenchError(f"{ref.size} reference and {fb.size} feedback edges after release")
-    last = ref[-LAST_CYCLES - 1:-1]
-    errors = pllmeas.nearest_errors(last, fb)
-    return {
-        "lock_error_ps": float(np.max(np.abs(errors))) * 1e12,
-        "spe_ps": abs(float(np.mean(errors))) * 1e12,
-        "spe_signed_ps": float(np.mean(errors)) * 1e12,
-        "fb_rate_mhz": pllmeas.frequency(fb[fb > last[0] - REF_PERIOD / 2], last[0] - REF_PERIOD / 2,
-                                         last[-1] + REF_PERIOD / 2) / 1e6,
-    }
-
-
-def check_figures(data, vdd):
-    """Ten cycles of the transistor loop: count, direction of each correction, power."""
-    t = data["time"]
-    ref = pllmeas.crossings(t, data["v(ref_clk)"], vdd / 2, "rise")
-    fb = pllmeas.crossings(t, data["v(xtop.fb)"], vdd / 2, "rise")
-    q0 = pllmeas.crossings(t, data["v(clk_q0)"], vdd / 2, "rise")
-    fb = fb[fb > RELEASE]
-    if fb.size < CHECK_CYCLES + 1:
-        raise pllmeas.BenchError(f"only {fb.size} feedback edges in the transistor run")
-    counts = [np.count_nonzero((q0 > fb[k]) & (q0 <= fb[k + 1])) for k in range(CHECK_CYCLES)]
-
-    # each cycle's error, and the filter charge a quarter period before its edge and the next
-    ref = ref[(ref > fb[0] - REF_PERIOD / 2) & (ref < fb[CHECK_CYCLES - 1] + REF_PERIOD / 2)]
+    fb = pllmeas.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    ref = ref[ref < t[-1] - REF_PERIOD / 2]
     errors = pllmeas.nearest_errors(ref, fb)
-    if ref.size < CHECK_CYCLES or np.any(np.abs(errors) >= REF_PERIOD / 2):
-        raise pllmeas.BenchError("feedback lost the reference in the transistor run")
-    charge = FILTER_C1 * data["v(xtop.xlpf.c1n)"] + FILTER_C2 * data["v(vctrl)"]
-    before = np.interp(ref - REF_PERIOD / 4, t, charge)
-    after = np.interp(ref + 3 * REF_PERIOD / 4, t, charge)
-    judged, wrong = correction_signs(errors, after - before, CORRECTION_FLOOR)
-
-    window = (t >= fb[1]) & (t <= fb[CHECK_CYCLES])
-    supply = -np.trapezoid(data["i(vsup)"][window], t[window]) / (t[window][-1] - t[window][0])
+    before = ref < step_at - REF_PERIOD / 2
+    after = ~before
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 3 * LAST_CYCLES:
+        raise pllmeas.BenchError("settling run too short around the step")
+    last = errors[-LAST_CYCLES:]
+    final = float(np.mean(last))
+    drift = final - np.mean(errors[-2 * LAST_CYCLES:-LAST_CYCLES])
+    if abs(drift) > SETTLE_BAND:
+        raise pllmeas.BenchError(f"settling run not settled: the error moved {1e12 * drift:.2f} ps "
+                                 "over the last ten cycles")
     return {
-        "count_error": float(max(abs(c - RATIO) for c in counts)),
-        "correction_cycles": float(judged),
-        "correction_wrong": float(wrong),
-        "correction_sign_ok": float(judged > 0 and wrong == 0),
-        "check_error_first_ps": errors[0] * 1e12,
-        "check_error_last_ps": errors[-1] * 1e12,
-        "power_mw": supply * vdd * 1e3,
-    }
+        "lock_error_ps": float(np.max(np.abs(last))) * 1e12,
+        "spe_ps": abs(final) * 1e12,
+        "spe_signed_ps": final * 1e12,
+        "settle_drift_ps": float(drift) * 1e12,
+        "pre_step_error_ps": float(errors[before][-1]) * 1e12,
+    }, np.column_stack((ref[after] - ref[after][0], errors[after] - final))
 
 
-def correction_signs(errors, charges, floor):
-    """Cycles judged, and those whose filter charge moves the wrong way.
+def step_mismatch(transistor, model, step=STEP):
+    """Largest difference of two phase-error trajectories after the step, in percent of the step.
 
-    The charge on both filter capacitors counts what the pump delivered in the cycle, where
-    vctrl alone still carries the decay of earlier pulses through R. A late feedback edge
-    (positive error) must add charge and an early one must take it away. Cycles whose error is
-    inside floor, where the static phase error may rule, are not judged.
+    Both are (time after the step, error) rows; the model's is read at the transistor loop's
+    reference edges.
     """
-    errors = np.asarray(errors, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if errors.size == 0 or errors.shape != charges.shape:
-        raise pllmeas.BenchError("correction check needs one charge step for each error")
-    judged = np.abs(errors) > floor
-    wrong = judged & (np.sign(charges) != np.sign(errors))
-    return int(np.count_nonzero(judged)), int(np.count_nonzero(wrong))
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 2 or model.ndim != 2 or transistor.shape[0] < 2 or model.shape[0] < 2:
+        raise pllmeas.BenchError("step comparison needs two trajectories of two points or more")
+    if np.any(np.diff(model[:, 0]) <= 0):
+        raise pllmeas.BenchError("model trajectory out of order")
+    inside = transistor[:, 0] <= model[-1, 0]
+    if np.count_nonzero(inside) < 2:
+        raise pllmeas.BenchError("the model trajectory ends before the transistor one starts")
+    reading = np.interp(transistor[inside, 0], model[:, 0], model[:, 1])
+    return 100 * float(np.max(np.abs(reading - transistor[inside, 1]))) / step
 
 
 # runs
 
-def run_align(deck_text, name, workdir, fb_name):
-    table = os.path.join(workdir, name + ".txt")
-    pllmeas.run_deck(deck_text(table), name, workdir)
-    data = pllmeas.read_table(table)
-    return first_edge_after(data["time"], data[fb_name], pllmeas.corner_vdd() / 2, RELEASE + REF_PERIOD + 1e-9)
-
-
-def settle_run(vdd, workdir, fit):
-    align_stop = RELEASE + 2.5 * REF_PERIOD
-    fb_first = run_align(lambda table: settle_deck(vdd, table, 1e-9, align_stop, 1.0, fit),
-                         "settle_align", workdir, "v(fb)")
-    first, pfd_release = placed_reference(fb_first, STEP)
-    table = os.path.join(workdir, "settle.txt")
-    pllmeas.run_deck(settle_deck(vdd, table, first, SETTLE_STOP, pfd_release, fit), "settle", workdir)
-    return settle_figures(pllmeas.read_table(table), vdd, "v(fb)")
-
-
-def check_run(vdd, workdir, fit):
-    # the transistor divider's first edge comes N + 2 ring cycles after release
-    align_stop = RELEASE + 1.5 * REF_PERIOD
-    fb_first = run_align(lambda table: loop_deck(vdd, table, 1e-9, align_stop, 1.0, fit["vctrl_lock"]),
-                         "check_align", workdir, "v(xtop.fb)")
-    first, pfd_release = placed_reference(fb_first, STEP)
-    stop = fb_first + (CHECK_CYCLES + 0.5) * REF_PERIOD
-    table = os.path.join(workdir, "check.txt")
-    pllmeas.run_deck(loop_deck(vdd, table, first, stop, pfd_release, fit["vctrl_lock"]), "check", workdir)
-    return check_figures(pllmeas.read_table(table), vdd)
-
-
-def full_run(vdd, workdir, fit):
-    align_stop = RELEASE + 2.5 * REF_PERIOD
-    fb_first = run_align(lambda table: loop_deck(vdd, table, 1e-9, align_stop, 1.0, fit["vctrl_lock"]),
-                         "full_align", workdir, "v(xtop.fb)")
-    first, pfd_release = placed_reference(fb_first, STEP)
-    table = os.path.join(workdir, "full.txt")
-    pllmeas.run_deck(loop_deck(vdd, table, first, SETTLE_STOP, pfd_release, fit["vctrl_lock"]), "full", workdir)
-    return settle_figures(pllmeas.read_table(table), vdd, "v(xtop.fb)")
-
-
 def main():
     vdd = pllmeas.corner_vdd()
     workdir = pllmeas.signoff_paths()[2]
+    timer = Timer()
+    figures = {}
 
-    # fitted oscillator and lock preset at this corner
-    table = os.path.join(workdir, "tune.txt")
-    pllmeas.run_deck(tune_deck(vdd, table), "tune", workdir)
-    fit = fit_oscillator(pllmeas.read_table(table), vdd)
-    figures = {"kvco_mhz_per_v": fit["kvco"] / 1e6, "vctrl_preset_v": fit["vctrl_lock"]}
+    # tuning run of the ring alone: band, trim codes and taps
+    tune_table = os.path.join(workdir, "tune.txt")
+    timer.run(tune_deck(vdd, tune_table), "tune", workdir)
+    taps, frequencies = tune_figures(pllmeas.read_table(tune_table), vdd)
+    band = band_search({b: f["vmid"] for b, f in frequencies.items()}, TARGET)
+    fit = local_gain(taps, frequencies[band], TARGET)
+    gain_code, pump_code, trim_error = trim_codes(fit["gain_counts"])
+    codes = (band, gain_code, pump_code)
+    figures.update({"band": band, "ta_gain_code": gain_code, "icp_code": pump_code,
+                    "trim_error_pct": 100 * trim_error, "gain_counts": fit["gain_counts"],
+                    "vlo_v": taps["vlo"], "vmid_v": taps["vmid"], "vhi_v": taps["vhi"]})
 
-    if os.environ.get("LOOP_FULL") == "1":
-        figures.update({f"full_{k}": v for k, v in full_run(vdd, workdir, fit).items()})
-    else:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            settle = pool.submit(settle_run, vdd, workdir, fit)
-            check = pool.submit(check_run, vdd, workdir, fit)
-            figures.update(settle.result())
-            figures.update(check.result())
+    # tuning run of pll_top: lock voltage and ring gain, end state saved for the check run
+    snapshot = os.path.join(workdir, "preset.ic")
+    preset_table = os.path.join(workdir, "preset.txt")
+    ring_gain = fit["gain_counts"] / (COUNT_CYCLES * REF_PERIOD * fit["span_v"])
+    timer.run(preset_deck(vdd, preset_table, snapshot, codes, fit["vctrl_lock"]),
+              "preset", workdir, stops=3)
+    preset = preset_figures(pllmeas.read_table(preset_table), vdd)
+    vctrl_lock, kvco = secant_lock(preset["holds"])
+    figures.update({"kvco_mhz_per_v": kvco / 1e6, "kvco_counted_mhz_per_v": ring_gain / 1e6,
+                    "vctrl_preset_v": vctrl_lock,
+                    "preset_offset_pct": 100 * (preset["holds"][0][1] / TARGET - 1),
+                    "preset_hold_error_pct": 100 * (preset["holds"][-1][1] / TARGET - 1),
+                    "preset_drift_ppm": preset["drift_ppm"]})
+
+    # TA and pump runs: A, Icp and the filter capacitance at the trimmed codes
+    a_gain = ta_gain(workdir, timer, gain_code)
+    pump = pump_figures(timer.run(pump_deck(vdd, pump_code, vctrl_lock), "pump", workdir))
+    icp = 0.5 * (pump["up_a"] + pump["dn_a"])
+    capacitance = {"c1": pump["total_f"] - pump["fast_f"], "c2": pump["fast_f"]}
+    figures.update({"ta_gain": a_gain, "icp_ua": icp * 1e6, "a_icp_ua": a_gain * icp * 1e6,
+                    "filter_c1_pf": capacitance["c1"] * 1e12})
+
+    # settling run: lock_error_ps, spe_ps and the response to the 50 ps step
+    curve = oscillator_line(vctrl_lock, kvco)
+    fb_first = settle_first_edge(curve, vctrl_lock)
+    step_at = fb_first + round(SETTLE_LOCK / REF_PERIOD) * REF_PERIOD
+    reference = settle_reference(fb_first, step_at)
+    settle_table = os.path.join(workdir, "settle.txt")
+    timer.run(settle_deck(vdd, settle_table, curve, codes, vctrl_lock, reference,
+                          reference[-1] + REF_PERIOD / 2), "settle", workdir)
+    settle, trajectory = settle_figures(pllmeas.read_table(settle_table), vdd, step_at)
+    np.savetxt(os.path.join(workdir, "step_transistor.txt"), trajectory, fmt="%.6e",
+               header="time_s error_s, settling run after the 50 ps reference step")
+    figures.update(settle)
+
+    # check run: count_error, charge_error_pct, correction_sign_ok and power_mw
+    f_lock = TARGET
+    first, period = check_timing(preset["fb_last"], PRESET_STOP, preset["holds"][-1][1], f_lock, CHECK_LEAD)
+    stop = first + (CHECK_CYCLES + 0.5) * period
+    overrides = {"vctrl": vctrl_lock, "xtop.xlpf.c1n": vctrl_lock}
+    check_table = os.path.join(workdir, "check.txt")
+    timer.run(check_deck(vdd, check_table, load_snapshot(snapshot, overrides), codes, first, period, stop),
+              "check", workdir)
+    figures.update(check_figures(pllmeas.read_table(check_table), vdd, capacitance,
+                                 a_gain * icp, settle["spe_signed_ps"] * 1e-12))
+
+    # step_mismatch_pct, settling run against the model
+    mismatch = model_comparison(workdir, codes, trajectory)
+    if mismatch is not None:
+        figures["step_mismatch_pct"] = mismatch
+
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in timer.runs.items()})
+    figures["cpu_s"] = timer.total()
     for name, value in figures.items():
         pllmeas.emit(name, value)
+
+
+def model_comparison(workdir, codes, trajectory):
+    """step_mismatch_pct against the model's response to the same step, or None without a model.
+
+    The model reads a parameter file that this bench does not write yet, so with the model
+    built the comparison fails rather than print a figure.
+    """
+    if not os.path.isfile(MODEL):
+        print("loop: build/model/pllmodel is not built, so step_mismatch_pct is not measured; "
+              "the settling run's response is in step_transistor.txt", file=sys.stderr)
+        return None
+    params = os.path.join(workdir, "model_params.txt")
+    if not os.path.isfile(params):
+        raise pllmeas.BenchError("the model's parameter file for the step comparison is not written")
+    band, gain_code, pump_code = codes
+    out = os.path.join(workdir, "step_model.txt")
+    done = subprocess.run([MODEL, params, "--step-ps", f"{STEP * 1e12:g}", "--ratio", str(RATIO),
+                           "--band", str(band), "--ta-gain", str(gain_code), "--icp", str(pump_code),
+                           "--step-out", out], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise pllmeas.BenchError(f"pllmodel exited {done.returncode}: {done.stderr.strip()}")
+    return step_mismatch(trajectory, np.loadtxt(out, ndmin=2))
 
 
 if __name__ == "__main__":

@@ -272,3 +272,35 @@ Whole transistor loop too slow for CI
   Fix: the loop bench runs the two-run form, a settling run with a fitted oscillator and divider
   around the transistor detector, pump, filter and bias, and ten reference cycles of the whole
   transistor loop started in lock. The whole loop stays a make target.
+
+Check run not started in lock
+  Cause: the check run released ``kick`` 10 to 30 ns before the ten cycles, so the ring still
+  crept with its regulator, and its vctrl came from a tuning run of the ring alone with a 4 fF
+  stand-in for the divider. Its phase error ran from +48 ps to -84 ps at tt and -292 ps at ff,
+  while the check judged only the sign of each correction, so a pump at a fifth of its current
+  still passed.
+  Fix: a tuning run of the same ``pll_top`` deck holds vctrl, moves it once by a Newton step on
+  the frequency it reads, and writes its end state with ``wrnodev``. The check run loads that
+  state with vctrl and the C1 node at the secant's lock voltage, and judges each cycle's filter
+  charge against A*Icp*(error - static error) within 20%, with A, Icp and C1 from the bench's
+  own short runs at the trimmed codes.
+
+Lock voltage from the ring alone
+  Cause: the three ladder taps of the ring alone put 800 MHz at 0.707 V with 83 MHz/V at tt,
+  but ``pll_top`` ran at 796.6 MHz there and at 804.2 MHz 37 mV higher, about 200 MHz/V. The
+  first check run from that estimate started 120 ps off and ran to -198 ps.
+  Fix: the lock voltage and the fitted oscillator's gain come from two points of the
+  ``pll_top`` run; the taps of the ring alone serve the band search and the trim's count.
+
+Behavioural oscillator at the ring's rate
+  Cause: a ``d_osc`` at 800 MHz feeding a divide-by-16 queued a breakpoint at every ring edge,
+  and the settling run had spent 11 CPU-minutes before it was stopped.
+  Fix: one ``d_osc`` at the feedback rate with a 1/16 duty, which has the same phase, and a
+  1 ns step limit, since no transistor ring runs there.
+
+Settling run started off lock
+  Cause: the fitted oscillator's lock voltage came from the count parabola while ``d_osc``
+  interpolates its points linearly, and the first feedback edge was predicted without the
+  bridge's 30 ps. The error swung from +30 ps to -56 ps and was still -38 ps at 0.4 us.
+  Fix: the lock voltage is read from the same line that ``d_osc`` is given, and the bridge delay
+  is counted, so the run starts within 0.1 ps.

@@ -17,136 +17,361 @@ def square(t, period, first, width=None):
     return np.where((t >= first) & (phase < width), VDD, 0.0)
 
 
-# tuning fit
-
-def test_segment_fit_interpolates_inside_the_bracketing_pair():
-    fit = loop.segment_fit([0.8, 1.0, 1.2], [700e6, 780e6, 820e6], 800e6)
-    assert fit["kvco"] == pytest.approx(200e6)
-    assert fit["vctrl_lock"] == pytest.approx(1.1)
-    fit = loop.segment_fit([0.8, 1.0, 1.2], [700e6, 810e6, 850e6], 800e6)
-    assert fit["kvco"] == pytest.approx(550e6)
-    assert fit["vctrl_lock"] == pytest.approx(0.8 + 100e6 / 550e6)
+def pulses(t, edges, width, ramp=20e-12):
+    """High pulses rising at each edge, with linear ramps so that crossings read exactly."""
+    v = np.zeros_like(t)
+    for edge in edges:
+        v += np.clip((t - edge) / ramp + 0.5, 0, 1) - np.clip((t - edge - width) / ramp + 0.5, 0, 1)
+    return VDD * v
 
 
-def test_segment_fit_extrapolates_from_the_nearest_pair():
-    low = loop.segment_fit([0.8, 1.0, 1.2], [820e6, 840e6, 860e6], 800e6)
-    assert low["vctrl_lock"] == pytest.approx(0.6)
-    high = loop.segment_fit([0.8, 1.0, 1.2], [700e6, 740e6, 780e6], 800e6)
-    assert high["vctrl_lock"] == pytest.approx(1.3)
+# band search and trim
+
+def test_band_search_keeps_the_nearer_of_the_bracketing_pair():
+    assert loop.band_search({0: 870e6, 1: 823e6, 2: 769e6, 3: 728e6}, 800e6) == 1
+    assert loop.band_search({0: 870e6, 1: 812e6, 2: 795e6, 3: 728e6}, 800e6) == 2
 
 
-def test_segment_fit_refuses_bad_points():
+def test_band_search_keeps_an_end_band():
+    assert loop.band_search({0: 780e6, 1: 740e6}, 800e6) == 0
+
+
+def test_band_search_refuses_a_target_outside_the_swept_bands():
     with pytest.raises(pllmeas.BenchError):
-        loop.segment_fit([1.0], [800e6], 800e6)
+        loop.band_search({2: 780e6, 3: 740e6}, 800e6)
     with pytest.raises(pllmeas.BenchError):
-        loop.segment_fit([1.0, 0.8], [800e6, 700e6], 800e6)
+        loop.band_search({0: 900e6, 1: 850e6}, 800e6)
     with pytest.raises(pllmeas.BenchError):
-        loop.segment_fit([0.8, 1.0], [800e6, 790e6], 800e6)
+        loop.band_search({0: 800e6, 1: 850e6}, 820e6)
     with pytest.raises(pllmeas.BenchError):
-        loop.segment_fit([0.8, 1.0, 1.2], [700e6, 800e6], 800e6)
+        loop.band_search({}, 800e6)
 
 
-# correction direction
-
-def test_correction_signs_follow_the_error():
-    errors = [50e-12, 30e-12, -40e-12, 5e-12]
-    assert loop.correction_signs(errors, [1e-15, 2e-15, -1e-15, -3e-15], 15e-12) == (3, 0)
-    assert loop.correction_signs(errors, [-1e-15, 2e-15, 1e-15, 3e-15], 15e-12) == (3, 2)
-    assert loop.correction_signs(errors[::-1], [-3e-15, -1e-15, 2e-15, 1e-15], 15e-12) == (3, 0)
+def counts_to_frequency(counts):
+    return {tap: count / (loop.COUNT_CYCLES * loop.REF_PERIOD) for tap, count in counts.items()}
 
 
-def test_correction_signs_refuse_unequal_input():
+def test_local_gain_reads_the_parabola_at_the_lock_point():
+    taps = {"vlo": 0.6, "vmid": 0.9, "vhi": 1.2}
+    # count = 2048 + 100 x + 20 x^2 with x in units of vhi - vmid
+    counts = {"vlo": 2048 - 100 + 20, "vmid": 2048, "vhi": 2048 + 100 + 20}
+    fit = loop.local_gain(taps, counts_to_frequency(counts), 800e6)
+    assert fit["x_lock"] == pytest.approx(0.0, abs=1e-9)
+    assert fit["vctrl_lock"] == pytest.approx(0.9)
+    assert fit["gain_counts"] == pytest.approx(100.0)
+    counts = {"vlo": 2048 - 100 + 20 - 40, "vmid": 2048 - 40, "vhi": 2048 + 100 + 20 - 40}
+    fit = loop.local_gain(taps, counts_to_frequency(counts), 800e6)
+    root = (-100 + np.sqrt(100 ** 2 + 4 * 20 * 40)) / 40
+    assert fit["x_lock"] == pytest.approx(root)
+    assert fit["gain_counts"] == pytest.approx(100 + 40 * root)
+
+
+def test_local_gain_refuses_a_falling_curve():
+    taps = {"vlo": 0.6, "vmid": 0.9, "vhi": 1.2}
+    counts = {"vlo": 2100, "vmid": 2048, "vhi": 2000}
     with pytest.raises(pllmeas.BenchError):
-        loop.correction_signs([], [], 15e-12)
+        loop.local_gain(taps, counts_to_frequency(counts), 800e6)
+
+
+def test_trim_codes_meet_the_design_point():
+    # 122.9 counts gives K*N = 473*16 at A*icp = 61.6
+    gain_code, pump_code, error = loop.trim_codes(122.9)
+    assert gain_code in loop.PREFERRED_GAIN_CODES
+    product = loop.ta_gain_contract(gain_code) * pump_code
+    assert product == pytest.approx(61.6, rel=0.05)
+    assert error < 0.05
+
+
+def test_trim_codes_halve_with_twice_the_gain():
+    low = loop.trim_codes(61.45)
+    high = loop.trim_codes(245.8)
+    a_low = loop.ta_gain_contract(low[0]) * low[1]
+    a_high = loop.ta_gain_contract(high[0]) * high[1]
+    assert a_low / a_high == pytest.approx(4.0, rel=0.1)
+
+
+def test_trim_codes_leave_the_preferred_codes_only_when_needed():
+    gain_code, pump_code, error = loop.trim_codes(30.0)
+    assert gain_code not in loop.PREFERRED_GAIN_CODES
+    assert pump_code == 15
     with pytest.raises(pllmeas.BenchError):
-        loop.correction_signs([1e-12, 2e-12], [1e-15], 15e-12)
+        loop.trim_codes(0.0)
 
 
-# reference placement
+# operating point and check timing
 
-def test_placed_reference_leads_the_feedback_edge():
-    first, release = loop.placed_reference(40.0e-9, 50e-12)
-    target = 40.0e-9 - 50e-12
-    assert (target - first) / loop.REF_PERIOD == pytest.approx(round((target - first) / loop.REF_PERIOD))
-    assert 1e-9 <= first < 1e-9 + loop.REF_PERIOD
-    assert release == pytest.approx(target - loop.REF_PERIOD + 1e-9)
-    assert loop.RELEASE < release < target
+def test_load_snapshot_overrides_and_drops_the_hold_node(tmp_path):
+    path = tmp_path / "preset.ic"
+    nodes = [f".ic v(n{i}) = {i * 0.01}\n" for i in range(120)]
+    path.write_text("* header\n" + "".join(nodes) + ".ic v(vctrl) = 0.7\n.ic v(vctrl_hold) = 0.7\n")
+    text = loop.load_snapshot(str(path), {"vctrl": 0.71234})
+    assert ".ic v(vctrl) = 0.712340" in text
+    assert "vctrl_hold" not in text
+    assert ".ic v(n5) = 0.05" in text
 
 
-def test_placed_reference_refuses_an_early_feedback_edge():
+def test_load_snapshot_refuses_a_missing_or_short_file(tmp_path):
     with pytest.raises(pllmeas.BenchError):
-        loop.placed_reference(loop.RELEASE + 5e-9, 50e-12)
-
-
-def test_first_edge_after_skips_earlier_edges():
-    t = np.linspace(0, 100e-9, 100001)
-    v = square(t, 20e-9, 5e-9)
-    assert loop.first_edge_after(t, v, VDD / 2, 30e-9) == pytest.approx(45e-9, abs=2e-12)
+        loop.load_snapshot(str(tmp_path / "none.ic"), {})
+    path = tmp_path / "short.ic"
+    path.write_text(".ic v(a) = 1\n")
     with pytest.raises(pllmeas.BenchError):
-        loop.first_edge_after(t, v, VDD / 2, 99e-9)
-
-
-# settled phase error
-
-def settled_run(lag):
-    t = np.linspace(0, 400e-9, 400001)
-    return {"time": t, "v(ref_clk)": square(t, 20e-9, 3e-9),
-            "v(fb)": square(t, 20e-9, 3e-9 + lag, width=1.25e-9)}
-
-
-def test_settle_figures_read_a_known_lag():
-    late = loop.settle_figures(settled_run(12e-12), VDD, "v(fb)")
-    assert late["lock_error_ps"] == pytest.approx(12.0, abs=1.5)
-    assert late["spe_signed_ps"] == pytest.approx(12.0, abs=1.5)
-    early = loop.settle_figures(settled_run(-30e-12), VDD, "v(fb)")
-    assert early["spe_signed_ps"] == pytest.approx(-30.0, abs=1.5)
-    assert early["spe_ps"] == pytest.approx(30.0, abs=1.5)
-    assert early["fb_rate_mhz"] == pytest.approx(50.0, rel=1e-3)
-
-
-def test_settle_figures_need_edges():
-    run = settled_run(0.0)
-    run["v(fb)"] = np.zeros_like(run["time"])
+        loop.load_snapshot(str(path), {})
+    path.write_text("".join(f".ic v(n{i}) = 0\n" for i in range(200)))
     with pytest.raises(pllmeas.BenchError):
-        loop.settle_figures(run, VDD, "v(fb)")
+        loop.load_snapshot(str(path), {"vctrl": 0.7})
 
 
-# ten transistor cycles
+def test_check_timing_carries_the_ring_phase_over():
+    # last feedback edge 8 ns before the stop at 796 MHz: 12.1 ns left at the old rate
+    first, period = loop.check_timing(52e-9, 60e-9, 796e6, 800e6, 22e-9)
+    left = (52e-9 + 16 / 796e6 - 60e-9) * 796e6 / 800e6
+    assert period == pytest.approx(20e-9)
+    assert first == pytest.approx(left + 20e-9)
+    first, _ = loop.check_timing(52e-9, 60e-9, 796e6, 800e6, 5e-9)
+    assert first == pytest.approx(left)
+    with pytest.raises(pllmeas.BenchError):
+        loop.check_timing(52e-9, 60e-9, 0.0, 800e6, 5e-9)
 
-def check_run(count, lag, charge_step):
-    t = np.linspace(0, 260e-9, 520001)
-    fb_first = 30e-9
-    period = 20e-9
-    ref_first = fb_first - lag
-    pulses = np.where(t >= ref_first, np.floor((t - ref_first) / period) + 1, 0)
-    c1 = 1.0 + charge_step / loop.FILTER_C1 * pulses
-    return {"time": t,
-            "v(ref_clk)": square(t, period, ref_first - 20e-9),
-            "v(xtop.fb)": square(t, period, fb_first, width=1.25e-9),
-            "v(clk_q0)": square(t, period / count, fb_first + 0.1e-9),
-            "v(vctrl)": c1,
-            "v(xtop.xlpf.c1n)": c1,
+
+def test_secant_lock_steps_from_the_last_hold():
+    holds = [(0.70, 796e6), (0.72, 799.8e6), (0.721, 800.1e6)]
+    vctrl, gain = loop.secant_lock(holds)
+    assert gain == pytest.approx(190e6)
+    assert vctrl == pytest.approx(0.721 - 0.1e6 / 190e6)
+    swapped = [(0.72, 799.8e6), (0.70, 796e6), (0.721, 800.1e6)]
+    assert loop.secant_lock(swapped)[0] == pytest.approx(vctrl)
+
+
+def test_secant_lock_refuses_a_flat_or_falling_pair():
+    with pytest.raises(pllmeas.BenchError):
+        loop.secant_lock([(0.7, 796e6), (0.7, 797e6), (0.7, 797e6)])
+    with pytest.raises(pllmeas.BenchError):
+        loop.secant_lock([(0.7, 800e6), (0.72, 796e6), (0.7, 797e6)])
+
+
+def stopped_log(stops, extra=""):
+    lines = ["Circuit: * test"]
+    for index in range(stops):
+        lines += [f"{index + 1} : condition met: stop  when time = {index}e-08",
+                  "doAnalyses: pause requested", "", "tran simulation interrupted"]
+    return "\n".join(lines) + "\n" + extra
+
+
+def fake_ngspice(tmp_path, monkeypatch, log):
+    script = tmp_path / "ngspice"
+    (tmp_path / "log.txt").write_text(log)
+    script.write_text(f"#!/bin/sh\ncat {tmp_path / 'log.txt'}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+
+
+def test_run_stopped_accepts_its_own_pauses_only(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, stopped_log(3))
+    assert "condition met" in loop.run_stopped("* deck\n", "preset", str(tmp_path), 3)
+    with pytest.raises(pllmeas.BenchError):
+        loop.run_stopped("* deck\n", "preset", str(tmp_path), 2)
+    fake_ngspice(tmp_path, monkeypatch, stopped_log(3, "tran simulation interrupted\n"))
+    with pytest.raises(pllmeas.BenchError):
+        loop.run_stopped("* deck\n", "preset", str(tmp_path), 3)
+    fake_ngspice(tmp_path, monkeypatch, stopped_log(3, "Error: no such vector\n"))
+    with pytest.raises(pllmeas.BenchError):
+        loop.run_stopped("* deck\n", "preset", str(tmp_path), 3)
+
+
+def test_oscillator_line_passes_the_target_at_lock():
+    grid, freq = loop.oscillator_line(0.74, 200e6)
+    assert np.interp(0.74, grid, freq) == pytest.approx(loop.TARGET)
+    assert (freq[1] - freq[0]) / (grid[1] - grid[0]) == pytest.approx(200e6)
+    with pytest.raises(pllmeas.BenchError):
+        loop.oscillator_line(0.74, 4e9)
+
+
+# filter charge against A*Icp*dt
+
+def test_judge_charges_passes_the_right_charge_and_fails_a_weak_pump():
+    errors = np.array([50e-12, 30e-12, 15e-12, 4e-12, -2e-12])
+    gain_charge = 8 * 18.75e-6
+    right = gain_charge * errors
+    worst, judged, wrong = loop.judge_charges(errors, right, gain_charge, 0.0)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    assert (judged, wrong) == (3, 0)
+    worst, _, _ = loop.judge_charges(errors, right / 5, gain_charge, 0.0)
+    assert worst == pytest.approx(80.0)
+    worst, _, wrong = loop.judge_charges(errors, -right, gain_charge, 0.0)
+    assert worst == pytest.approx(200.0)
+    assert wrong == 3
+
+
+def test_judge_charges_takes_the_worst_cycle_in_either_order():
+    errors = np.array([50e-12, 30e-12])
+    gain_charge = 1e-4
+    charges = gain_charge * errors * np.array([1.1, 0.7])
+    assert loop.judge_charges(errors, charges, gain_charge, 0.0)[0] == pytest.approx(30.0)
+    assert loop.judge_charges(errors[::-1], charges[::-1], gain_charge, 0.0)[0] == pytest.approx(30.0)
+
+
+def test_judge_charges_counts_from_the_static_error():
+    errors = np.array([55e-12, 20e-12, 5e-12])
+    gain_charge = 1e-4
+    charges = gain_charge * (errors - 5e-12)
+    worst, judged, _ = loop.judge_charges(errors, charges, gain_charge, 5e-12)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    assert judged == 2
+
+
+def test_judge_charges_refuses_bad_input():
+    with pytest.raises(pllmeas.BenchError):
+        loop.judge_charges([], [], 1e-4, 0.0)
+    with pytest.raises(pllmeas.BenchError):
+        loop.judge_charges([1e-11], [1e-15, 2e-15], 1e-4, 0.0)
+    with pytest.raises(pllmeas.BenchError):
+        loop.judge_charges([1e-12], [1e-15], 1e-4, 0.0)
+    with pytest.raises(pllmeas.BenchError):
+        loop.judge_charges([5e-11], [1e-15], 0.0, 0.0)
+
+
+def check_run(count, errors, charge_scale, gain_charge=1.5e-4):
+    """Reference high at the start, then one cycle for each error with its pump charge."""
+    t = np.linspace(0, 250e-9, 500001)
+    ref_edges = 15e-9 + 20e-9 * np.arange(len(errors))
+    fb_edges = ref_edges + np.asarray(errors)
+    fb_edges = np.concatenate((fb_edges, [fb_edges[-1] + 20e-9]))
+    ref = pulses(t, np.concatenate(([-5e-9], ref_edges)), 10e-9)
+    fb = pulses(t, fb_edges, 1.25e-9)
+    charge = np.zeros_like(t)
+    for edge, error in zip(ref_edges, errors):
+        charge += np.where(t >= edge + 1e-9, charge_scale * gain_charge * error, 0.0)
+    volts = 0.7 + charge / (32e-12 + 0.7e-12)
+    return {"time": t, "v(ref_clk)": ref, "v(xtop.fb)": fb,
+            "v(clk_q0)": square(t, 20e-9 / count, fb_edges[0] - 0.2e-9),
+            "v(vctrl)": volts, "v(xtop.xlpf.c1n)": volts,
             "i(vsup)": np.full_like(t, -4e-3)}
 
 
-def test_check_figures_count_power_and_sign():
-    figures = loop.check_figures(check_run(16, 50e-12, 1e-15), VDD)
+CAPACITANCE = {"c1": 32e-12, "c2": 0.7e-12}
+DECAY = [50e-12 * 0.7 ** k for k in range(10)]
+
+
+def test_check_figures_hold_a_right_loop():
+    figures = loop.check_figures(check_run(16, DECAY, 1.0), VDD, CAPACITANCE, 1.5e-4, 0.0)
     assert figures["count_error"] == 0
+    assert figures["charge_error_pct"] == pytest.approx(0.0, abs=1.0)
     assert figures["correction_sign_ok"] == 1
-    assert figures["correction_cycles"] == loop.CHECK_CYCLES
     assert figures["check_error_first_ps"] == pytest.approx(50.0, abs=0.5)
+    assert figures["check_error_last_ps"] == pytest.approx(50.0 * 0.7 ** 9, abs=0.5)
     assert figures["power_mw"] == pytest.approx(7.2, rel=1e-3)
 
 
-def test_check_figures_catch_a_wrong_count_and_a_wrong_sign():
-    figures = loop.check_figures(check_run(15, 50e-12, -1e-15), VDD)
-    assert figures["count_error"] == 1
+def test_check_figures_fail_a_weak_pump_a_wrong_count_and_a_wrong_sign():
+    weak = loop.check_figures(check_run(16, DECAY, 0.2), VDD, CAPACITANCE, 1.5e-4, 0.0)
+    assert weak["charge_error_pct"] == pytest.approx(80.0, abs=2.0)
+    assert weak["correction_sign_ok"] == 0
+    assert loop.check_figures(check_run(15, DECAY, 1.0), VDD, CAPACITANCE, 1.5e-4, 0.0)["count_error"] == 1
+    wrong = loop.check_figures(check_run(16, DECAY, -1.0), VDD, CAPACITANCE, 1.5e-4, 0.0)
+    assert wrong["correction_sign_ok"] == 0
+    assert wrong["correction_wrong"] > 0
+
+
+def test_check_figures_fail_an_error_that_does_not_shrink():
+    figures = loop.check_figures(check_run(16, [40e-12] * 10, 1.0), VDD, CAPACITANCE, 1.5e-4, 0.0)
+    assert figures["charge_error_pct"] == pytest.approx(0.0, abs=1.0)
     assert figures["correction_sign_ok"] == 0
-    assert figures["correction_wrong"] == loop.CHECK_CYCLES
 
 
 def test_check_figures_need_ten_cycles():
-    run = check_run(16, 50e-12, 1e-15)
+    run = check_run(16, DECAY, 1.0)
     keep = run["time"] < 120e-9
     with pytest.raises(pllmeas.BenchError):
-        loop.check_figures({name: values[keep] for name, values in run.items()}, VDD)
+        loop.check_figures({name: values[keep] for name, values in run.items()}, VDD,
+                           CAPACITANCE, 1.5e-4, 0.0)
+
+
+# pump run
+
+def test_pump_figures_read_the_log():
+    log = "up_a = 1.876e-05\ndn_a = 1.877e-05\ntotal_f = 3.288e-11\nfast_f = 7.16e-13\n"
+    values = loop.pump_figures(log)
+    assert values["up_a"] == pytest.approx(18.76e-6)
+    assert values["fast_f"] == pytest.approx(0.716e-12)
+
+
+def test_pump_figures_refuse_a_missing_or_negative_value():
+    with pytest.raises(pllmeas.BenchError):
+        loop.pump_figures("up_a = 1e-5\ndn_a = 1e-5\ntotal_f = 3e-11\n")
+    with pytest.raises(pllmeas.BenchError):
+        loop.pump_figures("up_a = -1e-5\ndn_a = 1e-5\ntotal_f = 3e-11\nfast_f = 7e-13\n")
+
+
+# settling run
+
+def test_settle_reference_moves_the_edges_from_the_step_on():
+    edges = np.array(loop.settle_reference(11e-9, 411e-9))
+    assert edges[0] == pytest.approx(11e-9)
+    assert edges[19] == pytest.approx(391e-9)
+    assert edges[20] == pytest.approx(411e-9 - loop.STEP)
+    assert edges[-1] >= 411e-9 + loop.SETTLE_AFTER_STEP - loop.REF_PERIOD
+
+
+def test_settle_first_edge_falls_on_an_oscillator_edge():
+    curve = (np.array([0.0, 1.8]), np.array([800e6, 800e6]))
+    first = loop.settle_first_edge(curve, 0.7)
+    assert first == pytest.approx(18.75e-9 + loop.FB_DELAY)
+
+
+def settle_run(errors, step_index):
+    t = np.linspace(0, 20e-9 * (len(errors) + 1), 40 * 1000 * (len(errors) + 1) + 1)
+    edges = 10e-9 + 20e-9 * np.arange(len(errors))
+    ref = pulses(t, edges, 10e-9)
+    fb = pulses(t, edges + np.asarray(errors), 1.25e-9)
+    return {"time": t, "v(ref_clk)": ref, "v(fb)": fb}, 10e-9 + 20e-9 * step_index
+
+
+def test_settle_figures_read_the_step_and_the_end():
+    errors = [0.0, 1e-12, 2e-12, 3e-12, 3.5e-12] + [4e-12 + 50e-12 * 0.8 ** k for k in range(60)]
+    run, step_at = settle_run(errors, 5)
+    figures, trajectory = loop.settle_figures(run, VDD, step_at)
+    assert figures["pre_step_error_ps"] == pytest.approx(3.5, abs=0.05)
+    assert figures["spe_signed_ps"] == pytest.approx(4.0, abs=0.05)
+    assert figures["lock_error_ps"] == pytest.approx(4.0, abs=0.05)
+    assert trajectory[0, 0] == pytest.approx(0.0)
+    assert trajectory[0, 1] == pytest.approx(50e-12, abs=0.05e-12)
+    assert trajectory[1, 0] == pytest.approx(20e-9, abs=1e-12)
+    assert trajectory[1, 1] == pytest.approx(40e-12, abs=0.05e-12)
+    early = [-x for x in errors]
+    assert loop.settle_figures(settle_run(early, 5)[0], VDD, step_at)[0]["spe_signed_ps"] == pytest.approx(-4.0, abs=0.05)
+
+
+def test_settle_figures_refuse_a_loop_still_settling():
+    errors = [0.0] * 5 + [50e-12 * 0.97 ** k for k in range(60)]
+    run, step_at = settle_run(errors, 5)
+    with pytest.raises(pllmeas.BenchError):
+        loop.settle_figures(run, VDD, step_at)
+
+
+# model comparison
+
+def test_step_mismatch_is_the_largest_gap_in_percent_of_the_step():
+    times = np.arange(20) * 20e-9
+    transistor = np.column_stack((times, 50e-12 * 0.8 ** np.arange(20)))
+    model = transistor.copy()
+    model[3, 1] += 5e-12
+    assert loop.step_mismatch(transistor, model) == pytest.approx(10.0)
+    model[:, 1] = -model[:, 1]
+    assert loop.step_mismatch(transistor, model) > 150
+
+
+def test_step_mismatch_reads_the_model_between_its_points():
+    transistor = np.array([[0.0, 50e-12], [10e-9, 30e-12]])
+    model = np.array([[0.0, 50e-12], [20e-9, 20e-12]])
+    assert loop.step_mismatch(transistor, model) == pytest.approx(10.0)
+
+
+def test_step_mismatch_refuses_garbled_input():
+    good = np.array([[0.0, 50e-12], [20e-9, 20e-12]])
+    with pytest.raises(pllmeas.BenchError):
+        loop.step_mismatch(good, np.array([[0.0, 1e-12]]))
+    with pytest.raises(pllmeas.BenchError):
+        loop.step_mismatch(good, np.array([[20e-9, 1e-12], [0.0, 2e-12]]))
+    with pytest.raises(pllmeas.BenchError):
+        loop.step_mismatch(np.array([1.0, 2.0]), good)
