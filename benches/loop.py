@@ -26,10 +26,11 @@ PUMP_CODES = range(1, 16)
 # The band search is emulated over bands 0 to 6, and fails where they miss 800 MHz at vmid.
 BAND_CANDIDATES = range(7)
 
-# tuning run of bias, regulator, ring and phase buffers
+# tuning run of bias, regulator, ring and phase buffers; the ring's frequency lags a step of
+# vctrl or band by about 5 ns (its bias node follows vreg), so each point settles 6 ns
 TUNE_START = 15e-9
-TUNE_SETTLE = 3e-9
-TUNE_POINT = 8e-9
+TUNE_SETTLE = 6e-9
+TUNE_POINT = 12e-9
 
 # tuning run of pll_top whose end state starts the check run
 PRESET_KICK = 3e-9
@@ -49,7 +50,6 @@ CHARGE_TOLERANCE = 0.2
 # settling run
 SETTLE_LOCK = 0.1e-6
 SETTLE_AFTER_STEP = 2.0e-6
-SETTLE_BAND = 0.5e-12
 LAST_CYCLES = 10
 FB_DELAY = 30e-12
 
@@ -163,11 +163,12 @@ wrdata {table} {vectors}
 # ring tuning: every candidate band at vlo, vmid and vhi
 
 def tune_plan():
-    """(band, tap, start, stop) of each tuning point."""
+    """(band, tap, start, stop) of each tuning point, the taps up and down in turn."""
     plan = []
     at = TUNE_START
-    for band in BAND_CANDIDATES:
-        for tap in ("vlo", "vmid", "vhi"):
+    for index, band in enumerate(BAND_CANDIDATES):
+        taps = ("vlo", "vmid", "vhi") if index % 2 == 0 else ("vhi", "vmid", "vlo")
+        for tap in taps:
             plan.append((band, tap, at, at + TUNE_POINT))
             at += TUNE_POINT
     return plan
@@ -452,10 +453,11 @@ def check_timing(fb_last, stop_time, f_hold, f_lock, lead):
     return first, period
 
 
-def check_deck(vdd, table, snapshot, codes, fb_first, period, stop):
+def check_deck(vdd, table, snapshot, codes, fb_first, period, stop, cycles=CHECK_CYCLES):
     band, gain_code, pump_code = codes
+
     # the detector leaves reset just after a falling reference edge, as the logic releases it
-    reference = [fb_first - STEP + k * period for k in range(CHECK_CYCLES + 1)]
+    reference = [fb_first - STEP + k * period for k in range(cycles + 1)]
     release = reference[0] - REF_PERIOD / 2 + 1e-9
     sources = {"kick": [(0.0, 0)], "div_rst": [(0.0, 0)], "pfd_rst": falling(release)}
     text = f"""* strobe PLL, whole transistor loop from the settled operating point
@@ -688,8 +690,8 @@ def settle_reference(fb_first, step_at):
 def settle_figures(data, vdd, step_at):
     """Phase error after the step at each reference edge, less its final value, and the lock figures.
 
-    The run counts as settled when the mean error of the last ten cycles lies within
-    SETTLE_BAND of the mean of the ten before them.
+    settle_drift_ps, the mean error of the last ten cycles less that of the ten before, tells
+    whether the run has settled; the loop_settled row holds it within 0.5 ps.
     """
     t = data["time"]
     ref = pllmeas.crossings(t, data["v(ref_clk)"], vdd / 2, "rise")
@@ -703,9 +705,6 @@ def settle_figures(data, vdd, step_at):
     last = errors[-LAST_CYCLES:]
     final = float(np.mean(last))
     drift = final - np.mean(errors[-2 * LAST_CYCLES:-LAST_CYCLES])
-    if abs(drift) > SETTLE_BAND:
-        raise pllmeas.BenchError(f"settling run not settled: the error moved {1e12 * drift:.2f} ps "
-                                 "over the last ten cycles")
     return {
         "lock_error_ps": float(np.max(np.abs(last))) * 1e12,
         "spe_ps": abs(final) * 1e12,
@@ -789,9 +788,14 @@ def main():
                header="time_s error_s, settling run after the 50 ps reference step")
     figures.update(settle)
 
+    if os.environ.get("LOOP_FULL") == "1":
+        figures.update(full_run(vdd, workdir, timer, preset, snapshot, codes, vctrl_lock))
+        for name, value in figures.items():
+            pllmeas.emit(name, value)
+        return
+
     # check run: count_error, charge_error_pct, correction_sign_ok and power_mw
-    f_lock = TARGET
-    first, period = check_timing(preset["fb_last"], PRESET_STOP, preset["holds"][-1][1], f_lock, CHECK_LEAD)
+    first, period = check_timing(preset["fb_last"], PRESET_STOP, preset["holds"][-1][1], TARGET, CHECK_LEAD)
     stop = first + (CHECK_CYCLES + 0.5) * period
     overrides = {"vctrl": vctrl_lock, "xtop.xlpf.c1n": vctrl_lock}
     check_table = os.path.join(workdir, "check.txt")
@@ -809,6 +813,33 @@ def main():
     figures["cpu_s"] = timer.total()
     for name, value in figures.items():
         pllmeas.emit(name, value)
+
+
+def full_run(vdd, workdir, timer, preset, snapshot, codes, vctrl_lock):
+    """The whole loop from the check run's start for the settling run's length, for bring-up.
+
+    LOOP_FULL=1 selects it; with every block as transistors it costs hours of CPU.
+    """
+    first, period = check_timing(preset["fb_last"], PRESET_STOP, preset["holds"][-1][1], TARGET, CHECK_LEAD)
+    cycles = round((SETTLE_LOCK + SETTLE_AFTER_STEP) / period)
+    overrides = {"vctrl": vctrl_lock, "xtop.xlpf.c1n": vctrl_lock}
+    table = os.path.join(workdir, "full.txt")
+    timer.run(check_deck(vdd, table, load_snapshot(snapshot, overrides), codes, first, period,
+                         first + (cycles + 0.5) * period, cycles), "full", workdir)
+    return last_cycles(pllmeas.read_table(table), vdd)
+
+
+def last_cycles(data, vdd):
+    """Largest and mean phase error over the last ten reference cycles of a whole-loop run."""
+    t = data["time"]
+    ref = pllmeas.crossings(t, data["v(ref_clk)"], vdd / 2, "rise")
+    fb = pllmeas.crossings(t, data["v(xtop.fb)"], vdd / 2, "rise")
+    ref = ref[ref < t[-1] - REF_PERIOD / 4]
+    if ref.size < LAST_CYCLES or fb.size < LAST_CYCLES:
+        raise pllmeas.BenchError(f"{ref.size} reference and {fb.size} feedback edges in the whole loop")
+    errors = pllmeas.nearest_errors(ref[-LAST_CYCLES:], fb)
+    return {"full_lock_error_ps": float(np.max(np.abs(errors))) * 1e12,
+            "full_spe_ps": abs(float(np.mean(errors))) * 1e12}
 
 
 def model_comparison(workdir, codes, trajectory):

@@ -27,6 +27,12 @@ def pulses(t, edges, width, ramp=20e-12):
 
 # band search and trim
 
+def test_tune_plan_steps_the_taps_in_turn_without_gaps():
+    plan = loop.tune_plan()
+    assert [entry[1] for entry in plan[:6]] == ["vlo", "vmid", "vhi", "vhi", "vmid", "vlo"]
+    assert all(a[3] == pytest.approx(b[2]) for a, b in zip(plan, plan[1:]))
+    assert {entry[0] for entry in plan} == set(loop.BAND_CANDIDATES)
+
 def test_band_search_keeps_the_nearer_of_the_bracketing_pair():
     assert loop.band_search({0: 870e6, 1: 823e6, 2: 769e6, 3: 728e6}, 800e6) == 1
     assert loop.band_search({0: 870e6, 1: 812e6, 2: 795e6, 3: 728e6}, 800e6) == 2
@@ -287,6 +293,30 @@ def test_check_figures_need_ten_cycles():
                            CAPACITANCE, 1.5e-4, 0.0)
 
 
+def test_last_cycles_read_the_end_of_a_whole_loop_run():
+    run = check_run(16, [30e-12] * 2 + [4e-12, -2e-12] * 5, 1.0)
+    figures = loop.last_cycles(run, VDD)
+    assert figures["full_lock_error_ps"] == pytest.approx(4.0, abs=0.05)
+    assert figures["full_spe_ps"] == pytest.approx(1.0, abs=0.05)
+    keep = run["time"] < 100e-9
+    with pytest.raises(pllmeas.BenchError):
+        loop.last_cycles({name: values[keep] for name, values in run.items()}, VDD)
+
+
+def test_reference_starts_high_and_rises_on_the_edges():
+    text = loop.reference_pwl(VDD, [25e-9, 45e-9], 60e-9, high_first=True)
+    values = [float(x) for x in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert all(b >= a for a, b in zip(times, times[1:]))
+    assert levels[0] == VDD
+    t = np.linspace(0, 60e-9, 60001)
+    wave = np.interp(t, times, levels)
+    rises = pllmeas.crossings(t, wave, VDD / 2, "rise")
+    falls = pllmeas.crossings(t, wave, VDD / 2, "fall")
+    assert rises == pytest.approx([25e-9, 45e-9], abs=1e-12)
+    assert falls[0] == pytest.approx(15e-9, abs=1e-12)
+
+
 # pump run
 
 def test_pump_figures_read_the_log():
@@ -342,11 +372,13 @@ def test_settle_figures_read_the_step_and_the_end():
     assert loop.settle_figures(settle_run(early, 5)[0], VDD, step_at)[0]["spe_signed_ps"] == pytest.approx(-4.0, abs=0.05)
 
 
-def test_settle_figures_refuse_a_loop_still_settling():
+def test_settle_figures_show_a_loop_still_settling():
     errors = [0.0] * 5 + [50e-12 * 0.97 ** k for k in range(60)]
     run, step_at = settle_run(errors, 5)
-    with pytest.raises(pllmeas.BenchError):
-        loop.settle_figures(run, VDD, step_at)
+    drift = loop.settle_figures(run, VDD, step_at)[0]["settle_drift_ps"]
+    expected = 50 * (np.mean(0.97 ** np.arange(50, 60)) - np.mean(0.97 ** np.arange(40, 50)))
+    assert drift == pytest.approx(expected, abs=0.05)
+    assert drift < -0.5
 
 
 # model comparison
