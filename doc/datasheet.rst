@@ -374,23 +374,37 @@ Closed loop
 -----------
 
 The whole transistor loop took 45 minutes of CPU for 0.9 us at tt, over the 30 minutes a corner
-that CI allows, so the ``loop`` bench runs the two-run form at every corner.
+that CI allows, so the ``loop`` bench runs the specification's two-run form at every corner, at
+N = 16, with the codes that the trim picks at that corner.
 
-1. A tuning run of regulator, ring and phase buffers at band 2 reads the ring's frequency at vctrl
-   0.8, 1.0 and 1.2 V. The pair of points around 800 MHz gives the ring's gain and the preset
-   voltage for 800 MHz.
-2. The settling run puts that line into a behavioural oscillator and a divide-by-16, around the
-   transistor detector, pump, filter and bias. The loop starts with the filter at the preset
-   voltage and the reference 50 ps ahead of the first feedback edge, and runs for 0.6 us. The lock
-   error is the largest phase error at the detector inputs over the last ten reference cycles, and
-   the static phase error is their mean.
-3. The check run is the whole transistor loop ``pll_top``, started the same way, for ten
-   reference cycles. It shows that every feedback period holds exactly 16 ring cycles and that
-   every cycle with an error over 15 ps moves the charge on the filter capacitors the way the
-   error asks. The power is read here.
+1. A tuning run of bias, regulator, ring and phase buffers steps bands 0 to 6 through the ladder
+   taps vlo, vmid and vhi. The band whose vmid frequency lies nearest 800 MHz is kept, as the
+   band search keeps it. The counts at the three taps give the gain at the vctrl of lock through
+   a parabola, and the trim rule of the logic (K = 473, A(code) = 3 * 1.213^code, codes 2 to 5
+   first) picks the TA gain and pump codes. The bench computes the rule itself until the model's
+   ``--trim-only`` mode runs.
+2. A tuning run of ``pll_top`` itself, with the detector held in reset, holds vctrl at the
+   estimate, 20 mV above it, and at the voltage where the line through those two points reaches
+   800 MHz. Its end state, with the regulator and ring settled for 70 ns at that voltage, is
+   written with ``wrnodev``.
+3. Short runs measure the TA gain at the trimmed code (skews of -50 to +50 ps), the pump's up and
+   down currents at the lock voltage, and the filter capacitance by .ac.
+4. The settling run puts a behavioural oscillator and divider, fitted to the ``pll_top`` points,
+   around the transistor bias, detector, pump and filter. It starts in lock, steps the reference
+   50 ps earlier after 0.1 us and runs 2 us after the step. The lock error is the largest phase
+   error at the detector inputs over the last ten reference cycles, and the static phase error
+   their mean. The run counts as settled when the mean of the last ten cycles lies within 0.5 ps
+   of the mean of the ten before.
+5. The check run loads the end state of step 2 into the whole transistor loop, with vctrl and the
+   C1 node at the lock voltage, releases the detector after a falling reference edge and places
+   the next reference edge 50 ps ahead of the predicted feedback edge. Over ten cycles it counts
+   16 ring cycles per feedback period and judges each cycle whose error lies more than 10 ps
+   from the static phase error: its filter charge must lie within 20% of A*Icp times that
+   difference, with the right sign, and the error must fall to under half. Power is read here.
 
-The figures below are from ``signoff sim signoff/pll.toml loop`` at each corner, on this release's
-bench, with band 2, TA gain code 2 and pump code 9 at every corner.
+The figures below are from ``signoff sim signoff/pll.toml loop --corner ...`` at each corner on
+this release's bench. All are from schematic transistors; the settling run's oscillator and
+divider are behavioural.
 
 .. list-table::
    :header-rows: 1
@@ -398,54 +412,54 @@ bench, with band 2, TA gain code 2 and pump code 9 at every corner.
    * - Figure
      - Limit
      - tt
-     - ss
-     - ff
-   * - ring gain at band 2, tuning run
+   * - band, TA gain code, pump code (trim rule)
      -
-     - 183 MHz/V
-     - 98 MHz/V
-     - 258 MHz/V
-   * - preset vctrl for 800 MHz, tuning run
+     - 1, 5, 15
+   * - ring gain near lock, counted at the taps / ``pll_top`` secant
      -
-     - 1.033 V
-     - 1.156 V
-     - 0.725 V
+     - 83 / 212 MHz/V
+   * - lock voltage, ``pll_top`` tuning run
+     -
+     - 0.7248 V
+   * - A, Icp and A*Icp, TA and pump runs
+     -
+     - 7.91, 18.76 uA, 148.5 uA
+   * - C1, .ac of the filter
+     -
+     - 32.17 pF
    * - lock error, last ten cycles, settling run
      - at most 20 ps
-     - 1.09 ps
-     - 12.7 ps
-     - 5.70 ps
+     - 7.56 ps
    * - static phase error, settling run
      - at most 50 ps
-     - 0.65 ps (feedback early)
-     - 11.9 ps (late)
-     - 5.2 ps (late)
+     - 7.38 ps (feedback late)
+   * - settling drift over the last ten cycles
+     - within 0.5 ps
+     - 0.17 ps
    * - ring cycles per feedback period, check run
      - 16
      - 16
-     - 16
-     - 16
-   * - cycles judged and corrected the right way, check run
-     - all judged
-     - 9 of 9
-     - 9 of 9
-     - 9 of 9
+   * - worst filter charge against A*Icp*dt, check run
+     - within 20%
+     - **43.2%**
    * - phase error at the first and tenth cycle, check run
      -
-     - 48.0, -84.4 ps
-     - 48.6, -124.3 ps
-     - 49.4, -291.9 ps
+     - +41.6, -38.6 ps
    * - power of the analog blocks, check run
      - at most 14 mW
-     - 7.51 mW
-     - 7.52 mW
-     - 7.57 mW
+     - 7.31 mW
+   * - CPU of tuning, ``pll_top``, TA, pump, settling and check runs
+     -
+     - 132, 255, 57, 4, 745, 761 s
 
-In the check run the phase error does not stay near 50 ps. At tt the ring's frequency creeps up
-by about 0.2% over the first 100 ns after ``kick`` is released (the tuning run shows the same creep
-at a fixed vctrl), and at ss and ff the preset also lies off the tuning points, so the feedback
-edge drifts early and the loop pulls vctrl down to follow it. Ten
-cycles are too few to settle that, which is why the lock error comes from the settling run.
+The tt run is the only one made so far, with 3 ns of settling for each tuning point. Its counted
+gain is 2.6 times low, so the trim picked about 2.6 times the loop gain it aims at. The check run
+failed because the regulator still recovers from the ring start (design failures, Closed loop);
+its charges on the large cycles lie 8 to 18% under A*Icp*dt. The ss and ff corners are not run on
+this bench yet.
+
+With the pump code of the check run cut to a fifth (``tests/faults/loop_weak_pump.patch``
+applied to a copy), the check must fail on its charge. That run is not made yet.
 
 Bring-up
 --------

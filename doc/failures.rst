@@ -279,11 +279,11 @@ Check run not started in lock
   stand-in for the divider. Its phase error ran from +48 ps to -84 ps at tt and -292 ps at ff,
   while the check judged only the sign of each correction, so a pump at a fifth of its current
   still passed.
-  Fix: a tuning run of the same ``pll_top`` deck holds vctrl, moves it once by a Newton step on
-  the frequency it reads, and writes its end state with ``wrnodev``. The check run loads that
+  Fix: a tuning run of the same ``pll_top`` deck holds vctrl at the estimate, 20 mV above it and
+  at the secant's lock voltage, and writes its end state with ``wrnodev``. The check run loads that
   state with vctrl and the C1 node at the secant's lock voltage, and judges each cycle's filter
   charge against A*Icp*(error - static error) within 20%, with A, Icp and C1 from the bench's
-  own short runs at the trimmed codes.
+  own short runs at the trimmed codes. The regulator is still not settled at that start (below).
 
 Lock voltage from the ring alone
   Cause: the three ladder taps of the ring alone put 800 MHz at 0.707 V with 83 MHz/V at tt,
@@ -304,3 +304,22 @@ Settling run started off lock
   bridge's 30 ps. The error swung from +30 ps to -56 ps and was still -38 ps at 0.4 us.
   Fix: the lock voltage is read from the same line that ``d_osc`` is given, and the bridge delay
   is counted, so the run starts within 0.1 ps.
+
+Tuning points read before the ring settled
+  Cause: the tuning run of the ring alone gave each tap 3 ns to settle after a step of vctrl or
+  band, while the ring's frequency lags such a step by about 5 ns. The lower taps read high, the
+  counted gain near lock came out at 83 MHz/V against 212 MHz/V in ``pll_top``, and the trim
+  rule picked TA gain code 5 and pump code 15 at tt, about 2.6 times the loop gain it aims at.
+  Fix: 6 ns of settling a point, with the taps stepped up and down in turn so that no step spans
+  the whole range. Not yet measured again; the tt figures in the datasheet are from the 3 ns run.
+
+Regulator still recovering in the check run (open)
+  Cause: the ``pll_top`` tuning run lasts 72 ns from ``kick``, and vreg is still 2 to 3 mV low
+  and rising 0.03 mV/ns at its end, so the ring speeds up by about 2 MHz/us through the check
+  run. At tt the error ran from +41.6 ps to -38.6 ps and stayed there with -6 fC a cycle, and
+  the check failed: charge error 43.2%, error not shrinking.
+  Fix planned: start the ``pll_top`` tuning run from a settled regulator, either from the end
+  state of a pre-roll of regulator and ring alone at the trimmed band (cheaper per ns than
+  ``pll_top``), or from regulator nodes set to their operating point with the ring's mean load.
+  A 1 us pre-roll of regulator and ring would cost about 600 CPU-seconds a corner, which the
+  bench's budget does not hold today.

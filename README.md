@@ -31,17 +31,20 @@ drawn yet). The full set over corners is in `build/signoff/pll/` after `make tes
 
 | figure | limit | value at tt | from |
 |---|---|---|---|
-| loop lock error, last ten reference cycles, N = 16 | at most 20 ps | 1.09 ps | `loop` bench, settling run, schematic |
-| static phase error in the locked loop | at most 50 ps | 0.65 ps | `loop` bench, settling run, schematic |
+| loop lock error, last ten reference cycles, N = 16, trimmed codes | at most 20 ps | 7.56 ps | `loop` bench, settling run (behavioural ring and divider), schematic |
+| static phase error in the locked loop | at most 50 ps | 7.38 ps | `loop` bench, settling run (behavioural ring and divider), schematic |
 | ring cycles per feedback period, whole transistor loop | 16 | 16 in all ten cycles | `loop` bench, check run, schematic |
-| power of the analog blocks at 800 MHz | at most 14 mW | 7.51 mW | `loop` bench, check run, schematic |
+| filter charge of the ten transistor cycles against A*Icp*dt | within 20% | **43.2%**, error +41.6 to -38.6 ps | `loop` bench, check run, schematic |
+| power of the analog blocks at 800 MHz | at most 14 mW | 7.31 mW | `loop` bench, check run, schematic |
 | output range over corners | 400 to 800 MHz | 245.7 to 937.6 MHz at the worst corners | `osc` bench, schematic |
 | least band overlap over corners | at least 10% | 21.2% (ss) | `osc` bench, schematic |
 | static phase error, worst of 30 mismatch seeds | at most 50 ps | **56.6 ps** | `detector` bench, schematic |
 | reference spur over corners (stretch) | at most -35 dBc | -68.3 dBc (ss) | `detector` bench, schematic |
 
-The loop figures are from `make loop` runs of the bench in this release; the others are from the
-`signoff run` of commit ca6fdc7, whose circuits are the ones released here. The whole transistor
+The loop figures are from one `signoff sim signoff/pll.toml loop --corner tt_1v80_27C` run of
+this release's bench, with band 1, TA gain code 5 and pump code 15 from the trim rule, except that
+the tuning run then settled each point for 3 ns instead of 6. The others are from the `signoff
+run` of commit ca6fdc7, whose circuits are the ones released here. The whole transistor
 loop takes 45 minutes of CPU for 0.9 us, so the `loop` bench runs the specification's two-run
 form, described in the datasheet. The logic, the loop model, the layout and the flow are not built
 yet, so lock time, bandwidth, jitter and the model's agreement are not measured.
