@@ -311,13 +311,15 @@ Tuning points read before the ring settled
   counted gain near lock came out at 83 MHz/V against 212 MHz/V in ``pll_top``, and the trim
   rule picked TA gain code 5 and pump code 15 at tt, about 2.6 times the loop gain it aims at.
   Fix: 6 ns of settling a point, with the taps stepped up and down in turn so that no step spans
-  the whole range. Not yet measured again; the tt figures in the datasheet are from the 3 ns run.
+  the whole range. The tt figures in the datasheet are from the 3 ns run; at ss, with 6 ns, the
+  counted gain (100 MHz/V) is still 1.5 times below the ``pll_top`` secant (151 MHz/V).
 
 Regulator still recovering in the check run (open)
   Cause: the ``pll_top`` tuning run lasts 72 ns from ``kick``, and vreg is still 2 to 3 mV low
   and rising 0.03 mV/ns at its end, so the ring speeds up by about 2 MHz/us through the check
   run. At tt the error ran from +41.6 ps to -38.6 ps and stayed there with -6 fC a cycle, and
-  the check failed: charge error 43.2%, error not shrinking.
+  at ss from +35.3 ps to -232.3 ps. The check failed at both: charge error 43.2% and 29.4%,
+  error not shrinking.
   Fix planned: start the ``pll_top`` tuning run from a settled regulator, either from the end
   state of a pre-roll of regulator and ring alone at the trimmed band (cheaper per ns than
   ``pll_top``), or from regulator nodes set to their operating point with the ring's mean load.
