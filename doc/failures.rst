@@ -358,6 +358,59 @@ Whole transistor loop too slow for CI
   around the transistor detector, pump, filter and bias, and ten reference cycles of the whole
   transistor loop started in lock. The whole loop stays a make target.
 
+Check run not started in lock
+  Cause: the check run released ``kick`` 10 to 30 ns before the ten cycles, so the ring still
+  crept with its regulator, and its vctrl came from a tuning run of the ring alone with a 4 fF
+  stand-in for the divider. Its phase error ran from +48 ps to -84 ps at tt and -292 ps at ff,
+  while the check judged only the sign of each correction, so a pump at a fifth of its current
+  still passed.
+  Fix: a tuning run of the same ``pll_top`` deck holds vctrl at the estimate, 20 mV above it and
+  at the secant's lock voltage, and writes its end state with ``wrnodev``. The check run loads that
+  state with vctrl and the C1 node at the secant's lock voltage, and judges each cycle's filter
+  charge against A*Icp*(error - static error) within 20%, with A, Icp and C1 from the bench's
+  own short runs at the trimmed codes. The regulator is still not settled at that start (below).
+
+Lock voltage from the ring alone
+  Cause: the three ladder taps of the ring alone put 800 MHz at 0.707 V with 83 MHz/V at tt,
+  but ``pll_top`` ran at 796.6 MHz there and at 804.2 MHz 37 mV higher, about 200 MHz/V. The
+  first check run from that estimate started 120 ps off and ran to -198 ps.
+  Fix: the lock voltage and the fitted oscillator's gain come from two points of the
+  ``pll_top`` run; the taps of the ring alone serve the band search and the trim's count.
+
+Behavioural oscillator at the ring's rate
+  Cause: a ``d_osc`` at 800 MHz feeding a divide-by-16 queued a breakpoint at every ring edge,
+  and the settling run had spent 11 CPU-minutes before it was stopped.
+  Fix: one ``d_osc`` at the feedback rate with a 1/16 duty, which has the same phase, and a
+  1 ns step limit, since no transistor ring runs there.
+
+Settling run started off lock
+  Cause: the fitted oscillator's lock voltage came from the count parabola while ``d_osc``
+  interpolates its points linearly, and the first feedback edge was predicted without the
+  bridge's 30 ps. The error swung from +30 ps to -56 ps and was still -38 ps at 0.4 us.
+  Fix: the lock voltage is read from the same line that ``d_osc`` is given, and the bridge delay
+  is counted, so the run starts within 0.1 ps.
+
+Tuning points read before the ring settled
+  Cause: the tuning run of the ring alone gave each tap 3 ns to settle after a step of vctrl or
+  band, while the ring's frequency lags such a step by about 5 ns. The lower taps read high, the
+  counted gain near lock came out at 83 MHz/V against 212 MHz/V in ``pll_top``, and the trim
+  rule picked TA gain code 5 and pump code 15 at tt, about 2.6 times the loop gain it aims at.
+  Fix: 6 ns of settling a point, with the taps stepped up and down in turn so that no step spans
+  the whole range. The tt figures in the datasheet are from the 3 ns run; at ss, with 6 ns, the
+  counted gain (100 MHz/V) is still 1.5 times below the ``pll_top`` secant (151 MHz/V).
+
+Regulator still recovering in the check run (open)
+  Cause: the ``pll_top`` tuning run lasts 72 ns from ``kick``, and vreg is still 2 to 3 mV low
+  and rising 0.03 mV/ns at its end, so the ring speeds up by about 2 MHz/us through the check
+  run. At tt the error ran from +41.6 ps to -38.6 ps and stayed there with -6 fC a cycle, and
+  at ss from +35.3 ps to -232.3 ps. The check failed at both: charge error 43.2% and 29.4%,
+  error not shrinking.
+  Fix planned: start the ``pll_top`` tuning run from a settled regulator, either from the end
+  state of a pre-roll of regulator and ring alone at the trimmed band (cheaper per ns than
+  ``pll_top``), or from regulator nodes set to their operating point with the ring's mean load.
+  A 1 us pre-roll of regulator and ring would cost about 600 CPU-seconds a corner, which the
+  bench's budget does not hold today.
+
 Control logic (pll_ctrl)
 ------------------------
 
