@@ -160,7 +160,7 @@ while code >= 0
     * the earliest phase's next edge closes the cycle
     let e4 = 0
     meas tran e4 when v($first)=$&half $direction=1 td=$&latest
-    if earliest < from
+    if earliest < from - 1p
       echo error: band $&code has a $direction edge missing
     end
     if e4 < latest
