@@ -490,3 +490,65 @@ whole 20 ns, and the loop was still 34 ps off at the end of the run. The bench n
 detector one reference period ahead of the edge that meets the first feedback edge, as the
 sequencer releases it on a reference edge. Even from that start the whole transistor loop pulled
 the error down steadily from 0.9 ns, and drew 7.46 mW.
+
+Quadrature spacing (``quad`` bench)
+-----------------------------------
+
+The ``quad`` deck runs the ring and the phase buffers with 100 fF on each output and the
+divider's clock inverter on the tap. vreg comes from 1.40 V through 2 Ohm with 200 pF, vdd
+through 0.5 Ohm with 50 pF, and vctrl sits at vmid behind the filter's 20 kOhm and 0.7 pF. One
+transient releases the kick at 0.5 ns and steps the band from 31 down to 0. Each band is held
+0.4 ns plus 2.4 ring periods and read over one whole cycle after one period of settling. The
+figure is the largest error of any spacing of adjacent outputs against 90 deg, on rising and on
+falling edges, over every band. The figures below are from schematic transistors at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Largest spacing error
+     - Worst band
+   * - nominal devices (``signoff sim signoff/pll.toml quad --corner tt_1v80_27C --samples 0``)
+     - 0.42 deg
+     - 15
+   * - 20 mismatch seeds (``signoff sim signoff/pll.toml quad --corner tt_1v80_27C``)
+     - 0.99 to 3.16 deg
+     - 0 to 15
+   * - worst seed (seed 10)
+     - 3.16 deg (limit 4 deg)
+     - 0
+
+A seed costs about 78 CPU-seconds, and the 20 seeds 26 CPU-minutes. The error in degrees hardly
+changes from band 31 to band 0, so the ring's own mismatch sets most of it. Driven by one common
+edge, the phase buffers alone give 3.9 ps rms between adjacent outputs over 10 seeds, against a
+budget of 2 ps. A first inverter of 8 um by 8 um would meet it (2.0 ps) but slows the ring by 15%,
+so the buffers keep their sizes while the quadrature row holds.
+
+Supply sensitivity and buffer noise (``supply_delay`` deck)
+-----------------------------------------------------------
+
+The deck runs the ring in band 0 at vmid with the phase buffers and the divider at N = 8, and
+steps vdd by 20 mV in one transient. The noise figure is an estimate from .noise of one buffer
+chain held at its trip point, referred to timing by the ring's edge slope there. The figures are
+from schematic transistors (``signoff sim signoff/pll.toml supply_delay``), and the three corners
+took 409 CPU-seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - divider delay per volt of vdd, ring tap to fb
+     - -294 ps/V
+     - -371 ps/V
+     - -208 ps/V
+   * - phase buffer delay per volt of vdd
+     - -132 ps/V
+     - -143 ps/V
+     - -113 ps/V
+   * - phase buffer timing noise, one-sided white (estimate)
+     - 1.16e-36 s2/Hz
+     - 2.31e-36 s2/Hz
+     - 5.22e-37 s2/Hz

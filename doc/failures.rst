@@ -28,6 +28,11 @@ Clear lost to the keeper
   Fix: the keeper's pull-down is in series with an NMOS driven by the inverted clear. The count
   error is 0 at every corner.
 
+Divider decks on the default solver
+  Cause: with the Sparse solver the divider's transient cost about 2.4 CPU-seconds for each
+  simulated ns, several times the ring and buffers it is clocked by.
+  Fix: the div decks and the supply delay deck run their transients with KLU.
+
 Charge pump and filter (pll_cp, pll_lpf)
 ----------------------------------------
 
@@ -272,3 +277,37 @@ Whole transistor loop too slow for CI
   Fix: the loop bench runs the two-run form, a settling run with a fitted oscillator and divider
   around the transistor detector, pump, filter and bias, and ten reference cycles of the whole
   transistor loop started in lock. The whole loop stays a make target.
+
+Phase buffers and their benches (pll_phbuf)
+-------------------------------------------
+
+Bands read while settling
+  Cause: with a fixed 2 ns after each band step, band 23 read 1.41 deg against 0.08 deg when held
+  8 ns, because a step that turns a bank bit off takes about one ring period to settle.
+  Fix: each band is held 0.4 ns plus one period before it is read. Every band now reads within
+  0.3 deg of the 8 ns hold at tt.
+
+Window start rounded early
+  Cause: the quad deck hands each window start to meas through a string of six digits, so a window
+  could open up to 0.5 ps early, and the deck's own check voided seed 12 at band 15.
+  Fix: the check allows 1 ps.
+
+Buffer matching over its budget
+  Cause: the first inverter, 2 um by 2 um at 0.15 um, sets the buffers' mismatch. Driven by one
+  common edge, adjacent outputs differ by 3.9 ps rms over 10 seeds at tt, against 2 ps.
+  Not fixed: a first inverter of 8 by 8 um gives 2.0 ps and one of 4 by 4 um 2.6 ps, but they
+  slow the ring by 15% and about 7%. The quadrature row holds at 3.16 deg at its worst seed, so
+  the sizes stay until the ring has range to spare.
+
+Second buffer instance slowed KLU
+  Cause: a second pll_phbuf held at its trip point for .noise made the supply delay transient
+  four times slower with KLU (105 against 25 CPU-seconds at tt), even with its input at 0 V.
+  Fix: the deck probes the clk_q0 chain itself through 1 TOhm, which drops to 1 Ohm after the
+  transient.
+
+Trip point sweeps on gmin stepping
+  Cause: DC sweeps of the whole deck with the kick held fell back on gmin stepping at every point,
+  and took minutes.
+  Fix: the ring's supply is switched off and the trip point is found by twelve op runs of
+  bisection with the default solver.
+
