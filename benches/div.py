@@ -1,6 +1,5 @@
 """Ratio, fb delay, count and power figures of the divider bench."""
 
-import concurrent.futures
 import os
 
 import numpy as np
@@ -20,7 +19,7 @@ STEPS_PER_CYCLE = 50
 # falls as edge 0 (two synchronizer flops, then the retiming flop)
 FIRST_EDGE_OFFSET = 2
 
-# The two ratio decks run side by side, each with its share of the gate windows.
+# The two ratio decks run one after the other, each with its share of the gate windows.
 # A window is its width in ckin cycles and the phase of cnt_en within a cycle;
 # phases 0.03 and 0.99 put both gate edges within about 50 ps of a ckin edge.
 DECKS = (
@@ -221,7 +220,8 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.9
               "clsb0 cnt_lsb0 0 2f", "clsb1 cnt_lsb1 0 2f", "clsb2 cnt_lsb2 0 2f", "",
               "xdut vdd vss ckin div_rst n0 n1 n2 n3 n4 cnt_en cnt_clr fb cnt_ck "
               "cnt_lsb0 cnt_lsb1 cnt_lsb2 pll_div", "",
-              ".options method=trap",
+              "* KLU runs these decks about five times faster than the default solver",
+              ".options method=trap klu",
               ".control",
               "set num_threads=1",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
@@ -314,10 +314,8 @@ def body():
         jobs[name] = (text, segments, gates)
     jobs["div_power"] = (power_deck(vdd), None, None)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(pllmeas.run_deck, text, name) for name, (text, _, _) in jobs.items()}
-        for run in runs.values():
-            run.result()
+    for name, (text, _, _) in jobs.items():
+        pllmeas.run_deck(text, name)
 
     wrong = 0
     delays = []
