@@ -24,7 +24,7 @@ FIRST_EDGE_OFFSET = 2
 # phases 0.03 and 0.99 put both gate edges within about 50 ps of a ckin edge.
 DECKS = (
     ("div_ratio_a", (8, 9, 10, 11, 12, 13), ((37, 0.37), (100, 0.03))),
-    ("div_ratio_b", (14, 15, 16), ((129, 0.99),)),
+    ("div_ratio_b", (14, 15, 16), ((97, 0.99),)),
 )
 
 # divider segment, in ckin cycles: reset, then the first fb edge and one period
@@ -220,7 +220,7 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.9
               "clsb0 cnt_lsb0 0 2f", "clsb1 cnt_lsb1 0 2f", "clsb2 cnt_lsb2 0 2f", "",
               "xdut vdd vss ckin div_rst n0 n1 n2 n3 n4 cnt_en cnt_clr fb cnt_ck "
               "cnt_lsb0 cnt_lsb1 cnt_lsb2 pll_div", "",
-              "* KLU runs these decks about five times faster than the default solver",
+              "* KLU saves about a sixth of the CPU against the default solver",
               ".options method=trap klu",
               ".control",
               "set num_threads=1",

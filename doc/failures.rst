@@ -28,10 +28,10 @@ Clear lost to the keeper
   Fix: the keeper's pull-down is in series with an NMOS driven by the inverted clear. The count
   error is 0 at every corner.
 
-Divider decks on the default solver
-  Cause: with the Sparse solver the divider's transient cost about 2.4 CPU-seconds for each
-  simulated ns, several times the ring and buffers it is clocked by.
-  Fix: the div decks and the supply delay deck run their transients with KLU.
+Divider transients on the default solver
+  Cause: with the Sparse solver the divider took the supply delay deck's transient from 37 to
+  143 CPU-seconds at tt, and the div bench's power deck took 57 CPU-seconds.
+  Fix: KLU, which runs the supply delay transient in 25 CPU-seconds and the power deck in 47.
 
 Charge pump and filter (pll_cp, pll_lpf)
 ----------------------------------------
