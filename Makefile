@@ -29,7 +29,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # what CI runs
-test: tests lock signoff pending
+test: tests model-test rtl lock signoff pending
 
 # The loop bench at one corner, e.g. make loop CORNER=ss_1v71_125C. Until the C++ loop model
 # is built, signoff sim counts model_agreement as not measured and exits 1.
