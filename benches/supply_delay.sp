@@ -96,9 +96,10 @@ foreach level 0 1
   end
   let total = 0
   let k = 0
+  * edge measures go to meas.log, so that only the figures are printed
   while k < 8
-    meas tran ring_edge when v(ck0)=0.7 rise=1 td=$&t
-    meas tran out_edge when v(clk_q0)=$&half rise=1 td=$&ring_edge
+    meas tran ring_edge when v(ck0)=0.7 rise=1 td=$&t > meas.log
+    meas tran out_edge when v(clk_q0)=$&half rise=1 td=$&ring_edge > meas.log
     let total = total + out_edge - ring_edge
     let t = out_edge
     let k = k + 1
@@ -169,8 +170,10 @@ let input_floor = vecmin(inoise_spectrum)
 let phbuf_noise_s2_per_hz = input_floor^2/tran1.slope^2
 echo input floor $&input_floor V/rtHz
 
-print tran1.div_delay_per_v
-print tran1.phbuf_delay_per_v
+let div_delay_per_v = tran1.div_delay_per_v
+let phbuf_delay_per_v = tran1.phbuf_delay_per_v
+print div_delay_per_v
+print phbuf_delay_per_v
 print phbuf_noise_s2_per_hz
 .endc
 .end
