@@ -34,7 +34,7 @@ test: tests model-test rtl lock signoff pending
 # The loop bench at one corner, e.g. make loop CORNER=ss_1v71_125C. Until the C++ loop model
 # is built, signoff sim counts model_agreement as not measured and exits 1.
 loop: setup
-	@test -x build/model/pllmodel || echo "loop: build/model/pllmodel is not built, so loop.step_mismatch_pct (model_agreement) is not measured; the other loop rows are run and judged"
+	@echo "loop: the bench does not run the loop model yet, so loop.step_mismatch_pct (model_agreement) is not printed; the other loop rows are run and judged"
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # one bench at one corner, e.g. make bench BENCH=osc CORNER=ss_1v71_125C

@@ -843,10 +843,10 @@ def last_cycles(data, vdd):
 
 
 def model_comparison(workdir, codes, trajectory):
-    """step_mismatch_pct against the model's response to the same step, or None without a model.
+    """step_mismatch_pct against the model's response to the same step, or None.
 
-    The model reads a parameter file that this bench does not write yet, so with the model
-    built the comparison fails rather than print a figure.
+    The bench does not write the model's parameter file yet, so it prints no step_mismatch_pct,
+    and signoff finds model_agreement unmeasured.
     """
     if not os.path.isfile(MODEL):
         print("loop: build/model/pllmodel is not built, so step_mismatch_pct is not measured; "
@@ -854,7 +854,10 @@ def model_comparison(workdir, codes, trajectory):
         return None
     params = os.path.join(workdir, "model_params.txt")
     if not os.path.isfile(params):
-        raise pllmeas.BenchError("the model's parameter file for the step comparison is not written")
+        print("loop: the model's parameter file for the step comparison is not written, so "
+              "step_mismatch_pct is not measured; the settling run's response is in "
+              "step_transistor.txt", file=sys.stderr)
+        return None
     band, gain_code, pump_code = codes
     out = os.path.join(workdir, "step_model.txt")
     done = subprocess.run([MODEL, params, "--step-ps", f"{STEP * 1e12:g}", "--ratio", str(RATIO),

@@ -39,17 +39,17 @@ where a transistor serves as a gate capacitor, and each MIM capacitor counts as 
      - 0.0003
      - 0.0016
    * - ``pll_cp``
-     - 0.0056
+     - 0.0060
      - 0.0005
-     - 0.0061
+     - 0.0065
    * - ``pll_lpf``
      - 0.0021
      - 0.0167
      - 0.0188
    * - whole PLL
-     - 0.0205
+     - 0.0209
      - 0.1774
-     - 0.1979
+     - 0.1983
 
 The budget is 0.25 mm2 for the whole PLL, of which the regulator's capacitance may take 0.15 mm2.
 The regulator's 1.35 nF is 340 nfet gate units of 20 by 20 um (1.06 nF) with two 270 by 270 um MIM

@@ -8,24 +8,59 @@ sees a pulse A times wider than the phase error at its inputs. The pump current 
 only 1/A of what a plain PFD would need for the same bandwidth, and the pump's noise and mismatch
 reach the input divided by A.
 
-This is the first cut. Every block is a schematic on the kit's devices with estimated wire loads,
-and nothing is drawn yet. The sequencing and calibration logic and the loop model are not built,
-so the loop is run from preset codes. Every figure below names the run that made it. All are from
-schematic simulations, and none is from a model or an extracted layout.
+Every analog block is a schematic on the kit's devices with estimated wire loads, and nothing is
+drawn yet. The control logic ``pll_ctrl`` powers the loop up, finds the band, counts the ring's
+gain and trims the TA gain and pump current, and the event-driven loop model around the
+Verilated logic gives lock time, bandwidth, jitter and peaking from block runs at each corner.
+Every figure below names the run that made it and says whether it comes from the model or from
+schematic transistors. None is from an extracted layout.
 
 Normal operation
 ----------------
 
-After power-up the bias and regulator start, ``kick`` holds the ring in its differential mode and
-is then released. In the finished product the sequencer picks a band, counts the ring's gain and
-trims the TA gain and pump current. Here those codes are given by hand. The filter is preset and
-the divider and detector leave reset on one reference edge, and the loop pulls the feedback edge
-onto the reference edge.
+After reset the sequencer in ``pll_ctrl`` takes the loop through its calibration, clocked by the
+50 MHz reference. The register map and the states are in ``doc/registers.rst``.
 
-The loop settings at tt are band 2, TA gain code 2 (A = 4.43) and pump code 9 (11.25 uA), so
-A*Icp = 50 uA. The ring's gain near 800 MHz is about 185 MHz/V at tt, higher than the 120 MHz/V
-of the plan, so A*Icp is lower than the plan's 77 uA by the same ratio and the loop gain is
-unchanged.
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - What happens
+     - Reference cycles
+     - Time
+   * - POWERUP
+     - bias and regulator start, ``kick`` holds the ring in its differential mode, the filter is
+       preset to vmid, and ``kick`` is released at the end
+     - 50
+     - 1.0 us
+   * - BAND
+     - binary search over the 32 bands at vmid, then the bracketing neighbour, keeping the band
+       whose count lies nearest 16 * N
+     - 144
+     - 2.9 us
+   * - KVCO
+     - counts over 128 cycles at vlo, vmid and vhi
+     - 420
+     - 8.4 us
+   * - TRIM
+     - the ring's gain at the vctrl of lock from the three counts, then the TA code and pump
+       code whose A * icp times that gain lies nearest K * N
+     - 21
+     - 0.42 us
+   * - RELEASE
+     - preset off, divider released, detector released on the next falling reference edge
+     - 1
+     - 20 ns
+   * - TRACK
+     - 64-cycle counts; ``locked`` after two in a row within 1 of 64 * N
+     - until loss of lock
+     -
+
+The calibration reaches RELEASE 635 cycles (12.7 us) after reset, and the loop then pulls in from
+the preset. Because Icp, vhi - vmid and the filter resistor all follow the bias unit current and
+the same resistor type, the product A * icp * gain / N that the trim holds fixes the loop gain
+whatever the corner. K resets to 380, set from the model bench's transistor parameters at the
+three corners.
 
 Pins of pll_top
 ---------------
@@ -73,13 +108,112 @@ Pins of pll_top
      - out
      - control voltage, for test
 
+Loop figures from the model
+---------------------------
+
+The ``model`` bench runs short block decks at each corner (tuning table of every band at five
+vctrl points, TA gain per code, pump current per code, filter values, divider delay, start-up
+times, the ring's supply transfer, the regulator's rejection, noise and supply delays), writes the
+model's parameter file and runs ``pllmodel`` with the Verilated ``pll_ctrl``. The figures below
+come from ``signoff sim signoff/pll.toml model --corner CORNER`` on this release's circuits. They
+are model figures on parameters from schematic transistors. Random jitter is an estimate from
+.noise and the ring's impulse sensitivity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - lock time from reset, worst of N = 8, 12, 16
+     - at most 20 us
+     - 15.06 us
+     - 15.40 us
+     - 15.96 us
+   * - least -3 dB bandwidth after trim, N = 8 to 16
+     - at least 2 MHz
+     - 2.70 MHz
+     - 2.67 MHz
+     - 2.58 MHz
+   * - greatest -3 dB bandwidth after trim, N = 8 to 16
+     - at most 4 MHz
+     - 2.86 MHz
+     - 3.39 MHz
+     - 2.76 MHz
+   * - jitter peaking, worst N (stretch)
+     - at most 1.5 dB
+     - 0.82 dB
+     - 0.67 dB
+     - 1.08 dB
+   * - random jitter, 10 kHz to 25 MHz at 800 MHz (estimate)
+     - at most 12 ps
+     - **31.2 ps**
+     - **37.7 ps**
+     - **34.2 ps**
+   * - deterministic jitter, 20 mV on vdd, worst of 1 to 20 MHz
+     - at most 40 ps
+     - 25.0 ps
+     - 36.9 ps
+     - 19.4 ps
+   * - trim at N = 16: band, TA code, pump code
+     -
+     - 2, 3, 8
+     - 2, 2, 15
+     - 3, 2, 9
+
+The random-jitter estimate by source, in ps rms at 800 MHz, each source shaped by the loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - ring (phase noise of the free-running ring)
+     - 31.14
+     - 37.71
+     - 34.22
+   * - detector and pump, referred to the detector input
+     - 0.45
+     - 0.60
+     - 0.35
+   * - filter resistor
+     - 0.63
+     - 0.38
+     - 0.64
+   * - phase buffers
+     - 0.005
+     - 0.008
+     - 0.004
+
+The ring sets the random jitter. Its L(1 MHz) is about -77 dBc/Hz at 800 MHz against the -95
+dBc/Hz of its budget, because the flicker noise of its sink and bias devices reaches the frequency
+through the tuning gain. The row stands in ``signoff/pending``. The deterministic jitter takes the
+ring's supply path through the regulator only. A 20 MHz sine on vdd moves the ring 3 to 4 times
+more than that path predicts, through the ring's own vdd pin, so the figure reads low until that
+path is mended (``ring_vdd_path`` in ``signoff/pending``).
+
+The ff figures come from the same bench's decks at ff, finished by hand with the bench's own
+functions after the run hit its time limit on a loaded machine. The bench's limit is now 60
+minutes.
+
+Area
+----
+
+The area estimate of every block is in ``doc/area.rst``: 0.198 mm2 for the analog blocks,
+0.151 mm2 of it the regulator, against 0.25 mm2 for the whole PLL. The logic synthesises to
+0.053 mm2 of sky130_fd_sc_hd cells (``make rtl``, Yosys at tt, before placement), which the
+estimate does not count.
+
 Results over corners
 --------------------
 
-The tables below come from one ``signoff run signoff/pll.toml`` of commit ca6fdc7, whose circuits
-are the ones in this release. The corners are tt at 1.80 V and 27 C, ss at 1.71 V and 125 C with
-high R and C, and ff at 1.89 V and -40 C with low R and C. Every figure is from schematic
-transistors. A figure in bold misses its limit and stands in ``signoff/pending``.
+Each table below names the run that made it. The corners are tt at 1.80 V and 27 C, ss at
+1.71 V and 125 C with high R and C, and ff at 1.89 V and -40 C with low R and C. Every figure is
+from schematic transistors. A figure in bold misses its limit and stands in ``signoff/pending``.
 
 Oscillator and phases (``osc``, ``ring_supply`` and ``ring_noise`` benches)
 

@@ -138,9 +138,11 @@ that covers a finding is not built yet, the row says so, and the part stands in
        -84 ps at tt (-292 ps at ff) while the regulator settled, and the check judged only the
        sign of each correction, so a pump at a fifth of its current passed.
      - the lock rows on transistors can't fail
-     - The check run starts from the settled operating point with vctrl from a tuning run of the
-       same deck, and each cycle's filter charge is judged against A*Icp*dt within 20%.
-     - ``loop`` bench at every corner; the weak-pump record in ``doc/failures.rst``.
+     - The check run starts from the end state of a ``pll_top`` tuning run at the lock voltage,
+       and each cycle's filter charge is judged against A*Icp*dt within 20% (rows loop_charge and
+       loop_correction). The regulator is still recovering at that start, so both rows miss and
+       stand in ``signoff/pending``. The weak-pump run is not made yet.
+     - ``loop`` bench at every corner.
    * - D2
      - The detector bench measured static phase error at TA code 3 and pump code 12 under a
        comment naming codes 2 and 9. Over 30 seeds the pump moved the zero crossing 8.6 ps rms
@@ -153,8 +155,10 @@ that covers a finding is not built yet, the row says so, and the part stands in
      - The ss and ff loop runs used tt's hand codes, about 1.4 MHz and 4.3 MHz of bandwidth, and
        a 0.6 us settling run left a settling tail in the static figure.
      - the corner runs were not the trimmed loop
-     - Codes from the logic's trim at each corner, and a settling run of at least 2 us ended by a
-       stated criterion.
+     - A settling run of 2 us after the step with its own row (loop_settled). The codes come from
+       the trim rule applied by the bench to its own tuning run, with K = 473 where the logic now
+       resets to 380, and its tuning points read the ring's gain low; running the logic's trim
+       through the model's ``--trim-only`` mode is listed in ``signoff/pending``.
      - ``loop`` bench at every corner.
    * - D4
      - The ring's frequency jumped 0.96 /V just after a vreg step and settled to 0.40 /V, because
@@ -185,7 +189,8 @@ that covers a finding is not built yet, the row says so, and the part stands in
        above all.
      - work would not land on a 2-core machine
      - One transient a seed, settled operating points loaded, shorter runs where the figure has
-       settled, KLU in transients; ``.ci/run`` prints its CPU total against 240 CPU-minutes.
+       settled, KLU in transients; ``.ci/run`` prints its CPU total. The total is still over 240
+       CPU-minutes (``ci_cpu`` in ``signoff/pending``).
      - ``.ci/run``.
    * - D9
      - Every bench was a Python script that wrote its deck, so no bench could be rerun by hand.
@@ -203,7 +208,8 @@ that covers a finding is not built yet, the row says so, and the part stands in
    * - D11
      - ``make loop`` printed every figure and exited 2 on the unprinted ``step_mismatch_pct``.
      - the main command looks broken
-     - ``make loop`` exits 0 when the loop runs and its rows hold, and says what is not built.
+     - ``make loop`` says that the bench does not run the model yet. It still exits non-zero,
+       because ``step_mismatch_pct`` is not printed and two loop rows miss.
      - README's first command on a clean clone.
    * - E1
      - A 2 us settling run, the check run, repeated block runs in the loop bench, 20 quad seeds

@@ -1,0 +1,138 @@
+Crossings
+=========
+
+CI judges every row at tt, ss and ff as the locked limits name them. The specification's ranges
+also allow crossings that those three corners do not reach, so each block's shortest bench is run
+once outside CI at four more corners, defined in ``benches/crossings.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - R and C
+   * - ss_1v71_m40C
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+   * - ff_1v71_125C
+     - ff
+     - 1.71 V
+     - 125 C
+     - low
+   * - ss_1v71_125C_rclow
+     - ss
+     - 1.71 V
+     - 125 C
+     - low
+   * - ff_1v89_m40C_rchigh
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+
+``make -j8 crossings`` runs the ``ldo``, ``startup``, ``osc``, ``div`` and ``tadet`` benches at each
+of them with ``signoff sim benches/crossings.toml BENCH --corner CORNER``, and writes the rows of
+each run to ``build/crossings/``. Every figure below is from schematic transistors, on the circuits
+of this release. A figure in bold misses its row, and each miss stands in ``signoff/pending``
+under a key of its own.
+
+Regulator (``ldo`` bench)
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - ss_1v71_m40C
+     - ff_1v71_125C
+     - ss_1v71_125C_rclow
+     - ff_1v89_m40C_rchigh
+   * - vreg at 2 mA
+     - 1.33 to 1.47 V
+     - 1.436 V
+     - 1.406 V
+     - **1.490 V**
+     - 1.369 V
+   * - dropout at 3 mA
+     - at most 200 mV
+     - 120.6 mV
+     - 109.7 mV
+     - 102.5 mV
+     - 135.9 mV
+   * - least PSRR, 1 to 3 MHz
+     - at least 40 dB
+     - **38.1 dB**
+     - 40.7 dB
+     - **31.9 dB**
+     - 41.7 dB
+   * - least PSRR, 3 to 20 MHz
+     - at least 35 dB
+     - 35.6 dB
+     - 39.6 dB
+     - **31.8 dB**
+     - 38.1 dB
+   * - least phase margin, 0.3 and 3 mA
+     - at least 45 deg
+     - 55.3 deg
+     - 51.8 deg
+     - 51.3 deg
+     - 54.1 deg
+
+vreg is twice the bias's vref. With slow transistors and low resistance the bench reads vref at
+0.745 V (0.703 V at ff_1v71_125C), so vreg leaves its window there, and the rejection falls by
+about 9 dB at the same corner. Cold and slow, the rejection from 1 to 3 MHz is 2 dB short. The
+cause of either miss is not diagnosed yet.
+
+Start-up (``startup`` bench)
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - ss_1v71_m40C
+     - ff_1v71_125C
+     - ss_1v71_125C_rclow
+     - ff_1v89_m40C_rchigh
+   * - bias ready after ``pd`` falls
+     - at most 500 ns
+     - 287.0 ns
+     - 276.6 ns
+     - 352.5 ns
+     - 285.2 ns
+   * - vreg ready after ``pd`` falls
+     - at most 1000 ns
+     - 802.5 ns
+     - 523.8 ns
+     - 763.3 ns
+     - 622.1 ns
+   * - ring start after ``kick``
+     - at most 20 ns
+     - 6.62 ns
+     - 2.69 ns
+     - 2.94 ns
+     - 5.74 ns
+   * - preset vlo to vhi, to 1 mV
+     - at most 160 ns
+     - **165.7 ns**
+     - 113.8 ns
+     - 92.2 ns
+     - **201.0 ns**
+
+The preset misses at both cold crossings with high resistance. The cause is not diagnosed yet.
+
+Oscillator (``osc`` bench)
+--------------------------
+
+At ss_1v71_m40C the ring is too slow. Band 0 reaches only 696.6 MHz at vctrl 1.3 V, against the
+800 MHz that the range row asks for, and band 31 reads 213 MHz at vctrl 0.5 V, above its 186 MHz at
+1.3 V, so the deck stops on a band that does not rise with vctrl and prints no row. The band
+frequencies at 0.5 and 1.3 V are in the run's ``osc_bands.txt``. The slow cold ring is not mended
+yet.
+
