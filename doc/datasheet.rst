@@ -385,10 +385,10 @@ Static phase error of the detector, pump and filter (``detector`` bench, schemat
 the trim rule picks from the bench's own ring run at each corner). With nominal devices at tt the
 trim picks ta_gain 5 and icp 7 from a ring gain of 180 MHz/V, and the error is 3.3 ps, with 1.0 ps
 between vctrl 0.5 and 1.3 V. At ss it picks 4 and 13 from 95 MHz/V (6.5 ps), and at ff 2 and 13
-from 204 MHz/V (4.3 ps). Under mismatch at tt, seeds 2 to 8 and 16 give 15.1 to 35.5 ps, the
-worst at seed 16, against 50 ps; seed 1 gives no figure, because the bench's ring has no edge
-after kick at that draw. The detector's own offset, -25 to +17 ps over these seeds, belongs to the
-first-cut TA. The reference spur, from the pump's ripple through the filter and the ring gain
+from 204 MHz/V (4.3 ps). The bench applies the rule with K = 473, where the logic now resets to
+380. In the clean-clone ``signoff run`` of this release the 30 mismatch seeds at tt give 4.6 to
+40.7 ps, the worst at sample 18, against 50 ps. Most of the spread is the first-cut TA's own
+offset. The reference spur, from the pump's ripple through the filter and the ring gain
 measured at that corner, is -79.3 dBc at tt, -79.6 dBc at ss and -72.6 dBc at ff (stretch limit
 -35 dBc).
 
@@ -738,12 +738,12 @@ falling edges, over every band. The figures below are from schematic transistors
    * - nominal devices (``signoff sim signoff/pll.toml quad --corner tt_1v80_27C --samples 0``)
      - 0.42 deg
      - 15
-   * - 20 mismatch seeds (``signoff sim signoff/pll.toml quad --corner tt_1v80_27C``)
-     - 0.99 to 3.16 deg
+   * - 20 mismatch seeds (the clean-clone ``signoff run`` of this release)
+     - 1.03 to 3.61 deg
      - 0 to 15
-   * - worst seed (seed 10)
-     - 3.16 deg (limit 4 deg)
-     - 0
+   * - worst seed (sample 10)
+     - 3.61 deg (limit 4 deg)
+     -
 
 A seed costs about 78 CPU-seconds, and the 20 seeds 26 CPU-minutes. The error in degrees hardly
 changes from band 31 to band 0, so the ring's own mismatch sets most of it. Driven by one common

@@ -19,42 +19,40 @@ and high-resistance poly, simulated in ngspice 45.
    |             |                   |             |            +---+----+          +-----------+
    +-------------+-------------------+-------------+------------+ pll_ldo|          | pll_div   |-- cnt_ck, cnt_lsb
         fb       |                                              +--------+          | TSPC 2/3  |
-                 +-- pll_ctrl logic (not built yet)                                 +-----------+
+                 +-- pll_ctrl logic: sequencer, band search, gain count, trim       +-----------+
                                                       pll_bias: unit currents and ladder taps to every block
 ```
 
 ## Results
 
-Figures from the typical corner (tt, 1.80 V, 27 C) unless the row says otherwise. Each names the
-bench that made it; all are from schematic transistors with estimated wire loads (no layout is
-drawn yet). The full set over corners is in `build/signoff/pll/` after `make test`.
+Each figure names the bench that made it and whether it comes from the loop model or from
+schematic transistors with estimated wire loads (no layout is drawn yet). Worst over the tt, ss and
+ff corners unless the row says otherwise. A figure in bold misses its limit and stands in
+`signoff/pending`.
 
-| figure | limit | value at tt | from |
+| figure | limit | value | from |
 |---|---|---|---|
-| loop lock error, last ten reference cycles, N = 16, trimmed codes | at most 20 ps | 7.56 ps | `loop` bench, settling run (behavioural ring and divider), schematic |
-| static phase error in the locked loop | at most 50 ps | 7.38 ps | `loop` bench, settling run (behavioural ring and divider), schematic |
-| ring cycles per feedback period, whole transistor loop | 16 | 16 in all ten cycles | `loop` bench, check run, schematic |
-| filter charge of the ten transistor cycles against A*Icp*dt | within 20% | **43.2%**, error +41.6 to -38.6 ps | `loop` bench, check run, schematic |
-| power of the analog blocks at 800 MHz | at most 14 mW | 7.31 mW | `loop` bench, check run, schematic |
-| output range over corners | 400 to 800 MHz | 245.7 to 937.6 MHz at the worst corners | `osc` bench, schematic |
-| least band overlap over corners | at least 10% | 21.2% (ss) | `osc` bench, schematic |
-| static phase error at the trim codes, mismatch seeds 2 to 8 and 16 | at most 50 ps | 35.5 ps (seed 16); seed 1 gives no figure | `detector` bench by `signoff sim`, schematic |
-| reference spur over corners (stretch) | at most -35 dBc | -72.6 dBc (ff) | `detector` bench by `signoff sim`, schematic |
+| lock time from reset, band search and trim included, worst of N = 8, 12, 16 | at most 20 us | 15.96 us (ff) | `model` bench, model |
+| closed-loop bandwidth after trim, N = 8 to 16 | 2 to 4 MHz | 2.58 to 3.39 MHz | `model` bench, model |
+| jitter peaking (stretch) | at most 1.5 dB | 1.08 dB (ff) | `model` bench, model |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 12 ps | **37.7 ps** (ss), estimate | `model` bench, model |
+| deterministic jitter, 20 mV on vdd, 1 to 20 MHz | at most 40 ps | 36.9 ps (ss), regulator path only | `model` bench, model |
+| static phase error, worst of 30 mismatch seeds at tt | at most 50 ps | 40.7 ps | `detector` bench, schematic |
+| quadrature spacing error, worst band and worst of 20 seeds at tt | at most 4 deg | 3.61 deg | `quad` bench, schematic |
+| output range | 400 to 800 MHz | 245.7 to 929.2 MHz | `osc` bench, schematic |
+| least band overlap | at least 10% | 21.5% (ss) | `osc` bench, schematic |
+| reference spur (stretch) | at most -35 dBc | -72.1 dBc (ff) | `detector` bench, schematic |
+| logic bench, cases and failed checks | at least 10, none | 19 cases, 0 failed | `logic` bench |
 
-The loop figures are from one `signoff sim signoff/pll.toml loop --corner tt_1v80_27C` run of
-this release's bench, with band 1, TA gain code 5 and pump code 15 from the trim rule, except that
-the tuning run then settled each point for 3 ns instead of 6. The others are from the `signoff
-run` of commit ca6fdc7, whose circuits are the ones released here. The whole transistor
-loop takes 45 minutes of CPU for 0.9 us, so the `loop` bench runs the specification's two-run
-form, described in the datasheet. The logic, the loop model, the layout and the flow are not built
-yet, so lock time, bandwidth, jitter and the model's agreement are not measured.
-
-The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
+The transistor loop figures (lock error, static phase error and power in the locked loop) are in
+the datasheet with the run that made them. The model figures come from `signoff sim
+signoff/pll.toml model` at each corner, the others from one `signoff run` of this release's
+circuits. The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
 `signoff/pending` lists every row of the specification that is not met or not built yet.
 
 ## Tools
 
-The project needs ngspice 45, Python 3 with NumPy and pytest (`requirements.txt`), the SKY130 kit
+The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, g++, Python 3 with NumPy and pytest (`requirements.txt`), the SKY130 kit
 under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. `signoff run
 signoff/pll.toml` runs every bench at the corners of the locked limits in
 `signoff/pll.limits.toml` and judges every row. Its last line is the verdict, and only
@@ -64,17 +62,24 @@ SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is
 
 | command | what it does |
 |---|---|
-| `make loop` | sets up the Python packages and runs the `loop` bench at tt (tuning, trim, settling run and ten cycles of the whole transistor loop), printing its figures. The C++ loop model is not built yet, so the target says so, `model_agreement` stays unmeasured and `signoff sim` exits 1 |
+| `make loop` | sets up the Python packages and runs the `loop` bench at tt (tuning, trim, settling run and ten cycles of the whole transistor loop), printing its figures. The bench does not compare with the loop model yet, so the target says so, `model_agreement` stays unmeasured and `signoff sim` exits 1 |
 | `bash .ci/run` | sets up everything and runs the tests exactly as CI does: the project's own tests, `signoff lock`, `signoff run` on every configuration, and the pending list |
 | `make bench BENCH=osc CORNER=ss_1v71_125C` | one bench at one corner while designing |
 | `make loop-behavioural REAL="cp lpf"` | the loop with the named blocks as transistors and the rest behavioural |
+| `make rtl` | lints `pll_ctrl` in Verilator and synthesises it with Yosys on sky130_fd_sc_hd |
+| `make model`, `make model-test` | builds the C++ loop model around the Verilated logic, and runs its tests |
+| `make logic-bench` | the Icarus reset test and the self-checking logic bench closed around the model |
+| `make -j8 crossings` | each block's shortest bench at the four crossings of `benches/crossings.toml`, outside CI |
+| `make area` | the area estimate of every block from the netlists |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `pll_top.spice` that wires them |
+| `rtl/`, `tb/` | the control logic `pll_ctrl` and its benches |
+| `model/` | the C++ loop model and its tests |
 | `benches/` | the bench scripts that `signoff` runs, and `behavioural/` bring-up models |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review and design failures |
+| `doc/` | datasheet, registers, loop model, area, crossings, design review and design failures |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
