@@ -136,3 +136,63 @@ At ss_1v71_m40C the ring is too slow. Band 0 reaches only 696.6 MHz at vctrl 1.3
 frequencies at 0.5 and 1.3 V are in the run's ``osc_bands.txt``. The slow cold ring is not mended
 yet.
 
+Detector, pump and filter (``tadet`` bench)
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - ss_1v71_m40C
+     - ff_1v71_125C
+     - ss_1v71_125C_rclow
+     - ff_1v89_m40C_rchigh
+   * - largest gain ratio of adjacent TA codes
+     - at most 1.22
+     - **1.235**
+     - **1.224**
+     - **1.265**
+     - **1.227**
+   * - TA linearity within 100 ps
+     - at most 10%
+     - 5.6%
+     - 5.1%
+     - 6.1%
+     - 5.2%
+   * - TA reset after the later edge
+     - at most 5 ns
+     - 4.57 ns
+     - 3.37 ns
+     - 4.59 ns
+     - 2.71 ns
+   * - pump current error
+     - at most 4%
+     - 0.14%
+     - 1.31%
+     - 3.50%
+     - 0.17%
+   * - pump up/down mismatch
+     - at most 3%
+     - 0.18%
+     - 1.36%
+     - **3.59%**
+     - 0.19%
+   * - preset settling
+     - at most 160 ns
+     - 113.8 ns
+     - 80.0 ns
+     - 61.5 ns
+     - 114.6 ns
+
+The TA's gain step misses at every crossing, as it does at ss in CI (``ta_gain_step`` in
+``signoff/pending``). With slow transistors and low resistance the pump's up and down currents part by 3.59%.
+Its cause is not diagnosed yet.
+
+Not run to the end
+------------------
+
+The ``div`` bench at all four crossings and the ``osc`` bench at ff_1v71_125C,
+ss_1v71_125C_rclow and ff_1v89_m40C_rchigh hit their time limits on a machine loaded with CI
+runs, and were stopped. They give no figure yet and stand in ``signoff/pending``
+(``crossings_unrun``).

@@ -611,65 +611,65 @@ divider are behavioural.
      - Limit
      - tt
      - ss
-   * - band, TA gain code, pump code (trim rule)
+     - ff
+   * - band, TA gain code, pump code (trim rule, K = 473)
      -
-     - 1, 5, 15
-     - 2, 3, 15
+     - 2, 4, 8
+     - 2, 5, 10
+     - 3, 4, 8
    * - ring gain near lock, counted at the taps / ``pll_top`` secant
      -
-     - 83 / 212 MHz/V
-     - 100 / 151 MHz/V
-   * - lock voltage, ``pll_top`` tuning run
-     -
-     - 0.7248 V
-     - 1.1642 V
+     - 189 / 191 MHz/V
+     - 101 / 110 MHz/V
+     - 225 / 241 MHz/V
    * - A, Icp and A*Icp, TA and pump runs
      -
-     - 7.91, 18.76 uA, 148.5 uA
-     - 5.48, 19.63 uA, 107.7 uA
-   * - C1, .ac of the filter
-     -
-     - 32.17 pF
-     - 36.05 pF
+     - 6.54, 10.01 uA, 65.5 uA
+     - 8.19, 13.09 uA, 107.2 uA
+     - 6.19, 10.09 uA, 62.5 uA
    * - lock error, last ten cycles, settling run
      - at most 20 ps
-     - 7.56 ps
-     - 13.96 ps
+     - 7.45 ps
+     - 10.65 ps
+     - 16.00 ps
    * - static phase error, settling run
      - at most 50 ps
-     - 7.38 ps (feedback late)
-     - 13.78 ps (feedback late)
+     - 7.28 ps
+     - 10.32 ps
+     - 15.89 ps
    * - settling drift over the last ten cycles
      - within 0.5 ps
-     - 0.17 ps
-     - 0.23 ps
+     - 0.04 ps
+     - 0.00 ps
+     - -0.04 ps
    * - ring cycles per feedback period, check run
+     - 16
      - 16
      - 16
      - 16
    * - worst filter charge against A*Icp*dt, check run
      - within 20%
-     - **43.2%**
-     - **29.4%**
+     - **29.8%**
+     - **66.4%**
+     - **30.8%**
    * - phase error at the first and tenth cycle, check run
      -
-     - +41.6, -38.6 ps
-     - +35.3, -232.3 ps
+     - +45.1, -91.6 ps
+     - +39.6, -206.8 ps
+     - +46.6, -70.3 ps
    * - power of the analog blocks, check run
      - at most 14 mW
-     - 7.31 mW
-     - 7.53 mW
-   * - CPU of tuning, ``pll_top``, TA, pump, settling and check runs
+     - 7.50 mW
+     - 7.52 mW
+     - 7.69 mW
+   * - CPU of the bench
      -
-     - 132, 255, 57, 4, 745, 761 s
-     - 131, 224, 53, 3, 706, 587 s
+     - 1338 s
+     - 1223 s
+     - 1860 s
 
-The tt run settled each tuning point for 3 ns, the ss run for 6 ns as the bench now does. At tt
-the counted gain is 2.6 times low, so the trim picked about 2.6 times the loop gain it aims at;
-at ss the counted gain is still 1.5 times below the ``pll_top`` secant. The check runs fail
-because the regulator still recovers from the ring start (design failures, Closed loop), most at
-ss, where the error runs to -232 ps. At tt the large cycles carry 8 to 18% less charge than
-A*Icp*dt. The ff corner is not run on this bench yet.
+The check runs fail because the regulator still recovers from the ring start when the ten cycles
+begin (design failures, Closed loop), so the ring speeds up through them, most at ss.
 
 With the pump code of the check run cut to a fifth (``tests/faults/loop_weak_pump.patch``
 applied to a copy), the check must fail on its charge. That run is not made yet.
