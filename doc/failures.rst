@@ -416,6 +416,13 @@ Regulator still recovering in the check run (open)
   A 1 us pre-roll of regulator and ring would cost about 600 CPU-seconds a corner, which the
   bench's budget does not hold today.
 
+Model comparison missing voided the loop figures
+  Cause: the loop bench raised an error when the model was built but its parameter file was not
+  written, so on a clean clone, where ``make test`` builds the model first, every loop figure was
+  thrown away and every loop row read as not measured.
+  Fix: the bench notes the missing comparison and prints its other figures; model_agreement stays
+  unmeasured and listed.
+
 Control logic (pll_ctrl)
 ------------------------
 
@@ -490,6 +497,18 @@ Helper measures printed as figures
   Cause: each ``meas`` in a control loop prints its result, so the bench saw the same name many
   times and refused the log.
   Fix: helper measures write to ``meas.log`` in the deck's folder, and only the figures are printed.
+
+Supply-delay deck unreadable by the model bench
+  Cause: the deck printed a helper measure eight times in a loop, and printed its two delay
+  figures under the plot's prefix (``tran1.div_delay_per_v``), so the model bench refused the log
+  and stopped at every corner.
+  Fix: the loop's measures go to ``meas.log`` and the figures are copied into the noise plot and
+  printed under their own names.
+
+Model bench over its time limit at ff
+  Cause: the model bench at ff took over 30 minutes of wall time on a loaded machine (about 25
+  CPU-minutes alone), and signoff stopped it.
+  Fix: the bench's limit is 60 minutes. Its CPU stays over its share and is listed.
 
 Phase buffers and their benches (pll_phbuf)
 -------------------------------------------
