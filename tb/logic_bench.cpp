@@ -149,6 +149,11 @@ public:
         return done();
     }
 
+    // Until the calibration ends in lock or in cal_fail
+    bool run_to_outcome(long limit) {
+        return run_until([&] { return trace.locked_at >= 0 || trace.cal_fail_at >= 0; }, limit);
+    }
+
     // The reset synchroniser takes two edges
     void release_reset() {
         loop.reset(false);
@@ -268,8 +273,7 @@ Trim trim_rule(long low, long mid, long high, int ratio, int gain_k) {
 void check_locked_calibration(Bench& bench, Harness& h, const Params& params, int ratio,
                               int gain_k = k_default, int expect_band = -1,
                               int expect_cycles = sequence_cycles) {
-    bool done = h.run_until([&] { return h.trace.locked_at >= 0 || h.trace.cal_fail_at >= 0; },
-                            calibration_limit + lock_limit);
+    bool done = h.run_to_outcome(calibration_limit + lock_limit);
     bench.check(done && h.trace.locked_at >= 0, "locked within " +
                 std::to_string(calibration_limit + lock_limit) + " cycles");
     bench.check(h.trace.cal_fail_at < 0, "no cal_fail");
@@ -419,19 +423,22 @@ void check_failed_at_vmid(Bench& bench, Harness& h, int cause) {
     bench.check(c.cal_fail && c.pre_en && c.pre_sel == 1, "stays failed at vmid");
 }
 
-// No band reaches 800 MHz even at vhi
-void case_unreachable(Bench& bench, const Params& base) {
-    bench.start("unreachable");
-    const int ratio = 16;
+// No band reaches the target: 800 MHz even at vhi, or 400 MHz as slowly as band 31 at vlo
+void case_unreachable(Bench& bench, const Params& base, bool too_fast) {
+    bench.start(too_fast ? "unreachable_fast" : "unreachable");
+    const int ratio = too_fast ? 8 : 16;
+    const int end_band = too_fast ? 31 : 0;
     double target = ratio * base.fref_hz;
-    Params params = scaled(base, 0.95 * target / base.ring_hz(0, base.vhi_v));
+    double scale = too_fast ? 1.05 * target / base.ring_hz(31, base.vlo_v)
+                            : 0.95 * target / base.ring_hz(0, base.vhi_v);
+    Params params = scaled(base, scale);
     Harness h(params);
     h.release_reset();
     h.calibrate(ratio);
     h.run_until([&] { return h.trace.cal_fail_at >= 0; }, calibration_limit);
     bench.check(h.trace.cal_fail_at >= 0, "cal_fail within " + std::to_string(calibration_limit) +
                                               " cycles");
-    bench.check(h.read(reg_band) == 0, "end band 0 counted and kept");
+    bench.check(h.read(reg_band) == end_band, "end band " + std::to_string(end_band) + " kept");
     bench.check(h.trace.releases == 0, "loop never released");
     check_failed_at_vmid(bench, h, cause_reach);
     bench.finish();
@@ -453,8 +460,7 @@ void case_dead_ring(Bench& bench, const Params& params) {
     // a ring that starts later calibrates once enable is set again
     h.loop.kill_ring(false);
     h.calibrate(16);
-    h.run_until([&] { return h.trace.locked_at >= 0 || h.trace.cal_fail_at >= 0; },
-                calibration_limit + lock_limit);
+    h.run_to_outcome(calibration_limit + lock_limit);
     bench.check(h.trace.locked_at >= 0 && h.trace.powerups == 1,
                 "locks after enable is set again, with one power-up");
     bench.check((h.read(reg_status) & 0x78) == 0, "failure cause cleared");
@@ -473,8 +479,7 @@ void case_gate_skew(Bench& bench, const Params& params, int sign) {
         h.loop.set_gate_delays(0.1e-9 + ring_period, 0.1e-9);
     h.release_reset();
     h.calibrate(ratio);
-    bool locked = h.run_until([&] { return h.trace.locked_at >= 0 || h.trace.cal_fail_at >= 0; },
-                              calibration_limit + lock_limit);
+    bool locked = h.run_to_outcome(calibration_limit + lock_limit);
     bench.check(locked && h.trace.locked_at >= 0, "locked");
     h.cycles(300);
     long last = h.read_wide(reg_count_last);
@@ -493,8 +498,7 @@ void case_disturbance(Bench& bench, const Params& params, bool phase_jump) {
     Harness h(params);
     h.release_reset();
     h.calibrate(ratio);
-    h.run_until([&] { return h.trace.locked_at >= 0 || h.trace.cal_fail_at >= 0; },
-                calibration_limit + lock_limit);
+    h.run_to_outcome(calibration_limit + lock_limit);
     h.cycles(200);
     bench.check(h.trace.locked_at >= 0 && h.loop.control().locked, "locked before the disturbance");
     int band_before = h.read(reg_band);
@@ -512,8 +516,7 @@ void case_disturbance(Bench& bench, const Params& params, bool phase_jump) {
     bench.check(!c.locked, "locked falls with lol");
     bench.check(c.div_rst && c.pfd_rst && c.pre_en, "auto recalibration holds the loop");
 
-    h.run_until([&] { return h.trace.locked_at >= 0 || h.trace.cal_fail_at >= 0; },
-                calibration_limit + lock_limit);
+    h.run_to_outcome(calibration_limit + lock_limit);
     bench.check(h.trace.releases == 1, "recalibrated and released once");
     bench.check(h.trace.locked_at >= 0, "locked again");
     bench.check(h.trace.cal_fail_at < 0, "no cal_fail");
@@ -525,32 +528,13 @@ void case_disturbance(Bench& bench, const Params& params, bool phase_jump) {
     bench.finish();
 }
 
-// A ring too fast for N = 8 even in band 31 at vlo
-void case_unreachable_fast(Bench& bench, const Params& base) {
-    bench.start("unreachable_fast");
-    const int ratio = 8;
-    double target = ratio * base.fref_hz;
-    Params params = scaled(base, 1.05 * target / base.ring_hz(31, base.vlo_v));
-    Harness h(params);
-    h.release_reset();
-    h.calibrate(ratio);
-    h.run_until([&] { return h.trace.cal_fail_at >= 0; }, calibration_limit);
-    bench.check(h.trace.cal_fail_at >= 0, "cal_fail within " + std::to_string(calibration_limit) +
-                                              " cycles");
-    bench.check(h.read(reg_band) == 31, "end band 31 kept");
-    bench.check(h.trace.releases == 0, "loop never released");
-    check_failed_at_vmid(bench, h, cause_reach);
-    bench.finish();
-}
-
 // A new N after lock: lol, then a calibration at the new ratio
 void case_ratio_change(Bench& bench, const Params& params) {
     bench.start("ratio_change");
     Harness h(params);
     h.release_reset();
     h.calibrate(16);
-    h.run_until([&] { return h.trace.locked_at >= 0 || h.trace.cal_fail_at >= 0; },
-                calibration_limit + lock_limit);
+    h.run_to_outcome(calibration_limit + lock_limit);
     h.cycles(200);
     bench.check(h.loop.control().locked, "locked at N = 16");
     h.trace.locked_at = -1;
@@ -558,8 +542,7 @@ void case_ratio_change(Bench& bench, const Params& params) {
     h.write(reg_ratio, 12);
     h.run_until([&] { return h.trace.lol_at >= 0; }, 300);
     bench.check(h.trace.lol_at >= 0, "lol after the ratio changed");
-    h.run_until([&] { return h.trace.locked_at >= 0 || h.trace.cal_fail_at >= 0; },
-                calibration_limit + lock_limit);
+    h.run_to_outcome(calibration_limit + lock_limit);
     bench.check(h.trace.releases == 1 && h.trace.locked_at >= 0, "recalibrated and locked");
     h.cycles(300);
     long last = h.read_wide(reg_count_last);
@@ -574,8 +557,7 @@ void case_lol_held(Bench& bench, const Params& params) {
     Harness h(params);
     h.release_reset();
     h.calibrate(16, k_default, ctrl_default & ~ctrl_auto_recal);
-    h.run_until([&] { return h.trace.locked_at >= 0 || h.trace.cal_fail_at >= 0; },
-                calibration_limit + lock_limit);
+    h.run_to_outcome(calibration_limit + lock_limit);
     h.cycles(200);
     bench.check(h.loop.control().locked, "locked before the jump");
     h.trace.releases = 0;
@@ -735,14 +717,14 @@ int main(int argc, char** argv) {
         case_band_edge(bench, params);
         case_end_band(bench, params, 16, 0, 0.97);
         case_end_band(bench, params, 8, 31, 1.03);
-        case_unreachable(bench, params);
+        case_unreachable(bench, params, false);
         case_dead_ring(bench, params);
         case_gate_skew(bench, params, +1);
         case_gate_skew(bench, params, -1);
         case_disturbance(bench, params, true);
         case_disturbance(bench, params, false);
         case_no_lock(bench, params);
-        case_unreachable_fast(bench, params);
+        case_unreachable(bench, params, true);
         case_ratio_change(bench, params);
         case_lol_held(bench, params);
         case_registers(bench, params);
