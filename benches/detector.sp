@@ -1,29 +1,39 @@
 * detector, pump and filter at the trim codes, with the ring's gain for the trim and the spur
 
-* The logic and the loop model don't exist yet, so the bench finds the trim codes itself. It
-* runs the ring in band 2 at the ladder's vmid, vhi and vlo in turn, fits the local gain at
-* 800 MHz by the contract's trim rule (parabola through the three counts, counts unrounded,
-* K = 473, N = 16), picks ta_gain and icp, and only then runs the detector. Band 2 reaches 800 MHz
-* inside the window at every corner, so it stands in for the band search. With nominal devices
-* this picks ta_gain 5 and icp 7 at tt, 4 and 13 at ss, and 2 and 13 at ff; each run prints its
-* codes.
+* The bench finds the trim codes itself. A nominal run takes the ring in band 2 at the ladder's
+* vmid, vhi and vlo in turn, fits the local gain at 800 MHz by the trim rule of pll_ctrl
+* (parabola through the three counts, counts unrounded, K = 380 as pll_ctrl resets it, N = 16),
+* picks ta_gain and icp, and only then runs the detector. Band 2 reaches 800 MHz inside the
+* window at every corner, so it stands in for the band search. With nominal devices this picks
+* ta_gain 4 and icp 7 at tt, 3 and 13 at ss, and 3 and 8 at ff; each run prints its codes.
+
+* A mismatch sample (MC_MM_SWITCH = 1, typical corner only) feeds static_phase_error alone, so
+* it starts with the regulator off and runs neither the ring nor the spur. It runs the detector
+* at the nominal tt codes held below, and the nominal run at 1.8 V stops with an error when its
+* own codes differ from them.
 
 * The three pumps sit at vctrl 0.5, 0.9 and 1.3 V and take the same up and dn from one detector,
 * so one transient covers three vctrl points and three skews. Each pump has its own filter, its
 * vctrl held through 1 Ohm, and its own unit current from a bias sink.
 
-.param trim_k = 473
+.param trim_k = 380
 .param ratio = 16
+.param sample_ta_gain = 4
+.param sample_icp = 7
 .param fref = 50e6
 .param skew = 40p
 .csparam trim_k = {trim_k}
 .csparam ratio = {ratio}
 .csparam fref = {fref}
 .csparam skew_s = {skew}
+.csparam sample_run = {MC_MM_SWITCH}
+.csparam sample_ta_gain = {sample_ta_gain}
+.csparam sample_icp = {sample_icp}
+.csparam vdd_nominal = {vdd}
 
 * timeline
-* The ring runs from 0 to 38 ns. The detector run leaves reset at 4 ns and meets reference edges
-* at 12, 32 and 52 ns with fb at -skew, 0 and +skew.
+* A nominal run's ring runs from 0 to 38 ns. The detector run leaves reset at 4 ns and meets
+* reference edges at 12, 32 and 52 ns with fb at -skew, 0 and +skew.
 .param t_release = 4n
 .param t_first = 12n
 .param period = 20n
@@ -33,7 +43,7 @@
 
 vsup vdd 0 {vdd}
 vpd pd 0 0
-vldo_en ldo_en 0 {vdd}
+vldo_en ldo_en 0 {vdd*(1 - MC_MM_SWITCH)}
 
 * reference and feedback, 100 ps edges through 100 Ohm
 vrefclk ref_s 0 pulse(0 {vdd} {t_first - edge/2} {edge} {edge} {period/2 - edge} {period})
@@ -47,7 +57,7 @@ vfbclk fb_s 0 pwl(0 0
 + {t_first + 2.5*period + skew - edge/2} {vdd} {t_first + 2.5*period + skew + edge/2} 0)
 rfb fb_s fb 100
 
-* controls through 1 kOhm; the codes start at 2 and 13 and are set again once the ring is measured
+* controls through 1 kOhm; the codes start at 2 and 13 and are set again before the detector runs
 vrst rst_s 0 pwl(0 {vdd} {t_release} {vdd} {t_release + edge} 0)
 rrst rst_s pfd_rst 1k
 vta_en ta_en 0 {vdd}
@@ -140,6 +150,9 @@ iz 0 vz sin(0 1u {fref} 0 0 90)
 
 .control
 set num_threads=1
+
+if sample_run = 0
+
 save v(clk_q0) v(vlo) v(vmid) v(vhi) v(vdd) v(up) v(dn) v(vz) i(vhold_lo) i(vhold_mid) i(vhold_hi)
 
 * ring
@@ -204,8 +217,31 @@ if trim_ta_gain < 0
   quit 1
 end
 
-* codes to the detector and pumps; ring off
-let vdd_v = v(vdd)[0]
+* sample codes still those of nominal tt
+if abs(vdd_nominal - 1.8) < 1e-3
+  if trim_ta_gain <> sample_ta_gain
+    echo "Error: the nominal tt trim picks another ta_gain than sample_ta_gain"
+    quit 1
+  end
+  if trim_icp <> sample_icp
+    echo "Error: the nominal tt trim picks another icp than sample_icp"
+    quit 1
+  end
+end
+alter vldo_en dc = 0
+
+else
+
+save v(vdd) v(up) v(dn) i(vhold_lo) i(vhold_mid) i(vhold_hi)
+let trim_ta_gain = sample_ta_gain
+let trim_icp = sample_icp
+let gain_icp_ua = 3*1.213^trim_ta_gain*trim_icp*1.25
+print trim_ta_gain trim_icp gain_icp_ua
+
+end
+
+* codes to the detector and pumps
+let vdd_v = vdd_nominal
 let level = vdd_v*(trim_ta_gain - 2*floor(trim_ta_gain/2))
 alter vg0 dc = level
 let level = vdd_v*(floor(trim_ta_gain/2) - 2*floor(trim_ta_gain/4))
@@ -220,7 +256,6 @@ let level = vdd_v*(floor(trim_icp/4) - 2*floor(trim_icp/8))
 alter vi2 dc = level
 let level = vdd_v*floor(trim_icp/8)
 alter vi3 dc = level
-alter vldo_en dc = 0
 
 * detector and pumps
 * The tighter truncation tolerance keeps the TA's slow ramp accurate at a 200 ps step ceiling.
@@ -294,6 +329,9 @@ let cp_charge_hi_fc = 1e15*q_equal[2]
 print ta_gain_measured gain_icp_measured_ua ta_zero_ps spe_lo_ps spe_mid_ps spe_hi_ps spe_spread_ps spe_ps
 print cp_charge_lo_fc cp_charge_mid_fc cp_charge_hi_fc cp_charge_fc cp_charge_ps
 
+* spur, nominal runs only
+if sample_run = 0
+
 * first harmonic of the vmid pump's current in the zero-skew cycle
 let i_cos = i(vhold_mid)*cos(2*pi*fref*time)
 let i_sin = i(vhold_mid)*sin(2*pi*fref*time)
@@ -309,6 +347,8 @@ let filter_ohm = 2*fref*sqrt(b_cos^2 + b_sin^2)/1u
 let ripple_v = ripple_current*filter_ohm
 let ref_spur_dbc = 20*log10(tran1.kvco_mhz_per_v*1e6*ripple_v/(2*fref))
 print ripple_current filter_ohm ripple_v ref_spur_dbc
+
+end
 .endc
 
 .end

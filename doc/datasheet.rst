@@ -382,15 +382,19 @@ Detector, pump and filter (``tadet`` bench)
      - 86.2 ns
 
 Static phase error of the detector, pump and filter (``detector`` bench, schematic, at the codes
-the trim rule picks from the bench's own ring run at each corner). With nominal devices at tt the
-trim picks ta_gain 5 and icp 7 from a ring gain of 180 MHz/V, and the error is 3.3 ps, with 1.0 ps
-between vctrl 0.5 and 1.3 V. At ss it picks 4 and 13 from 95 MHz/V (6.5 ps), and at ff 2 and 13
-from 204 MHz/V (4.3 ps). The bench applies the rule with K = 473, where the logic now resets to
-380. In the clean-clone ``signoff run`` of this release the 30 mismatch seeds at tt give 4.6 to
-40.7 ps, the worst at sample 18, against 50 ps. Most of the spread is the first-cut TA's own
-offset. The reference spur, from the pump's ripple through the filter and the ring gain
-measured at that corner, is -79.3 dBc at tt, -79.6 dBc at ss and -72.6 dBc at ff (stretch limit
--35 dBc).
+the trim rule picks with K = 380, the reset value of pll_ctrl, from the bench's own ring run at
+each corner). With nominal devices at tt the trim picks ta_gain 4 and icp 7 from a ring gain of
+175 MHz/V, and the error is 4.0 ps, with 1.5 ps between vctrl 0.5 and 1.3 V. At ss it picks 3 and
+13 from 94 MHz/V (7.6 ps), and at ff 3 and 8 from 218 MHz/V (5.9 ps). The 30 mismatch seeds at
+tt run at the nominal tt codes and give 5.5 to 36.6 ps, the worst at sample 17, against 50 ps
+(``signoff sim signoff/pll.toml detector --corner tt_1v80_27C --samples 30``). Most of the spread
+is the first-cut TA's own offset. The reference spur, from the pump's ripple through the filter and
+the ring gain measured at that corner, is -79.4 dBc at tt, -80.8 dBc at ss and -72.4 dBc at ff
+(stretch limit -35 dBc).
+
+A mismatch seed of the bench skips the ring run and the spur, and took 55 to 87 CPU-seconds
+(70 on average) on a machine loaded with other runs, where a nominal run took 203 at tt, 215 at ss
+and 372 at ff. The 33 runs took about 48 CPU-minutes, over the bench's 30-minute share.
 
 The detector and pump timing noise at the detector input (``det_noise`` deck, schematic, an
 estimate from .noise at the bias points, ta_gain 5 and icp 7 at every corner) is 5.3e-32 s^2/Hz at

@@ -543,3 +543,19 @@ Trip point sweeps on gmin stepping
   Fix: the ring's supply is switched off and the trip point is found by twelve op runs of
   bisection with the default solver.
 
+Detector bench (benches/detector.sp)
+------------------------------------
+
+Netlist conditionals stop the run
+  Cause: to leave the ring, regulator and phase buffers out of the mismatch samples, the deck
+  put them under ``.if (MC_MM_SWITCH == 0)``. With any ``.if`` in the deck, even ``.if (1 == 1)``,
+  ngspice reads the kit's model cards in order, finds parameters such as rrdl and cp1f undefined
+  because the resistor and capacitor corner file defines them later, and stops.
+  Fix: the netlist stays whole. A sample starts with the regulator off and skips the ring run and
+  the spur in ``.control``, so it still carries the idle ring in every step.
+
+Device bypass broke the ring count
+  Cause: ``option bypass=1`` for the ring run alone cut it from 70 to 19 CPU-seconds at tt, but
+  the counts came out wrong and the trim found no code.
+  Fix: the deck runs without bypass. In the detector run bypass moved spe_ps by up to 2.7 ps, so
+  it is not used there either.
