@@ -110,6 +110,12 @@ model-test: model $(patsubst %,$(MODEL_BUILD)/%,$(MODEL_TESTS))
 	  if $(MODEL_BUILD)/pllmodel $$file >/dev/null 2>&1; then echo "pllmodel accepted $$file"; exit 1; fi; \
 	done
 	@echo "model-test: bad parameter files refused"
+	$(MODEL_BUILD)/pllmodel tests/cases/model_params_step_band6.txt --step-ps 50 --ratio 16 \
+	  --band 6 --ta-gain 4 --icp 8 --step-out $(MODEL_BUILD)/step_band6.txt >/dev/null
+	@if $(MODEL_BUILD)/pllmodel tests/cases/model_params_step_band6.txt --step-ps 50 --ratio 16 \
+	  --band 5 --ta-gain 4 --icp 8 --step-out $(MODEL_BUILD)/step_band5.txt 2>/dev/null; then \
+	  echo "pllmodel ran the step on a band the file lacks"; exit 1; fi
+	@echo "model-test: the step runs on the band it has and refuses one it lacks"
 
 # shortest bench of each block once at the crossings of the specification's ranges, outside CI
 # (make -j8 crossings runs them side by side)

@@ -125,7 +125,11 @@ calibration time and ``cal_fail``. ``--step-ps PS --ratio N --band B --ta-gain G
 settle for 10 us, delays the reference by PS and writes ``time_s error_s`` for every comparison
 of the next 4 us, with time 0 at the first delayed reference edge. The error is the feedback
 edge minus the reference edge at the detector inputs, so a positive step first gives a negative
-error. Every mode exits non-zero on any error, and a parameter error exits with status 3.
+error. The step needs the tuning line of band B alone, and of ``icp_up_a``, ``icp_dn_a`` and
+``ta_gain`` only codes C and G, so that the loop bench can write the file from its own runs. A
+code it did not measure is written ``-``, which only the step mode accepts, and a band or code
+that the step runs and the file lacks stops the model naming the key. Every mode exits non-zero
+on any error, and a parameter error exits with status 3.
 
 Parameters
 ----------
@@ -154,10 +158,10 @@ file, line and key. ``pllmodel`` with no arguments lists the keys of each mode.
      - all
    * - ``icp_up_a``, ``icp_dn_a``
      - 15 pump currents, codes 1 to 15
-     - figures, step
+     - figures, step (code C only)
    * - ``ta_gain``
      - 8 small-signal gains, codes 0 to 7
-     - figures, step
+     - figures, step (code G only)
    * - ``ta_offset_s``, ``ta_linear_s``, ``ta_large_slope``, ``pfd_reset_s``
      - TA transfer and reset overlap
      - figures, step
@@ -166,16 +170,16 @@ file, line and key. ``pllmodel`` with no arguments lists the keys of each mode.
      - all
    * - ``tune_hz``
      - one line a band, 0 to 31, a frequency at each ``tune_v``
-     - all
+     - all (step: band B only)
    * - ``div_delay_s``
      - ring tap to feedback edge
      - figures, step
    * - ``div_release_cycles``
      - whole ring cycles added to N before the first feedback edge
-     - all
+     - figures, calibration
    * - ``bias_ready_s``, ``vreg_ready_s``, ``ring_start_s``, ``preset_settle_s``
      - start-up and preset times
-     - all
+     - figures, calibration
    * - ``ring_kvreg_per_v``, ``ring_kvreg_fast_per_v``, ``ring_kvreg_tau_s``
      - ring's (1/f)·df/dvreg, settled and fast, and the time between
      - figures

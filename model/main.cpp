@@ -28,7 +28,9 @@ void usage(FILE* out) {
                  "source shaped by the sampled linear loop.\n"
                  "--trim-only runs the calibration alone and prints codes and counts.\n"
                  "--step-ps holds the codes, starts in lock, delays the reference by PS and\n"
-                 "writes 'time_s error_s' at every comparison from the step on.\n");
+                 "writes 'time_s error_s' at every comparison from the step on. It needs\n"
+                 "tune_hz of band B alone, and of icp_up_a, icp_dn_a and ta_gain only codes C\n"
+                 "and G; a code not measured is written '-'.\n");
     const std::pair<const char*, Mode> modes[] = {
         {"figures", Mode::figures}, {"--step-ps", Mode::step}, {"--trim-only", Mode::trim}};
     for (const auto& [name, mode] : modes) {
@@ -82,6 +84,7 @@ int run_step(const Params& params, const std::map<std::string, double>& options,
     codes.band = static_cast<int>(options.at("--band"));
     codes.ta_gain = static_cast<int>(options.at("--ta-gain"));
     codes.icp = static_cast<int>(options.at("--icp"));
+    params.require_codes(codes.band, codes.ta_gain, codes.icp);
     StepResponse response =
         step_response(loop, codes, options.at("--step-ps") * 1e-12, 10e-6, 4e-6);
 

@@ -26,7 +26,9 @@ const std::set<std::string> trim_keys = {
     "fref_hz", "vlo_v", "vmid_v", "vhi_v", "tune_v", "tune_hz", "div_release_cycles",
     "bias_ready_s", "vreg_ready_s", "ring_start_s", "preset_settle_s"};
 
+// The step starts in lock with the codes held, so it reads no start-up time.
 const std::set<std::string> step_exempt = {
+    "div_release_cycles", "bias_ready_s", "vreg_ready_s", "ring_start_s", "preset_settle_s",
     "ring_kvreg_per_v", "ring_kvreg_fast_per_v", "ring_kvreg_tau_s", "ldo_psrr",
     "div_delay_per_v", "refbuf_delay_per_v", "phbuf_delay_per_v", "osc_pn",
     "det_noise_s2_per_hz", "phbuf_noise_s2_per_hz"};
@@ -74,14 +76,19 @@ public:
         return number(key, values[0]);
     }
 
-    std::vector<double> list(const std::string& key, size_t count) const {
+    // A '-' marks a code not measured, allowed only where the mode reads single codes.
+    std::vector<double> list(const std::string& key, size_t count, bool gaps = false) const {
         const auto& values = this->values(key, count);
         if (values.size() != count)
             fail(key, "takes " + std::to_string(count) + " values, has " +
                           std::to_string(values.size()));
         std::vector<double> numbers;
-        for (const auto& text : values)
-            numbers.push_back(number(key, text));
+        for (const auto& text : values) {
+            if (gaps && text == "-")
+                numbers.push_back(std::nan(""));
+            else
+                numbers.push_back(number(key, text));
+        }
         return numbers;
     }
 
@@ -242,12 +249,13 @@ Params load_params(const std::string& path, Mode mode) {
     scalar("phbuf_delay_per_v", p.phbuf_delay_per_v);
     scalar("det_noise_s2_per_hz", p.det_noise_s2_per_hz);
     scalar("phbuf_noise_s2_per_hz", p.phbuf_noise_s2_per_hz);
+    bool gaps = mode == Mode::step;
     if (reader.has("icp_up_a"))
-        p.icp_up_a = reader.list("icp_up_a", icp_codes);
+        p.icp_up_a = reader.list("icp_up_a", icp_codes, gaps);
     if (reader.has("icp_dn_a"))
-        p.icp_dn_a = reader.list("icp_dn_a", icp_codes);
+        p.icp_dn_a = reader.list("icp_dn_a", icp_codes, gaps);
     if (reader.has("ta_gain"))
-        p.ta_gain = reader.list("ta_gain", ta_gain_codes);
+        p.ta_gain = reader.list("ta_gain", ta_gain_codes, gaps);
     if (reader.has("ldo_psrr"))
         p.ldo_psrr = reader.pairs("ldo_psrr");
     if (reader.has("osc_pn"))
@@ -263,9 +271,13 @@ Params load_params(const std::string& path, Mode mode) {
     if (reader.has("tune_hz")) {
         if (p.tune_v.empty())
             reader.fail("tune_hz", "needs tune_v");
+        p.tune_hz.resize(band_count);
         for (int band = 0; band < band_count; ++band) {
-            if (!band_lines.count(band))
+            if (!band_lines.count(band)) {
+                if (gaps)
+                    continue;
                 throw ParamError(path + ": tune_hz: band " + std::to_string(band) + " missing");
+            }
             const auto& entry = band_lines[band];
             std::string key = "tune_hz " + std::to_string(band);
             std::string where = path + ":" + std::to_string(entry.line) + ": " + key;
@@ -282,7 +294,7 @@ Params load_params(const std::string& path, Mode mode) {
                     throw ParamError(where + ": frequencies must not be negative");
                 row.push_back(value);
             }
-            p.tune_hz.push_back(row);
+            p.tune_hz[band] = row;
         }
     }
 
@@ -312,11 +324,24 @@ Params load_params(const std::string& path, Mode mode) {
         {"icp_up_a", &p.icp_up_a}, {"icp_dn_a", &p.icp_dn_a}, {"ta_gain", &p.ta_gain}};
     for (const auto& [key, list] : gains)
         for (double value : *list)
-            if (!(value > 0))
+            if (!std::isnan(value) && !(value > 0))
                 reader.fail(key, "every value must be positive");
     if (!p.ldo_psrr.empty() && (p.ldo_psrr.front().first > 1e6 || p.ldo_psrr.back().first < 20e6))
         reader.fail("ldo_psrr", "must cover 1 to 20 MHz");
     return p;
+}
+
+void Params::require_codes(int band, int ta_gain_code, int icp_code) const {
+    if (band < 0 || band >= static_cast<int>(tune_hz.size()) || tune_hz[band].empty())
+        throw ParamError("tune_hz: band " + std::to_string(band) + " missing");
+    if (ta_gain_code < 0 || ta_gain_code >= static_cast<int>(ta_gain.size()) ||
+        std::isnan(ta_gain[ta_gain_code]))
+        throw ParamError("ta_gain: code " + std::to_string(ta_gain_code) + " not measured");
+    const std::vector<std::pair<std::string, const std::vector<double>*>> pumps = {
+        {"icp_up_a", &icp_up_a}, {"icp_dn_a", &icp_dn_a}};
+    for (const auto& [key, list] : pumps)
+        if (icp_code < 1 || icp_code > static_cast<int>(list->size()) || std::isnan((*list)[icp_code - 1]))
+            throw ParamError(key + ": code " + std::to_string(icp_code) + " not measured");
 }
 
 double Params::ring_hz(int band, double vctrl) const {

@@ -55,6 +55,9 @@ struct Params {
     double det_noise_s2_per_hz = 0;
     double phbuf_noise_s2_per_hz = 0;
 
+    // The step mode may leave other bands and codes out; this refuses those it runs.
+    void require_codes(int band, int ta_gain_code, int icp_code) const;
+
     // Ring frequency of a band at vctrl, linear between tuning points and beyond the ends
     double ring_hz(int band, double vctrl) const;
     double ring_slope(int band, double vctrl) const;

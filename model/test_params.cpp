@@ -85,5 +85,32 @@ int main() {
                 "step needs no phase noise");
     check::that(!refusal(cases + "model_params_missing_tune_v.txt", Mode::trim).empty(),
                 "calibration needs the tuning table");
+
+    // the step needs only the band and codes it runs
+    const std::string step = cases + "model_params_step_band6.txt";
+    check::that(refusal(step, Mode::step).empty(), "step file loads: " + refusal(step, Mode::step));
+    check::that(refusal(step, Mode::figures).find("div_release_cycles") != std::string::npos,
+                "figures need the start-up keys");
+    Params held = load_params(step, Mode::step);
+    auto code_refusal = [&](int band, int gain, int icp) {
+        try {
+            held.require_codes(band, gain, icp);
+        } catch (const ParamError& error) {
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+    check::that(code_refusal(6, 4, 8).empty(), "band 6, codes 4 and 8 present");
+    check::near(held.ring_hz(6, 0.9), 855.419e6, 1e3, "band 6 at vmid");
+    check::that(code_refusal(5, 4, 8).find("tune_hz: band 5 missing") != std::string::npos,
+                "missing band refused");
+    check::that(code_refusal(7, 4, 8).find("tune_hz: band 7") != std::string::npos,
+                "missing band above refused");
+    check::that(code_refusal(6, 3, 8).find("ta_gain: code 3") != std::string::npos,
+                "unmeasured TA code refused");
+    check::that(code_refusal(6, 4, 9).find("icp_up_a: code 9") != std::string::npos,
+                "unmeasured pump code refused");
+    check::that(code_refusal(6, 4, 7).find("icp_up_a: code 7") != std::string::npos,
+                "unmeasured pump code below refused");
     return check::result();
 }
