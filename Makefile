@@ -31,10 +31,9 @@ pending:
 # what CI runs
 test: tests model-test rtl lock signoff pending
 
-# The loop bench at one corner, e.g. make loop CORNER=ss_1v71_125C. Until the C++ loop model
-# is built, signoff sim counts model_agreement as not measured and exits 1.
-loop: setup
-	@echo "loop: the bench does not run the loop model yet, so loop.step_mismatch_pct (model_agreement) is not printed; the other loop rows are run and judged"
+# The loop bench at one corner, e.g. make loop CORNER=ss_1v71_125C. It builds the loop model
+# first, because the bench compares its settling run with the model's step response.
+loop: setup model
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # one bench at one corner, e.g. make bench BENCH=osc CORNER=ss_1v71_125C

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import detector_ta  # noqa: E402
+import model as model_bench  # noqa: E402
 import pllmeas  # noqa: E402
 
 RATIO = 16
@@ -16,8 +17,9 @@ REF_EDGE = 100e-12
 TARGET = RATIO / REF_PERIOD
 
 # Trim rule of the logic, computed here from the tuning run until the model's --trim-only
-# runs: K is the logic's reset default, A(code) its table, counts over 128 reference cycles.
-TRIM_K = 473.0
+# runs: K is the logic's reset default (GAIN_K_DEFAULT of pll_ctrl), A(code) its table, counts
+# over 128 reference cycles.
+TRIM_K = 380.0
 COUNT_CYCLES = 128
 PREFERRED_GAIN_CODES = range(2, 6)
 GAIN_CODES = range(8)
@@ -54,8 +56,12 @@ LAST_CYCLES = 10
 FB_DELAY = 30e-12
 
 # TA and pump runs
-TA_SKEWS = (-50e-12, -25e-12, 0.0, 25e-12, 50e-12)
+# TA and pump runs; A is fitted within +-50 ps, the wider skews give the model its large-signal TA
+TA_SKEWS = (-200e-12, -100e-12, -50e-12, -25e-12, 0.0, 25e-12, 50e-12, 100e-12, 200e-12)
+TA_GAIN_SPAN = 50e-12
+FILTER_MID_HZ = 1e6
 MODEL = os.path.join("build", "model", "pllmodel")
+MODEL_TUNE_POINTS = 5
 
 
 class Timer:
@@ -210,7 +216,8 @@ rvctrl vctrl_src vctrl 10
 
 xbias vdd 0 pd ib_ldo ib_cp ib_lpf vdd vref vlo vmid vhi pll_bias
 xldo vdd 0 ldo_en vref ib_ldo vreg pll_ldo
-xvco vdd vreg 0 vctrl band0 band1 band2 band3 band4 kick ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 pll_vco
+vring vreg vreg_ring 0
+xvco vdd vreg_ring 0 vctrl band0 band1 band2 band3 band4 kick ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 pll_vco
 xphbuf vdd 0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 clk_q0 clk_q90 clk_q180 clk_q270 divtap pll_phbuf
 cq0 clk_q0 0 100f
 cq90 clk_q90 0 100f
@@ -221,20 +228,101 @@ cdiv divtap 0 4f
 cib_cp ib_cp 0 1f
 cib_lpf ib_lpf 0 1f
 {transient(5e-12, stop, 20e-12)}
-.save v(clk_q0) v(vlo) v(vmid) v(vhi)
+.save v(clk_q0) v(vlo) v(vmid) v(vhi) i(vring)
 """
-    return text + control(table, "v(clk_q0) v(vlo) v(vmid) v(vhi)")
+    return text + control(table, "v(clk_q0) v(vlo) v(vmid) v(vhi) i(vring)")
 
 
 def tune_figures(data, vdd):
-    """Ladder taps and the ring frequency at each band and tap."""
+    """Ladder taps, and the ring frequency and mean vreg current at each band and tap."""
     t = data["time"]
     edges = pllmeas.crossings(t, data["v(clk_q0)"], vdd / 2, "rise")
     taps = {tap: float(np.interp(t[-1], t, data[f"v({tap})"])) for tap in ("vlo", "vmid", "vhi")}
     table = {}
+    currents = {}
     for band, tap, start, stop in tune_plan():
         table.setdefault(band, {})[tap] = pllmeas.frequency(edges, start + TUNE_SETTLE, stop)
-    return taps, table
+        currents.setdefault(band, {})[tap] = mean_between(t, data["i(vring)"], start + TUNE_SETTLE, stop)
+    return taps, table, currents
+
+
+def mean_between(t, values, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise pllmeas.BenchError(f"fewer than two points from {start:.3e} to {stop:.3e} s")
+    return float(np.trapezoid(values[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def ring_current_at(taps, currents, vctrl):
+    """The ring's mean vreg current at vctrl, linear between the taps it lies between."""
+    volts = [taps[tap] for tap in ("vlo", "vmid", "vhi")]
+    amps = [currents[tap] for tap in ("vlo", "vmid", "vhi")]
+    if not volts[0] <= vctrl <= volts[2]:
+        raise pllmeas.BenchError(f"vctrl {vctrl:.3f} V lies outside the taps")
+    amps_at = float(np.interp(vctrl, volts, amps))
+    if not amps_at > 0:
+        raise pllmeas.BenchError(f"ring current {amps_at:.3g} A is not positive")
+    return amps_at
+
+
+# regulator and bias operating point with the ring as its mean current, loaded into the
+# pll_top tuning run so that the regulator starts settled
+
+SETTLED_BLOCKS = ("xbias.", "xldo.", "xcp.", "xlpf.")
+SETTLED_NETS = ("vreg", "vref", "ib_ldo", "ib_cp", "ib_lpf", "vlo", "vmid", "vhi")
+
+
+def regulator_deck(vdd, ring_amps, vctrl):
+    return f"""* bias, regulator, pump and filter at the lock point, ring as its mean current
+{pllmeas.prelude()}
+vsup vdd 0 {vdd:.4g}
+{drive("pd", 0, vdd)}
+{drive("ldo_en", 1, vdd)}
+vup up 0 0
+vupb upb 0 {vdd:.4g}
+vdn dn 0 0
+vdnb dnb 0 {vdd:.4g}
+vicp icp0 0 0
+vpre pre_en 0 0
+vsel0 pre_sel0 0 {vdd:.4g}
+vsel1 pre_sel1 0 0
+xbias vdd 0 pd ib_ldo ib_cp ib_lpf vdd vref vlo vmid vhi pll_bias
+xldo vdd 0 ldo_en vref ib_ldo vreg pll_ldo
+iring vreg 0 dc {ring_amps:.6e}
+xcp vdd 0 up upb dn dnb icp0 icp0 icp0 icp0 ib_cp vctrl pll_cp
+xlpf vdd 0 vctrl pre_en pre_sel0 pre_sel1 vlo vmid vhi ib_lpf pll_lpf
+vhold vctrl 0 dc {vctrl:.6f}
+.control
+set num_threads=1
+op
+print all
+.endc
+.end
+"""
+
+
+def regulator_ic(log):
+    """.ic lines for pll_top from the operating point's node voltages, C1 left out."""
+    lines = []
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name = parts[0].strip().lower()
+        if "#" in name or not (name.startswith(SETTLED_BLOCKS) or name in SETTLED_NETS):
+            continue
+        if name == "xlpf.c1n":
+            continue
+        try:
+            value = float(parts[1])
+        except ValueError as error:
+            raise pllmeas.BenchError(f"regulator operating point: {line.strip()}") from error
+        lines.append(f".ic v(xtop.{name})={value:.6f}")
+    names = {line[len(".ic v(xtop."):line.index(")")] for line in lines}
+    missing = [name for name in ("vreg", "vref", "ib_ldo") if name not in names]
+    if missing or not any(name.startswith("xldo.") for name in names):
+        raise pllmeas.BenchError(f"regulator operating point lacks {missing or 'the regulator nodes'}")
+    return "\n".join(lines) + "\n"
 
 
 # trim rule
@@ -336,7 +424,7 @@ cl1 cnt_lsb1 0 2f
 cl2 cnt_lsb2 0 2f"""
 
 
-def preset_deck(vdd, table, snapshot, codes, vctrl):
+def preset_deck(vdd, table, snapshot, codes, vctrl, settled=""):
     band, gain_code, pump_code = codes
     sources = {"kick": falling(PRESET_KICK), "div_rst": falling(PRESET_DIV_RELEASE),
                "pfd_rst": [(0.0, 1)]}
@@ -354,6 +442,7 @@ rref ref_clk_src ref_clk 100
 vhold vctrl_hold 0 dc {vctrl:.6f}
 rhold vctrl_hold vctrl 10
 .ic v(xtop.xlpf.c1n)={vctrl:.6f}
+{settled}
 .save v(clk_q0) v(xtop.fb) v(xtop.vreg) v(vctrl)
 """
     # Hold vctrl at the estimate, then 20 mV above, then at the secant's lock voltage. wrnodev
@@ -533,6 +622,8 @@ def check_figures(data, vdd, capacitance, gain_charge, static_error):
         "correction_sign_ok": float(wrong == 0 and charge_error <= 100 * CHARGE_TOLERANCE and shrinks),
         "check_error_first_ps": errors[0] * 1e12,
         "check_error_last_ps": errors[-1] * 1e12,
+        **{f"check_error_{k + 1}_ps": error * 1e12 for k, error in enumerate(errors)},
+        **{f"check_charge_{k + 1}_fc": charge * 1e15 for k, charge in enumerate(charges)},
         "power_mw": supply * vdd * 1e3,
     }
 
@@ -540,15 +631,49 @@ def check_figures(data, vdd, capacitance, gain_charge, static_error):
 # TA gain, pump current and filter capacitance at this corner
 
 def ta_gain(workdir, timer, gain_code):
+    """A within +-50 ps, and the TA keys of the model's parameter file, at the trimmed code."""
     vdd = pllmeas.corner_vdd()
     cycles = [(None, gain_code, 1, "reset"), (0.0, gain_code, 1, "spacer")]
     cycles += [(skew, gain_code, 1, "sweep") for skew in TA_SKEWS]
     timer.run(detector_ta.deck(cycles, vdd, "ta.txt"), "ta", workdir)
     data = pllmeas.read_table(os.path.join(workdir, "ta.txt"))
-    skews, _ = detector_ta.output_skews(data["time"], data["v(up)"], data["v(dn)"], vdd / 2,
-                                        len(cycles) - 1)
-    slope, _ = detector_ta.line_fit(TA_SKEWS, skews[1:], max(abs(s) for s in TA_SKEWS))
-    return slope
+    t, up, dn = data["time"], data["v(up)"], data["v(dn)"]
+    skews, _ = detector_ta.output_skews(t, up, dn, vdd / 2, len(cycles) - 1)
+    slope, _ = detector_ta.line_fit(TA_SKEWS, skews[1:], TA_GAIN_SPAN)
+    transfer = ta_transfer(TA_SKEWS, skews[1:])
+    zero = 1 + TA_SKEWS.index(0.0)
+    transfer["pfd_reset_s"] = reset_overlap(t, up, dn, vdd / 2, zero)
+    return slope, transfer
+
+
+def ta_transfer(skews, outputs):
+    """ta_offset_s, ta_linear_s and ta_large_slope of one TA code, by the model bench's rules."""
+    sweep = {float(skew): float(value) for skew, value in zip(skews, outputs) if skew != 0}
+    try:
+        gain, offset = model_bench.ta_line(sweep, 0)
+        linear = model_bench.ta_linear_half_width(sweep, gain, offset)
+    except model_bench.BenchError as error:
+        raise pllmeas.BenchError(f"TA transfer: {error}") from error
+    # A sweep linear to its ends gives its largest skew as the range, and the ratio there as the
+    # large-signal slope.
+    slopes = [value / skew for skew, value in sweep.items() if abs(skew) >= linear * (1 - 1e-9)]
+    if not slopes:
+        raise pllmeas.BenchError("TA sweep has no skew beyond the linear range")
+    if min(slopes) <= 0:
+        raise pllmeas.BenchError("TA output has the wrong sign beyond the linear range")
+    return {"ta_offset_s": offset, "ta_linear_s": linear, "ta_large_slope": min(slopes)}
+
+
+def reset_overlap(t, up, dn, level, index):
+    """Time up and dn are both high in detector cycle index (counted from the first pulse)."""
+    up_rise, _, up_fall = detector_ta.pulses(t, up, level)
+    dn_rise, _, dn_fall = detector_ta.pulses(t, dn, level)
+    if min(up_rise.size, dn_rise.size) <= index:
+        raise pllmeas.BenchError(f"no detector cycle {index} for the reset overlap")
+    overlap = min(up_fall[index], dn_fall[index]) - max(up_rise[index], dn_rise[index])
+    if not overlap > 0:
+        raise pllmeas.BenchError(f"up and dn do not overlap in detector cycle {index}")
+    return float(overlap)
 
 
 def pump_deck(vdd, pump_code, vctrl):
@@ -589,23 +714,47 @@ print total_f
 ac lin 1 2e9 2e9
 let fast_f = -imag(i(vfilter)) / (2 * pi * 2e9)
 print fast_f
+ac lin 1 {FILTER_MID_HZ:g} {FILTER_MID_HZ:g}
+let mid_re = -real(i(vfilter))
+let mid_im = -imag(i(vfilter))
+print mid_re
+print mid_im
 .endc
 .end
 """
+
+
+PUMP_FIGURES = ("up_a", "dn_a", "total_f", "fast_f", "mid_re", "mid_im")
 
 
 def pump_figures(log):
     values = {}
     for line in log.splitlines():
         parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in ("up_a", "dn_a", "total_f", "fast_f"):
+        if len(parts) == 2 and parts[0].strip() in PUMP_FIGURES:
             values[parts[0].strip()] = float(parts[1])
-    missing = {"up_a", "dn_a", "total_f", "fast_f"} - set(values)
+    missing = set(PUMP_FIGURES) - set(values)
     if missing:
         raise pllmeas.BenchError(f"pump run printed no {sorted(missing)}")
     if min(values.values()) <= 0:
         raise pllmeas.BenchError(f"pump run gave a value that is not positive: {values}")
     return values
+
+
+def filter_values(pump):
+    """C1, C2 and R from the filter's admittance at 10 kHz, 2 GHz and FILTER_MID_HZ.
+
+    At the middle frequency the admittance less C2's is that of R in series with C1.
+    """
+    c2 = pump["fast_f"]
+    c1 = pump["total_f"] - c2
+    if not c1 > 0:
+        raise pllmeas.BenchError("filter C1 is not positive")
+    omega = 2 * np.pi * FILTER_MID_HZ
+    series = 1 / complex(pump["mid_re"], pump["mid_im"] - omega * c2)
+    if not series.real > 0:
+        raise pllmeas.BenchError("filter resistance is not positive")
+    return {"c1": c1, "c2": c2, "r": series.real}
 
 
 # settling run: fitted oscillator and divider around transistor bias, detector, pump and filter
@@ -744,7 +893,7 @@ def main():
     # tuning run of the ring alone: band, trim codes and taps
     tune_table = os.path.join(workdir, "tune.txt")
     timer.run(tune_deck(vdd, tune_table), "tune", workdir)
-    taps, frequencies = tune_figures(pllmeas.read_table(tune_table), vdd)
+    taps, frequencies, ring_currents = tune_figures(pllmeas.read_table(tune_table), vdd)
     band = band_search({b: f["vmid"] for b, f in frequencies.items()}, TARGET)
     fit = local_gain(taps, frequencies[band], TARGET)
     gain_code, pump_code, trim_error = trim_codes(fit["gain_counts"])
@@ -753,11 +902,16 @@ def main():
                     "trim_error_pct": 100 * trim_error, "gain_counts": fit["gain_counts"],
                     "vlo_v": taps["vlo"], "vmid_v": taps["vmid"], "vhi_v": taps["vhi"]})
 
+    # regulator operating point under the ring's mean current, the start of the pll_top run
+    ring_amps = ring_current_at(taps, ring_currents[band], fit["vctrl_lock"])
+    settled = regulator_ic(timer.run(regulator_deck(vdd, ring_amps, fit["vctrl_lock"]), "regulator", workdir))
+    figures["ring_current_ma"] = ring_amps * 1e3
+
     # tuning run of pll_top: lock voltage and ring gain, end state saved for the check run
     snapshot = os.path.join(workdir, "preset.ic")
     preset_table = os.path.join(workdir, "preset.txt")
     ring_gain = fit["gain_counts"] / (COUNT_CYCLES * REF_PERIOD * fit["span_v"])
-    timer.run(preset_deck(vdd, preset_table, snapshot, codes, fit["vctrl_lock"]),
+    timer.run(preset_deck(vdd, preset_table, snapshot, codes, fit["vctrl_lock"], settled),
               "preset", workdir, stops=3)
     preset = preset_figures(pllmeas.read_table(preset_table), vdd)
     vctrl_lock, kvco = secant_lock(preset["holds"])
@@ -768,12 +922,15 @@ def main():
                     "preset_drift_ppm": preset["drift_ppm"]})
 
     # TA and pump runs: A, Icp and the filter capacitance at the trimmed codes
-    a_gain = ta_gain(workdir, timer, gain_code)
+    a_gain, transfer = ta_gain(workdir, timer, gain_code)
     pump = pump_figures(timer.run(pump_deck(vdd, pump_code, vctrl_lock), "pump", workdir))
     icp = 0.5 * (pump["up_a"] + pump["dn_a"])
-    capacitance = {"c1": pump["total_f"] - pump["fast_f"], "c2": pump["fast_f"]}
+    capacitance = filter_values(pump)
     figures.update({"ta_gain": a_gain, "icp_ua": icp * 1e6, "a_icp_ua": a_gain * icp * 1e6,
-                    "filter_c1_pf": capacitance["c1"] * 1e12})
+                    "filter_c1_pf": capacitance["c1"] * 1e12, "filter_c2_pf": capacitance["c2"] * 1e12,
+                    "filter_r_kohm": capacitance["r"] * 1e-3, "ta_offset_ps": transfer["ta_offset_s"] * 1e12,
+                    "ta_linear_ps": transfer["ta_linear_s"] * 1e12,
+                    "pfd_reset_ps": transfer["pfd_reset_s"] * 1e12})
 
     # settling run: lock_error_ps, spe_ps and the response to the 50 ps step
     curve = oscillator_line(vctrl_lock, kvco)
@@ -804,15 +961,17 @@ def main():
     figures.update(check_figures(pllmeas.read_table(check_table), vdd, capacitance,
                                  a_gain * icp, settle["spe_signed_ps"] * 1e-12))
 
-    # step_mismatch_pct, settling run against the model
-    mismatch = model_comparison(workdir, codes, trajectory)
-    if mismatch is not None:
-        figures["step_mismatch_pct"] = mismatch
-
     figures.update({f"cpu_{name}_s": seconds for name, seconds in timer.runs.items()})
     figures["cpu_s"] = timer.total()
     for name, value in figures.items():
         pllmeas.emit(name, value)
+
+    # step_mismatch_pct, settling run against the model from this bench's own runs; last, so
+    # that a model failure leaves the transistor figures printed
+    params = os.path.join(workdir, "model_params.txt")
+    with open(params, "w") as handle:
+        handle.write(model_params(codes, taps, curve, a_gain, transfer, pump, capacitance))
+    pllmeas.emit("step_mismatch_pct", model_comparison(workdir, params, codes, trajectory))
 
 
 def full_run(vdd, workdir, timer, preset, snapshot, codes, vctrl_lock):
@@ -842,30 +1001,88 @@ def last_cycles(data, vdd):
             "full_spe_ps": abs(float(np.mean(errors))) * 1e12}
 
 
-def model_comparison(workdir, codes, trajectory):
-    """step_mismatch_pct against the model's response to the same step, or None.
+def model_params(codes, taps, curve, a_gain, transfer, pump, capacitance):
+    """The model's parameter file for the step, from this bench's runs alone.
 
-    The bench does not write the model's parameter file yet, so it prints no step_mismatch_pct,
-    and signoff finds model_agreement unmeasured.
+    The band's tuning line is the settling run's fitted oscillator, so that the model and the
+    settling run turn the same ring; the divider delay is that run's bridge delay. Codes the
+    bench did not run are written '-', which the model's step mode accepts.
+    """
+    band, gain_code, pump_code = codes
+    grid, freq = curve
+    volts = np.linspace(grid[0], grid[-1], MODEL_TUNE_POINTS)
+    ring = np.interp(volts, grid, freq)
+
+    def one_code(values, count, code, first):
+        return " ".join(f"{values:.6e}" if index == code else "-" for index in range(first, first + count))
+
+    lines = [
+        "# written by the loop bench from its tuning, TA, pump and settling runs",
+        f"corner {corner_name()}",
+        f"temp_c {corner_temperature():g}",
+        f"fref_hz {1 / REF_PERIOD:.6e}",
+        f"r_ohm {capacitance['r']:.6e}",
+        f"c1_f {capacitance['c1']:.6e}",
+        f"c2_f {capacitance['c2']:.6e}",
+        f"vlo_v {taps['vlo']:.6f}",
+        f"vmid_v {taps['vmid']:.6f}",
+        f"vhi_v {taps['vhi']:.6f}",
+        f"icp_up_a {one_code(pump['up_a'], 15, pump_code, 1)}",
+        f"icp_dn_a {one_code(pump['dn_a'], 15, pump_code, 1)}",
+        f"ta_gain {one_code(a_gain, 8, gain_code, 0)}",
+        f"ta_offset_s {transfer['ta_offset_s']:.6e}",
+        f"ta_linear_s {transfer['ta_linear_s']:.6e}",
+        f"ta_large_slope {transfer['ta_large_slope']:.6f}",
+        f"pfd_reset_s {transfer['pfd_reset_s']:.6e}",
+        "tune_v " + " ".join(f"{v:.6f}" for v in volts),
+        f"tune_hz {band} " + " ".join(f"{f:.6e}" for f in ring),
+        f"div_delay_s {FB_DELAY:.6e}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def corner_name():
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise pllmeas.BenchError("SIGNOFF_CORNER is not set")
+    return name
+
+
+def corner_temperature():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        raise pllmeas.BenchError("SIGNOFF_TEMP is not set")
+    return float(value)
+
+
+def settled_model(model, end_times):
+    """Model trajectory less its mean at end_times, as the settling run's is less its final value."""
+    model = np.asarray(model, dtype=float)
+    if model.ndim != 2 or model.shape[0] < 2 or model[-1, 0] < np.max(end_times):
+        raise pllmeas.BenchError("the model trajectory ends before the settling run's last cycles")
+    final = float(np.mean(np.interp(end_times, model[:, 0], model[:, 1])))
+    return np.column_stack((model[:, 0], model[:, 1] - final))
+
+
+def model_comparison(workdir, params, codes, trajectory):
+    """step_mismatch_pct against the model's response to the same step.
+
+    The settling run moves the reference 50 ps earlier, which the model's --step-ps takes as a
+    negative delay.
     """
     if not os.path.isfile(MODEL):
-        print("loop: build/model/pllmodel is not built, so step_mismatch_pct is not measured; "
-              "the settling run's response is in step_transistor.txt", file=sys.stderr)
-        return None
-    params = os.path.join(workdir, "model_params.txt")
-    if not os.path.isfile(params):
-        print("loop: the model's parameter file for the step comparison is not written, so "
-              "step_mismatch_pct is not measured; the settling run's response is in "
-              "step_transistor.txt", file=sys.stderr)
-        return None
+        raise pllmeas.BenchError(f"{MODEL} is not built (make model), so step_mismatch_pct can't be measured")
     band, gain_code, pump_code = codes
     out = os.path.join(workdir, "step_model.txt")
-    done = subprocess.run([MODEL, params, "--step-ps", f"{STEP * 1e12:g}", "--ratio", str(RATIO),
+    done = subprocess.run([MODEL, params, "--step-ps", f"{-STEP * 1e12:g}", "--ratio", str(RATIO),
                            "--band", str(band), "--ta-gain", str(gain_code), "--icp", str(pump_code),
                            "--step-out", out], capture_output=True, text=True)
+    with open(os.path.join(workdir, "step_model.log"), "w") as handle:
+        handle.write(done.stdout + done.stderr)
     if done.returncode != 0:
         raise pllmeas.BenchError(f"pllmodel exited {done.returncode}: {done.stderr.strip()}")
-    return step_mismatch(trajectory, np.loadtxt(out, ndmin=2))
+    model = settled_model(np.loadtxt(out, ndmin=2), trajectory[-LAST_CYCLES:, 0])
+    return step_mismatch(trajectory, model)
 
 
 if __name__ == "__main__":

@@ -578,27 +578,40 @@ N = 16, with the codes that the trim picks at that corner.
 1. A tuning run of bias, regulator, ring and phase buffers steps bands 0 to 6 through the ladder
    taps vlo, vmid and vhi. The band whose vmid frequency lies nearest 800 MHz is kept, as the
    band search keeps it. The counts at the three taps give the gain at the vctrl of lock through
-   a parabola, and the trim rule of the logic (K = 473, A(code) = 3 * 1.213^code, codes 2 to 5
-   first) picks the TA gain and pump codes. The bench computes the rule itself until the model's
-   ``--trim-only`` mode runs.
-2. A tuning run of ``pll_top`` itself, with the detector held in reset, holds vctrl at the
+   a parabola, and the trim rule of the logic (K = 380, the reset default of ``pll_ctrl``,
+   A(code) = 3 * 1.213^code, codes 2 to 5 first) picks the TA gain and pump codes. The bench
+   computes the rule itself until the model's ``--trim-only`` mode runs. The same run reads the
+   ring's mean current from vreg at each point.
+2. An operating point of bias, regulator, pump and filter at the estimated lock voltage, with
+   the ring replaced by its mean current there, gives the regulator's settled node voltages.
+   The next run starts from them, so that the regulator does not recover from the ring's start
+   through the check run.
+3. A tuning run of ``pll_top`` itself, with the detector held in reset, holds vctrl at the
    estimate, 20 mV above it, and at the voltage where the line through those two points reaches
    800 MHz. Its end state, with the regulator and ring settled for 70 ns at that voltage, is
    written with ``wrnodev``.
-3. Short runs measure the TA gain at the trimmed code (skews of -50 to +50 ps), the pump's up and
-   down currents at the lock voltage, and the filter capacitance by .ac.
-4. The settling run puts a behavioural oscillator and divider, fitted to the ``pll_top`` points,
+4. Short runs measure the TA at the trimmed code (gain from the skews of -50 to +50 ps, offset,
+   linear range and large-signal slope from skews of up to 200 ps, and the reset overlap of up
+   and dn at zero skew), the pump's up and down currents at the lock voltage, and the filter's
+   C1, C2 and R by .ac at 10 kHz, 2 GHz and 1 MHz.
+5. The settling run puts a behavioural oscillator and divider, fitted to the ``pll_top`` points,
    around the transistor bias, detector, pump and filter. It starts in lock, steps the reference
    50 ps earlier after 0.1 us and runs 2 us after the step. The lock error is the largest phase
    error at the detector inputs over the last ten reference cycles, and the static phase error
    their mean. The run counts as settled when the mean of the last ten cycles lies within 0.5 ps
    of the mean of the ten before.
-5. The check run loads the end state of step 2 into the whole transistor loop, with vctrl and the
+6. The check run loads the end state of step 3 into the whole transistor loop, with vctrl and the
    C1 node at the lock voltage, releases the detector after a falling reference edge and places
    the next reference edge 50 ps ahead of the predicted feedback edge. Over ten cycles it counts
    16 ring cycles per feedback period and judges each cycle whose error lies more than 10 ps
    from the static phase error: its filter charge must lie within 20% of A*Icp times that
    difference, with the right sign, and the error must fall to under half. Power is read here.
+7. The bench writes the loop model's parameter file from steps 1 to 5 alone: the taps, the
+   trimmed codes' TA and pump figures (other codes written ``-``), the filter, the settling run's
+   fitted oscillator as the tuning line of the trimmed band, and its 30 ps bridge delay as the
+   divider delay. ``pllmodel --step-ps -50`` moves the reference 50 ps earlier, as the settling
+   run does, and ``step_mismatch_pct`` is the largest difference of the two responses after the
+   step, each less its mean over the settling run's last ten cycles, in percent of the step.
 
 The figures below are from ``signoff sim signoff/pll.toml loop --corner ...`` at each corner on
 this release's bench. All are from schematic transistors; the settling run's oscillator and

@@ -80,11 +80,12 @@ def test_local_gain_refuses_a_falling_curve():
 
 
 def test_trim_codes_meet_the_design_point():
-    # 122.9 counts gives K*N = 473*16 at A*icp = 61.6
+    # 122.9 counts gives K*N = 380*16 at A*icp = 49.5, K being the logic's reset default
+    assert loop.TRIM_K == 380
     gain_code, pump_code, error = loop.trim_codes(122.9)
     assert gain_code in loop.PREFERRED_GAIN_CODES
     product = loop.ta_gain_contract(gain_code) * pump_code
-    assert product == pytest.approx(61.6, rel=0.05)
+    assert product == pytest.approx(49.5, rel=0.05)
     assert error < 0.05
 
 
@@ -320,7 +321,8 @@ def test_reference_starts_high_and_rises_on_the_edges():
 # pump run
 
 def test_pump_figures_read_the_log():
-    log = "up_a = 1.876e-05\ndn_a = 1.877e-05\ntotal_f = 3.288e-11\nfast_f = 7.16e-13\n"
+    log = ("up_a = 1.876e-05\ndn_a = 1.877e-05\ntotal_f = 3.288e-11\nfast_f = 7.16e-13\n"
+           "mid_re = 4.7e-05\nmid_im = 1.2e-05\n")
     values = loop.pump_figures(log)
     assert values["up_a"] == pytest.approx(18.76e-6)
     assert values["fast_f"] == pytest.approx(0.716e-12)
@@ -407,3 +409,48 @@ def test_step_mismatch_refuses_garbled_input():
         loop.step_mismatch(good, np.array([[20e-9, 1e-12], [0.0, 2e-12]]))
     with pytest.raises(pllmeas.BenchError):
         loop.step_mismatch(np.array([1.0, 2.0]), good)
+
+
+# TA transfer for the model's parameter file
+
+def test_ta_transfer_reads_a_linear_sweep_to_its_ends():
+    skews = np.array(loop.TA_SKEWS)
+    transfer = loop.ta_transfer(skews, 5.0 * (skews - 3e-12))
+    assert transfer["ta_offset_s"] == pytest.approx(3e-12, rel=1e-6)
+    assert transfer["ta_linear_s"] == pytest.approx(200e-12)
+    assert transfer["ta_large_slope"] == pytest.approx(5.0 * 197 / 200, rel=1e-3)
+
+
+def test_ta_transfer_finds_where_the_output_leaves_the_line():
+    skews = np.array(loop.TA_SKEWS)
+    outputs = 6.0 * np.clip(skews, -60e-12, 60e-12) + 1.5 * (skews - np.clip(skews, -60e-12, 60e-12))
+    transfer = loop.ta_transfer(skews, outputs)
+    assert 60e-12 < transfer["ta_linear_s"] < 100e-12
+    assert transfer["ta_large_slope"] == pytest.approx((360 + 1.5 * 140) / 200, rel=1e-3)
+    with pytest.raises(pllmeas.BenchError):
+        loop.ta_transfer(skews, -outputs)
+
+
+def test_reset_overlap_is_the_time_both_outputs_are_high():
+    t = np.arange(0, 60e-9, 1e-12)
+    up = pulses(t, [10e-9, 30e-9], 300e-12)
+    dn = pulses(t, [10.1e-9, 30.05e-9], 200e-12)
+    assert loop.reset_overlap(t, up, dn, VDD / 2, 0) == pytest.approx(200e-12, abs=2e-12)
+    assert loop.reset_overlap(t, up, dn, VDD / 2, 1) == pytest.approx(200e-12, abs=2e-12)
+    with pytest.raises(pllmeas.BenchError):
+        loop.reset_overlap(t, up, dn, VDD / 2, 2)
+    with pytest.raises(pllmeas.BenchError):
+        loop.reset_overlap(t, up, pulses(t, [11e-9, 31e-9], 200e-12), VDD / 2, 0)
+
+
+def test_filter_values_read_r_c1_and_c2():
+    r, c1, c2 = 20e3, 32e-12, 0.7e-12
+    omega = 2 * np.pi * loop.FILTER_MID_HZ
+    admittance = 1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1))
+    pump = {"total_f": c1 + c2, "fast_f": c2, "mid_re": admittance.real, "mid_im": admittance.imag}
+    values = loop.filter_values(pump)
+    assert values["r"] == pytest.approx(r, rel=1e-6)
+    assert values["c1"] == pytest.approx(c1)
+    assert values["c2"] == pytest.approx(c2)
+    with pytest.raises(pllmeas.BenchError):
+        loop.filter_values(dict(pump, total_f=0.5e-12))
