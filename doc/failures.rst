@@ -404,17 +404,18 @@ Tuning points read before the ring settled
   the whole range. The tt figures in the datasheet are from the 3 ns run; at ss, with 6 ns, the
   counted gain (100 MHz/V) is still 1.5 times below the ``pll_top`` secant (151 MHz/V).
 
-Regulator still recovering in the check run (open)
+Regulator still recovering in the check run
   Cause: the ``pll_top`` tuning run lasts 72 ns from ``kick``, and vreg is still 2 to 3 mV low
   and rising 0.03 mV/ns at its end, so the ring speeds up by about 2 MHz/us through the check
   run. At tt the error ran from +41.6 ps to -38.6 ps and stayed there with -6 fC a cycle, and
   at ss from +35.3 ps to -232.3 ps. The check failed at both: charge error 43.2% and 29.4%,
   error not shrinking.
-  Fix planned: start the ``pll_top`` tuning run from a settled regulator, either from the end
-  state of a pre-roll of regulator and ring alone at the trimmed band (cheaper per ns than
-  ``pll_top``), or from regulator nodes set to their operating point with the ring's mean load.
-  A 1 us pre-roll of regulator and ring would cost about 600 CPU-seconds a corner, which the
-  bench's budget does not hold today.
+  Fix: the tuning run of the ring alone also reads the ring's mean current from vreg, and an
+  operating point of bias, regulator, pump and filter with the ring replaced by that current
+  at the estimated lock voltage sets the regulator's nodes as .ic at the start of the ``pll_top``
+  run (2 CPU-seconds). vreg now moves 0.17 mV over the last 32 ns of that run at tt, and the ten
+  cycles of the check run fall steadily from +48.9 ps to +2.1 ps at tt and from +47.5 ps to
+  -4.0 ps at ss (loop bench, signoff sim at each corner, schematic).
 
 Model comparison missing voided the loop figures
   Cause: the loop bench raised an error when the model was built but its parameter file was not

@@ -454,3 +454,37 @@ def test_filter_values_read_r_c1_and_c2():
     assert values["c2"] == pytest.approx(c2)
     with pytest.raises(pllmeas.BenchError):
         loop.filter_values(dict(pump, total_f=0.5e-12))
+
+
+# model parameter file and the step comparison
+
+def test_model_params_write_only_the_band_and_codes_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_1v80_27C")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    taps = {"vlo": 0.6, "vmid": 0.9, "vhi": 1.2}
+    curve = loop.oscillator_line(1.0, 190e6)
+    transfer = {"ta_offset_s": -1e-12, "ta_linear_s": 200e-12, "ta_large_slope": 5.1, "pfd_reset_s": 340e-12}
+    pump = {"up_a": 10.0e-6, "dn_a": 10.1e-6}
+    capacitance = {"r": 20e3, "c1": 32e-12, "c2": 0.7e-12}
+    text = loop.model_params((2, 3, 8), taps, curve, 5.4, transfer, pump, capacitance)
+    lines = {line.split()[0]: line.split()[1:] for line in text.splitlines() if not line.startswith("#")}
+    assert lines["icp_up_a"][7] == "1.000000e-05" and lines["icp_up_a"].count("-") == 14
+    assert lines["icp_dn_a"][7] == "1.010000e-05"
+    assert lines["ta_gain"][3] == "5.400000e+00" and lines["ta_gain"].count("-") == 7
+    assert lines["tune_hz"][0] == "2"
+    volts = np.array(lines["tune_v"], dtype=float)
+    hertz = np.array(lines["tune_hz"][1:], dtype=float)
+    assert np.interp(1.0, volts, hertz) == pytest.approx(800e6, rel=1e-6)
+    assert np.polyfit(volts, hertz, 1)[0] == pytest.approx(190e6, rel=1e-6)
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(pllmeas.BenchError):
+        loop.model_params((2, 3, 8), taps, curve, 5.4, transfer, pump, capacitance)
+
+
+def test_settled_model_takes_its_mean_at_the_end_times():
+    model = np.column_stack((np.arange(10) * 20e-9, 1e-12 * np.arange(10)))
+    settled = loop.settled_model(model, model[-2:, 0])
+    assert settled[-1, 1] == pytest.approx(0.5e-12)
+    assert settled[0, 1] == pytest.approx(-8.5e-12)
+    with pytest.raises(pllmeas.BenchError):
+        loop.settled_model(model, np.array([1e-6]))
