@@ -614,8 +614,10 @@ N = 16, with the codes that the trim picks at that corner.
    step, each less its mean over the settling run's last ten cycles, in percent of the step.
 
 The figures below are from ``signoff sim signoff/pll.toml loop --corner ...`` at each corner on
-this release's bench. All are from schematic transistors; the settling run's oscillator and
-divider are behavioural.
+this release's bench, one or two corners at a time on a shared machine, so the CPU figures vary
+by about a quarter with the load. All are from schematic transistors; the settling run's
+oscillator and divider are behavioural, and ``step_mismatch_pct`` compares it with the loop
+model.
 
 .. list-table::
    :header-rows: 1
@@ -625,36 +627,51 @@ divider are behavioural.
      - tt
      - ss
      - ff
-   * - band, TA gain code, pump code (trim rule, K = 473)
+   * - band, TA gain code, pump code (trim rule, K = 380)
      -
-     - 2, 4, 8
-     - 2, 5, 10
-     - 3, 4, 8
+     - 2, 3, 8
+     - 2, 3, 12
+     - 3, 3, 8
    * - ring gain near lock, counted at the taps / ``pll_top`` secant
      -
-     - 189 / 191 MHz/V
-     - 101 / 110 MHz/V
-     - 225 / 241 MHz/V
+     - 189 / 185 MHz/V
+     - 101 / 101 MHz/V
+     - 225 / 228 MHz/V
+   * - ring's mean vreg current at the lock voltage, tuning run
+     -
+     - 1.46 mA
+     - 1.65 mA
+     - 1.36 mA
    * - A, Icp and A*Icp, TA and pump runs
      -
-     - 6.54, 10.01 uA, 65.5 uA
-     - 8.19, 13.09 uA, 107.2 uA
-     - 6.19, 10.09 uA, 62.5 uA
+     - 5.38, 10.01 uA, 53.9 uA
+     - 5.48, 15.71 uA, 86.2 uA
+     - 5.14, 10.09 uA, 51.9 uA
+   * - filter R, C1 and C2, pump run
+     -
+     - 19.99 kOhm, 32.17 pF, 0.716 pF
+     - 23.95 kOhm, 36.05 pF, 0.806 pF
+     - 16.69 kOhm, 28.48 pF, 0.631 pF
    * - lock error, last ten cycles, settling run
      - at most 20 ps
-     - 7.45 ps
-     - 10.65 ps
-     - 16.00 ps
+     - 7.06 ps
+     - 10.11 ps
+     - 17.41 ps
    * - static phase error, settling run
      - at most 50 ps
-     - 7.28 ps
-     - 10.32 ps
-     - 15.89 ps
+     - 7.04 ps
+     - 9.97 ps
+     - 17.35 ps
    * - settling drift over the last ten cycles
      - within 0.5 ps
-     - 0.04 ps
-     - 0.00 ps
-     - -0.04 ps
+     - 0.03 ps
+     - 0.14 ps
+     - -0.05 ps
+   * - step response against the loop model (``step_mismatch_pct``)
+     - within 20%
+     - 7.7%
+     - 7.7%
+     - **20.9%**
    * - ring cycles per feedback period, check run
      - 16
      - 16
@@ -662,30 +679,38 @@ divider are behavioural.
      - 16
    * - worst filter charge against A*Icp*dt, check run
      - within 20%
-     - **29.8%**
-     - **66.4%**
-     - **30.8%**
-   * - phase error at the first and tenth cycle, check run
+     - 15.3%
+     - **62.4%**
+     - 17.6%
+   * - phase error at the ten cycles of the check run
      -
-     - +45.1, -91.6 ps
-     - +39.6, -206.8 ps
-     - +46.6, -70.3 ps
+     - +48.9, +43.2, +34.4, +26.9, +19.7, +14.3, +10.1, +6.3, +4.5, +2.1 ps
+     - +47.5, +44.2, +36.2, +27.1, +18.8, +11.6, +5.3, +1.2, -2.0, -4.0 ps
+     - +51.2, +47.7, +41.6, +37.2, +30.9, +27.7, +24.6, +22.2, +20.4, +19.9 ps
    * - power of the analog blocks, check run
      - at most 14 mW
-     - 7.50 mW
-     - 7.52 mW
-     - 7.69 mW
-   * - CPU of the bench
+     - 7.46 mW
+     - 7.46 mW
+     - 7.66 mW
+   * - CPU of the bench (tune, preset, TA, settle, check)
      -
-     - 1338 s
-     - 1223 s
-     - 1860 s
+     - 1727 s (152, 264, 68, 677, 559)
+     - 1554 s (105, 197, 65, 684, 499)
+     - 2546 s (181, 538, 76, 719, 1024)
 
-The check runs fail because the regulator still recovers from the ring start when the ten cycles
-begin (design failures, Closed loop), so the ring speeds up through them, most at ss.
 
-With the pump code of the check run cut to a fifth (``tests/faults/loop_weak_pump.patch``
-applied to a copy), the check must fail on its charge. That run is not made yet.
+The regulator now starts at its loaded operating point, so the ten cycles of the check run fall
+steadily at every corner. Where the check still misses its charge, the cycles judged are those
+whose error has crossed below the settling run's static error: the whole transistor loop's
+charge crosses zero at a smaller error than the settling run's static error (design failures,
+Closed loop).
+
+With the pump code of the check run cut from 8 to 2 (``tests/faults/loop_weak_pump.patch``,
+which takes a fifth of the trimmed code rounded, applied to a copy and run by hand at tt with
+``signoff sim signoff/pll.toml loop --corner tt_1v80_27C``; schematic), the check fails as it
+must: the worst charge error reads 148.3% against 20%, two judged cycles move the charge the
+wrong way, and the error falls only from +42.7 ps to +30.4 ps over the ten cycles. The other
+loop figures of that run are those of the unpatched bench.
 
 Bring-up
 --------

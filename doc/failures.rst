@@ -422,7 +422,33 @@ Model comparison missing voided the loop figures
   written, so on a clean clone, where ``make test`` builds the model first, every loop figure was
   thrown away and every loop row read as not measured.
   Fix: the bench notes the missing comparison and prints its other figures; model_agreement stays
-  unmeasured and listed.
+  unmeasured and listed. The bench now writes the parameter file from its own runs and prints
+  step_mismatch_pct after its other figures, so a model that fails still leaves them printed.
+
+Static error of the settling run is not the whole loop's (open)
+  Cause: the check judges each cycle's charge against A*Icp*(error - static error), with the
+  static error of the settling run, whose feedback edge is a fitted divider behind a 60 ps
+  bridge ramp. In the whole transistor loop the charge crosses zero near +1.7 ps of error at
+  ss against the settling run's +10.0 ps (+4.8 against +7.0 ps at tt), so at ss the two last
+  cycles, 12 to 14 ps below the static error, moved 0.39 and 0.61 fC against 1.03 and 1.20 fC,
+  and the charge error read 62.4% (loop bench, signoff sim at ss, schematic).
+  Fix planned: give the settling run's feedback the real divider's output edge, or take the
+  static error from the check run's own charge crossing.
+
+Settling run still off lock at the step (open)
+  Cause: the settling run locks for 0.1 us before the 50 ps step, while its static error builds
+  up over about 1 us, so at ff the error is 6.8 ps before the step against 17.3 ps at the end.
+  Its step response then carries that start and runs up to 10 ps above the loop model's near
+  120 ns, and step_mismatch_pct reads 20.9% against 20% (7.7% at tt and ss).
+  Fix planned: start the settling run at its static error, or lock longer before the step.
+
+Weak pump record (check run, by hand)
+  The check must fail a pump that is too weak. ``tests/faults/loop_weak_pump.patch`` on a copy
+  of the project drives the check run's pump at a fifth of the trimmed code, rounded, which is
+  code 2 of 8 at tt. ``signoff sim signoff/pll.toml loop --corner tt_1v80_27C`` on that copy
+  (schematic) read a worst charge error of 148.3% against 20%, two cycles with the charge the
+  wrong way, and an error falling only from +42.7 ps to +30.4 ps, so loop_charge and
+  loop_correction failed. The patch is not run by CI.
 
 Control logic (pll_ctrl)
 ------------------------
