@@ -31,10 +31,9 @@ pending:
 # what CI runs
 test: tests model-test rtl lock signoff pending
 
-# The loop bench at one corner, e.g. make loop CORNER=ss_1v71_125C. Until the C++ loop model
-# is built, signoff sim counts model_agreement as not measured and exits 1.
-loop: setup
-	@echo "loop: the bench does not run the loop model yet, so loop.step_mismatch_pct (model_agreement) is not printed; the other loop rows are run and judged"
+# The loop bench at one corner, e.g. make loop CORNER=ss_1v71_125C. It builds the loop model
+# first, because the bench compares its settling run with the model's step response.
+loop: setup model
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # one bench at one corner, e.g. make bench BENCH=osc CORNER=ss_1v71_125C
@@ -110,6 +109,12 @@ model-test: model $(patsubst %,$(MODEL_BUILD)/%,$(MODEL_TESTS))
 	  if $(MODEL_BUILD)/pllmodel $$file >/dev/null 2>&1; then echo "pllmodel accepted $$file"; exit 1; fi; \
 	done
 	@echo "model-test: bad parameter files refused"
+	$(MODEL_BUILD)/pllmodel tests/cases/model_params_step_band6.txt --step-ps 50 --ratio 16 \
+	  --band 6 --ta-gain 4 --icp 8 --step-out $(MODEL_BUILD)/step_band6.txt >/dev/null
+	@if $(MODEL_BUILD)/pllmodel tests/cases/model_params_step_band6.txt --step-ps 50 --ratio 16 \
+	  --band 5 --ta-gain 4 --icp 8 --step-out $(MODEL_BUILD)/step_band5.txt 2>/dev/null; then \
+	  echo "pllmodel ran the step on a band the file lacks"; exit 1; fi
+	@echo "model-test: the step runs on the band it has and refuses one it lacks"
 
 # shortest bench of each block once at the crossings of the specification's ranges, outside CI
 # (make -j8 crossings runs them side by side)
