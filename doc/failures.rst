@@ -187,6 +187,19 @@ Band windows inside the tuning settling
   Fix: the deck sweeps all 32 bands at 0.5 V and then again at 1.3 V, so only the band switch
   settles within a slot, and it reads a half period, which fits the slowest band in 6.5 ns.
 
+Phase noise attempt 2 held back
+  Cause: a ring with the kick inverter and band keepers on vreg, the sink mirror at L = 1 um with
+  four times the area, the beta multiplier at twice its length and a 500 kOhm, 10 pF low pass on
+  the sink reference read L(1 MHz) of -88.5, -91.1 and -88.3 dBc/Hz at tt, ss and ff (ring_noise,
+  estimate), against -77 for this ring. It also cut Kvco at ss from 98 to 63 MHz/V, so bands 1 and 2
+  overlap by only 9.6% at ss with each band held 90 ns (hand run), below the 10% of band_overlap.
+  At quad mismatch seed 18 (tt) its operating point with kick high left ck4 at 0.57 V, and the
+  ring never started (signoff sim quad, twice). Its osc deck also showed that a band plate whose
+  switch opens charges through its keeper for tens of ns, so a deck that reads a band within a few
+  ns of the switch reads it up to 1.5% fast.
+  Fix: none yet. The ring stays at attempt 1 until the kick forces both halves of the ring, and the
+  vctrl share or the band unit restores the overlap at ss.
+
 Time-amplified detector (pll_tadet)
 -----------------------------------
 
