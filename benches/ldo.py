@@ -18,7 +18,13 @@ DROPOUT_FRACTION = 0.01
 PSRR_POINTS = {"psrr_1m_db": 1e6, "psrr_3m_db": 3e6, "psrr_20m_db": 20e6}
 PSRR_BANDS = {"psrr_min_1_3m_db": (1e6, 3e6), "psrr_min_3_20m_db": (3e6, 20e6)}
 AC_SWEEP = "ac dec 40 100 200meg"
-DC_LOW = 1.20
+
+# Every point of this DC sweep costs a whole operating point (about 0.4 s at tt), so we
+# solve the top supply once and sweep in 2 mV steps only where the 1% knee can lie,
+# vreg at most 1.47 V plus the 200 mV row down to a dropout near zero.
+DC_HIGH = 1.66
+DC_LOW = 1.40
+DC_STEP = 2e-3
 
 
 # opening the loop
@@ -133,6 +139,21 @@ def dropout_mv(vdd, vreg, fraction=DROPOUT_FRACTION):
     return 1e3 * (supply - limit)
 
 
+def knee_sweep(top_vdd, top_vreg, vdd, vreg, fraction=DROPOUT_FRACTION):
+    """The top point joined to the knee sweep; the knee must lie below the sweep's first point."""
+    vdd = np.asarray(vdd, dtype=float)
+    vreg = np.asarray(vreg, dtype=float)
+    if vdd.size < 2 or vdd.shape != vreg.shape:
+        raise BenchError("the knee sweep needs equal arrays of at least two points")
+    if not top_vdd > vdd.max():
+        raise BenchError(f"the top supply {top_vdd:.4g} V is not above the knee sweep")
+    first = int(np.argmax(vdd))
+    if vreg[first] < (1 - fraction) * top_vreg:
+        raise BenchError(f"vreg has fallen {fraction:.0%} already at {vdd[first]:.4g} V, "
+                         "above the knee sweep")
+    return np.concatenate(([top_vdd], vdd)), np.concatenate(([top_vreg], vreg))
+
+
 def quiescent_mw(vdd, supply_current, vreg, load_resistance):
     """Supply power less the whole current that the load draws, in mW."""
     load_current = vreg / load_resistance
@@ -230,7 +251,11 @@ def deck(vdd, open_cell_path):
         "* dropout with a current load",
         "alter rload = 1e12",
         f"alter @iload[dc] = {DROPOUT_LOAD}",
-        f"dc vsup {vdd} {DC_LOW} -2m",
+        f"dc vsup {vdd} {vdd} {DC_STEP}",
+        "let supply = v(vdd)",
+        "let regulated = v(vreg)",
+        "wrdata dropout_top.txt supply regulated",
+        f"dc vsup {DC_HIGH} {DC_LOW} -{DC_STEP}",
         "let supply = v(vdd)",
         "let regulated = v(vreg)",
         "wrdata dropout.txt supply regulated",
@@ -243,6 +268,8 @@ def deck(vdd, open_cell_path):
 def body():
     _, netlist, workdir = pllmeas.signoff_paths()
     vdd = pllmeas.corner_vdd()
+    if not vdd > DC_HIGH:
+        raise BenchError(f"the corner's {vdd} V lies inside the knee sweep from {DC_HIGH} V")
     with open(netlist) as handle:
         open_cell = open_loop_cell(handle.read())
     open_path = os.path.join(workdir, "pll_ldo_open.spice")
@@ -255,11 +282,15 @@ def body():
     psrr = pllmeas.read_table(os.path.join(workdir, "psrr.txt"))
     loops = {name: pllmeas.read_table(os.path.join(workdir, f"loop_{name}.txt"))
              for name in PM_LOADS}
-    sweep = pllmeas.read_table(os.path.join(workdir, "dropout.txt"))
+    top = pllmeas.read_table(os.path.join(workdir, "dropout_top.txt"))
+    knee = pllmeas.read_table(os.path.join(workdir, "dropout.txt"))
+    if top["supply"].size != 1 or abs(top["supply"][0] - vdd) > 1e-9:
+        raise BenchError(f"dropout_top.txt holds {top['supply']} V, not the one point at {vdd} V")
+    supply, regulated = knee_sweep(top["supply"][0], top["regulated"][0], knee["supply"], knee["regulated"])
 
     pllmeas.emit("vreg_v", op["v(vreg)"])
     pllmeas.emit("vref_v", op["v(vref)"])
-    pllmeas.emit("dropout_mv", dropout_mv(sweep["supply"], sweep["regulated"]))
+    pllmeas.emit("dropout_mv", dropout_mv(supply, regulated))
     for name, freq in PSRR_POINTS.items():
         pllmeas.emit(name, value_at(psrr["frequency"], psrr["rejection"], freq))
     for name, (low, high) in PSRR_BANDS.items():

@@ -16,7 +16,7 @@ RAMP = 100e-9
 PD_FALL = 200e-9
 EN_RISE = PD_FALL + 20e-9
 KICK_FALL = PD_FALL + 1.0e-6
-PRESET_STEP = KICK_FALL + 100e-9
+PRESET_STEP = KICK_FALL + 60e-9
 STOP = PRESET_STEP + 250e-9
 EDGE = 100e-12
 MAX_STEP = 40e-12
@@ -29,7 +29,7 @@ VREG_WINDOW = 50e-9
 PRESET_BAND = 1e-3
 PRESET_WINDOW = 100e-9
 RING_BAND = 0.02
-VLO_WINDOW = 60e-9
+VLO_WINDOW = 40e-9
 VHI_WINDOW = 60e-9
 
 OUTPUT_LOAD = "100f"
@@ -118,7 +118,7 @@ def deck(vdd):
         "* power-up bench",
         pllmeas.prelude().rstrip(),
         "* default reltol, since reltol=1e-4 took this run past its 15 minutes",
-        ".options method=trap",
+        ".options method=trap klu",
         "",
         "* supply ramp and controls",
         f"vsup vdd 0 pwl(0 0 {RAMP:.6e} {vdd})",

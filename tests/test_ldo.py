@@ -112,6 +112,40 @@ def test_dropout_needs_the_output_to_fall():
         ldo.dropout_mv(vdd, vreg)
 
 
+def knee_only(knee, top=1.8, vreg=1.40):
+    """The top point alone, and the 2 mV sweep from 1.66 to 1.40 V."""
+    vdd, out = sweep(knee, vreg=vreg, low=1.40)
+    inside = vdd <= 1.66 + 1e-9
+    return top, min(vreg, top - knee), vdd[inside], out[inside]
+
+
+def test_knee_sweep_gives_the_whole_sweep_figure():
+    full = ldo.dropout_mv(*sweep(0.150))
+    joined = ldo.knee_sweep(*knee_only(0.150))
+    assert ldo.dropout_mv(*joined) == pytest.approx(full, abs=1e-6)
+    assert ldo.dropout_mv(*joined) == pytest.approx(150, abs=0.5)
+
+
+def test_knee_sweep_in_either_direction():
+    top, top_vreg, vdd, vreg = knee_only(0.120)
+    joined = ldo.knee_sweep(top, top_vreg, vdd[::-1], vreg[::-1])
+    assert ldo.dropout_mv(*joined) == pytest.approx(120, abs=0.5)
+
+
+def test_knee_above_the_sweep_fails():
+    # a 300 mV dropout puts the knee at 1.686 V, above the sweep's 1.66 V
+    with pytest.raises(BenchError):
+        ldo.knee_sweep(*knee_only(0.300))
+
+
+def test_knee_sweep_needs_the_top_above_it():
+    top, top_vreg, vdd, vreg = knee_only(0.150)
+    with pytest.raises(BenchError):
+        ldo.knee_sweep(1.60, top_vreg, vdd, vreg)
+    with pytest.raises(BenchError):
+        ldo.knee_sweep(top, top_vreg, vdd[:1], vreg[:1])
+
+
 # power and printed values
 
 def test_quiescent_power_leaves_out_the_load():
