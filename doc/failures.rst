@@ -345,6 +345,14 @@ Phase margin lost with the gate capacitor alone
   42.5 deg at tt. A shorter lag resistor restored 53.6 deg but cost 1.5 dB of PSRR at 3 MHz.
   Fix: the MIM tiles over the gate array, which bring back the capacitance without area.
 
+Dropout sweep solved every point from scratch
+  Cause: under the run's ``ngbehavior=hsa`` each point of the regulator's DC supply sweep took
+  about as many Newton iterations as a whole operating point (about 450, against 11 without that
+  setting), so the 301 points from 1.80 to 1.20 V took most of the bench's 101 CPU-seconds at tt.
+  Fix: the bench solves the corner's supply once and sweeps 2 mV steps from 1.66 to 1.40 V only,
+  where the knee can lie, and fails when vreg has already fallen at 1.66 V. The dropout reads
+  120.593 mV at tt either way, and the bench takes 38 CPU-seconds.
+
 Closed loop
 -----------
 
