@@ -192,7 +192,46 @@ Its cause is not diagnosed yet.
 Not run to the end
 ------------------
 
-The ``div`` bench at all four crossings and the ``osc`` bench at ff_1v71_125C,
-ss_1v71_125C_rclow and ff_1v89_m40C_rchigh hit their time limits on a machine loaded with CI
-runs, and were stopped. They give no figure yet and stand in ``signoff/pending``
-(``crossings_unrun``).
+The ``osc`` bench at ff_1v71_125C, ss_1v71_125C_rclow and ff_1v89_m40C_rchigh hit its time limit
+on a machine loaded with CI runs, and was stopped. It gives no figure yet and stands in
+``signoff/pending`` (``crossings_unrun``).
+
+Divider (``div`` bench)
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - ss_1v71_m40C
+     - ff_1v71_125C
+     - ss_1v71_125C_rclow
+     - ff_1v89_m40C_rchigh
+   * - ratios 8 to 16 wrong at 960 MHz
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - prescaler count error
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - tap to feedback delay
+     - at most 250 ps
+     - 198.5 ps
+     - 154.5 ps
+     - 208.6 ps
+     - 125.3 ps
+   * - power at 800 MHz, counter running
+     - at most 1.5 mW
+     - 0.418 mW
+     - 0.467 mW
+     - 0.449 mW
+     - 0.522 mW
+
+The divider meets every row at the four crossings. Each run took 270 to 404 CPU-seconds on one
+core (``/usr/bin/time``).
