@@ -19,9 +19,9 @@ PSRR_POINTS = {"psrr_1m_db": 1e6, "psrr_3m_db": 3e6, "psrr_20m_db": 20e6}
 PSRR_BANDS = {"psrr_min_1_3m_db": (1e6, 3e6), "psrr_min_3_20m_db": (3e6, 20e6)}
 AC_SWEEP = "ac dec 40 100 200meg"
 
-# Every point of this DC sweep costs a whole operating point (about 0.4 s at tt), so we
-# solve the top supply once and sweep in 2 mV steps only where the 1% knee can lie,
-# vreg at most 1.47 V plus the 200 mV row down to a dropout near zero.
+# Every point of this DC sweep costs a whole operating point (about 0.3 s at tt), so we
+# solve the top supply once and sweep in 2 mV steps only near the 1% knee. The top of the
+# sweep lies above 1.47 V of vreg plus the 200 mV row, and a knee below 1.40 V fails the bench.
 DC_HIGH = 1.66
 DC_LOW = 1.40
 DC_STEP = 2e-3

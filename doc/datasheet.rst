@@ -436,9 +436,9 @@ clear on ``cnt_clr``, so the count is 8 times the ``cnt_ck`` edges plus ``cnt_ls
 Bias, regulator and start-up (``ldo`` and ``startup`` benches)
 
 The regulator rows come from ``signoff sim signoff/pll.toml ldo --corner CORNER`` on the circuits of
-commit dcae937, with 1.35 nF of output capacitance. The start-up rows at tt come from
-``signoff sim signoff/pll.toml startup --corner tt_1v80_27C`` on the same circuits, and at ss and
-ff from the first cut's run with 1.2 nF, which this release has not rerun.
+commit dcae937, with 1.35 nF of output capacitance, and the bench of this release reads the same
+figures. The start-up rows come from ``signoff sim signoff/pll.toml startup --corner CORNER`` on
+the schematic transistors of this release at all three corners.
 
 .. list-table::
    :header-rows: 1
@@ -477,16 +477,16 @@ ff from the first cut's run with 1.2 nF, which this release has not rerun.
      - at most 500 ns
      - 168 ns
      - 334 ns
-     - 261 ns
+     - 253 ns
    * - vreg ready after pd falls
      - at most 1000 ns
      - 567 ns
-     - 737 ns
-     - 409 ns
+     - 682 ns
+     - 419 ns
    * - preset vlo to vhi after power-up
      - at most 160 ns
      - 127 ns
-     - 159 ns
+     - 158 ns
      - 120 ns
 
 The regulator's output capacitor is 1.35 nF: 340 nfet gate units of 20 by 20 um (1.06 nF) with two
@@ -495,7 +495,15 @@ alone took 0.60 mm2. Gate capacitance alone (0.99 nF) cost 7 degrees of phase ma
 ``ldo_psrr`` gives the rejection at 1, 2, 3, 5, 10 and 20 MHz for the model: 45.4, 42.3, 42.1, 43.9,
 45.0 and 38.9 dB at tt, 42.4, 40.6, 41.3, 43.4, 42.1 and 37.0 dB at ss, and 47.9, 43.7, 42.6, 43.3,
 47.1 and 41.0 dB at ff. The area of every block
-is in ``doc/area.rst``. The preset after power-up meets 160 ns at ss with less than 1 ns to spare.
+is in ``doc/area.rst``. The preset after power-up meets 160 ns at ss with 2 ns to spare.
+
+Each point of a DC sweep costs a whole operating point under the runs' HSPICE compatibility
+setting, so the ``ldo`` bench solves the corner's supply once and sweeps the supply only from 1.66
+to 1.40 V in 2 mV steps, where the dropout knee can lie. It reads the same 120.593 mV at tt as the
+whole sweep to 1.20 V and takes 38 CPU-seconds at tt, 48 at ss and 97 at ff, where it took 101 at
+tt. The ``startup`` bench runs on KLU, which took the same tt deck from 258 to 214 CPU-seconds in
+two runs one after the other on the same loaded machine, and it takes 205 CPU-seconds at tt, 234 at ss
+and 293 at ff.
 
 TA gain per code (``tadet`` bench, same run)
 
