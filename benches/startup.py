@@ -118,7 +118,7 @@ def deck(vdd):
         "* power-up bench",
         pllmeas.prelude().rstrip(),
         "* default reltol, since reltol=1e-4 took this run past its 15 minutes",
-        ".options method=trap",
+        ".options method=trap klu",
         "",
         "* supply ramp and controls",
         f"vsup vdd 0 pwl(0 0 {RAMP:.6e} {vdd})",
