@@ -156,9 +156,9 @@ that covers a finding is not built yet, the row says so, and the part stands in
        a 0.6 us settling run left a settling tail in the static figure.
      - the corner runs were not the trimmed loop
      - A settling run of 2 us after the step with its own row (loop_settled). The codes come from
-       the trim rule applied by the bench to its own tuning run, with K = 473 where the logic now
-       resets to 380, and its tuning points read the ring's gain low; running the logic's trim
-       through the model's ``--trim-only`` mode is listed in ``signoff/pending``.
+       the trim rule applied by the bench to its own tuning run with the logic's reset K of 380;
+       running the logic's trim through the model's ``--trim-only`` mode is listed in
+       ``signoff/pending``.
      - ``loop`` bench at every corner.
    * - D4
      - The ring's frequency jumped 0.96 /V just after a vreg step and settled to 0.40 /V, because
