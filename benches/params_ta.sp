@@ -43,6 +43,10 @@ set num_threads=1
 * Cycle 0 falls in reset, and the last cycle has zero skew for the pulse overlap. A code
 * changes 7 ns into the cycle before its first skew, which is always a small one, so
 * code 0 takes its skews from large to small and code 7 from small to large.
+* Codes 1 to 6 need only their gain and offset at 50 ps. Code 7 has the least linear
+* range, which ends between 100 and 1000 ps at every corner, and code 0 the least slope
+* at 3 ns. The skews we left out (100, 200 and 1000 ps at code 0, 3 ns at code 7)
+* moved none of ta_offset_s, ta_linear_s and ta_large_slope at any corner.
 let vsupply = @vdd[dc]
 let period = 20n
 let tfirst = 10n
@@ -53,10 +57,10 @@ let cycles = 2
 foreach code 0 1 2 3 4 5 6 7
   set magnitudes = ( 50 )
   if $code eq 0
-    set magnitudes = ( 3000 1000 200 100 50 )
+    set magnitudes = ( 3000 50 )
   end
   if $code eq 7
-    set magnitudes = ( 50 100 200 1000 3000 )
+    set magnitudes = ( 50 100 200 1000 )
   end
   foreach magnitude $magnitudes
     let cycles = cycles + 2
@@ -69,10 +73,10 @@ let cycle = 1
 foreach code 0 1 2 3 4 5 6 7
   set magnitudes = ( 50 )
   if $code eq 0
-    set magnitudes = ( 3000 1000 200 100 50 )
+    set magnitudes = ( 3000 50 )
   end
   if $code eq 7
-    set magnitudes = ( 50 100 200 1000 3000 )
+    set magnitudes = ( 50 100 200 1000 )
   end
   foreach magnitude $magnitudes
     let skew[cycle] = -$magnitude * 1p
@@ -139,10 +143,10 @@ let cycle = 1
 foreach code 0 1 2 3 4 5 6 7
   set magnitudes = ( 50 )
   if $code eq 0
-    set magnitudes = ( 3000 1000 200 100 50 )
+    set magnitudes = ( 3000 50 )
   end
   if $code eq 7
-    set magnitudes = ( 50 100 200 1000 3000 )
+    set magnitudes = ( 50 100 200 1000 )
   end
   foreach magnitude $magnitudes
     foreach sign m p

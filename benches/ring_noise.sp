@@ -33,8 +33,8 @@ cq180 clk_q180 0 100f
 cq270 clk_q270 0 100f
 cdivtap divtap 0 5f
 
-* 66.7 uA for 30 ps into ck0 every 11 ns from 40 ns
-ikick 0 ck0 pulse(0 66.7u 40n 10p 10p 20p 11n)
+* 66.7 uA for 30 ps into ck0 every 9 ns from 40 ns
+ikick 0 ck0 pulse(0 66.7u 40n 10p 10p 20p 9n)
 
 * One ring node with every terminal held, for .noise at a bias point of the
 * cycle; its noise current reads as a voltage on probe_sense.
@@ -73,7 +73,7 @@ set num_threads=1
 set width=200
 set nobreak
 set noprintscale
-tran 20p 262n 0 20p
+tran 20p 222n 0 20p
 let dq = v(ck0) - v(ck4)
 
 * Kvco from the periods before and after the vctrl step
@@ -111,7 +111,7 @@ let kick_phase = vector(20)
 let kick_shift_s = vector(20)
 let j = 0
 while j < 20
-  let centre = 40n + j * 11n + 20p
+  let centre = 40n + j * 9n + 20p
   let from = centre - 4 * period
   meas tran t_pre when dq=0 rise=1 from=$&from > meas.log
   meas tran t_a when dq=0 rise=4 from=$&from > meas.log

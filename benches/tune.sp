@@ -48,7 +48,8 @@ set num_threads=1
 * level the bands step down from 31 to 0, so each step opens one bank switch, the
 * slowest event to settle, and every level sees the same history. Each slot waits one
 * period estimate, three after bit 3 or 4 opens, and then has room for an eighth and a
-* half of a period 25% longer than the estimate. The differential phases are symmetric
+* half of a period 15% longer than the estimate, where the slowest corner reads up to
+* 7% over it. The differential phases are symmetric
 * to 0.02%, so half a period gives the frequency. A point whose period does not fit its
 * slot is written as zero, which fails the model bench.
 * An opened plate charges through its keeper for tens of ns, so the bands just after
@@ -58,7 +59,7 @@ let nlevels = 5
 let vfirst = 0.5
 let vstep = 0.2
 let tedge = 100p
-let tstart = 20n
+let tstart = 12n
 let tlevel = 12n
 let nslots = 32 * nlevels
 let slotstart = vector(nslots)
@@ -89,7 +90,7 @@ while level lt nlevels
       let settle = tlevel
     end
     let slotstart[slot] = t + settle
-    let slotend[slot] = t + settle + 1.25 * 0.625 * guess + 0.1n
+    let slotend[slot] = t + settle + 1.15 * 0.625 * guess + 0.1n
     let slotband[slot] = band
     let slotvctrl[slot] = vc
     let slot = slot + 1
@@ -140,7 +141,7 @@ while bit lt 5
 end
 alter @vctl[pwl] = vpoints
 
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 50p
 
 * presets
 meas tran vlo_v find v(vlo) at=$&tstart > meas.log

@@ -510,6 +510,29 @@ Model bench over its time limit at ff
   CPU-minutes alone), and signoff stopped it.
   Fix: the bench's limit is 60 minutes. Its CPU stays over its share and is listed.
 
+Tuning table off after shorter waits
+  Cause: to save CPU we tried shorter waits after each band step in the tuning deck. With a
+  quarter of a period estimate the points at vctrl 0.5 V read up to 3.2% low at tt against the
+  deck's one period, and with the bands in Gray-code order and 0.3 of a period up to 4.3% off
+  either way. A run with trtol 10, an 8 ns level wait and two periods after bit 3 or 4 opened
+  kept single points within 0.7%, but the frequency step between adjacent vctrl points moved by
+  up to 10% in bands 0 to 10, and the model's bw_max_mhz rose from 2.86 to 2.95 MHz and rj_800_ps
+  from 31.2 to 32.1 ps at tt.
+  Fix: the deck keeps one period's wait, three after bit 3 or 4 opens, the 12 ns level wait and
+  the default trtol. It saves its CPU with 50 ps steps, which moved the points at vctrl 0.5 V by
+  0.14% at most, a 12 ns start and measuring windows 8% shorter.
+
+TA deck wrong at looser time steps
+  Cause: the TA deck at trtol 4 read the gains at 50 ps off by up to 35% and the offset by a
+  factor of 13, and with 1 ns steps in place of 200 ps the 50 ps points moved by up to 2.2%.
+  Fix: the deck keeps trtol 1 and 200 ps steps, and saves CPU by leaving out the skews that set
+  none of the model's TA figures.
+
+KLU slower in the ring supply deck
+  Cause: ``.options klu`` made the ring supply deck take 128 CPU-seconds against 113 with the
+  default solver at tt, back to back, and moved ring_kvreg_tau_s from 22.3 to 24.8 ns.
+  Fix: the deck keeps the default solver.
+
 Phase buffers and their benches (pll_phbuf)
 -------------------------------------------
 
