@@ -45,8 +45,9 @@ set num_threads=1
 * code 0 takes its skews from large to small and code 7 from small to large.
 * Codes 1 to 6 need only their gain and offset at 50 ps. Code 7 has the least linear
 * range, which ends between 100 and 1000 ps at every corner, and code 0 the least slope
-* at 3 ns. The skews we left out (100, 200 and 1000 ps at code 0, 3 ns at code 7)
-* moved none of ta_offset_s, ta_linear_s and ta_large_slope at any corner.
+* at 3 ns. Refitting the full sweeps of every corner without the skews we left out
+* (100, 200 and 1000 ps at code 0, 3 ns at code 7) gave the same ta_offset_s,
+* ta_linear_s and ta_large_slope.
 let vsupply = @vdd[dc]
 let period = 20n
 let tfirst = 10n

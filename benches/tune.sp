@@ -141,7 +141,9 @@ while bit lt 5
 end
 alter @vctl[pwl] = vpoints
 
-tran 20p $&tstop 0 50p
+* Steps of up to 50 ps or a looser trtol move the gain between vctrl points by several
+* percent, so the steps stay at 20 ps.
+tran 20p $&tstop 0 20p
 
 * presets
 meas tran vlo_v find v(vlo) at=$&tstart > meas.log

@@ -518,9 +518,12 @@ Tuning table off after shorter waits
   kept single points within 0.7%, but the frequency step between adjacent vctrl points moved by
   up to 10% in bands 0 to 10, and the model's bw_max_mhz rose from 2.86 to 2.95 MHz and rj_800_ps
   from 31.2 to 32.1 ps at tt.
-  Fix: the deck keeps one period's wait, three after bit 3 or 4 opens, the 12 ns level wait and
-  the default trtol. It saves its CPU with 50 ps steps, which moved the points at vctrl 0.5 V by
-  0.14% at most, a 12 ns start and measuring windows 8% shorter.
+  Steps of up to 50 ps in place of 20 ps alone moved the points at vctrl 0.5 V by 0.14% at most,
+  but over the whole table at tt single points by up to 0.4% and that frequency step by up to 8%,
+  and bw_min_mhz fell from 2.70 to 2.60 MHz.
+  Fix: the deck keeps one period's wait, three after bit 3 or 4 opens, the 12 ns level wait,
+  20 ps steps and the default trtol. It saves only a little CPU, with a 12 ns start and measuring
+  windows 8% shorter.
 
 TA deck wrong at looser time steps
   Cause: the TA deck at trtol 4 read the gains at 50 ps off by up to 35% and the offset by a
