@@ -48,8 +48,7 @@ set num_threads=1
 * level the bands step down from 31 to 0, so each step opens one bank switch, the
 * slowest event to settle, and every level sees the same history. Each slot waits one
 * period estimate, three after bit 3 or 4 opens, and then has room for an eighth and a
-* half of a period 15% longer than the estimate, where the slowest corner reads up to
-* 7% over it. The differential phases are symmetric
+* half of a period 25% longer than the estimate. The differential phases are symmetric
 * to 0.02%, so half a period gives the frequency. A point whose period does not fit its
 * slot is written as zero, which fails the model bench.
 * An opened plate charges through its keeper for tens of ns, so the bands just after
@@ -59,7 +58,7 @@ let nlevels = 5
 let vfirst = 0.5
 let vstep = 0.2
 let tedge = 100p
-let tstart = 12n
+let tstart = 20n
 let tlevel = 12n
 let nslots = 32 * nlevels
 let slotstart = vector(nslots)
@@ -90,7 +89,7 @@ while level lt nlevels
       let settle = tlevel
     end
     let slotstart[slot] = t + settle
-    let slotend[slot] = t + settle + 1.15 * 0.625 * guess + 0.1n
+    let slotend[slot] = t + settle + 1.25 * 0.625 * guess + 0.1n
     let slotband[slot] = band
     let slotvctrl[slot] = vc
     let slot = slot + 1
@@ -141,8 +140,6 @@ while bit lt 5
 end
 alter @vctl[pwl] = vpoints
 
-* Steps of up to 50 ps or a looser trtol move the gain between vctrl points by several
-* percent, so the steps stay at 20 ps.
 tran 20p $&tstop 0 20p
 
 * presets

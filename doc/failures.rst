@@ -521,9 +521,12 @@ Tuning table off after shorter waits
   Steps of up to 50 ps in place of 20 ps alone moved the points at vctrl 0.5 V by 0.14% at most,
   but over the whole table at tt single points by up to 0.4% and that frequency step by up to 8%,
   and bw_min_mhz fell from 2.70 to 2.60 MHz.
-  Fix: the deck keeps one period's wait, three after bit 3 or 4 opens, the 12 ns level wait,
-  20 ps steps and the default trtol. It saves only a little CPU, with a 12 ns start and measuring
-  windows 8% shorter.
+  Even a 12 ns start in place of 20 ns and measuring windows 8% shorter, at 20 ps steps, moved
+  single points at ss by up to 0.6% and the model's bw_n16_mhz at ss from 2.67 to 3.18 MHz,
+  because the band steps then fall at other times while the opened plates still charge.
+  Fix: the tuning deck stays as it was. Its table is the same to the last digit from run to run,
+  but the model's gain per band rests on frequency steps that a 0.2% change of one point moves
+  by several percent.
 
 TA deck wrong at looser time steps
   Cause: the TA deck at trtol 4 read the gains at 50 ps off by up to 35% and the offset by a
