@@ -136,6 +136,60 @@ At ss_1v71_m40C the ring is too slow. Band 0 reaches only 696.6 MHz at vctrl 1.3
 frequencies at 0.5 and 1.3 V are in the run's ``osc_bands.txt``. The slow cold ring is not mended
 yet.
 
+At the other three crossings the osc deck ran to the end (``make crossing-osc-CORNER``, one run each,
+on the circuits of this release):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - ff_1v71_125C
+     - ss_1v71_125C_rclow
+     - ff_1v89_m40C_rchigh
+   * - lowest frequency
+     - at most 400 MHz
+     - **438.0 MHz**
+     - **416.2 MHz**
+     - 156.2 MHz
+   * - highest frequency
+     - at least 800 MHz
+     - 1323.5 MHz
+     - 1227.0 MHz
+     - **785.9 MHz**
+   * - least band overlap
+     - at least 10%
+     - 28.9%
+     - **8.96%**
+     - 67.7%
+   * - band reversals
+     - 0
+     - 0
+     - 0
+     - **1**
+   * - start from p = n
+     - at most 20 ns
+     - 3.18 ns
+     - 3.43 ns
+     - 5.67 ns
+   * - vreg sensitivity
+     - at most 0.3 /V
+     - **0.54 /V**
+     - **0.64 /V**
+     - **0.57 /V**
+   * - ring power from vreg
+     - at most 3 mW
+     - **3.25 mW**
+     - **3.57 mW**
+     - 1.30 mW
+
+The ring's current follows the resistor corner. The fixed share of the sink current comes from a
+beta multiplier on high-resistance poly, whose current goes as 1/R squared, and the vctrl share
+from a resistor-degenerated converter. With low R the ring runs fast, its slowest band stays above
+400 MHz and it draws more than 3 mW, and at ss with low R the bands also stop overlapping. With
+high R and fast cold transistors the fastest band falls short of 800 MHz. The sink needs a
+reference that does not follow the resistor corner, which is not built yet.
+
 Detector, pump and filter (``tadet`` bench)
 -------------------------------------------
 
@@ -188,13 +242,6 @@ Detector, pump and filter (``tadet`` bench)
 The TA's gain step misses at every crossing, as it does at ss in CI (``ta_gain_step`` in
 ``signoff/pending``). With slow transistors and low resistance the pump's up and down currents part by 3.59%.
 Its cause is not diagnosed yet.
-
-Not run to the end
-------------------
-
-The ``osc`` bench at ff_1v71_125C, ss_1v71_125C_rclow and ff_1v89_m40C_rchigh hit its time limit
-on a machine loaded with CI runs, and was stopped. It gives no figure yet and stands in
-``signoff/pending`` (``crossings_unrun``).
 
 Divider (``div`` bench)
 -----------------------
