@@ -187,6 +187,14 @@ Band windows inside the tuning settling
   Fix: the deck sweeps all 32 bands at 0.5 V and then again at 1.3 V, so only the band switch
   settles within a slot, and it reads a half period, which fits the slowest band in 6.5 ns.
 
+Ring current follows the resistor corner
+  Cause: the fixed share of the sink current comes from a beta multiplier on res_high_po, whose
+  current goes as 1/R squared, and the vctrl share from a resistor-degenerated converter. At the
+  crossings with low R the slowest band stays above 400 MHz (438.0 MHz at ff 1.71 V 125 C) and
+  the ring draws up to 3.57 mW, and with high R at ff 1.89 V -40 C the fastest band reaches only
+  785.9 MHz (osc deck, doc/crossings.rst).
+  Fix: none yet; the sink needs a reference that does not follow the resistor corner.
+
 Phase noise attempt 2 held back
   Cause: a ring with the kick inverter and band keepers on vreg, the sink mirror at L = 1 um with
   four times the area, the beta multiplier at twice its length and a 500 kOhm, 10 pF low pass on
