@@ -608,7 +608,7 @@ N = 16, with the codes that the trim picks at that corner.
    C1, C2 and R by .ac at 10 kHz, 2 GHz and 1 MHz.
 5. The settling run puts a behavioural oscillator and divider, fitted to the ``pll_top`` points,
    around the transistor bias, detector, pump and filter. It starts in lock, steps the reference
-   50 ps earlier after 0.1 us and runs 2 us after the step. The lock error is the largest phase
+   50 ps earlier after 0.3 us and runs 2 us after the step. The lock error is the largest phase
    error at the detector inputs over the last ten reference cycles, and the static phase error
    their mean. The run counts as settled when the mean of the last ten cycles lies within 0.5 ps
    of the mean of the ten before.
@@ -667,23 +667,23 @@ model.
    * - lock error, last ten cycles, settling run
      - at most 20 ps
      - 7.06 ps
-     - 10.11 ps
-     - 17.41 ps
+     - 10.49 ps
+     - 17.49 ps
    * - static phase error, settling run
      - at most 50 ps
      - 7.04 ps
-     - 9.97 ps
-     - 17.35 ps
+     - 10.18 ps
+     - 17.43 ps
    * - settling drift over the last ten cycles
      - within 0.5 ps
-     - 0.03 ps
-     - 0.14 ps
-     - -0.05 ps
+     - 0.02 ps
+     - 0.16 ps
+     - 0.05 ps
    * - step response against the loop model (``step_mismatch_pct``)
      - within 20%
-     - 7.7%
-     - 7.7%
-     - **20.9%**
+     - 12.1%
+     - 6.8%
+     - **30.7%**
    * - ring cycles per feedback period, check run
      - 16
      - 16
@@ -692,8 +692,8 @@ model.
    * - worst filter charge against A*Icp*dt, check run
      - within 20%
      - 15.3%
-     - **62.4%**
-     - 17.6%
+     - **63.1%**
+     - 17.4%
    * - phase error at the ten cycles of the check run
      -
      - +48.9, +43.2, +34.4, +26.9, +19.7, +14.3, +10.1, +6.3, +4.5, +2.1 ps
@@ -706,10 +706,15 @@ model.
      - 7.66 mW
    * - CPU of the bench (tune, preset, TA, settle, check)
      -
-     - 1727 s (152, 264, 68, 677, 559)
-     - 1554 s (105, 197, 65, 684, 499)
-     - 2546 s (181, 538, 76, 719, 1024)
+     - 1536 s (126, 253, 48, 571, 532)
+     - 1379 s (103, 189, 59, 568, 455)
+     - 2202 s (174, 466, 56, 555, 945)
 
+
+At ff the transistor loop answers the step at about half the model's rate over the first 150 ns
+(29.4 ps against 14.1 ps of error 80 ns after the step, settling run against ``pllmodel``), and
+its check run falls only from +51.2 to +19.9 ps in ten cycles, so the loop's bandwidth at ff is
+below the model's. The cause is not found yet (design failures, Closed loop).
 
 The regulator now starts at its loaded operating point, so the ten cycles of the check run fall
 steadily at every corner. Where the check still misses its charge, the cycles judged are those

@@ -464,12 +464,23 @@ Static error of the settling run is not the whole loop's (open)
   Fix planned: give the settling run's feedback the real divider's output edge, or take the
   static error from the check run's own charge crossing.
 
-Settling run still off lock at the step (open)
-  Cause: the settling run locks for 0.1 us before the 50 ps step, while its static error builds
-  up over about 1 us, so at ff the error is 6.8 ps before the step against 17.3 ps at the end.
-  Its step response then carries that start and runs up to 10 ps above the loop model's near
-  120 ns, and step_mismatch_pct reads 20.9% against 20% (7.7% at tt and ss).
-  Fix planned: start the settling run at its static error, or lock longer before the step.
+Settling run still off lock at the step
+  Cause: the settling run locked for 0.1 us before the 50 ps step, while its static error builds
+  up over about 1 us, so at ff the error was 6.8 ps before the step against 17.3 ps at the end,
+  and step_mismatch_pct read 20.9% at ff (7.7% at tt and ss).
+  Fix: the run locks for 0.3 us before the step, and the error before the step now lies within
+  2 ps of the final one (7.5 against 7.0 ps at tt, 19.2 against 17.4 ps at ff).
+
+Transistor loop slower than the model at ff (open)
+  Cause: with the settling run settled before the step, step_mismatch_pct reads 12.1% at tt,
+  6.8% at ss and 30.7% at ff (signoff sim loop at each corner, schematic around the fitted
+  oscillator). At ff the transistor loop answers at about half the model's rate: 29.4 ps against
+  14.1 ps of error 80 ns after the step, and the check run's error falls only from +51.2 to
+  +19.9 ps in ten cycles against +48.9 to +2.1 ps at tt. Both runs share the fitted oscillator
+  and the measured A, Icp and filter, so the difference lies in how the TA and pump answer away
+  from zero skew: the ff loop sits 17 ps off with the step on top, while A is fitted within
+  +-50 ps of zero.
+  Fix: none yet; the TA's gain over the loop's error range at ff is to be measured next.
 
 Weak pump record (check run, by hand)
   The check must fail a pump that is too weak. ``tests/faults/loop_weak_pump.patch`` on a copy
