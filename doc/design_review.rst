@@ -140,8 +140,10 @@ that covers a finding is not built yet, the row says so, and the part stands in
      - the lock rows on transistors can't fail
      - The check run starts from the end state of a ``pll_top`` tuning run at the lock voltage,
        and each cycle's filter charge is judged against A*Icp*dt within 20% (rows loop_charge and
-       loop_correction). The regulator is still recovering at that start, so both rows miss and
-       stand in ``signoff/pending``. The weak-pump run is not made yet.
+       loop_correction). The regulator starts at its operating point under the ring's mean
+       current, so the ten cycles fall steadily at every corner; at ss the last cycles cross the
+       settling run's static error, and both rows miss there (``signoff/pending``). With the
+       pump at a fifth of its code the check fails (weak-pump record in ``doc/failures.rst``).
      - ``loop`` bench at every corner.
    * - D2
      - The detector bench measured static phase error at TA code 3 and pump code 12 under a
@@ -189,8 +191,9 @@ that covers a finding is not built yet, the row says so, and the part stands in
        above all.
      - work would not land on a 2-core machine
      - One transient a seed, settled operating points loaded, shorter runs where the figure has
-       settled, KLU in transients; ``.ci/run`` prints its CPU total. The total is still over 240
-       CPU-minutes (``ci_cpu`` in ``signoff/pending``).
+       settled, KLU in transients, and mismatch seeds of the detector bench without the ring run
+       (its 33 runs from about 2 CPU-hours to 48 CPU-minutes); ``.ci/run`` prints its CPU total.
+       The total is still over 240 CPU-minutes (``ci_cpu`` in ``signoff/pending``).
      - ``.ci/run``.
    * - D9
      - Every bench was a Python script that wrote its deck, so no bench could be rerun by hand.
