@@ -35,19 +35,20 @@ ff corners unless the row says otherwise. A figure in bold misses its limit and 
 | lock time from reset, band search and trim included, worst of N = 8, 12, 16 | at most 20 us | 15.96 us (ff) | `model` bench, model |
 | closed-loop bandwidth after trim, N = 8 to 16 | 2 to 4 MHz | 2.58 to 3.39 MHz | `model` bench, model |
 | jitter peaking (stretch) | at most 1.5 dB | 1.08 dB (ff) | `model` bench, model |
-| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 12 ps | **37.7 ps** (ss), estimate | `model` bench, model |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 12 ps | **37.4 ps** (ss), estimate | `model` bench, model |
 | deterministic jitter, 20 mV on vdd, 1 to 20 MHz | at most 40 ps | 36.9 ps (ss), regulator path only | `model` bench, model |
-| static phase error, worst of 30 mismatch seeds at tt | at most 50 ps | 40.7 ps | `detector` bench, schematic |
+| static phase error, worst of 30 mismatch seeds at tt | at most 50 ps | 36.6 ps | `detector` bench, schematic |
 | quadrature spacing error, worst band and worst of 20 seeds at tt | at most 4 deg | 3.61 deg | `quad` bench, schematic |
 | output range | 400 to 800 MHz | 245.7 to 929.2 MHz | `osc` bench, schematic |
 | least band overlap | at least 10% | 21.5% (ss) | `osc` bench, schematic |
-| reference spur (stretch) | at most -35 dBc | -72.1 dBc (ff) | `detector` bench, schematic |
+| reference spur (stretch) | at most -35 dBc | -72.4 dBc (ff) | `detector` bench, schematic |
+| lock error of the transistor loop, last ten cycles after a 50 ps step | at most 20 ps | 17.5 ps (ff) | `loop` bench, schematic around a fitted oscillator |
+| step response of the model against the transistor loop | within 20% | **30.7%** (ff) | `loop` bench, model and schematic |
+| power of the analog blocks in the locked loop at 800 MHz, tt | at most 14 mW | 7.46 mW | `loop` bench, schematic |
 | logic bench, cases and failed checks | at least 10, none | 19 cases, 0 failed | `logic` bench |
 
-The transistor loop figures (lock error, static phase error and power in the locked loop) are in
-the datasheet with the run that made them. The model figures come from `signoff sim
-signoff/pll.toml model` at each corner, the others from one `signoff run` of this release's
-circuits. The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
+Every figure in the table comes from one clean-clone `.ci/run` (`signoff run signoff/pll.toml`)
+of commit 0e30e45, whose circuits and benches this release keeps. The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
 `signoff/pending` lists every row of the specification that is not met or not built yet.
 
 ## Tools
