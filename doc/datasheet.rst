@@ -115,7 +115,7 @@ The ``model`` bench runs short block decks at each corner (tuning table of every
 vctrl points, TA gain per code, pump current per code, filter values, divider delay, start-up
 times, the ring's supply transfer, the regulator's rejection, noise and supply delays), writes the
 model's parameter file and runs ``pllmodel`` with the Verilated ``pll_ctrl``. The figures below
-come from ``signoff sim signoff/pll.toml model --corner CORNER`` on this release's circuits. They
+come from the model bench in the clean-clone ``.ci/run`` of commit 0e30e45. They
 are model figures on parameters from schematic transistors. Random jitter is an estimate from
 .noise and the ring's impulse sensitivity.
 
@@ -149,14 +149,14 @@ are model figures on parameters from schematic transistors. Random jitter is an 
      - 1.08 dB
    * - random jitter, 10 kHz to 25 MHz at 800 MHz (estimate)
      - at most 12 ps
-     - **31.2 ps**
-     - **37.7 ps**
-     - **34.2 ps**
+     - **30.8 ps**
+     - **37.4 ps**
+     - **34.1 ps**
    * - deterministic jitter, 20 mV on vdd, worst of 1 to 20 MHz
      - at most 40 ps
      - 25.0 ps
      - 36.9 ps
-     - 19.4 ps
+     - 19.7 ps
    * - trim at N = 16: band, TA code, pump code
      -
      - 2, 3, 8
@@ -173,13 +173,13 @@ The random-jitter estimate by source, in ps rms at 800 MHz, each source shaped b
      - ss
      - ff
    * - ring (phase noise of the free-running ring)
-     - 31.14
-     - 37.71
-     - 34.22
+     - 30.81
+     - 37.37
+     - 34.07
    * - detector and pump, referred to the detector input
-     - 0.45
+     - 0.46
      - 0.60
-     - 0.35
+     - 0.34
    * - filter resistor
      - 0.63
      - 0.38
@@ -195,10 +195,6 @@ through the tuning gain. The row stands in ``signoff/pending``. The deterministi
 ring's supply path through the regulator only. A 20 MHz sine on vdd moves the ring 3 to 4 times
 more than that path predicts, through the ring's own vdd pin, so the figure reads low until that
 path is mended (``ring_vdd_path`` in ``signoff/pending``).
-
-The ff figures come from the same bench's decks at ff, finished by hand with the bench's own
-functions after the run hit its time limit on a loaded machine. The bench's limit is now 60
-minutes.
 
 Area
 ----
