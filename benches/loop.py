@@ -1018,8 +1018,8 @@ def model_params(codes, taps, curve, a_gain, transfer, pump, capacitance):
 
     lines = [
         "# written by the loop bench from its tuning, TA, pump and settling runs",
-        f"corner {corner_name()}",
-        f"temp_c {corner_temperature():g}",
+        f"corner {pllmeas.corner_name()}",
+        f"temp_c {pllmeas.corner_temperature():g}",
         f"fref_hz {1 / REF_PERIOD:.6e}",
         f"r_ohm {capacitance['r']:.6e}",
         f"c1_f {capacitance['c1']:.6e}",
@@ -1039,20 +1039,6 @@ def model_params(codes, taps, curve, a_gain, transfer, pump, capacitance):
         f"div_delay_s {FB_DELAY:.6e}",
     ]
     return "\n".join(lines) + "\n"
-
-
-def corner_name():
-    name = os.environ.get("SIGNOFF_CORNER")
-    if not name:
-        raise pllmeas.BenchError("SIGNOFF_CORNER is not set")
-    return name
-
-
-def corner_temperature():
-    value = os.environ.get("SIGNOFF_TEMP")
-    if value is None:
-        raise pllmeas.BenchError("SIGNOFF_TEMP is not set")
-    return float(value)
 
 
 def settled_model(model, end_times):

@@ -26,11 +26,23 @@ def signoff_paths():
     return header, netlist, workdir
 
 
+def corner_setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
 def corner_vdd():
-    value = os.environ.get("SIGNOFF_VDD")
-    if value is None:
-        raise BenchError("SIGNOFF_VDD is not set")
-    return float(value)
+    return float(corner_setting("SIGNOFF_VDD"))
+
+
+def corner_name():
+    return corner_setting("SIGNOFF_CORNER")
+
+
+def corner_temperature():
+    return float(corner_setting("SIGNOFF_TEMP"))
 
 
 def root():

@@ -131,3 +131,18 @@ def test_nearest_errors_reach_beyond_half_a_period():
     assert pllmeas.nearest_errors(ref, fb[::-1]) == pytest.approx([12e-9, -8e-9, -9e-9])
     with pytest.raises(pllmeas.BenchError):
         pllmeas.nearest_errors(ref, [])
+
+
+def test_corner_settings_read_and_missing(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_1v71_125C")
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    assert pllmeas.corner_vdd() == 1.71
+    assert pllmeas.corner_name() == "ss_1v71_125C"
+    assert pllmeas.corner_temperature() == 125.0
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(pllmeas.BenchError):
+        pllmeas.corner_temperature()
+    monkeypatch.setenv("SIGNOFF_VDD", "")
+    with pytest.raises(pllmeas.BenchError):
+        pllmeas.corner_vdd()
