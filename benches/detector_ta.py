@@ -16,20 +16,30 @@ SOURCE_OHMS = 1e3
 OUTPUT_LOAD = 5e-15
 STEP = "5p"
 
-# Keep the tight truncation tolerance and the 50 ps ceiling. With the default
-# tolerance single outputs scatter by tens of picoseconds, and a 200 ps ceiling
-# moves a code's gain by about 1%.
+# Keep the tight truncation tolerance and the 50 ps ceiling for the small skews. With the
+# default tolerance single outputs scatter by tens of picoseconds, and a 100 ps ceiling
+# moves a code's gain by about 1%. The large skews give only the sign, the large-signal
+# slope and the reset time, which a 200 ps ceiling leaves within 0.1%, so they run in a
+# deck of their own.
 MAX_STEP = "50p"
+LARGE_MAX_STEP = "200p"
 EXTRA_OPTIONS = "trtol=1 klu"
 
-# One sweep for every code. Three skews within +-50 ps give the gain, +-100 ps the linearity,
-# and +-1 and +-10 ns the sign and the large-signal slope. The list rises monotonically, so no
-# two feedback edges come closer than a period.
-SWEEP = [-10e-9, -1e-9, -100e-12, -50e-12, 0.0, 50e-12, 100e-12, 1e-9, 10e-9]
+# Three skews within +-50 ps give the gain, +-100 ps the linearity, and +-1 and +-10 ns
+# the sign and the large-signal slope, at every code.
+SMALL_SWEEP = [-100e-12, -50e-12, 0.0, 50e-12, 100e-12]
+LARGE_SWEEP = [-10e-9, -1e-9, 1e-9, 10e-9]
+SWEEP = sorted(SMALL_SWEEP + LARGE_SWEEP)
 BYPASS_SWEEP = [-1e-9, -100e-12, 0.0, 100e-12, 1e-9]
 POWER_CYCLES = 3
 POWER_CODE = 3
 CODES = range(8)
+
+# Where no cycle's later edge comes more than 1 ns after the reference, a control changes
+# 10 ns into the cycle before the first with its new value, after that cycle's reset and
+# 9 ns before the next feedback edge. Elsewhere it changes 7 ns into a zero-skew spacer.
+AHEAD_CHANGE = 10e-9
+SPACER_CHANGE = 7e-9
 
 GAIN_SPAN = 50e-12
 LINEAR_SPAN = 100e-12
@@ -38,15 +48,30 @@ LINEAR_SPAN = 100e-12
 # stimulus plan
 
 def plan():
-    """One entry a reference cycle: (skew, code, ta_en, kind); the first cycle falls in reset."""
+    """One entry a reference cycle: (skew, code, ta_en, kind); the first cycle falls in reset.
+
+    The spacer cycles are those of the large-skew deck, whose +10 ns cycle would otherwise
+    meet the next code's -10 ns cycle.
+    """
+    return small_plan(), large_plan()
+
+
+def small_plan():
+    """Gain and linearity cycles of every code, then the bypass and power cycles."""
+    cycles = [(None, 0, 1, "reset")]
+    for code in CODES:
+        cycles += [(skew, code, 1, "sweep") for skew in SMALL_SWEEP]
+    cycles += [(skew, POWER_CODE, 0, "bypass") for skew in BYPASS_SWEEP]
+    cycles += [(0.0, POWER_CODE, 1, "power")] * POWER_CYCLES
+    return cycles
+
+
+def large_plan():
+    """Sign and large-signal cycles of every code, each code after a spacer."""
     cycles = [(None, 0, 1, "reset")]
     for code in CODES:
         cycles.append((0.0, code, 1, "spacer"))
-        cycles += [(skew, code, 1, "sweep") for skew in SWEEP]
-    cycles.append((0.0, POWER_CODE, 0, "spacer"))
-    cycles += [(skew, POWER_CODE, 0, "bypass") for skew in BYPASS_SWEEP]
-    cycles.append((0.0, POWER_CODE, 1, "spacer"))
-    cycles += [(0.0, POWER_CODE, 1, "power")] * POWER_CYCLES
+        cycles += [(skew, code, 1, "sweep") for skew in LARGE_SWEEP]
     return cycles
 
 
@@ -55,16 +80,20 @@ def pwl(points):
     return "pwl(" + body + ")"
 
 
-def level_pwl(values, vdd):
-    """A static control that changes 7 ns into the cycle where its value first differs.
+def level_pwl(values, vdd, ahead=False):
+    """A static control that changes where its value first differs.
 
-    Every change falls on a spacer cycle (zero skew), which is done by then, and
-    ahead of the earliest feedback edge of the next cycle.
+    It changes 7 ns into that cycle, a spacer of zero skew that is done by then and
+    ahead of the earliest feedback edge of the next cycle; or, ahead, 10 ns into the
+    cycle before it.
     """
     points = [(0.0, values[0] * vdd)]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
-            at = FIRST_EDGE + index * PERIOD + 7e-9
+            if ahead:
+                at = FIRST_EDGE + (index - 1) * PERIOD + AHEAD_CHANGE
+            else:
+                at = FIRST_EDGE + index * PERIOD + SPACER_CHANGE
             points += [(at, values[index - 1] * vdd), (at + EDGE, values[index] * vdd)]
     return pwl(points)
 
@@ -80,11 +109,11 @@ def fb_pwl(cycles, vdd):
     return pwl(points)
 
 
-def deck(cycles, vdd, data_file):
+def deck(cycles, vdd, data_file, max_step=MAX_STEP, ahead=False):
     stop = FIRST_EDGE + len(cycles) * PERIOD
     codes = [code for _, code, _, _ in cycles]
     enables = [enable for _, _, enable, _ in cycles]
-    bits = [level_pwl([(code >> bit) & 1 for code in codes], vdd) for bit in range(3)]
+    bits = [level_pwl([(code >> bit) & 1 for code in codes], vdd, ahead) for bit in range(3)]
     release = FIRST_EDGE + 0.5e-9
     lines = [
         "* pll_tadet transfer",
@@ -101,7 +130,7 @@ def deck(cycles, vdd, data_file):
         f"rfb fbsrc fb {SOURCE_OHMS}",
         "",
         "* controls",
-        f"ven ta_en 0 {level_pwl(enables, vdd)}",
+        f"ven ta_en 0 {level_pwl(enables, vdd, ahead)}",
         f"vg0 ta_gain0 0 {bits[0]}",
         f"vg1 ta_gain1 0 {bits[1]}",
         f"vg2 ta_gain2 0 {bits[2]}",
@@ -118,7 +147,7 @@ def deck(cycles, vdd, data_file):
         ".control",
         "set num_threads=1",
         "save v(up) v(dn) i(vdd)",
-        f"tran {STEP} {stop:.5e} 0 {MAX_STEP}",
+        f"tran {STEP} {stop:.5e} 0 {max_step}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data_file} v(up) v(dn) i(vdd)",
@@ -219,43 +248,51 @@ def average_power(t, current, vdd, t_from, t_to):
 
 # bench
 
-def run_transfer(workdir):
-    """Run the sweep deck and return the plan and the measured output skew of every cycle."""
+def run_transfer(workdir, cycles, name, max_step, ahead):
+    """Run one sweep deck; the measured cycles, their output skews and the time both outputs end."""
     vdd = pllmeas.corner_vdd()
-    cycles = plan()
-    data_file = "detector_ta.txt"
+    data_file = f"{name}.txt"
     path = os.path.join(workdir, data_file)
     if os.path.exists(path):
         os.remove(path)
-    pllmeas.run_deck(deck(cycles, vdd, data_file), "detector_ta", workdir)
+    pllmeas.run_deck(deck(cycles, vdd, data_file, max_step, ahead), name, workdir)
     data = pllmeas.read_table(path)
-    for name in ("time", "v(up)", "v(dn)", "i(vdd)"):
-        if name not in data:
-            raise pllmeas.BenchError(f"{data_file} has no column {name}")
+    for column in ("time", "v(up)", "v(dn)", "i(vdd)"):
+        if column not in data:
+            raise pllmeas.BenchError(f"{data_file} has no column {column}")
     measured = [(index, cycle) for index, cycle in enumerate(cycles) if cycle[0] is not None]
     skews_out, ends = output_skews(data["time"], data["v(up)"], data["v(dn)"], vdd / 2, len(measured))
-    return cycles, measured, skews_out, ends, data, vdd
+    return measured, skews_out, ends, data, vdd
 
 
-def measure(workdir):
-    cycles, measured, skews_out, ends, data, vdd = run_transfer(workdir)
+def cycle_table(measured, skews_out, ends):
+    """Kind, code, input skew, output skew and time past the later input edge of each cycle."""
     kinds = np.array([cycle[3] for _, cycle in measured])
     codes = np.array([cycle[1] for _, cycle in measured])
     skews_in = np.array([cycle[0] for _, cycle in measured])
     later_edges = np.array([FIRST_EDGE + index * PERIOD + max(cycle[0], 0.0) for index, cycle in measured])
+    return kinds, codes, skews_in, np.asarray(skews_out), np.asarray(ends) - later_edges
+
+
+def measure(workdir):
+    small, large = plan()
+    runs = [run_transfer(workdir, small, "detector_ta", MAX_STEP, True),
+            run_transfer(workdir, large, "detector_ta_large", LARGE_MAX_STEP, False)]
+    tables = [cycle_table(*run[:3]) for run in runs]
+    kinds, codes, skews_in, skews_out, done = (np.concatenate(columns) for columns in zip(*tables))
 
     per_code = []
     for code in CODES:
         pick = (kinds == "sweep") & (codes == code)
         per_code.append(transfer_figures(skews_in[pick], skews_out[pick]))
 
-    pick = kinds == "sweep"
-    reset_done = float(np.max(ends[pick] - later_edges[pick]))
+    reset_done = float(np.max(done[kinds == "sweep"]))
 
     pick = kinds == "bypass"
     bypass_gain, _ = line_fit(skews_in[pick], skews_out[pick], LINEAR_SPAN)
 
-    first = next(index for index, cycle in enumerate(cycles) if cycle[3] == "power")
+    data, vdd = runs[0][3], runs[0][4]
+    first = next(index for index, cycle in enumerate(small) if cycle[3] == "power")
     t_from = FIRST_EDGE + (first + 1) * PERIOD
     t_to = FIRST_EDGE + (first + POWER_CYCLES) * PERIOD
     power = average_power(data["time"], data["i(vdd)"], vdd, t_from, t_to)

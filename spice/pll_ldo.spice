@@ -1,5 +1,10 @@
 * pll_ldo: ring supply regulator, vreg = 2 * vref
 .subckt pll_ldo vdd vss en vref ib vreg
+xcore vdd vss en vref ib vreg vreg pll_ldo_core
+.ends pll_ldo
+
+* The divider's top is a port of its own, so that the regulator bench can open the loop there.
+.subckt pll_ldo_core vdd vss en vref ib vreg sense
 
 * enable
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -43,9 +48,9 @@ xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.3 ad=2.78 as=2.78 pd=19.78 p
 xpass vreg pg vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.3 ad=139.2 as=139.2 pd=960.58 ps=960.58 ; wide, so it stays saturated with 0.31 V across it at 1.71 V
 
 * feedback divider
-xrf1 vreg fb vss sky130_fd_pr__res_high_po w=0.69 l=200 ; 100 kOhm, 7 uA
+xrf1 sense fb vss sky130_fd_pr__res_high_po w=0.69 l=200 ; 100 kOhm, 7 uA
 xrf2 fb vss vss sky130_fd_pr__res_high_po w=0.69 l=200
-xcff vreg fb sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; matches the input pair capacitance at fb, so the divider stays flat
+xcff sense fb sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 ; matches the input pair capacitance at fb, so the divider stays flat
 
 * output capacitor, 1.35 nF in 0.15 mm2
 * The gate array is 340 units of 20 by 20 um, each with a series resistance near
@@ -67,4 +72,4 @@ xdis vreg enb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 cw_pg pg vss 20f ; 150 um of met2 along the pass array
 cw_fb fb vss 3f ; 30 um of met1
 cw_vreg vreg vss 40f ; 400 um of met3 to the ring
-.ends pll_ldo
+.ends pll_ldo_core

@@ -151,26 +151,50 @@ def pwl_points(text):
 
 
 def test_feedback_edges_follow_the_plan():
-    cycles = detector_ta.plan()
-    points = pwl_points(detector_ta.fb_pwl(cycles, VDD))
-    assert np.all(np.diff(points[:, 0]) > 0)
-    mids = []
-    for (t0, v0), (t1, v1) in zip(points[:-1], points[1:]):
-        if v0 == 0 and v1 == VDD:
-            mids.append((t0 + t1) / 2)
-    expected = [detector_ta.FIRST_EDGE + index * detector_ta.PERIOD + skew
-                for index, (skew, _, _, _) in enumerate(cycles) if skew is not None]
-    assert mids == pytest.approx(expected, abs=1e-15)
+    for cycles in detector_ta.plan():
+        points = pwl_points(detector_ta.fb_pwl(cycles, VDD))
+        assert np.all(np.diff(points[:, 0]) > 0)
+        mids = []
+        for (t0, v0), (t1, v1) in zip(points[:-1], points[1:]):
+            if v0 == 0 and v1 == VDD:
+                mids.append((t0 + t1) / 2)
+        expected = [detector_ta.FIRST_EDGE + index * detector_ta.PERIOD + skew
+                    for index, (skew, _, _, _) in enumerate(cycles) if skew is not None]
+        assert mids == pytest.approx(expected, abs=1e-15)
+
+
+def test_plans_hold_every_skew_of_every_code():
+    small, large = detector_ta.plan()
+    for code in detector_ta.CODES:
+        skews = sorted(skew for cycles in (small, large) for skew, each, _, kind in cycles
+                       if kind == "sweep" and each == code)
+        assert skews == pytest.approx(detector_ta.SWEEP)
 
 
 def test_controls_change_inside_spacer_cycles():
-    cycles = detector_ta.plan()
+    _, cycles = detector_ta.plan()
     codes = [code for _, code, _, _ in cycles]
     points = pwl_points(detector_ta.level_pwl([code & 1 for code in codes], VDD))
     for at in points[1::2, 0]:
         index = int((at - detector_ta.FIRST_EDGE) // detector_ta.PERIOD)
         assert cycles[index][3] == "spacer"
         assert at - detector_ta.FIRST_EDGE - index * detector_ta.PERIOD == pytest.approx(7e-9)
+
+
+def test_controls_change_ahead_between_short_cycles():
+    cycles, _ = detector_ta.plan()
+    for values in ([code & 1 for _, code, _, _ in cycles], [(code >> 2) & 1 for _, code, _, _ in cycles],
+                   [enable for _, _, enable, _ in cycles]):
+        points = pwl_points(detector_ta.level_pwl(values, VDD, ahead=True))
+        assert len(points) > 1
+        for at in points[1::2, 0]:
+            index = int((at - detector_ta.FIRST_EDGE) // detector_ta.PERIOD)
+            assert at - detector_ta.FIRST_EDGE - index * detector_ta.PERIOD == pytest.approx(10e-9)
+            assert values[index] != values[index + 1]
+            # the cycle it falls in is done, and the next feedback edge is 9 ns away at least
+            assert cycles[index][0] is None or cycles[index][0] <= 1e-9
+            next_edge = detector_ta.FIRST_EDGE + (index + 1) * detector_ta.PERIOD + cycles[index + 1][0]
+            assert next_edge - at >= 9e-9 - 1e-15
 
 
 # summary over codes
