@@ -2,14 +2,17 @@
 .csparam corner_vdd={vdd}
 .param ramp=100n edge=100p
 
-* supply ramp, then the controls through 1 kOhm, each following the ramp at its first level
+* Supply ramp, then the controls through 1 kOhm, each following the ramp at its first
+* level: pd falls at 200 ns, en rises at 220 ns, kick falls at 1.2 us, and the preset
+* steps from vlo to vhi at 1.264 us. The ring starts within 5 ns of kick, so 64 ns at vlo
+* hold its start and a 60 ns frequency window; the preset then runs 250 ns.
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
 vpd pd_src 0 pwl(0 0 {ramp} {vdd} {200n-edge/2} {vdd} {200n+edge/2} 0)
 ven en_src 0 pwl(0 0 {ramp} 0 {220n-edge/2} 0 {220n+edge/2} {vdd})
 vkick kick_src 0 pwl(0 0 {ramp} {vdd} {1.2u-edge/2} {vdd} {1.2u+edge/2} 0)
 vpre_en pre_en_src 0 pwl(0 0 {ramp} {vdd})
 vpre_sel0 pre_sel0_src 0 pwl(0 0 {ramp} 0)
-vpre_sel1 pre_sel1_src 0 pwl(0 0 {ramp} 0 {1.3u-edge/2} 0 {1.3u+edge/2} {vdd})
+vpre_sel1 pre_sel1_src 0 pwl(0 0 {ramp} 0 {1.264u-edge/2} 0 {1.264u+edge/2} {vdd})
 rpd pd_src pd 1k
 ren en_src en 1k
 rkick kick_src kick 1k
@@ -24,11 +27,6 @@ rband1 0 band1 1k
 rband2 0 band2 1k
 rband3 0 band3 1k
 rband4 band_src band4 1k
-
-* The ring is held until kick falls, so we allow 1 ns steps before it and force
-* 40 ps steps after it with the breakpoints of a triangle wave that drives nothing else.
-vpace pace 0 pulse(0 1 {1.2u-80p} 40p 40p 0 80p)
-rpace pace 0 1k
 
 * blocks
 xbias vdd 0 pd ib_ldo ib_cp ib_lpf vdd vref vlo vmid vhi pll_bias
@@ -53,7 +51,10 @@ xdivp divin divtap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 
 .control
 set num_threads=1
-tran 10p 1.55u 0 1n
+
+* The ring's own truncation error holds its steps near 26 ps once kick falls, so the
+* run needs no further ceiling than 1 ns.
+tran 10p 1.514u 0 1n
 let half = corner_vdd / 2
 let ib_cp = i(vmcp)
 let ib_lpf = i(vmlpf)
@@ -64,7 +65,7 @@ let index = vector(length(time))
 meas tran cp_final avg ib_cp from=1.15u to=1.2u > meas.log
 meas tran lpf_final avg ib_lpf from=1.15u to=1.2u > meas.log
 meas tran vreg_v avg v(vreg) from=1.15u to=1.2u
-meas tran vhi_final avg v(vctrl) from=1.45u to=1.55u > meas.log
+meas tran vhi_final avg v(vctrl) from=1.414u to=1.514u > meas.log
 if cp_final < 1u or lpf_final < 1u
   echo "a unit current carries under 1 uA at the end of power-up"
   quit 1
@@ -73,8 +74,8 @@ end
 * Settling: the time after pd falls (the preset step for vctrl) at which each signal
 * enters its final value +- its band for good. It must lie inside the band at the end
 * of its window, or else it never settled in the run.
-compose settle_from values 200n 200n 200n 1.3u
-compose settle_to values 1.2u 1.2u 1.2u 1.55u
+compose settle_from values 200n 200n 200n 1.264u
+compose settle_to values 1.2u 1.2u 1.2u 1.514u
 let settled = vector(4)
 let j = 0
 while j < 4
@@ -138,7 +139,7 @@ let crossing = before_time + (half - before) * (after_time - before_time) / (aft
 
 * Ring start: from kick falling to the first edge after which every period lies within
 * 2% of the final one, the mean period of the last half of the edges up to the preset step.
-let edge_count = mean(rising and (crossing gt 1.2u) and (crossing le 1.3u)) * length(rising)
+let edge_count = mean(rising and (crossing gt 1.2u) and (crossing le 1.264u)) * length(rising)
 if edge_count < 12
   echo "fewer than 12 rising edges after kick fell"
   quit 1
@@ -171,13 +172,13 @@ end
 let ring_start_ns = 1e9 * (edges[off] - 1.2u)
 
 * mean frequency over the last 60 ns at vlo and at vhi
-let vlo_count = mean(rising and (crossing ge 1.24u) and (crossing le 1.3u)) * length(rising)
-meas tran vlo_first when v(clk_q0)=$&half rise=1 from=1.24u > meas.log
-meas tran vlo_last when v(clk_q0)=$&half rise=$&vlo_count from=1.24u > meas.log
+let vlo_count = mean(rising and (crossing ge 1.204u) and (crossing le 1.264u)) * length(rising)
+meas tran vlo_first when v(clk_q0)=$&half rise=1 from=1.204u > meas.log
+meas tran vlo_last when v(clk_q0)=$&half rise=$&vlo_count from=1.204u > meas.log
 let f_vlo_mhz = 1e-6 * (vlo_count - 1) / (vlo_last - vlo_first)
-let vhi_count = mean(rising and (crossing ge 1.49u) and (crossing le 1.55u)) * length(rising)
-meas tran vhi_first when v(clk_q0)=$&half rise=1 from=1.49u > meas.log
-meas tran vhi_last when v(clk_q0)=$&half rise=$&vhi_count from=1.49u > meas.log
+let vhi_count = mean(rising and (crossing ge 1.454u) and (crossing le 1.514u)) * length(rising)
+meas tran vhi_first when v(clk_q0)=$&half rise=1 from=1.454u > meas.log
+meas tran vhi_last when v(clk_q0)=$&half rise=$&vhi_count from=1.454u > meas.log
 let f_vhi_mhz = 1e-6 * (vhi_count - 1) / (vhi_last - vhi_first)
 let band = 16
 
