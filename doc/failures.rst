@@ -655,3 +655,30 @@ Device bypass broke the ring count
   the counts came out wrong and the trim found no code.
   Fix: the deck runs without bypass. In the detector run bypass moved spe_ps by up to 2.7 ps, so
   it is not used there either.
+
+Block benches (benches/div.sp, ldo.sp, startup.sp and the tadet bench)
+----------------------------------------------------------------------
+
+A vector of an earlier analysis is gone
+  Cause: the regulator deck kept 99% of vreg at the corner's supply in a vector of its operating
+  point and read it after the dropout sweep. By then the sweep's plot was the current one, so the
+  vector was not found, the knee measure found nothing and the run was void.
+  Fix: the deck carries the limit into the sweeps as a control-language variable.
+
+Pacing breakpoints in the power-up run did nothing
+  Cause: the power-up deck forced 40 ps steps after kick with the breakpoints of a triangle wave.
+  Without it the tt run took 14,798 time points against 14,850 and gave the same figures within
+  2 ps (ngspice by hand on the deck of the clean-clone run), because the running ring's own
+  truncation error holds its steps near 26 ps. Each breakpoint also cut the step to a tenth and the
+  order to one.
+  Fix: the deck has no pacing source. What saves time is a shorter wait at vlo (64 ns from 100 ns),
+  13,483 time points at tt.
+
+A 100 ps step ceiling in the TA sweep moved the gains
+  Cause: with the sweep's ceiling raised from 50 to 100 ps the tt run took 35,387 time points
+  against 50,475, but the code gains moved by up to 0.9% (code 0 from 2.949 to 2.976, code 3 from
+  5.336 to 5.292) and ta_step_max from 1.2269 to 1.2314, while the large-skew figures held
+  (ta_large_slope_min 1.14844 against 1.14848, ta_reset_ns 3.4929 against 3.4923; ngspice by hand
+  on the deck of the clean-clone run).
+  Fix: the small skews keep the 50 ps ceiling, and the large skews run in a second deck with a
+  200 ps ceiling.

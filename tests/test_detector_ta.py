@@ -197,6 +197,16 @@ def test_controls_change_ahead_between_short_cycles():
             assert next_edge - at >= 9e-9 - 1e-15
 
 
+def test_cycle_table_times_reset_from_the_later_edge():
+    measured = [(1, (-1e-9, 2, 1, "sweep")), (2, (1e-9, 2, 1, "sweep"))]
+    ends = [detector_ta.FIRST_EDGE + detector_ta.PERIOD + 3e-9,
+            detector_ta.FIRST_EDGE + 2 * detector_ta.PERIOD + 5e-9]
+    kinds, codes, skews_in, skews_out, done = detector_ta.cycle_table(measured, [1e-9, 2e-9], ends)
+    assert list(kinds) == ["sweep", "sweep"] and list(codes) == [2, 2]
+    assert skews_in == pytest.approx([-1e-9, 1e-9])
+    assert done == pytest.approx([3e-9, 4e-9], abs=1e-15)
+
+
 # summary over codes
 
 def code_entry(gain, offset=0.0, lin_err_pct=1.0, large_slope_min=2.0, sign_errors=0):
