@@ -682,3 +682,10 @@ A 100 ps step ceiling in the TA sweep moved the gains
   on the deck of the clean-clone run).
   Fix: the small skews keep the 50 ps ceiling, and the large skews run in a second deck with a
   200 ps ceiling.
+
+A divider clock without breakpoints moved the count
+  Cause: the divider deck's clock pulse sets four breakpoints a cycle. A tanh-shaped sine of the
+  same edge rate, which sets none, cut the tt run from 18,300 to 14,816 time points, but its ckin
+  edges fell differently against the gate edges that lie within 50 ps of them: count_error_max read
+  1 against 0 and fb_delay_ps 159.2 against 158.3 (ngspice by hand on the tt deck).
+  Fix: the deck keeps its pulse clock.
