@@ -37,10 +37,15 @@ TUNE_POINT = 12e-9
 # tuning run of pll_top whose end state starts the check run
 PRESET_KICK = 3e-9
 PRESET_DIV_RELEASE = 5e-9
-PRESET_HOLDS = ((18e-9, 32e-9), (37e-9, 51e-9), (56e-9, 72e-9))
+PRESET_HOLDS = ((18e-9, 29.5e-9), (34.5e-9, 46e-9), (51e-9, 62.5e-9))
 PRESET_NUDGE = 0.02
-PRESET_COUNT = 10
+PRESET_COUNT = 8
 PRESET_STOP = PRESET_HOLDS[-1][1]
+
+# Runs of pll_top step at most 12.5 ps, 100 steps a ring cycle. At 25 ps one step in three was
+# rejected at the ring's edges, which cost 15% more iterations, and the feedback edge lay 10 ps
+# later after 16 ns.
+TOP_MAX_STEP = 12.5e-12
 
 # check run
 CHECK_CYCLES = 10
@@ -452,7 +457,7 @@ rhold vctrl_hold vctrl 10
     analysis = f"""stop when time = {a_to:.6e}
 stop when time = {b_to:.6e}
 stop when time = {PRESET_STOP:.6e}
-tran 5e-12 {PRESET_STOP + 0.2e-9:.6e} 0 25e-12
+tran 5e-12 {PRESET_STOP + 0.2e-9:.6e} 0 {TOP_MAX_STEP:.3e}
 meas tran first_a when v(clk_q0)={level:.4f} rise=1 from={a_from:.6e}
 meas tran last_a when v(clk_q0)={level:.4f} rise={PRESET_COUNT + 1} from={a_from:.6e}
 alter vhold dc = {vctrl + PRESET_NUDGE:.6f}
@@ -557,7 +562,7 @@ vref ref_clk_src 0 pwl({reference_pwl(vdd, reference, stop, high_first=True)})
 rref ref_clk_src ref_clk 100
 {top_lines(vdd, band, gain_code, pump_code, sources)}
 {snapshot}
-{transient(5e-12, stop, 25e-12)}
+{transient(5e-12, stop, TOP_MAX_STEP)}
 .save v(ref_clk) v(xtop.fb) v(vctrl) v(xtop.xlpf.c1n) v(clk_q0) i(vsup)
 """
     return text + control(table, "v(ref_clk) v(xtop.fb) v(vctrl) v(xtop.xlpf.c1n) v(clk_q0) i(vsup)")
@@ -760,7 +765,7 @@ def filter_values(pump):
 # settling run: fitted oscillator and divider around transistor bias, detector, pump and filter
 
 def oscillator_line(vctrl_lock, gain, span=0.3):
-    """Fitted oscillator: the pll_top secant around the vctrl of lock, as d_osc control points."""
+    """Fitted oscillator: the pll_top secant around the vctrl of lock, as control points."""
     grid = np.array([vctrl_lock - span, vctrl_lock + span])
     freq = TARGET + gain * (grid - vctrl_lock)
     if freq[0] <= 0:
@@ -786,12 +791,13 @@ rref ref_clk_src ref_clk 100
 {pwl_drive("pfd_rst", falling(release), vdd)}
 
 * fitted oscillator and divider as one oscillator at the feedback rate
-afb vctrl fb_d fitted_divided
-.model fitted_divided d_osc(cntl_array=[{" ".join(f"{v:.4f}" for v in grid)}]
+* XSPICE's d_osc moves its edges by 0 to 1.9 times its static gain for the same vctrl pulse,
+* depending on where in the cycle the pulse falls, so the oscillator is the analog square
+* model, which integrates its phase at every time point and puts breakpoints on its edges.
+afb vctrl fb_drive fitted_divided
+.model fitted_divided square(cntl_array=[{" ".join(f"{v:.4f}" for v in grid)}]
 + freq_array=[{" ".join(f"{f / RATIO:.6e}" for f in freq)}]
-+ duty_cycle={1 / RATIO:.6f} init_phase=0 rise_delay=1e-13 fall_delay=1e-13)
-adac [fb_d] [fb_drive] fb_dac
-.model fb_dac dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=60e-12 t_fall=60e-12)
++ out_low=0 out_high={vdd:.4g} duty_cycle={1 / RATIO:.6f} rise_time=60e-12 fall_time=60e-12)
 rfb fb_drive fb 100
 
 xbias vdd 0 pd ib_ldo ib_cp ib_lpf vdd vref vlo vmid vhi pll_bias
@@ -812,8 +818,8 @@ cvco vctrl 0 20f
 def settle_first_edge(curve, vctrl):
     """First feedback edge of the fitted divider at vctrl, 10 ns into the run or later.
 
-    d_osc starts at phase zero and rises when the phase reaches one less the duty cycle; the
-    bridge's 60 ps ramp puts the crossing FB_DELAY later.
+    The square model starts at phase zero and begins its rise when the phase reaches one less
+    the duty cycle; its 60 ps ramp puts the crossing FB_DELAY later.
     """
     grid, freq = curve
     period = RATIO / float(np.interp(vctrl, grid, freq))
@@ -1005,7 +1011,7 @@ def model_params(codes, taps, curve, a_gain, transfer, pump, capacitance):
     """The model's parameter file for the step, from this bench's runs alone.
 
     The band's tuning line is the settling run's fitted oscillator, so that the model and the
-    settling run turn the same ring; the divider delay is that run's bridge delay. Codes the
+    settling run turn the same ring; the divider delay is that run's ramp delay. Codes the
     bench did not run are written '-', which the model's step mode accepts.
     """
     band, gain_code, pump_code = codes
