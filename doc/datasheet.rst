@@ -596,14 +596,16 @@ N = 16, with the codes that the trim picks at that corner.
    through the check run.
 3. A tuning run of ``pll_top`` itself, with the detector held in reset, holds vctrl at the
    estimate, 20 mV above it, and at the voltage where the line through those two points reaches
-   800 MHz. Its end state, with the regulator and ring settled for 70 ns at that voltage, is
-   written with ``wrnodev``.
+   800 MHz. Its end state, with the regulator and ring settled for 60 ns at that voltage, is
+   written with ``wrnodev``. This run and the check run step at most 12.5 ps.
 4. Short runs measure the TA at the trimmed code (gain from the skews of -50 to +50 ps, offset,
    linear range and large-signal slope from skews of up to 200 ps, and the reset overlap of up
    and dn at zero skew), the pump's up and down currents at the lock voltage, and the filter's
    C1, C2 and R by .ac at 10 kHz, 2 GHz and 1 MHz.
 5. The settling run puts a behavioural oscillator and divider, fitted to the ``pll_top`` points,
-   around the transistor bias, detector, pump and filter. It starts in lock, steps the reference
+   around the transistor bias, detector, pump and filter. It is XSPICE's analog ``square`` model
+   at the feedback rate with a 1/16 duty and 60 ps edges, which adds its phase at every time
+   point. It starts in lock, steps the reference
    50 ps earlier after 0.3 us and runs 2 us after the step. The lock error is the largest phase
    error at the detector inputs over the last ten reference cycles, and the static phase error
    their mean. The run counts as settled when the mean of the last ten cycles lies within 0.5 ps
@@ -616,8 +618,8 @@ N = 16, with the codes that the trim picks at that corner.
    difference, with the right sign, and the error must fall to under half. Power is read here.
 7. The bench writes the loop model's parameter file from steps 1 to 5 alone: the taps, the
    trimmed codes' TA and pump figures (other codes written ``-``), the filter, the settling run's
-   fitted oscillator as the tuning line of the trimmed band, and its 30 ps bridge delay as the
-   divider delay. ``pllmodel --step-ps -50`` moves the reference 50 ps earlier, as the settling
+   fitted oscillator as the tuning line of the trimmed band, and the 30 ps to the middle of its
+   edge as the divider delay. ``pllmodel --step-ps -50`` moves the reference 50 ps earlier, as the settling
    run does, and ``step_mismatch_pct`` is the largest difference of the two responses after the
    step, each less its mean over the settling run's last ten cycles, in percent of the step.
 

@@ -490,6 +490,49 @@ Weak pump record (check run, by hand)
   wrong way, and an error falling only from +42.7 ps to +30.4 ps, so loop_charge and
   loop_correction failed. The patch is not run by CI.
 
+Fitted oscillator answered vctrl at the wrong gain
+  Cause: XSPICE's ``d_osc`` does not carry its phase through a change of its control input.
+  Alone on a deck with the settling run's ff line (0.2848 of the feedback rate per volt), a
+  4 mV pulse of vctrl lasting 10 ns moved the later edges by 0 ps when it began 1 ns after a
+  falling edge of the output and by 21.3 ps when it began 4 ns later, against the 11.4 ps its
+  static gain gives, and a pulse decaying over 10.3 ns, as the filter's does after a pump
+  pulse, moved them by 0.69 of the static figure. The settling run's loop therefore answered the
+  50 ps step at about half the model's rate at ff (29.4 ps against 14.1 ps of error 80 ns after
+  the step) and step_mismatch_pct read 30.7% at ff. The TA was not the cause: in the settling
+  run its output skew grew by 5.03 ps per ps of input from the static error to the step's
+  69.5 ps, against the 5.14 of the TA run.
+  Fix: the fitted oscillator is XSPICE's analog ``square`` model with the same control and
+  frequency arrays, 1/16 duty and 60 ps edges. It adds its phase at every time point and puts
+  breakpoints on its edges, and on the same deck it moves the edges by 1.000 of the static
+  figure for both square pulses and by 0.998 for the decaying one, with the same first edge
+  (within 0.2 fs) and period. At ff step_mismatch_pct now reads 13.6% and the lock error 17.8 ps
+  (signoff sim loop at ff, schematic around the fitted oscillator). Most of what is left is the
+  pump: in the settling run each extra ps of up pulse added 7.7 uA times 1 ps to the filter,
+  0.76 of the 10.09 uA that the pump run's operating point gives the model.
+
+Ring steps rejected in the pll_top runs
+  Cause: with a 25 ps step ceiling the whole transistor loop rejected one attempted step in
+  three at the ring's edges (989 of 2,679 in the first 25 ns of the ff check run), each costing
+  about four Newton iterations, and its first feedback edge came 10.3 ps later than with a
+  12.5 ps ceiling, which itself lay 3.4 ps behind a 10 ps ceiling.
+  Fix: the ``pll_top`` tuning and check runs step at most 12.5 ps. The same 25 ns took 211
+  rejections and 15% fewer iterations. ``option bypass=1`` also cut the CPU by a fifth there, but
+  moved the first feedback edge by 9.2 ps, so it stays off.
+
+Settling run's static error follows the feedback edge (open)
+  Cause: with the fitted oscillator mended, the settling run's static error at tt reads 8.2 ps
+  (7.0 ps before), while a line through the ten cycles of the tt check run gives 97% of A*Icp
+  and crosses zero charge at +4.2 ps. The five judged cycles, 33 to 14 ps above the static
+  error, read 3% to 33% more charge than A*Icp*(error - static error), the more the nearer, so
+  loop_charge missed at tt (33.3%; 31.2% against the old 7.0 ps). By hand, 0.32 us of the tt settling
+  run read 9.1 ps of error at 0.3 us with the 60 ps ramp, 8.9 ps with a 1 Ohm source in place of
+  100 Ohm, 9.1 ps with 100 fF on vctrl in place of 20 fF, and 17.7 ps, still rising, with a 30 ps
+  ramp. The static error thus hangs on the feedback edge's shape, and the divider's own edge is
+  not a ramp: it rises from 10% to 50% in 20.4 ps and from 50% to 90% in 30.1 ps at tt (18 and
+  26 ps at ff), against 24 and 24 ps for the ramp.
+  Fix planned: drive the settling run's feedback through a stage that gives the divider's edge,
+  or take the edge's shape from the ``pll_top`` run at that corner.
+
 Control logic (pll_ctrl)
 ------------------------
 
