@@ -624,10 +624,10 @@ N = 16, with the codes that the trim picks at that corner.
    step, each less its mean over the settling run's last ten cycles, in percent of the step.
 
 The figures below are from ``signoff sim signoff/pll.toml loop --corner ...`` at each corner on
-this release's bench, one or two corners at a time on a shared machine, so the CPU figures vary
-by about a quarter with the load. All are from schematic transistors; the settling run's
-oscillator and divider are behavioural, and ``step_mismatch_pct`` compares it with the loop
-model.
+this release's bench, two corners at a time on a machine loaded by other runs, so the CPU figures
+vary by about a third with the load (the unchanged tuning deck took 1.3 times its CPU of the
+clean-clone CI run). All are from schematic transistors; the settling run's oscillator and
+divider are behavioural, and ``step_mismatch_pct`` compares it with the loop model.
 
 .. list-table::
    :header-rows: 1
@@ -644,9 +644,9 @@ model.
      - 3, 3, 8
    * - ring gain near lock, counted at the taps / ``pll_top`` secant
      -
-     - 189 / 185 MHz/V
-     - 101 / 101 MHz/V
-     - 225 / 228 MHz/V
+     - 189 / 184 MHz/V
+     - 101 / 100 MHz/V
+     - 225 / 232 MHz/V
    * - ring's mean vreg current at the lock voltage, tuning run
      -
      - 1.46 mA
@@ -664,24 +664,24 @@ model.
      - 16.69 kOhm, 28.48 pF, 0.631 pF
    * - lock error, last ten cycles, settling run
      - at most 20 ps
-     - 7.06 ps
-     - 10.49 ps
-     - 17.49 ps
+     - 8.28 ps
+     - 10.09 ps
+     - 17.78 ps
    * - static phase error, settling run
      - at most 50 ps
-     - 7.04 ps
-     - 10.18 ps
-     - 17.43 ps
+     - 8.21 ps
+     - 10.02 ps
+     - 17.53 ps
    * - settling drift over the last ten cycles
      - within 0.5 ps
-     - 0.02 ps
-     - 0.16 ps
-     - 0.05 ps
+     - 0.14 ps
+     - 0.03 ps
+     - 0.09 ps
    * - step response against the loop model (``step_mismatch_pct``)
      - within 20%
-     - 12.1%
-     - 6.8%
-     - **30.7%**
+     - 6.2%
+     - 6.3%
+     - 13.6%
    * - ring cycles per feedback period, check run
      - 16
      - 16
@@ -689,36 +689,40 @@ model.
      - 16
    * - worst filter charge against A*Icp*dt, check run
      - within 20%
-     - 15.3%
-     - **63.1%**
-     - 17.4%
+     - **33.3%**
+     - **67.3%**
+     - 14.0%
    * - phase error at the ten cycles of the check run
      -
-     - +48.9, +43.2, +34.4, +26.9, +19.7, +14.3, +10.1, +6.3, +4.5, +2.1 ps
-     - +47.5, +44.2, +36.2, +27.1, +18.8, +11.6, +5.3, +1.2, -2.0, -4.0 ps
-     - +51.2, +47.7, +41.6, +37.2, +30.9, +27.7, +24.6, +22.2, +20.4, +19.9 ps
+     - +41.4, +38.9, +32.6, +26.9, +21.8, +17.3, +14.4, +11.9, +10.0, +8.5 ps
+     - +41.3, +37.9, +30.7, +23.6, +16.5, +11.1, +6.5, +3.1, +1.0, -0.5 ps
+     - +44.1, +40.0, +35.3, +30.9, +27.3, +23.9, +22.2, +20.4, +18.4, +17.2 ps
    * - power of the analog blocks, check run
      - at most 14 mW
-     - 7.46 mW
-     - 7.46 mW
+     - 7.45 mW
+     - 7.44 mW
      - 7.66 mW
    * - CPU of the bench (tune, preset, TA, settle, check)
      -
-     - 1536 s (126, 253, 48, 571, 532)
-     - 1379 s (103, 189, 59, 568, 455)
-     - 2202 s (174, 466, 56, 555, 945)
+     - 1880 s (149, 279, 62, 657, 728)
+     - 1761 s (125, 221, 57, 644, 710)
+     - 2350 s (182, 446, 71, 755, 892)
 
+The settling run's oscillator was XSPICE's ``d_osc`` until this release. That model loses phase
+when its control input moves, so the settling run answered the 50 ps step at about half the
+model's rate at ff and ``step_mismatch_pct`` read 30.7% there (clean-clone CI run of 0e30e45).
+With the ``square`` model the
+three corners read 6.2%, 6.3% and 13.6%. What is left at ff is mostly the pump: in the settling
+run each extra picosecond of up pulse moves 0.76 of the charge that the pump run's DC current
+gives the model (design failures, Closed loop).
 
-At ff the transistor loop answers the step at about half the model's rate over the first 150 ns
-(29.4 ps against 14.1 ps of error 80 ns after the step, settling run against ``pllmodel``), and
-its check run falls only from +51.2 to +19.9 ps in ten cycles, so the loop's bandwidth at ff is
-below the model's. The cause is not found yet (design failures, Closed loop).
-
-The regulator now starts at its loaded operating point, so the ten cycles of the check run fall
-steadily at every corner. Where the check still misses its charge, the cycles judged are those
-whose error has crossed below the settling run's static error: the whole transistor loop's
-charge crosses zero at a smaller error than the settling run's static error (design failures,
-Closed loop).
+The ten cycles of the check run fall steadily at every corner, and every judged charge has the
+right sign. A line through the ten charges gives 97%, 88% and 87% of A*Icp at tt, ss and ff,
+but crosses zero at +4.2, +1.9 and +16.5 ps, against the settling run's static errors of 8.2,
+10.0 and 17.5 ps. The check judges each charge against the settling run's static error, so at
+tt and ss the cycles nearest it miss by up to 33% and 67%. The settling run's static error
+follows the shape of its feedback edge, which is a ramp where the divider's edge is not (design
+failures, Closed loop).
 
 With the pump code of the check run cut from 8 to 2 (``tests/faults/loop_weak_pump.patch``,
 which takes a fifth of the trimmed code rounded, applied to a copy and run by hand at tt with
