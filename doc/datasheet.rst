@@ -711,10 +711,9 @@ divider are behavioural, and ``step_mismatch_pct`` compares it with the loop mod
 The settling run's oscillator was XSPICE's ``d_osc`` until this release. That model loses phase
 when its control input moves, so the settling run answered the 50 ps step at about half the
 model's rate at ff and ``step_mismatch_pct`` read 30.7% there (clean-clone CI run of 0e30e45).
-With the ``square`` model the
-three corners read 6.2%, 6.3% and 13.6%. What is left at ff is mostly the pump: in the settling
-run each extra picosecond of up pulse moves 0.76 of the charge that the pump run's DC current
-gives the model (design failures, Closed loop).
+With the ``square`` model the three corners read 6.2%, 6.3% and 13.6%. What is left at ff is
+mostly the pump: in the settling run each extra picosecond of up pulse moves 0.76 of the charge
+that the pump run's DC current gives the model (design failures, Closed loop).
 
 The ten cycles of the check run fall steadily at every corner, and every judged charge has the
 right sign. A line through the ten charges gives 97%, 88% and 87% of A*Icp at tt, ss and ff,
