@@ -471,7 +471,7 @@ Settling run still off lock at the step
   Fix: the run locks for 0.3 us before the step, and the error before the step now lies within
   2 ps of the final one (7.5 against 7.0 ps at tt, 19.2 against 17.4 ps at ff).
 
-Transistor loop slower than the model at ff (open)
+Transistor loop slower than the model at ff
   Cause: with the settling run settled before the step, step_mismatch_pct reads 12.1% at tt,
   6.8% at ss and 30.7% at ff (signoff sim loop at each corner, schematic around the fitted
   oscillator). At ff the transistor loop answers at about half the model's rate: 29.4 ps against
@@ -480,7 +480,8 @@ Transistor loop slower than the model at ff (open)
   and the measured A, Icp and filter, so the difference lies in how the TA and pump answer away
   from zero skew: the ff loop sits 17 ps off with the step on top, while A is fitted within
   +-50 ps of zero.
-  Fix: none yet; the TA's gain over the loop's error range at ff is to be measured next.
+  Fix: the cause was the fitted oscillator, not the TA (Fitted oscillator answered vctrl at the
+  wrong gain, below).
 
 Weak pump record (check run, by hand)
   The check must fail a pump that is too weak. ``tests/faults/loop_weak_pump.patch`` on a copy
