@@ -148,6 +148,23 @@ iz 0 vz sin(0 1u {fref} 0 0 90)
 
 .ic v(xlpf_lo.c1n)=0.5 v(xlpf_mid.c1n)=0.9 v(xlpf_hi.c1n)=1.3 v(xlpf_z.c1n)=0.9
 
+* operating point guess
+* The bias sinks, the ladder and the pumps' cascode loops start here, at their levels in a tt
+* sample with the sample codes. Without it each operating point needs about 1,300 iterations of
+* gmin stepping; with it Newton takes about 55 and reaches the same point.
+.nodeset v(xbias.ng)=0.753 v(xbias.pg)=0.667 v(xbias.vcas)=0.994 v(xbias.nb)=0.759 v(xbias.pc)=0.277 v(xbias.ns)=0.083 v(xbias.nx0)=0.282 v(xbias.nx1)=0.000 v(xbias.nx2)=0.280
++ v(xbias.nx3)=0.279 v(xbias.nx4)=0.279 v(xbias.l1)=0.700 v(xbias.l2)=0.798 v(xbias.l4)=0.992 v(xbias.l5)=1.090 v(xbias.lb)=0.579 v(xbias.rb)=0.627 v(xbias.vtap)=0.701
+.nodeset v(xbias2.ng)=0.748 v(xbias2.pg)=0.671 v(xbias2.vcas)=0.973 v(xbias2.nb)=0.756 v(xbias2.pc)=0.261 v(xbias2.ns)=0.080 v(xbias2.nx0)=0.264 v(xbias2.nx1)=0.263 v(xbias2.nx2)=0.262
++ v(xbias2.nx3)=0.260 v(xbias2.nx4)=0.260 v(xbias2.l1)=0.694 v(xbias2.l2)=0.787 v(xbias2.l4)=0.976 v(xbias2.l5)=1.070 v(xbias2.lb)=0.577 v(xbias2.rb)=0.624 v(xbias2.vtap)=0.694
+.nodeset v(xcp_lo.vbpc)=0.448 v(xcp_lo.vbn)=0.633 v(xcp_lo.vbnc)=0.822 v(xcp_lo.pb1)=0.647 v(xcp_lo.nb1)=0.631
++ v(xcp_lo.xbuf.g1)=0.615 v(xcp_lo.xbuf.tail)=0.081 v(xcp_lo.dump)=0.507 v(xcp_lo.pu)=0.517 v(xcp_lo.pdn)=0.497
+.nodeset v(xcp_mid.vbpc)=0.442 v(xcp_mid.vbn)=0.637 v(xcp_mid.vbnc)=0.835 v(xcp_mid.pb1)=0.645 v(xcp_mid.nb1)=0.634
++ v(xcp_mid.xbuf.g1)=0.611 v(xcp_mid.xbuf.tail)=0.409 v(xcp_mid.dump)=0.897 v(xcp_mid.pu)=0.928 v(xcp_mid.pdn)=0.866
+.nodeset v(xcp_hi.vbpc)=0.455 v(xcp_hi.vbn)=0.634 v(xcp_hi.vbnc)=0.826 v(xcp_hi.pb1)=0.648 v(xcp_hi.nb1)=0.633
++ v(xcp_hi.xbuf.g1)=0.606 v(xcp_hi.xbuf.tail)=0.757 v(xcp_hi.dump)=1.297 v(xcp_hi.pu)=1.353 v(xcp_hi.pdn)=1.235
+.nodeset v(xcp_z.vbpc)=0.428 v(xcp_z.vbn)=0.636 v(xcp_z.vbnc)=0.839 v(xcp_z.pb1)=0.639 v(xcp_z.nb1)=0.635
++ v(xcp_z.xbuf.g1)=0.609 v(xcp_z.xbuf.tail)=0.426 v(xcp_z.dump)=0.915 v(xcp_z.pu)=0.963 v(xcp_z.pdn)=0.884
+
 .control
 set num_threads=1
 
