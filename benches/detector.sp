@@ -149,9 +149,10 @@ iz 0 vz sin(0 1u {fref} 0 0 90)
 .ic v(xlpf_lo.c1n)=0.5 v(xlpf_mid.c1n)=0.9 v(xlpf_hi.c1n)=1.3 v(xlpf_z.c1n)=0.9
 
 * operating point guess
-* The bias sinks, the ladder and the pumps' cascode loops start here, at their levels in a tt
-* sample with the sample codes. Without it each operating point needs about 1,300 iterations of
-* gmin stepping; with it Newton takes about 55 and reaches the same point.
+* The bias sinks, the ladder and the pumps' bias and steering nodes start at their levels in the
+* detector run of tt sample 2. A sample's operating point then takes about 170 Newton iterations
+* in place of 1,300 to 1,900 of gmin stepping, and lands within 10 uV of the same point. The
+* nominal runs still fall back to gmin stepping at both of their operating points.
 .nodeset v(xbias.ng)=0.753 v(xbias.pg)=0.667 v(xbias.vcas)=0.994 v(xbias.nb)=0.759 v(xbias.pc)=0.277 v(xbias.ns)=0.083 v(xbias.nx0)=0.282 v(xbias.nx1)=0.000 v(xbias.nx2)=0.280
 + v(xbias.nx3)=0.279 v(xbias.nx4)=0.279 v(xbias.l1)=0.700 v(xbias.l2)=0.798 v(xbias.l4)=0.992 v(xbias.l5)=1.090 v(xbias.lb)=0.579 v(xbias.rb)=0.627 v(xbias.vtap)=0.701
 .nodeset v(xbias2.ng)=0.748 v(xbias2.pg)=0.671 v(xbias2.vcas)=0.973 v(xbias2.nb)=0.756 v(xbias2.pc)=0.261 v(xbias2.ns)=0.080 v(xbias2.nx0)=0.264 v(xbias2.nx1)=0.263 v(xbias2.nx2)=0.262

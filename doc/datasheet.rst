@@ -382,15 +382,17 @@ the trim rule picks with K = 380, the reset value of pll_ctrl, from the bench's 
 each corner). With nominal devices at tt the trim picks ta_gain 4 and icp 7 from a ring gain of
 175 MHz/V, and the error is 4.0 ps, with 1.5 ps between vctrl 0.5 and 1.3 V. At ss it picks 3 and
 13 from 94 MHz/V (7.6 ps), and at ff 3 and 8 from 218 MHz/V (5.9 ps). The 30 mismatch seeds at
-tt run at the nominal tt codes and give 5.5 to 36.6 ps, the worst at sample 17, against 50 ps
+tt run at the nominal tt codes and give 5.6 to 36.6 ps, the worst at sample 17, against 50 ps
 (``signoff sim signoff/pll.toml detector --corner tt_1v80_27C --samples 30``). Most of the spread
 is the first-cut TA's own offset. The reference spur, from the pump's ripple through the filter and
 the ring gain measured at that corner, is -79.4 dBc at tt, -80.8 dBc at ss and -72.4 dBc at ff
 (stretch limit -35 dBc).
 
-A mismatch seed of the bench skips the ring run and the spur, and took 55 to 87 CPU-seconds
-(70 on average) on a machine loaded with other runs, where a nominal run took 203 at tt, 215 at ss
-and 372 at ff. The 33 runs took about 48 CPU-minutes, over the bench's 30-minute share.
+A mismatch seed of the bench skips the ring run and the spur, and starts its operating point from
+node guesses. It took 50 to 79 CPU-seconds (59 on average) on a machine loaded with other runs,
+where a nominal run took 187 at tt, 175 at ss and 339 at ff. The 33 runs took 41.6 CPU-minutes,
+still over the bench's 30-minute share (``signoff sim signoff/pll.toml detector -j 2``, commit
+f6ab74a). The node guesses moved no seed's error by more than 0.19 ps.
 
 The detector and pump timing noise at the detector input (``det_noise`` deck, schematic, an
 estimate from .noise at the bias points, ta_gain 5 and icp 7 at every corner) is 5.3e-32 s^2/Hz at

@@ -655,3 +655,31 @@ Device bypass broke the ring count
   the counts came out wrong and the trim found no code.
   Fix: the deck runs without bypass. In the detector run bypass moved spe_ps by up to 2.7 ps, so
   it is not used there either.
+
+Mismatch drawn in netlist order
+  Cause: a hand run of sample 2 with the idle ring, regulator and phase buffers left out of the
+  netlist read spe_lo_ps +29.89 ps against -21.13 ps. The kit draws each device's mismatch in the
+  order the netlist is expanded, so every device after the ring got other draws and the run was
+  another sample. Leaving out only the spur's filter and pump, which come last, kept every figure
+  (21.1328 ps both ways).
+  Fix: none in this deck. The ring stays in place in every sample, because signoff also builds a
+  run's cells from the instances of the deck's one circuit, so a second circuit loaded from
+  ``.control`` can't hold cells that the first one lacks.
+
+Gmin stepping at every operating point
+  Cause: each run's operating point took 1,300 to 1,900 iterations of gmin stepping, about a
+  quarter of a sample's CPU. Node guesses taken from a plain ``op`` missed, because ``op`` gives
+  the pwl sources their DC value of 0 and so releases the detector's reset, and because the
+  ``.ic`` on the spur filter's C1 moves the spur pump's nodes by up to 0.85 V in the transient's
+  own operating point. A Newton limit (itl1) of 500 or 3,000, eight gmin steps and source
+  stepping all failed as well.
+  Fix: ``.nodeset`` on the bias sinks, the ladder and the four pumps' bias and steering nodes,
+  read from the transient's own operating point at sample 2. Newton then converges in about 170
+  iterations.
+
+Step ceiling biased the figure
+  Cause: a 400 ps step ceiling in the detector run, with a sample's kick and tuning steps moved
+  past the end of the run, cut sample 2 from 971 to 804 time points and 10 to 20% of its CPU,
+  but moved spe_ps by +0.72, +0.41, +0.67 and +0.80 ps at samples 1 to 4, all the same way. A
+  300 ps ceiling moved sample 2 by +0.82 ps, and moving the ring's steps alone by +0.26 ps.
+  Fix: the ceiling stays at 200 ps and the ring's steps stay in place.
