@@ -7,6 +7,9 @@ import resource
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pllmeas import BenchError, check_log, corner_deck, corner_setting, parse_figures, run_deck as run_text  # noqa: E402,F401
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "model", "pllmodel")
 FREF_HZ = 50e6
@@ -26,65 +29,18 @@ PSRR_POINTS = (("psrr_1m_db", 1e6), ("psrr_2m_db", 2e6), ("psrr_3m_db", 3e6),
 PN_POINTS = (("osc_pn_100k_dbc", 1e5), ("osc_pn_1m_dbc", 1e6), ("osc_pn_10m_dbc", 1e7))
 LOCKED_FIGURES = ("lock_time_us", "bw_min_mhz", "bw_max_mhz", "rj_800_ps", "dj_pp_ps", "peaking_db")
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-FAILURE_LINE = re.compile(r"^\s*error|failed!|timestep too small|singular matrix|aborted", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
 # run environment
 
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set")
+    env = {name: corner_setting(name) for name in names}
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ[name]):
-            raise BenchError(f"missing {os.environ[name]}")
-    return {name: os.environ[name] for name in names}
+        if not os.path.isfile(env[name]):
+            raise BenchError(f"missing {env[name]}")
+    return env
 
 
 # decks
-
-def corner_deck(text, header, netlist, vdd):
-    """The deck with the corner's models, cells and supply after its title line."""
-    lines = text.splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise BenchError("a deck must begin with a title line")
-    corner = [f".include {header}", f".include {netlist}", f".param vdd={vdd}"]
-    return "\n".join(lines[:1] + corner + lines[1:]) + "\n"
-
-
-def check_log(text, name, returncode):
-    if returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {returncode}")
-    for line in text.splitlines():
-        if FAILURE_LINE.search(line):
-            raise BenchError(f"{name}: {line.strip()}")
-
-
-def parse_figures(text, name="deck"):
-    """The name = value lines of a log. A figure printed twice or not as a number fails."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        key, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise BenchError(f"{name}: {key} = {word} is not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name}: {key} is not finite")
-        if key in figures:
-            raise BenchError(f"{name}: {key} printed twice")
-        figures[key] = value
-    return figures
-
 
 def run_deck(name, workdir, env, timeout=3600):
     """Run benches/NAME.sp at the corner in its own folder and return its printed figures."""
@@ -93,15 +49,8 @@ def run_deck(name, workdir, env, timeout=3600):
         text = corner_deck(handle.read(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"])
     folder = os.path.join(workdir, name)
     os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, name + ".sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(done.stdout)
-    check_log(done.stdout, name, done.returncode)
-    figures = parse_figures(done.stdout, name)
+    log = run_text(text, name, folder, timeout, failed_measures=True)
+    figures = parse_figures(log, name)
     if name in POST_SCRIPTS:
         post = subprocess.run([sys.executable, os.path.join(ROOT, POST_SCRIPTS[name]), folder], cwd=ROOT,
                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, timeout=timeout)

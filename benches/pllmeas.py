@@ -2,10 +2,14 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 
 import numpy as np
+
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class BenchError(Exception):
@@ -57,7 +61,16 @@ def prelude(extra=()):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(text, name, workdir=None, timeout=3600):
+def corner_deck(text, header, netlist, vdd):
+    """The deck with the corner's models, cells and supply after its title line."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError("a deck must begin with a title line")
+    corner = [f".include {header}", f".include {netlist}", f".param vdd={vdd}"]
+    return "\n".join(lines[:1] + corner + lines[1:]) + "\n"
+
+
+def run_deck(text, name, workdir=None, timeout=3600, failed_measures=False):
     """Write NAME.sp in the run folder, run ngspice in batch on one thread, return the log."""
     if workdir is None:
         workdir = signoff_paths()[2]
@@ -71,19 +84,42 @@ def run_deck(text, name, workdir=None, timeout=3600):
                           text=True, timeout=timeout)
     with open(log, "w") as handle:
         handle.write(done.stdout)
-    check_log(done.stdout, name, done.returncode)
+    check_log(done.stdout, name, done.returncode, failed_measures)
     return done.stdout
 
 
-def check_log(text, name, returncode=0):
+def check_log(text, name, returncode=0, failed_measures=False):
+    """Fail on a non-zero exit or an ngspice error; with failed_measures, on a failed meas too."""
     if returncode != 0:
         raise BenchError(f"{name}: ngspice exited {returncode}")
     for line in text.splitlines():
         low = line.strip().lower()
         if low.startswith("error") or "timestep too small" in low or "singular matrix" in low:
             raise BenchError(f"{name}: {line.strip()}")
-        if "simulation interrupted" in low or "run simulation(s) aborted" in low:
+        if "simulation interrupted" in low or "aborted" in low:
             raise BenchError(f"{name}: {line.strip()}")
+        if failed_measures and "failed!" in low:
+            raise BenchError(f"{name}: {line.strip()}")
+
+
+def parse_figures(text, name="deck"):
+    """The name = value lines of a log. A figure printed twice or not as a number fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        key, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{name}: {key} = {word} is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name}: {key} is not finite")
+        if key in figures:
+            raise BenchError(f"{name}: {key} printed twice")
+        figures[key] = value
+    return figures
 
 
 # waveform files

@@ -69,7 +69,7 @@ def test_garbled_or_repeated_figures_fail(log):
                                  "doAnalyses: TRAN:  Timestep too small\n"])
 def test_a_failed_run_fails(log):
     with pytest.raises(model.BenchError):
-        model.check_log("ok\n" + log, "deck", 0)
+        model.check_log("ok\n" + log, "deck", 0, failed_measures=True)
 
 
 def test_a_non_zero_exit_fails():

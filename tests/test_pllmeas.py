@@ -118,6 +118,19 @@ def test_check_log_catches_ngspice_errors():
         pllmeas.check_log("", "bad", returncode=1)
 
 
+def test_failed_measure_fails_only_where_asked():
+    log = " meas tran wup trig v(up) val=0.9 rise=1 failed!\n"
+    pllmeas.check_log(log, "search")
+    with pytest.raises(pllmeas.BenchError):
+        pllmeas.check_log(log, "figures", failed_measures=True)
+
+
+def test_model_bench_shares_the_run_helpers():
+    import model
+    assert model.BenchError is pllmeas.BenchError
+    assert model.parse_figures is pllmeas.parse_figures
+
+
 def test_signoff_paths_need_the_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(pllmeas.BenchError):
