@@ -24,6 +24,9 @@ OWN_DECKS = ("tune", "params_cp", "params_lpf", "params_ta", "params_div", "para
 SHARED_DECKS = ("ring_supply", "ldo_psrr", "ring_noise", "supply_delay", "det_noise")
 POST_SCRIPTS = {"ring_noise": "benches/ring_noise.py"}
 
+# parameters our copies set, where the model needs less than the deck's own bench
+DECK_PARAMS = {"ring_supply": {"sine_check": "0"}}
+
 PSRR_POINTS = (("psrr_1m_db", 1e6), ("psrr_2m_db", 2e6), ("psrr_3m_db", 3e6),
                ("psrr_5m_db", 5e6), ("psrr_10m_db", 10e6), ("psrr_20m_db", 20e6))
 PN_POINTS = (("osc_pn_100k_dbc", 1e5), ("osc_pn_1m_dbc", 1e6), ("osc_pn_10m_dbc", 1e7))
@@ -42,11 +45,22 @@ def environment():
 
 # decks
 
+def set_params(text, values, name="deck"):
+    """The deck with each named .param line set to its value; a line not found fails."""
+    for key, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(key)}\s*=.*$", re.MULTILINE)
+        text, count = pattern.subn(f".param {key}={value}", text)
+        if count != 1:
+            raise BenchError(f"{name}: {count} .param lines for {key}, expected one")
+    return text
+
+
 def run_deck(name, workdir, env, timeout=3600):
     """Run benches/NAME.sp at the corner in its own folder and return its printed figures."""
     source = os.path.join(ROOT, "benches", name + ".sp")
     with open(source) as handle:
         text = corner_deck(handle.read(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"])
+    text = set_params(text, DECK_PARAMS.get(name, {}), name)
     folder = os.path.join(workdir, name)
     os.makedirs(folder, exist_ok=True)
     log = run_text(text, name, folder, timeout, failed_measures=True)

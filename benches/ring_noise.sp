@@ -66,7 +66,7 @@ rhold7 hold7 ck7 1e12 noisy=0
 
 * start from p = n with kick held
 .ic v(ck0)=0.7 v(ck1)=0.7 v(ck2)=0.7 v(ck3)=0.7 v(ck4)=0.7 v(ck5)=0.7 v(ck6)=0.7 v(ck7)=0.7
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -158,6 +158,10 @@ alter @vhold7[dc] = $&value
 alter rhold7 = 1e-3
 let low = -v(vdd)[0]
 alter @vkick_shift[dc] = $&low
+
+* KLU runs the transient about a third faster with the same kicks, but it breaks
+* .noise, so the noise runs go back to the default solver.
+option sparse
 noise v(sense) vtune dec 10 1e4 1e9
 setplot noise1
 wrdata ring_noise_fm.txt inoise_spectrum

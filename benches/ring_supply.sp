@@ -1,5 +1,10 @@
 * pll_vco supply transfer: vreg step, and a 20 MHz vdd sine through pll_ldo
 
+* The model bench sets sine_check=0 in its copy, because it needs only the step
+* figures, and the run then stops at 104 ns, after the settled window.
+.param sine_check=1
+.csparam sine_check={sine_check}
+
 * supply: 20 mV peak at 20 MHz from 100 ns
 vsup vdd 0 sin({vdd} 0.02 20meg 100n)
 vpd pd 0 0
@@ -44,7 +49,11 @@ cdivtap divtap 0 5f
 
 .control
 set num_threads=1
-tran 20p 220n 0 20p
+let tstop = 104n
+if sine_check > 0
+  let tstop = 220n
+end
+tran 20p $&tstop 0 20p
 let dq = v(ck0) - v(ck4)
 
 * Window frequencies come from whole periods of ck0 - ck4, and the supply in each
@@ -95,51 +104,54 @@ else
   let ring_kvreg_fast_per_v = k_early
 end
 
-* 20 MHz check: eight 25 ns windows a quarter period apart from 105 ns. A third
-* difference of every other window removes a quadratic drift of the regulator
-* after the ring started; the mean of sin over half a period is 2/pi of its peak.
-let periods = floor(25n * f_base)
-let f_window = vector(8)
-let v_window = vector(8)
-let k = 0
-while k < 8
-  let from = 105n + k * 12.5n
-  unlet t_a t_b
-  meas tran t_a when dq=0 rise=1 from=$&from > meas.log
-  meas tran t_b when dq=0 rise=$&periods from=$&from > meas.log
-  let f_window[k] = (periods - 1) / (t_b - t_a)
-  meas tran v_mean avg v(vreg) from=$&t_a to=$&t_b > meas.log
-  let v_window[k] = v_mean
-  let k = k + 1
-end
-let f_cos = (f_window[0] - 3 * f_window[2] + 3 * f_window[4] - f_window[6]) / 8
-let f_sin = (f_window[1] - 3 * f_window[3] + 3 * f_window[5] - f_window[7]) / 8
-let v_cos = (v_window[0] - 3 * v_window[2] + 3 * v_window[4] - v_window[6]) / 8
-let v_sin = (v_window[1] - 3 * v_window[3] + 3 * v_window[5] - v_window[7]) / 8
-let f_ripple = pi / 2 * sqrt(f_cos^2 + f_sin^2) / f_base
-let v_ripple = pi / 2 * sqrt(v_cos^2 + v_sin^2)
-let supply_20m_per_v = f_ripple / 0.02
-let psrr_20m_ring_db = 20 * log10(0.02 / v_ripple)
-let ring_kvreg_20m_per_v = f_ripple / v_ripple
-
-* the same through the one-pole step model, for comparison with the sine
-let wt = 2 * pi * 20meg * ring_kvreg_tau_s
-let k_real = ring_kvreg_per_v + (ring_kvreg_fast_per_v - ring_kvreg_per_v) * wt^2 / (1 + wt^2)
-let k_imag = (ring_kvreg_fast_per_v - ring_kvreg_per_v) * wt / (1 + wt^2)
-let step_model_20m_per_v = sqrt(k_real^2 + k_imag^2)
-let supply_20m_via_vreg_per_v = step_model_20m_per_v * v_ripple / 0.02
-
-let ring_f_mhz = f_base / 1e6
-print ring_f_mhz
 print ring_kvreg_per_v
 print ring_kvreg_fast_per_v
 print ring_kvreg_tau_s
 print k_early
 print k_late
-print supply_20m_per_v
-print psrr_20m_ring_db
-print ring_kvreg_20m_per_v
-print step_model_20m_per_v
-print supply_20m_via_vreg_per_v
+
+* 20 MHz check: eight 25 ns windows a quarter period apart from 105 ns. A third
+* difference of every other window removes a quadratic drift of the regulator
+* after the ring started; the mean of sin over half a period is 2/pi of its peak.
+if sine_check > 0
+  let periods = floor(25n * f_base)
+  let f_window = vector(8)
+  let v_window = vector(8)
+  let k = 0
+  while k < 8
+    let from = 105n + k * 12.5n
+    unlet t_a t_b
+    meas tran t_a when dq=0 rise=1 from=$&from > meas.log
+    meas tran t_b when dq=0 rise=$&periods from=$&from > meas.log
+    let f_window[k] = (periods - 1) / (t_b - t_a)
+    meas tran v_mean avg v(vreg) from=$&t_a to=$&t_b > meas.log
+    let v_window[k] = v_mean
+    let k = k + 1
+  end
+  let f_cos = (f_window[0] - 3 * f_window[2] + 3 * f_window[4] - f_window[6]) / 8
+  let f_sin = (f_window[1] - 3 * f_window[3] + 3 * f_window[5] - f_window[7]) / 8
+  let v_cos = (v_window[0] - 3 * v_window[2] + 3 * v_window[4] - v_window[6]) / 8
+  let v_sin = (v_window[1] - 3 * v_window[3] + 3 * v_window[5] - v_window[7]) / 8
+  let f_ripple = pi / 2 * sqrt(f_cos^2 + f_sin^2) / f_base
+  let v_ripple = pi / 2 * sqrt(v_cos^2 + v_sin^2)
+  let supply_20m_per_v = f_ripple / 0.02
+  let psrr_20m_ring_db = 20 * log10(0.02 / v_ripple)
+  let ring_kvreg_20m_per_v = f_ripple / v_ripple
+
+  * the same through the one-pole step model, for comparison with the sine
+  let wt = 2 * pi * 20meg * ring_kvreg_tau_s
+  let k_real = ring_kvreg_per_v + (ring_kvreg_fast_per_v - ring_kvreg_per_v) * wt^2 / (1 + wt^2)
+  let k_imag = (ring_kvreg_fast_per_v - ring_kvreg_per_v) * wt / (1 + wt^2)
+  let step_model_20m_per_v = sqrt(k_real^2 + k_imag^2)
+  let supply_20m_via_vreg_per_v = step_model_20m_per_v * v_ripple / 0.02
+
+  print supply_20m_per_v
+  print psrr_20m_ring_db
+  print ring_kvreg_20m_per_v
+  print step_model_20m_per_v
+  print supply_20m_via_vreg_per_v
+end
+let ring_f_mhz = f_base / 1e6
+print ring_f_mhz
 .endc
 .end

@@ -606,6 +606,32 @@ KLU slower in the ring supply deck
   default solver at tt, back to back, and moved ring_kvreg_tau_s from 22.3 to 24.8 ns.
   Fix: the deck keeps the default solver.
 
+Tuning table above the held ring (open)
+  Cause: we held the tuning deck's netlist at band 0 and vctrl 0.9 V from its operating point
+  for 600 ns at 20 ps steps (tt, by hand). It settles at 888.7 MHz, while the deck's table reads
+  904.5 MHz, 1.8% high, and at vctrl 0.5 and 0.7 V the table reads 2.0% and 2.1% above runs held
+  from the operating point. Two slow parts take hundreds of ns. The regulator recovers from the
+  ring's start with vreg 5.6 mV low at 25 ns, 1.7 mV at 137 ns and 0.3 mV at 272 ns, which moves
+  the frequency by 0.2%, 0.08% and 0.01%. Bank plates opened from 0 V charge through their long
+  keepers for about 500 ns: with all five opened at once, the ring ran 0.8% fast 7 ns later and
+  still 0.4% fast 40 ns later. A vctrl step of 0.2 V settles to 0.05% in 8 ns going up from
+  0.9 V but in 15 to 20 ns from 0.5 V, so stepping vctrl within a band costs more than stepping
+  bands. The deck's figures therefore depend on the history of each point, which is why every
+  cut of its waits moved them.
+  Fix: none yet. A table within 0.1% of the held ring needs each point's plates and the
+  regulator settled, which the deck's one transient can't give in less time than it now takes.
+  Starting each group of bands from its own operating point settles the plates, but then the
+  regulator's 200 ns recovery from each start has to be avoided as well.
+  Steps of 40 ps in place of 20 ps read band 0 at vctrl 1.3 V 0.06% lower (967.80 against
+  968.39 MHz, and 969.00 MHz at 10 ps) and saved little, because the larger steps need more
+  iterations each.
+
+Supply-delay deck at 20 ps steps
+  Cause: a 20 ps step ceiling in place of 10 ps saved 11 of 78 CPU-seconds in the transient but
+  moved div_delay_per_v from -302 to -274 ps/V and phbuf_delay_per_v from -127.8 to -125.1 ps/V
+  at tt.
+  Fix: the deck keeps 10 ps.
+
 Phase buffers and their benches (pll_phbuf)
 -------------------------------------------
 

@@ -72,6 +72,25 @@ def test_a_failed_run_fails(log):
         model.check_log("ok\n" + log, "deck", 0, failed_measures=True)
 
 
+def test_deck_parameter_is_set_once():
+    text = "* title\n.param sine_check=1\n.param sine_check_width=3\n.end\n"
+    assert model.set_params(text, {"sine_check": "0"}).splitlines()[1:3] == [
+        ".param sine_check=0", ".param sine_check_width=3"]
+
+
+@pytest.mark.parametrize("text", ["* title\n.end\n", "* t\n.param sine_check=1\n.param sine_check=2\n"])
+def test_deck_parameter_missing_or_twice_fails(text):
+    with pytest.raises(model.BenchError):
+        model.set_params(text, {"sine_check": "0"})
+
+
+def test_ring_supply_deck_has_the_switch_the_model_sets():
+    with open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches",
+                           "ring_supply.sp")) as handle:
+        text = handle.read()
+    assert model.set_params(text, model.DECK_PARAMS["ring_supply"]).count(".param sine_check=0") == 1
+
+
 def test_a_non_zero_exit_fails():
     with pytest.raises(model.BenchError):
         model.check_log("", "deck", 1)
