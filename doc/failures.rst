@@ -614,7 +614,10 @@ Tuning table above the held ring (open)
   ring's start with vreg 5.6 mV low at 25 ns, 1.7 mV at 137 ns and 0.3 mV at 272 ns, which moves
   the frequency by 0.2%, 0.08% and 0.01%. Bank plates opened from 0 V charge through their long
   keepers for about 500 ns: with all five opened at once, the ring ran 0.8% fast 7 ns later and
-  still 0.4% fast 40 ns later. A vctrl step of 0.2 V settles to 0.05% in 8 ns going up from
+  still 0.4% fast 40 ns later. In the deck bits 0 to 2 close again every 2 to 8 bands, so their
+  plates never recharge, and a run of the deck's first level alone read band 0 at 834.9 MHz with
+  vreg at 1.4008 V, against 818.7 MHz held from the operating point with vreg near 1.3965 V,
+  about 820 MHz at the settled vreg. A vctrl step of 0.2 V settles to 0.05% in 8 ns going up from
   0.9 V but in 15 to 20 ns from 0.5 V, so stepping vctrl within a band costs more than stepping
   bands. The deck's figures therefore depend on the history of each point, which is why every
   cut of its waits moved them.
