@@ -32,9 +32,6 @@ cl2 cnt_lsb2 0 2f
 
 .options method=trap klu
 
-* vectors the control section reads
-.save v(fb) v(tap)
-
 .control
 set num_threads=1
 let period = 1.25n

@@ -47,9 +47,6 @@ xdiv2 divckb divck vdd 0 pll_div_inv wn=2 wp=4
 
 .options method=trap klu
 
-* vectors the control section reads
-.save v(ck0) v(ck4) v(vctrl) v(vreg) vmcp#branch vmlpf#branch
-
 .control
 set num_threads=1
 let pdfall = 200n

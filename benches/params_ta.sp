@@ -36,9 +36,6 @@ vctl vctrl 0 0.9
 
 .options method=trap trtol=1 klu
 
-* vectors the control section reads
-.save v(up) v(dn)
-
 .control
 set num_threads=1
 

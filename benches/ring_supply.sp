@@ -47,9 +47,6 @@ cdivtap divtap 0 5f
 .ic v(ck0)=0.7 v(ck1)=0.7 v(ck2)=0.7 v(ck3)=0.7 v(ck4)=0.7 v(ck5)=0.7 v(ck6)=0.7 v(ck7)=0.7
 .options method=trap
 
-* vectors the control section reads
-.save v(ck0) v(ck4) v(vreg)
-
 .control
 set num_threads=1
 let tstop = 104n

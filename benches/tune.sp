@@ -40,9 +40,6 @@ cq270 clk_q270 0 100f
 
 .options method=trap klu
 
-* vectors the control section reads
-.save v(vlo) v(vmid) v(vhi) v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
-
 .control
 set num_threads=1
 
