@@ -610,7 +610,8 @@ Tuning table above the held ring (open)
   Cause: we held the tuning deck's netlist at band 0 and vctrl 0.9 V from its operating point
   for 600 ns at 20 ps steps (tt, by hand). It settles at 888.7 MHz, while the deck's table reads
   904.5 MHz, 1.8% high, and at vctrl 0.5 and 0.7 V the table reads 2.0% and 2.1% above runs held
-  from the operating point. Two slow parts take hundreds of ns. The regulator recovers from the
+  from the operating point. At ss the same held run settles at 898.3 MHz against the table's
+  916.9 MHz, 2.1% high. Two slow parts take hundreds of ns. The regulator recovers from the
   ring's start with vreg 5.6 mV low at 25 ns, 1.7 mV at 137 ns and 0.3 mV at 272 ns, which moves
   the frequency by 0.2%, 0.08% and 0.01%. Bank plates opened from 0 V charge through their long
   keepers for about 500 ns: with all five opened at once, the ring ran 0.8% fast 7 ns later and
