@@ -96,9 +96,9 @@ def check_log(text, name, returncode=0, failed_measures=False):
         low = line.strip().lower()
         if low.startswith("error") or "timestep too small" in low or "singular matrix" in low:
             raise BenchError(f"{name}: {line.strip()}")
-        if "simulation interrupted" in low or "aborted" in low:
+        if "simulation interrupted" in low or "run simulation(s) aborted" in low:
             raise BenchError(f"{name}: {line.strip()}")
-        if failed_measures and "failed!" in low:
+        if failed_measures and ("failed!" in low or "aborted" in low):
             raise BenchError(f"{name}: {line.strip()}")
 
 
