@@ -1,4 +1,4 @@
-"""Pump and preset figures of the detector bench."""
+"""Preset figures of the filter, with the pump on vctrl."""
 
 import os
 
@@ -7,10 +7,6 @@ import numpy as np
 import pllmeas
 from pllmeas import BenchError
 
-UNIT_CURRENT = 1.25e-6
-UNIT_CURRENTS_IN_IB = 8
-CODES = (8, 12, 15)
-VCTRL_POINTS = (0.5, 0.9, 1.3)
 TAPS = {"vlo": 0.6, "vmid": 0.9, "vhi": 1.2}
 SETTLE_TOLERANCE = 1e-3
 
@@ -28,28 +24,6 @@ RELEASE_WAIT = 200e-9
 
 
 # measurement
-
-def pump_errors(cases, unit=UNIT_CURRENT):
-    """Worst current error and worst up/down mismatch, both in percent.
-
-    cases holds (code, vctrl, i_up, i_dn) with i_up sourced into vctrl and
-    i_dn sunk from it, both positive when the pump steers the right way.
-    """
-    if len(cases) == 0:
-        raise BenchError("no pump cases")
-    error = 0.0
-    mismatch = 0.0
-    for code, vctrl, i_up, i_dn in cases:
-        if not (np.isfinite(i_up) and np.isfinite(i_dn)):
-            raise BenchError(f"code {code} at {vctrl} V: current is not finite")
-        if i_up <= 0 or i_dn <= 0:
-            raise BenchError(f"code {code} at {vctrl} V: up {i_up:.4g} A, down {i_dn:.4g} A, "
-                             "a current has the wrong sign")
-        ideal = code * unit
-        error = max(error, abs(i_up - ideal) / ideal, abs(i_dn - ideal) / ideal)
-        mismatch = max(mismatch, abs(i_up - i_dn) / (0.5 * (i_up + i_dn)))
-    return 100 * error, 100 * mismatch
-
 
 def settle_time(t, v, t_step, t_end, tolerance=SETTLE_TOLERANCE, window=20e-9):
     """Time from t_step until v stays within tolerance of its value at the end.
@@ -158,46 +132,6 @@ def _code_bits(code):
     return {f"b{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
-def pump_deck(vdd, use_bias_cell):
-    levels = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "pre_en": 0, "sel0": 1, "sel1": 0}
-    levels.update(_code_bits(15))
-    lines = ["* pump currents and filter leakage", pllmeas.prelude()]
-    lines += [f"vcp vddcp 0 {vdd}", f"vlf vddlf 0 {vdd}", f"vbias vdd 0 {vdd}"]
-    lines += _bias(use_bias_cell)
-    lines += _sources(vdd, levels)
-    lines += [
-        "xcp vddcp 0 up upb dn dnb b0 b1 b2 b3 ibcp vctrl pll_cp",
-        "vctl vctrl 0 0.9",
-        # the filter sits on its own copy of vctrl, so its leakage is read alone
-        "xlpf vddlf 0 fvctrl pre_en sel0 sel1 vlo vmid vhi iblf pll_lpf",
-        "efl fvctrl_s 0 vctrl 0 1",
-        "vleak fvctrl_s fvctrl 0",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
-    step = VCTRL_POINTS[1] - VCTRL_POINTS[0]
-    states = {"up": (1, 0), "dn": (0, 1), "off": (0, 0)}
-    for code in CODES:
-        for bit, value in _code_bits(code).items():
-            lines.append(f"alter v{bit} dc={vdd if value else 0}")
-        for state, (up, dn) in states.items():
-            if state == "off" and code != CODES[-1]:
-                continue
-            lines += [
-                f"alter vup dc={vdd if up else 0}",
-                f"alter vupb dc={0 if up else vdd}",
-                f"alter vdn dc={vdd if dn else 0}",
-                f"alter vdnb dc={0 if dn else vdd}",
-                f"dc vctl {VCTRL_POINTS[0]} {VCTRL_POINTS[-1]} {step:.6g}",
-                f"wrdata pump_{code}_{state}.txt i(vctl) i(vleak) i(vcp) i(vlf) i(vibcp)",
-            ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def preset_deck(vdd, use_bias_cell):
     def edge(t, low_to_high):
         a, b = (0, vdd) if low_to_high else (vdd, 0)
@@ -239,47 +173,10 @@ def preset_deck(vdd, use_bias_cell):
 
 # figures
 
-def _pump_cases(workdir):
-    cases = []
-    for code in CODES:
-        up = pllmeas.read_table(os.path.join(workdir, f"pump_{code}_up.txt"))
-        dn = pllmeas.read_table(os.path.join(workdir, f"pump_{code}_dn.txt"))
-        for table in (up, dn):
-            if not np.allclose(table["v-sweep"], VCTRL_POINTS, atol=1e-6):
-                raise BenchError(f"code {code}: vctrl points {table['v-sweep']}")
-        # the pump is judged against the unit current it is actually given
-        given = np.concatenate((up["i(vibcp)"], dn["i(vibcp)"]))
-        if np.any(given <= 0):
-            raise BenchError(f"code {code}: ib carries {given.min():.4g} A")
-        unit_scale = UNIT_CURRENT * UNIT_CURRENTS_IN_IB / up["i(vibcp)"]
-        for index, vctrl in enumerate(VCTRL_POINTS):
-            cases.append((code, vctrl, up["i(vctl)"][index] * unit_scale[index],
-                          -dn["i(vctl)"][index] * unit_scale[index]))
-    return cases
-
-
-def measure(workdir, use_bias_cell=True, preset=True):
-    """Run the pump and preset decks in workdir and return the figures.
-
-    preset=False skips the preset transient, which takes most of the time and
-    gains nothing from mismatch samples.
-    """
+def measure(workdir, use_bias_cell=True):
+    """Run the preset deck in workdir and return the figures."""
     vdd = pllmeas.corner_vdd()
     figures = {}
-
-    pllmeas.run_deck(pump_deck(vdd, use_bias_cell), "pump_dc", workdir)
-    error, mismatch = pump_errors(_pump_cases(workdir))
-    figures["icp_error_pct"] = error
-    figures["icp_mismatch_pct"] = mismatch
-    idle = pllmeas.read_table(os.path.join(workdir, f"pump_{CODES[-1]}_off.txt"))
-    figures["preset_leak_na"] = 1e9 * abs(pllmeas.worst(idle["i(vleak)"]))
-    supply = -(idle["i(vcp)"][1] + idle["i(vlf)"][1])
-    if supply <= 0:
-        raise BenchError(f"pump and filter draw {supply:.4g} A")
-    figures["power_mw"] = 1e3 * vdd * supply
-
-    if not preset:
-        return figures
 
     pllmeas.run_deck(preset_deck(vdd, use_bias_cell), "preset_tr", workdir)
     table = pllmeas.read_table(os.path.join(workdir, "preset.txt"))

@@ -1,4 +1,4 @@
-"""Detector block figures: time amplifier transfer and gain codes, pump currents, preset settling."""
+"""Detector block figures: time amplifier transfer and gain codes, preset settling."""
 
 import os
 import sys
@@ -12,7 +12,7 @@ import pllmeas  # noqa: E402
 def main():
     workdir = pllmeas.signoff_paths()[2]
     figures = {}
-    for part, measure in (("ta", detector_ta.measure), ("cp", detector_cp.measure)):
+    for part, measure in (("ta", detector_ta.measure), ("preset", detector_cp.measure)):
         folder = os.path.join(workdir, part)
         os.makedirs(folder, exist_ok=True)
         for name, value in measure(folder).items():

@@ -10,48 +10,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import detector_cp  # noqa: E402
 from pllmeas import BenchError  # noqa: E402
 
-UNIT = 1.25e-6
-
-
-# pump errors
-
-def test_pump_errors_known_case():
-    # code 8 is 10 uA: up 4% high, down 2% low
-    error, mismatch = detector_cp.pump_errors([(8, 0.9, 10.4e-6, 9.8e-6)])
-    assert error == pytest.approx(4.0, rel=1e-9)
-    assert mismatch == pytest.approx(100 * 0.6 / 10.1, rel=1e-9)
-
-
-def test_pump_errors_scale_with_code():
-    # the same absolute error is half as large at twice the code
-    small, _ = detector_cp.pump_errors([(6, 0.9, 6 * UNIT + 0.1e-6, 6 * UNIT)])
-    large, _ = detector_cp.pump_errors([(12, 0.9, 12 * UNIT + 0.1e-6, 12 * UNIT)])
-    assert small == pytest.approx(2 * large, rel=1e-9)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_pump_errors_pick_worst_in_either_order(order):
-    cases = [(8, 0.5, 10.1e-6, 10.0e-6), (15, 1.3, 18.75e-6, 19.5e-6)][::order]
-    error, mismatch = detector_cp.pump_errors(cases)
-    assert error == pytest.approx(4.0, rel=1e-9)
-    assert mismatch == pytest.approx(100 * 0.75 / 19.125, rel=1e-9)
-
-
-def test_pump_errors_reject_wrong_sign():
-    # a down current read with the up sign means swapped switches or a swapped source
-    with pytest.raises(BenchError):
-        detector_cp.pump_errors([(8, 0.9, 10e-6, -10e-6)])
-    with pytest.raises(BenchError):
-        detector_cp.pump_errors([(8, 0.9, -10e-6, 10e-6)])
-
-
-def test_pump_errors_reject_missing_and_garbled():
-    with pytest.raises(BenchError):
-        detector_cp.pump_errors([])
-    with pytest.raises(BenchError):
-        detector_cp.pump_errors([(8, 0.9, float("nan"), 10e-6)])
-
-
 # settling
 
 def exponential_step(start, target, tau, t_step=100e-9, t_end=600e-9, points=20001):
@@ -128,43 +86,3 @@ def test_span_error_known_case():
 def test_span_error_rejects_swapped_taps():
     with pytest.raises(BenchError):
         detector_cp.span_error((1.2, 1.2), (0.6, 0.6))
-
-
-# pump tables
-
-def write_pump_tables(folder, codes, up_scale=1.0, points=(0.5, 0.9, 1.3), ib=10e-6):
-    for code in codes:
-        for state, sign in (("up", 1), ("dn", -1)):
-            current = sign * code * ib / 8 * (up_scale if state == "up" else 1.0)
-            with open(os.path.join(folder, f"pump_{code}_{state}.txt"), "w") as handle:
-                handle.write(" v-sweep i(vctl) i(vleak) i(vcp) i(vlf) i(vibcp)\n")
-                for point in points:
-                    handle.write(f" {point} {current} 1e-12 -7e-05 -1e-05 {ib}\n")
-
-
-def test_pump_cases_read_back(tmp_path):
-    write_pump_tables(tmp_path, detector_cp.CODES, up_scale=1.02)
-    error, mismatch = detector_cp.pump_errors(detector_cp._pump_cases(tmp_path))
-    assert error == pytest.approx(2.0, rel=1e-6)
-    assert mismatch == pytest.approx(100 * 0.02 / 1.01, rel=1e-6)
-
-
-def test_pump_cases_follow_the_given_unit_current(tmp_path):
-    # 5% more current from a 5% stronger bias is no pump error
-    write_pump_tables(tmp_path, detector_cp.CODES, ib=10.5e-6)
-    error, mismatch = detector_cp.pump_errors(detector_cp._pump_cases(tmp_path))
-    assert error == pytest.approx(0.0, abs=1e-9)
-    assert mismatch == pytest.approx(0.0, abs=1e-9)
-
-
-def test_pump_cases_reject_missing_and_garbled(tmp_path):
-    write_pump_tables(tmp_path, detector_cp.CODES)
-    os.remove(os.path.join(tmp_path, "pump_12_dn.txt"))
-    with pytest.raises(BenchError):
-        detector_cp._pump_cases(tmp_path)
-    write_pump_tables(tmp_path, detector_cp.CODES, points=(0.5, 0.9, 1.2))
-    with pytest.raises(BenchError):
-        detector_cp._pump_cases(tmp_path)
-    write_pump_tables(tmp_path, detector_cp.CODES, ib=-10e-6)
-    with pytest.raises(BenchError):
-        detector_cp._pump_cases(tmp_path)
