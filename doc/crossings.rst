@@ -34,7 +34,7 @@ once outside CI at four more corners, defined in ``benches/crossings.toml``:
      - -40 C
      - high
 
-``make -j8 crossings`` runs the ``ldo``, ``startup``, ``osc``, ``div`` and ``tadet`` benches at each
+``make -j8 crossings`` runs the ``ldo``, ``startup``, ``osc``, ``div``, ``tadet`` and ``cp`` benches at each
 of them with ``signoff sim benches/crossings.toml BENCH --corner CORNER``, and writes the rows of
 each run to ``build/crossings/``. Every figure below is from schematic transistors, on the circuits
 of this release. A figure in bold misses its row, and each miss stands in ``signoff/pending``
@@ -242,6 +242,12 @@ Detector, pump and filter (``tadet`` bench)
 The TA's gain step misses at every crossing, as it does at ss in CI (``ta_gain_step`` in
 ``signoff/pending``). With slow transistors and low resistance the pump's up and down currents part by 3.59%.
 Its cause is not diagnosed yet.
+
+The pump figures above came from the pump part of the ``tadet`` bench. That part is now the ``cp``
+bench, a DC deck, and ``signoff sim benches/crossings.toml cp`` at the four crossings reads the same
+figures: 0.1356% and 0.1829% at ss_1v71_m40C, 1.3128% and 1.3634% at ff_1v71_125C, 3.4969% and
+**3.5856%** at ss_1v71_125C_rclow, and 0.1670% and 0.1870% at ff_1v89_m40C_rchigh (current error
+and up/down mismatch, schematic).
 
 Divider (``div`` bench)
 -----------------------

@@ -361,21 +361,29 @@ Detector, pump and filter (``tadet`` bench)
      - 3.5 ns
      - **5.40 ns**
      - 2.3 ns
-   * - pump current error
+   * - pump current error (``cp`` bench)
      - at most 4%
      - 0.08%
-     - 0.62%
-     - 0.10%
-   * - pump up/down mismatch
+     - 0.63%
+     - 0.11%
+   * - pump up/down mismatch (``cp`` bench)
      - at most 3%
      - 0.12%
      - 0.69%
-     - 0.12%
+     - 0.13%
    * - preset settling to 1 mV
      - at most 160 ns
      - 84.8 ns
      - 108.9 ns
      - 86.2 ns
+
+The pump's current error and up/down mismatch come from the ``cp`` deck (``signoff sim
+signoff/pll.toml cp`` at each corner, schematic), which reads the up and down currents of codes 8,
+12 and 15 at vctrl 0.5, 0.9 and 1.3 V from DC operating points, each against the code times the
+unit current that the bias cell really gives. It replaces the tadet bench's pump part and reads
+the same figures to seven digits. With the pump's reference diode at four units instead of eight
+(``tests/faults/circuit_pump_mirror.patch``, applied to a copy and run by hand at each corner),
+the current error reads 99.93% at tt, 99.90% at ss and 99.95% at ff against 4%.
 
 Static phase error of the detector, pump and filter (``detector`` bench, schematic, at the codes
 the trim rule picks with K = 380, the reset value of pll_ctrl, from the bench's own ring run at

@@ -689,3 +689,14 @@ A divider clock without breakpoints moved the count
   edges fell differently against the gate edges that lie within 50 ps of them: count_error_max read
   1 against 0 and fb_delay_ps 159.2 against 158.3 (ngspice by hand on the tt deck).
   Fix: the deck keeps its pulse clock.
+
+Pump bench (benches/cp.sp)
+----------------------------------------------------------------------
+
+A reference run without the run folder's .spiceinit read other currents
+  Cause: the tadet bench's pump part, run by hand outside signoff to compare with the new DC deck,
+  read icp_error_pct 0.1014 against 0.1089 at ff and a unit current into ib of 10.0989 against
+  10.0915 uA. ngspice started there without the .spiceinit that signoff writes, which sets
+  ngbehavior=hsa among other lines.
+  Fix: the by-hand reference runs with that .spiceinit copied beside its deck, and then agrees with
+  the deck to seven digits at tt, ss and ff.
