@@ -50,6 +50,9 @@ set num_threads=1
 * really gives (10 uA into ib at 8 units), read in the up run and applied to both runs.
 let unit = 1.25e-6
 let given = 10e-6
+
+* The down run reads the up run's vectors, so they are made here in the constants plot. A vector
+* first made in the up run's own plot is gone once the down run starts.
 let up_amps = vector(3)
 let up_scale = vector(3)
 let icp_error_pct = 0
@@ -94,7 +97,7 @@ foreach code 8 12 15
   alter vdn dc = 0
   alter vdnb dc = $&corner_vdd
 
-  * A current of the wrong sign voids the run rather than reading as a small error.
+  * a current of the wrong sign voids the run
   if vecmin(up_amps) le 0
     echo "code $code: the up current has the wrong sign"
     quit 1
