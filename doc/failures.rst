@@ -208,6 +208,26 @@ Phase noise attempt 2 held back
   Fix: none yet. The ring stays at attempt 1 until the kick forces both halves of the ring, and the
   vctrl share or the band unit restores the overlap at ss.
 
+Phase noise attempt 3 held back
+  Cause: attempt 3 keeps attempt 2's sink, holds ck4 high with an 8 um pfet from vreg while kick
+  is high (beside the nfet that holds ck0 low), and cuts the band unit by 15%. Every quad seed
+  then starts (worst 3.05 deg at seed 17), and the osc deck reads a band overlap of 61.7, 25.6
+  and 69.6% at tt, ss and ff. The ring_noise deck, which had read Kvco while the ring still
+  settled from the kick, now reads it 15 ns after each change and gives L(1 MHz) of -87.6, -87.1
+  and -86.4 dBc/Hz (estimate), so attempt 2's -88.5 to -91.1 were optimistic. The model reads
+  random jitter of 11.40, 11.20 and 12.81 ps at tt, ss and ff (estimate), against 30.8 to 37.4
+  with this ring. But at ss the model's bandwidth at N = 15 reads 4.11 MHz against 4 MHz: its
+  tuning deck reads band 3 at vctrl 0.5 V at 737.0 MHz where the osc deck reads 733.0, which bends
+  the gain the trim fits near the lock point at 0.744 V. At tt the trim picks TA code 4 and pump
+  code 7 and the check run's error falls only from +52.6 to +22.7 ps, with charges up to 22.5%
+  below A*Icp*dt (signoff sim of the osc, quad, startup, ring_noise, model and loop benches on that
+  ring, schematic, hand runs on a machine loaded by other work).
+  Fix: none yet. The ring stays at attempt 1, because bandwidth_high, which this release meets,
+  would miss at ss. The sink and bias noise through Kvco (-88.5 dBc/Hz at tt, mostly channel
+  thermal noise of the sink and vctrl mirrors) sets the figure, while the ring's own nodes give
+  -95.1, so the row needs longer core devices and a sink of lower transconductance, which the
+  0.25 V left at the sink's drain does not allow.
+
 Time-amplified detector (pll_tadet)
 -----------------------------------
 
