@@ -115,7 +115,7 @@ The ``model`` bench runs short block decks at each corner (tuning table of every
 vctrl points, TA gain per code, pump current per code, filter values, divider delay, start-up
 times, the ring's supply transfer, the regulator's rejection, noise and supply delays), writes the
 model's parameter file and runs ``pllmodel`` with the Verilated ``pll_ctrl``. The figures below
-come from the model bench in the clean-clone ``.ci/run`` of commit 0e30e45. They
+come from the model bench in the clean-clone ``.ci/run`` of commit 1cfafd4. They
 are model figures on parameters from schematic transistors. Random jitter is an estimate from
 .noise and the ring's impulse sensitivity.
 
@@ -135,7 +135,7 @@ are model figures on parameters from schematic transistors. Random jitter is an 
    * - least -3 dB bandwidth after trim, N = 8 to 16
      - at least 2 MHz
      - 2.70 MHz
-     - 2.67 MHz
+     - 2.69 MHz
      - 2.58 MHz
    * - greatest -3 dB bandwidth after trim, N = 8 to 16
      - at most 4 MHz
@@ -151,7 +151,7 @@ are model figures on parameters from schematic transistors. Random jitter is an 
      - at most 12 ps
      - **30.8 ps**
      - **37.4 ps**
-     - **34.1 ps**
+     - **34.0 ps**
    * - deterministic jitter, 20 mV on vdd, worst of 1 to 20 MHz
      - at most 40 ps
      - 25.0 ps
@@ -173,9 +173,9 @@ The random-jitter estimate by source, in ps rms at 800 MHz, each source shaped b
      - ss
      - ff
    * - ring (phase noise of the free-running ring)
-     - 30.81
+     - 30.82
      - 37.37
-     - 34.07
+     - 33.98
    * - detector and pump, referred to the detector input
      - 0.46
      - 0.60
@@ -636,8 +636,10 @@ N = 16, with the codes that the trim picks at that corner.
 The figures below are from ``signoff sim signoff/pll.toml loop --corner ...`` at each corner on
 this release's bench, two corners at a time on a machine loaded by other runs, so the CPU figures
 vary by about a third with the load (the unchanged tuning deck took 1.3 times its CPU of the
-clean-clone CI run). All are from schematic transistors; the settling run's oscillator and
-divider are behavioural, and ``step_mismatch_pct`` compares it with the loop model.
+clean-clone CI run). The clean-clone ``.ci/run`` of commit 1cfafd4 printed the same figures at
+every corner and took 2425, 1843 and 1984 CPU-seconds at tt, ss and ff. All are from schematic
+transistors; the settling run's oscillator and divider are behavioural, and
+``step_mismatch_pct`` compares it with the loop model.
 
 .. list-table::
    :header-rows: 1

@@ -141,9 +141,11 @@ that covers a finding is not built yet, the row says so, and the part stands in
      - The check run starts from the end state of a ``pll_top`` tuning run at the lock voltage,
        and each cycle's filter charge is judged against A*Icp*dt within 20% (rows loop_charge and
        loop_correction). The regulator starts at its operating point under the ring's mean
-       current, so the ten cycles fall steadily at every corner; at ss the last cycles cross the
-       settling run's static error, and both rows miss there (``signoff/pending``). With the
-       pump at a fifth of its code the check fails (weak-pump record in ``doc/failures.rst``).
+       current, so the ten cycles fall steadily at every corner. The settling run's oscillator
+       now follows vctrl at its true gain, and its static error (8.2 ps at tt, 10.0 at ss) lies
+       above the line through the check run's charges, so both rows miss at tt and ss
+       (``signoff/pending``, attempt 3). With the pump at a fifth of its code the check fails
+       (weak-pump record in ``doc/failures.rst``).
      - ``loop`` bench at every corner.
    * - D2
      - The detector bench measured static phase error at TA code 3 and pump code 12 under a
@@ -192,8 +194,10 @@ that covers a finding is not built yet, the row says so, and the part stands in
      - work would not land on a 2-core machine
      - One transient a seed, settled operating points loaded, shorter runs where the figure has
        settled, KLU in transients, and mismatch seeds of the detector bench without the ring run
-       (its 33 runs from about 2 CPU-hours to 48 CPU-minutes); ``.ci/run`` prints its CPU total.
-       The total is still over 240 CPU-minutes (``ci_cpu`` in ``signoff/pending``).
+       (its 33 runs from about 2 CPU-hours to 48 CPU-minutes), node guesses for the detector
+       seeds' operating points, and the circuit fault caught by the short pump bench instead of
+       the model bench; ``.ci/run`` prints its CPU total. The clean-clone run of commit 1cfafd4
+       took 313 CPU-minutes, still over 240 (``ci_cpu`` in ``signoff/pending``).
      - ``.ci/run``.
    * - D9
      - Every bench was a Python script that wrote its deck, so no bench could be rerun by hand.
@@ -243,6 +247,9 @@ that covers a finding is not built yet, the row says so, and the part stands in
    * - E5
      - Faults and crossings came last, after the layout.
      - fault and crossing rules
-     - The logic fault and the circuit fault that moves a model row come with the logic and the
-       model, the crossings run when the corners close.
+     - The logic fault and the circuit fault come with the logic and the model, and the
+       crossings run when the corners close. The circuit fault, a pump reference diode with half
+       its units, doubles Icp and so the model's bandwidth (bandwidth_high caught it in the
+       clean-clone run of commit 0e30e45); it is now aimed at the pump bench's cp_current, which
+       catches it at every corner in seconds.
      - ``[[fault]]`` entries; ``doc/crossings.rst``.

@@ -42,13 +42,13 @@ ff corners unless the row says otherwise. A figure in bold misses its limit and 
 | output range | 400 to 800 MHz | 245.7 to 929.2 MHz | `osc` bench, schematic |
 | least band overlap | at least 10% | 21.5% (ss) | `osc` bench, schematic |
 | reference spur (stretch) | at most -35 dBc | -72.4 dBc (ff) | `detector` bench, schematic |
-| lock error of the transistor loop, last ten cycles after a 50 ps step | at most 20 ps | 17.5 ps (ff) | `loop` bench, schematic around a fitted oscillator |
-| step response of the model against the transistor loop | within 20% | **30.7%** (ff) | `loop` bench, model and schematic |
-| power of the analog blocks in the locked loop at 800 MHz, tt | at most 14 mW | 7.46 mW | `loop` bench, schematic |
+| lock error of the transistor loop, last ten cycles after a 50 ps step | at most 20 ps | 17.8 ps (ff) | `loop` bench, schematic around a fitted oscillator |
+| step response of the model against the transistor loop | within 20% | 13.6% (ff) | `loop` bench, model and schematic |
+| power of the analog blocks in the locked loop at 800 MHz, tt | at most 14 mW | 7.45 mW | `loop` bench, schematic |
 | logic bench, cases and failed checks | at least 10, none | 19 cases, 0 failed | `logic` bench |
 
 Every figure in the table comes from one clean-clone `.ci/run` (`signoff run signoff/pll.toml`)
-of commit 0e30e45, whose circuits and benches this release keeps. The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
+of commit 1cfafd4, whose circuits and benches this release keeps. The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
 `signoff/pending` lists every row of the specification that is not met or not built yet.
 
 ## Tools
