@@ -215,8 +215,10 @@ that covers a finding is not built yet, the row says so, and the part stands in
    * - D11
      - ``make loop`` printed every figure and exited 2 on the unprinted ``step_mismatch_pct``.
      - the main command looks broken
-     - ``make loop`` says that the bench does not run the model yet. It still exits non-zero,
-       because ``step_mismatch_pct`` is not printed and two loop rows miss.
+     - ``make loop`` builds the model, runs the bench with the model comparison and prints
+       every loop row. It exits 0 when the rows hold. At tt it now exits 2, because
+       loop_correction and loop_charge miss there (hand run of ``make loop`` on commit 4c67fa3,
+       33.3% charge error).
      - README's first command on a clean clone.
    * - E1
      - A 2 us settling run, the check run, repeated block runs in the loop bench, 20 quad seeds
