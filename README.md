@@ -63,7 +63,7 @@ SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is
 
 | command | what it does |
 |---|---|
-| `make loop` | sets up the Python packages, builds the loop model and runs the `loop` bench at tt (tuning, trim, settling run, ten cycles of the whole transistor loop, and the model's response to the same 50 ps step), printing its figures and judging its rows |
+| `make loop` | sets up the Python packages, builds the loop model and runs the `loop` bench at tt (tuning, trim, settling run, ten cycles of the whole transistor loop, and the model's response to the same 50 ps step), printing its figures and judging its rows. It exits non-zero while a row misses, which loop_correction and loop_charge do at tt in this release (`signoff/pending`) |
 | `bash .ci/run` | sets up everything and runs the tests exactly as CI does: the project's own tests, `signoff lock`, `signoff run` on every configuration, and the pending list |
 | `make bench BENCH=osc CORNER=ss_1v71_125C` | one bench at one corner while designing |
 | `make loop-behavioural REAL="cp lpf"` | the loop with the named blocks as transistors and the rest behavioural |
