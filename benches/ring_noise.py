@@ -2,10 +2,12 @@
 
 import math
 import os
-import re
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pllmeas  # noqa: E402
 
 OFFSETS = (("osc_pn_100k_dbc", 1e5), ("osc_pn_1m_dbc", 1e6), ("osc_pn_10m_dbc", 1e7))
 TARGET_HZ = 800e6
@@ -26,20 +28,12 @@ def read_scalars(path, names=SCALARS):
     """'name = value' lines of ngspice's print, each name once and positive."""
     if not os.path.isfile(path):
         raise NoiseError(f"missing {path}")
-    found = {}
     with open(path) as handle:
-        for line in handle:
-            match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-            if not match:
-                continue
-            name, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise NoiseError(f"{path}: unreadable value in '{line.strip()}'") from None
-            if name in found:
-                raise NoiseError(f"{path}: {name} given twice")
-            found[name] = value
+        text = handle.read()
+    try:
+        found = pllmeas.parse_figures(text, path)
+    except pllmeas.BenchError as error:
+        raise NoiseError(str(error)) from None
     for name in names:
         if name not in found:
             raise NoiseError(f"{path}: no value for {name}")
