@@ -822,3 +822,21 @@ A reference run without the run folder's .spiceinit read other currents
   ngbehavior=hsa among other lines.
   Fix: the by-hand reference runs with that .spiceinit copied beside its deck, and then agrees with
   the deck to seven digits at tt, ss and ff.
+
+Detector layout (layout/pll_tadet.py)
+-------------------------------------
+
+Stacked gates drawn at a fraction of their width
+  Cause: the transistor function first took w as the device's total width and split it among the
+  fingers. The gate cells draw a series stack as one diffusion with a finger for each input, so
+  each stacked nfet of pll_tadet_nand2 came out at 0.42 um against 0.84, and the met1 strap of the
+  nand3's and nor3's pfets fell beside their shrunken diffusion. LVS found 8 nets against 6 in the
+  nand2 and 14 against 8 in the nand3 and the nor3.
+  Fix: w is the width of each finger, so the 20 um test device is drawn as 4 fingers of 5 um and
+  a stack of three as 3 fingers of the stacked width.
+
+A configuration of test cells alone is not signed off
+  Cause: the test configuration with no rows, and then with a row on the inverter's area alone,
+  ended in an error of the spec check ("no binding row is measured by a bench").
+  Fix: the test configuration has one bench, the drawn inverter's switching threshold at each
+  corner, and its row.

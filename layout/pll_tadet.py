@@ -1,0 +1,468 @@
+"""Layout of the time-amplified detector, drawn on the SKY130 layers with klayout.db."""
+
+import argparse
+import math
+import pathlib
+import sys
+
+import klayout.db as db
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20),
+    "poly": (66, 20), "npc": (95, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# diffusion, wells and implants
+DIFF_SPACE = 0.27
+IMPLANT = 0.125
+NWELL_PDIFF = 0.18
+NWELL_NDIFF = 0.34
+
+# poly and contacts
+POLY_END = 0.13
+POLY_SPACE = 0.21
+CONTACT = 0.17
+CONTACT_SPACE = 0.17
+LICON_DIFF = 0.06
+LICON_GATE = 0.055
+LICON_TAP = 0.12
+POLY_PAD = (0.27, 0.33)
+NPC_LICON = 0.1
+LI_WIDTH = 0.17
+LI_END = 0.08
+SD_END = 0.29
+SD_INNER = 0.28
+
+# cuts: size, spacing, pad below, pad above (square pads, sized for enclosure and area)
+CUTS = {
+    "mcon": ("li", "met1", 0.17, 0.19, 0.25, 0.29),
+    "via": ("met1", "met2", 0.15, 0.17, 0.32, 0.32),
+    "via2": ("met2", "met3", 0.20, 0.20, 0.37, 0.49),
+    "via3": ("met3", "met4", 0.20, 0.20, 0.49, 0.49),
+}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+
+# metal-insulator-metal capacitor
+CAPM_MET3 = 0.14
+CAPM_VIA3 = 0.14
+BOTTOM_SPACE = 1.34
+MIM_UNIT = 2.3
+
+# gate cells
+TAP_HEIGHT = 0.41
+TAP_GAP = 0.29
+GATE_GAP = 0.8
+PAD_RISE = 0.365
+GATE_SD = 0.33
+OUTPUT_SD = 0.5
+
+MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
+
+
+def grid(value):
+    units = round(value * 1000)
+    if units % round(GRID * 1000):
+        raise ValueError(f"{value:.4f} um is off the {GRID} um grid")
+    return units / 1000
+
+
+def snap(value):
+    return math.floor(round(value * 1000) / (GRID * 1000)) * GRID
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.index = {}
+
+    def layer(self, key):
+        if key not in self.index:
+            self.index[key] = self.layout.layer(*key)
+        return self.index[key]
+
+    def cell(self, name):
+        return self.layout.create_cell(name)
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    x1, x2 = sorted((grid(x1), grid(x2)))
+    y1, y2 = sorted((grid(y1), grid(y2)))
+    cell.shapes(DRAW.layer(LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+
+
+def centred(cell, layer, x, y, width, height=None):
+    height = width if height is None else height
+    box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def wire(cell, layer, points, width):
+    """Manhattan path with square ends half a width past its end points."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if x1 != x2 and y1 != y2:
+            raise ValueError(f"{layer} wire bends off axis at ({x2}, {y2})")
+        box(cell, layer, min(x1, x2) - width / 2, min(y1, y2) - width / 2,
+            max(x1, x2) + width / 2, max(y1, y2) + width / 2)
+
+
+def via(cell, name, x, y, below=True, above=True):
+    lower, upper, size, _, pad_below, pad_above = CUTS[name]
+    centred(cell, name, x, y, size)
+    if below:
+        centred(cell, lower, x, y, pad_below)
+    if above:
+        centred(cell, upper, x, y, pad_above)
+
+
+def stack(cell, x, y, bottom, top):
+    """Cuts from one routing layer up to another, with every pad between."""
+    cuts = [name for name, spec in CUTS.items()
+            if STACK.index(bottom) <= STACK.index(spec[0]) < STACK.index(top)]
+    for name in cuts:
+        via(cell, name, x, y)
+
+
+def port(cell, layer, name, x, y, size=0.14):
+    centred(cell, layer, x, y, size)
+    text = db.DText(name, db.DTrans(db.DVector(grid(x), grid(y))))
+    cell.shapes(DRAW.layer(LABELS[layer])).insert(text)
+    cell.shapes(DRAW.layer(PINS[layer])).insert(text)
+    half = size / 2
+    cell.shapes(DRAW.layer(PINS[layer])).insert(db.DBox(grid(x - half), grid(y - half),
+                                                        grid(x + half), grid(y + half)))
+
+
+def row(start, stop, size, space):
+    """Centres of as many cuts as fit between start and stop, centred."""
+    count = max(1, int(round(stop - start - size, 6) // (size + space)) + 1)
+    span = count * size + (count - 1) * space
+    first = snap(start + (stop - start - span) / 2) + size / 2
+    return [first + index * (size + space) for index in range(count)]
+
+
+# devices
+
+def mos(cell, kind, x, y, w, l, fingers=1, sd=None, contacts=None, poly_below=POLY_END,
+        poly_above=POLY_END):
+    """MOS device of fingers of width w each, diffusion from (x, y) to the right.
+
+    sd gives the length of each source or drain region, ends first and last.
+    Returns the gate centres, the region centres and the diffusion box.
+    """
+    finger = grid(w)
+    sd = sd or [SD_END] + [SD_INNER] * (fingers - 1) + [SD_END]
+    contacts = contacts or [True] * (fingers + 1)
+    if len(sd) != fingers + 1 or len(contacts) != fingers + 1:
+        raise ValueError("one region length and contact flag for each source and drain")
+
+    gates, columns = [], []
+    edge = x
+    for index, length in enumerate(sd):
+        if index == 0:
+            columns.append(edge + SD_END - LICON_GATE - CONTACT / 2)
+        elif index == fingers:
+            columns.append(edge + length - SD_END + LICON_GATE + CONTACT / 2)
+        else:
+            columns.append(edge + length / 2)
+        edge += length
+        if index < fingers:
+            gates.append(edge + l / 2)
+            edge += l
+    right = edge
+
+    box(cell, "diff", x, y, right, y + finger)
+    implant = "nsdm" if kind == "n" else "psdm"
+    box(cell, implant, x - IMPLANT, y - IMPLANT, right + IMPLANT, y + finger + IMPLANT)
+    if kind == "p":
+        box(cell, "nwell", x - NWELL_PDIFF, y - NWELL_PDIFF, right + NWELL_PDIFF,
+            y + finger + NWELL_PDIFF)
+    for gate in gates:
+        box(cell, "poly", gate - l / 2, y - poly_below, gate + l / 2, y + finger + poly_above)
+
+    licons = row(y + LICON_DIFF, y + finger - LICON_DIFF, CONTACT, CONTACT_SPACE)
+    for column, contacted in zip(columns, contacts):
+        if not contacted:
+            continue
+        for centre in licons:
+            centred(cell, "licon", column, centre, CONTACT)
+        box(cell, "li", column - LI_WIDTH / 2, licons[0] - CONTACT / 2 - LI_END,
+            column + LI_WIDTH / 2, licons[-1] + CONTACT / 2 + LI_END)
+    return {"gates": gates, "columns": columns, "box": (x, y, right, y + finger),
+            "li": (licons[0] - CONTACT / 2 - LI_END, licons[-1] + CONTACT / 2 + LI_END)}
+
+
+def poly_pads(cell, xs, y):
+    """Gate contacts centred on (x, y) for each x, under one npc band."""
+    width, height = POLY_PAD
+    for x in xs:
+        centred(cell, "poly", x, y, width, height)
+        centred(cell, "licon", x, y, CONTACT)
+        centred(cell, "li", x, y, LI_WIDTH, CONTACT + 2 * LI_END)
+    reach = CONTACT / 2 + NPC_LICON
+    box(cell, "npc", min(xs) - reach, y - reach, max(xs) + reach, y + reach)
+
+
+def tap_strip(cell, kind, x1, x2, y, height=TAP_HEIGHT):
+    """Substrate (p) or well (n) tap from x1 to x2, bottom at y, contacted to met1."""
+    box(cell, "tap", x1, y, x2, y + height)
+    implant = "psdm" if kind == "p" else "nsdm"
+    box(cell, implant, x1 - IMPLANT, y - IMPLANT, x2 + IMPLANT, y + height + IMPLANT)
+    if kind == "n":
+        box(cell, "nwell", x1 - NWELL_PDIFF, y - NWELL_PDIFF, x2 + NWELL_PDIFF,
+            y + height + NWELL_PDIFF)
+    middle = y + height / 2
+    licons = row(x1 + LICON_TAP, x2 - LICON_TAP, CONTACT, CONTACT_SPACE)
+    for centre in licons:
+        centred(cell, "licon", centre, middle, CONTACT)
+    box(cell, "li", licons[0] - CONTACT / 2 - LI_END, middle - CONTACT / 2 - LI_END / 2,
+        licons[-1] + CONTACT / 2 + LI_END, middle + CONTACT / 2 + LI_END / 2)
+    for centre in row(licons[0] - CONTACT / 2, licons[-1] + CONTACT / 2, CONTACT,
+                      CUTS["mcon"][3]):
+        via(cell, "mcon", centre, middle, below=False, above=False)
+    box(cell, "met1", x1, middle - 0.24, x2, middle + 0.24)
+    return middle
+
+
+def guard_ring(cell, kind, x1, y1, x2, y2, width=TAP_HEIGHT):
+    """Tap ring whose inner edge is the box (x1, y1, x2, y2), met1 over it."""
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    tap_strip(cell, kind, outer[0], outer[2], outer[1], width)
+    tap_strip(cell, kind, outer[0], outer[2], y2, width)
+    for left in (outer[0], x2):
+        box(cell, "tap", left, y1, left + width, y2)
+        middle = left + width / 2
+        licons = row(y1 + LICON_TAP, y2 - LICON_TAP, CONTACT, CONTACT_SPACE)
+        for centre in licons:
+            centred(cell, "licon", middle, centre, CONTACT)
+        box(cell, "li", middle - CONTACT / 2 - LI_END / 2, y1 - width / 2,
+            middle + CONTACT / 2 + LI_END / 2, y2 + width / 2)
+        for centre in row(y1 + 0.2, y2 - 0.2, CONTACT, CUTS["mcon"][3]):
+            via(cell, "mcon", middle, centre, below=False, above=False)
+        box(cell, "met1", middle - 0.24, y1, middle + 0.24, y2)
+    implant = "psdm" if kind == "p" else "nsdm"
+    for left in (outer[0], x2):
+        box(cell, implant, left - IMPLANT, y1, left + width + IMPLANT, y2)
+    return outer
+
+
+def mim(cell, x, y, side=MIM_UNIT):
+    """cap_mim_m3_1 of side by side um, capm from (x, y); met3 bottom, met4 top."""
+    box(cell, "capm", x, y, x + side, y + side)
+    box(cell, "met3", x - CAPM_MET3, y - CAPM_MET3, x + side + CAPM_MET3, y + side + CAPM_MET3)
+    size, space = CUTS["via3"][2], CUTS["via3"][3]
+    centres = row(x + CAPM_VIA3, x + side - CAPM_VIA3, size, space)
+    for cx in centres:
+        for cy in row(y + CAPM_VIA3, y + side - CAPM_VIA3, size, space):
+            centred(cell, "via3", cx, cy, size)
+    box(cell, "met4", x, y, x + side, y + side)
+    return {"centre": (x + side / 2, y + side / 2)}
+
+
+def mim_array(cell, x, y, count, side=MIM_UNIT, tab=0.9):
+    """A row of MIM units with one met4 top plate and a met3 tab below each bottom plate.
+
+    Returns the top plate's strap box and the centre of each bottom plate's via2.
+    """
+    pitch = side + 2 * CAPM_MET3 + BOTTOM_SPACE
+    bottoms = []
+    for index in range(count):
+        left = x + index * pitch
+        mim(cell, left, y, side)
+        middle = left + side / 2
+        pad = CUTS["via2"][5]
+        box(cell, "met3", middle - pad / 2, y - CAPM_MET3 - tab, middle + pad / 2, y - CAPM_MET3)
+        via(cell, "via2", middle, y - CAPM_MET3 - tab + pad / 2)
+        bottoms.append((middle, y - CAPM_MET3 - tab + pad / 2))
+    strap = (x, y + side / 2 - 0.5, x + (count - 1) * pitch + side, y + side / 2 + 0.5)
+    box(cell, "met4", *strap)
+    return {"strap": strap, "bottoms": bottoms, "right": x + (count - 1) * pitch + side}
+
+
+# gates
+
+def gate_cell(name, nmos, pmos, output_ports, inputs, wn, wp):
+    """Static gate: nmos row over a substrate tap, pmos row under a well tap, inputs between.
+
+    nmos and pmos name the net of each source or drain region, left to right, with None for
+    a region left uncontacted; both have the output at the left end, where it crosses on met1.
+    """
+    cell = DRAW.cell(name)
+    fingers = len(inputs)
+    sd = [OUTPUT_SD] + [GATE_SD] * (fingers - 1) + [SD_END]
+    x0 = 0.3
+    y_tap = 0.0
+    y_n = y_tap + TAP_HEIGHT + TAP_GAP
+    n = mos(cell, "n", x0, y_n, wn, 0.15, fingers, sd, [net is not None for net in nmos])
+    y_pad = y_n + wn + PAD_RISE
+    y_p = y_n + wn + GATE_GAP
+    p = mos(cell, "p", x0, y_p, wp, 0.15, fingers, sd, [net is not None for net in pmos])
+    right = n["box"][2]
+    for gate in n["gates"]:
+        box(cell, "poly", gate - 0.075, y_n + wn, gate + 0.075, y_p)
+    poly_pads(cell, n["gates"], y_pad)
+    for gate, net in zip(n["gates"], inputs):
+        via(cell, "mcon", gate, y_pad, below=False)
+        port(cell, "met1", net, gate, y_pad)
+
+    width = right + x0
+    vss = tap_strip(cell, "p", 0.1, width - 0.1, y_tap)
+    y_ntap = y_p + wp + TAP_GAP
+    vdd = tap_strip(cell, "n", 0.1, width - 0.1, y_ntap)
+    box(cell, "nwell", 0.1 - NWELL_PDIFF, y_p - NWELL_PDIFF, width - 0.1 + NWELL_PDIFF,
+        y_ntap + TAP_HEIGHT + NWELL_PDIFF)
+    port(cell, "met1", "vss", width / 2, vss)
+    port(cell, "met1", "vdd", width / 2, vdd)
+
+    # rails and output
+    n_mid = y_n + wn / 2
+    p_mid = y_p + wp / 2
+    for column, net in zip(n["columns"], nmos):
+        if net == "vss":
+            box(cell, "li", column - LI_WIDTH / 2, vss, column + LI_WIDTH / 2, n["li"][1])
+        elif net == "y":
+            via(cell, "mcon", column, n_mid, below=False)
+    for column, net in zip(p["columns"], pmos):
+        if net == "vdd":
+            box(cell, "li", column - LI_WIDTH / 2, p["li"][0], column + LI_WIDTH / 2, vdd)
+        elif net == "y":
+            via(cell, "mcon", column, p_mid, below=False)
+    out = [c for c, net in zip(n["columns"], nmos) if net == "y"]
+    out_p = [c for c, net in zip(p["columns"], pmos) if net == "y"]
+    wire(cell, "met1", [(out[0], n_mid), (out[0], p_mid)], 0.23)
+    if len(out) > 1:
+        wire(cell, "met1", [(out[0], n_mid), (out[-1], n_mid)], 0.29)
+    if len(out_p) > 1:
+        wire(cell, "met1", [(out_p[0], p_mid), (out_p[-1], p_mid)], 0.29)
+    port(cell, "met1", output_ports, out[0], (n_mid + p_mid) / 2)
+    return cell
+
+
+def inverter(name, wn, wp):
+    return gate_cell(name, ["y", "vss"], ["y", "vdd"], "y", ["a"], wn, wp)
+
+
+def nand2(name, wn=0.84, wp=0.84):
+    return gate_cell(name, ["y", None, "vss"], ["y", "vdd", "y"], "y", ["a", "b"], wn, wp)
+
+
+def nand3(name, wn=1.26, wp=0.84):
+    return gate_cell(name, ["y", None, None, "vss"], ["y", "vdd", "y", "vdd"], "y",
+                     ["a", "b", "c"], wn, wp)
+
+
+def nor3(name, wn=0.84, wp=3):
+    return gate_cell(name, ["y", "vss", "y", "vss"], ["y", None, None, "vdd"], "y",
+                     ["a", "b", "c"], wn, wp)
+
+
+# test cells
+
+def nfet_guarded(name, w=5, l=0.15, fingers=4):
+    """nfet of four fingers, source and drain strapped on met1, gates joined below, in a ring."""
+    cell = DRAW.cell(name)
+    bar = 0.5
+    device = mos(cell, "n", 0, 0, w, l, fingers, poly_below=bar + POLY_PAD[1])
+    x1, y1, x2, y2 = device["box"]
+    gates = device["gates"]
+    y_bar = -bar - POLY_PAD[1] / 2
+    box(cell, "poly", gates[0] - l / 2, y_bar - POLY_PAD[1] / 2, gates[-1] + l / 2,
+        y_bar + POLY_PAD[1] / 2)
+    poly_pads(cell, gates, y_bar)
+    box(cell, "li", gates[0] - LI_WIDTH / 2, y_bar - CONTACT / 2 - LI_END,
+        gates[-1] + LI_WIDTH / 2, y_bar + CONTACT / 2 + LI_END)
+    for gate in gates:
+        via(cell, "mcon", gate, y_bar, below=False, above=False)
+    wire(cell, "met1", [(gates[0], y_bar), (gates[-1], y_bar)], 0.29)
+    port(cell, "met1", "g", gates[0], y_bar)
+
+    y_source = y2 + 0.5
+    y_drain = (y1 + y2) / 2
+    sources = device["columns"][0::2]
+    drains = device["columns"][1::2]
+    for column in sources:
+        box(cell, "li", column - LI_WIDTH / 2, y1 + 0.1, column + LI_WIDTH / 2, y_source + 0.1)
+        via(cell, "mcon", column, y_source, below=False, above=False)
+    wire(cell, "met1", [(sources[0], y_source), (sources[-1], y_source)], 0.29)
+    port(cell, "met1", "s", sources[0], y_source)
+    for column in drains:
+        via(cell, "mcon", column, y_drain, below=False, above=False)
+    wire(cell, "met1", [(drains[0], y_drain), (drains[-1], y_drain)], 0.29)
+    port(cell, "met1", "d", drains[0], y_drain)
+
+    clear = 0.4
+    outer = guard_ring(cell, "p", x1 - clear, y_bar - POLY_PAD[1] / 2 - clear, x2 + clear,
+                       y_source + 0.145 + clear)
+    port(cell, "met1", "vss", (outer[0] + outer[2]) / 2, outer[1] + TAP_HEIGHT / 2)
+    return cell
+
+
+def mim_switched(name, units=4):
+    """MIM units on one top plate, the last one's bottom plate to vss through an nfet."""
+    cell = DRAW.cell(name)
+    array = mim_array(cell, 0, 4.0, units)
+    x_top = array["right"] + 2.0
+    y_top = (array["strap"][1] + array["strap"][3]) / 2
+    box(cell, "met4", array["right"], array["strap"][1], x_top + 0.245, array["strap"][3])
+    stack(cell, x_top, y_top, "li", "met4")
+    port(cell, "met1", "top", x_top, y_top)
+    for index, (x, y) in enumerate(array["bottoms"][:-1]):
+        port(cell, "met2", f"b{index}", x, y)
+
+    x_switch, y_switch = array["bottoms"][-1]
+    device = mos(cell, "n", x_switch - 0.6, 0.9, 1.0, 0.15, 1, sd=[SD_END, OUTPUT_SD])
+    drain, source = device["columns"]
+    gate = device["gates"][0]
+    top = device["box"][3]
+    via(cell, "mcon", drain, top - 0.5, below=False)
+    wire(cell, "met1", [(drain, top - 0.5), (drain, y_switch)], 0.32)
+    via(cell, "via", drain, y_switch)
+    wire(cell, "met2", [(drain, y_switch), (x_switch, y_switch)], 0.37)
+    y_pad = device["box"][1] - POLY_END - 0.3
+    box(cell, "poly", gate - 0.075, y_pad, gate + 0.075, device["box"][1])
+    poly_pads(cell, [gate], y_pad)
+    via(cell, "mcon", gate, y_pad, below=False)
+    port(cell, "met1", "sel", gate, y_pad)
+    vss = tap_strip(cell, "p", x_switch - 1.2, x_switch + 1.2, -0.3)
+    box(cell, "li", source - LI_WIDTH / 2, vss, source + LI_WIDTH / 2, device["li"][1])
+    port(cell, "met1", "vss", x_switch, vss)
+    return cell
+
+
+TESTS = {
+    "pll_tadet_inv": lambda name: inverter(name, 0.42, 0.84),
+    "tadet_inv_2": lambda name: inverter(name, 2, 4),
+    "pll_tadet_nand2": nand2,
+    "pll_tadet_nand3": nand3,
+    "pll_tadet_nor3": nor3,
+    "tadet_nfet20": nfet_guarded,
+    "tadet_mim4": mim_switched,
+}
+
+
+def main():
+    global DRAW
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--test", action="store_true", help="draw the test cells, one file each")
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args()
+    if not args.test:
+        sys.exit("pll_tadet: the whole block is not drawn yet; --test draws the test cells")
+    out = pathlib.Path(args.out or "build/layout_test")
+    out.mkdir(parents=True, exist_ok=True)
+    for name, draw in TESTS.items():
+        DRAW = Drawing()
+        draw(name)
+        DRAW.layout.write(str(out / f"{name}.gds"))
+        print(f"wrote {out / name}.gds")
+
+
+DRAW = None
+
+if __name__ == "__main__":
+    main()
