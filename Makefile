@@ -138,3 +138,12 @@ $(CROSSING_RUNS): crossing-%: setup
 .PHONY: area
 area:
 	$(PYTHON) benches/area.py
+
+# detector layout: the test cells, drawn and then judged by DRC, LVS and the inverter's row
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: layout-test
+
+layout-test:
+	$(KLAYOUT_PYTHON) layout/pll_tadet.py --test
+	$(SIGNOFF) run tests/cases/layout/test.toml

@@ -18,11 +18,9 @@ LAYERS = {
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
-# diffusion, wells and implants
-DIFF_SPACE = 0.27
+# wells and implants
 IMPLANT = 0.125
 NWELL_PDIFF = 0.18
-NWELL_NDIFF = 0.34
 
 # poly and contacts
 POLY_END = 0.13
@@ -38,6 +36,7 @@ LI_WIDTH = 0.17
 LI_END = 0.08
 SD_END = 0.29
 SD_INNER = 0.28
+RAIL = 0.48
 
 # cuts: size, spacing, pad below, pad above (square pads, sized for enclosure and area)
 CUTS = {
@@ -51,7 +50,7 @@ STACK = ["li", "met1", "met2", "met3", "met4"]
 # metal-insulator-metal capacitor
 CAPM_MET3 = 0.14
 CAPM_VIA3 = 0.14
-BOTTOM_SPACE = 1.34
+BOTTOM_SPACE = 1.2
 MIM_UNIT = 2.3
 
 # gate cells
@@ -59,10 +58,10 @@ TAP_HEIGHT = 0.41
 TAP_GAP = 0.29
 GATE_GAP = 0.8
 PAD_RISE = 0.365
-GATE_SD = 0.33
+GATE_SD = POLY_PAD[0] + POLY_SPACE - 0.15
+# The output crosses the input pads' row on met1 at the left end, so its region is long
+# enough to keep that wire a met1 space from the first pad.
 OUTPUT_SD = 0.5
-
-MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 
 
 def grid(value):
@@ -197,9 +196,9 @@ def mos(cell, kind, x, y, w, l, fingers=1, sd=None, contacts=None, poly_below=PO
             "li": (licons[0] - CONTACT / 2 - LI_END, licons[-1] + CONTACT / 2 + LI_END)}
 
 
-def poly_pads(cell, xs, y):
+def poly_pads(cell, xs, y, l=0.15):
     """Gate contacts centred on (x, y) for each x, under one npc band."""
-    width, height = POLY_PAD
+    width, height = max(POLY_PAD[0], l), POLY_PAD[1]
     for x in xs:
         centred(cell, "poly", x, y, width, height)
         centred(cell, "licon", x, y, CONTACT)
@@ -225,7 +224,7 @@ def tap_strip(cell, kind, x1, x2, y, height=TAP_HEIGHT):
     for centre in row(licons[0] - CONTACT / 2, licons[-1] + CONTACT / 2, CONTACT,
                       CUTS["mcon"][3]):
         via(cell, "mcon", centre, middle, below=False, above=False)
-    box(cell, "met1", x1, middle - 0.24, x2, middle + 0.24)
+    box(cell, "met1", x1, middle - RAIL / 2, x2, middle + RAIL / 2)
     return middle
 
 
@@ -244,7 +243,7 @@ def guard_ring(cell, kind, x1, y1, x2, y2, width=TAP_HEIGHT):
             middle + CONTACT / 2 + LI_END / 2, y2 + width / 2)
         for centre in row(y1 + 0.2, y2 - 0.2, CONTACT, CUTS["mcon"][3]):
             via(cell, "mcon", middle, centre, below=False, above=False)
-        box(cell, "met1", middle - 0.24, y1, middle + 0.24, y2)
+        box(cell, "met1", middle - RAIL / 2, y1, middle + RAIL / 2, y2)
     implant = "psdm" if kind == "p" else "nsdm"
     for left in (outer[0], x2):
         box(cell, implant, left - IMPLANT, y1, left + width + IMPLANT, y2)
@@ -286,7 +285,7 @@ def mim_array(cell, x, y, count, side=MIM_UNIT, tab=0.9):
 
 # gates
 
-def gate_cell(name, nmos, pmos, output_ports, inputs, wn, wp):
+def gate_cell(name, nmos, pmos, output, inputs, wn, wp, l=0.15):
     """Static gate: nmos row over a substrate tap, pmos row under a well tap, inputs between.
 
     nmos and pmos name the net of each source or drain region, left to right, with None for
@@ -298,14 +297,14 @@ def gate_cell(name, nmos, pmos, output_ports, inputs, wn, wp):
     x0 = 0.3
     y_tap = 0.0
     y_n = y_tap + TAP_HEIGHT + TAP_GAP
-    n = mos(cell, "n", x0, y_n, wn, 0.15, fingers, sd, [net is not None for net in nmos])
+    n = mos(cell, "n", x0, y_n, wn, l, fingers, sd, [net is not None for net in nmos])
     y_pad = y_n + wn + PAD_RISE
     y_p = y_n + wn + GATE_GAP
-    p = mos(cell, "p", x0, y_p, wp, 0.15, fingers, sd, [net is not None for net in pmos])
+    p = mos(cell, "p", x0, y_p, wp, l, fingers, sd, [net is not None for net in pmos])
     right = n["box"][2]
     for gate in n["gates"]:
-        box(cell, "poly", gate - 0.075, y_n + wn, gate + 0.075, y_p)
-    poly_pads(cell, n["gates"], y_pad)
+        box(cell, "poly", gate - l / 2, y_n + wn, gate + l / 2, y_p)
+    poly_pads(cell, n["gates"], y_pad, l)
     for gate, net in zip(n["gates"], inputs):
         via(cell, "mcon", gate, y_pad, below=False)
         port(cell, "met1", net, gate, y_pad)
@@ -339,12 +338,12 @@ def gate_cell(name, nmos, pmos, output_ports, inputs, wn, wp):
         wire(cell, "met1", [(out[0], n_mid), (out[-1], n_mid)], 0.29)
     if len(out_p) > 1:
         wire(cell, "met1", [(out_p[0], p_mid), (out_p[-1], p_mid)], 0.29)
-    port(cell, "met1", output_ports, out[0], (n_mid + p_mid) / 2)
+    port(cell, "met1", output, out[0], (n_mid + p_mid) / 2)
     return cell
 
 
-def inverter(name, wn, wp):
-    return gate_cell(name, ["y", "vss"], ["y", "vdd"], "y", ["a"], wn, wp)
+def inverter(name, wn, wp, l=0.15):
+    return gate_cell(name, ["y", "vss"], ["y", "vdd"], "y", ["a"], wn, wp, l)
 
 
 def nand2(name, wn=0.84, wp=0.84):
@@ -437,6 +436,7 @@ def mim_switched(name, units=4):
 TESTS = {
     "pll_tadet_inv": lambda name: inverter(name, 0.42, 0.84),
     "tadet_inv_2": lambda name: inverter(name, 2, 4),
+    "tadet_inv_long": lambda name: inverter(name, 0.42, 0.84, 0.5),
     "pll_tadet_nand2": nand2,
     "pll_tadet_nand3": nand3,
     "pll_tadet_nor3": nor3,
@@ -452,7 +452,7 @@ def main():
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
     if not args.test:
-        sys.exit("pll_tadet: the whole block is not drawn yet; --test draws the test cells")
+        sys.exit("pll_tadet is not drawn yet. Use --test for the test cells.")
     out = pathlib.Path(args.out or "build/layout_test")
     out.mkdir(parents=True, exist_ok=True)
     for name, draw in TESTS.items():
