@@ -283,52 +283,104 @@ def mim_array(cell, x, y, count, side=MIM_UNIT, tab=0.9):
     return {"strap": strap, "bottoms": bottoms, "right": x + (count - 1) * pitch + side}
 
 
-# gates
+# logic rows
 
-def gate_cell(name, nmos, pmos, output, inputs, wn, wp, l=0.15):
-    """Static gate: nmos row over a substrate tap, pmos row under a well tap, inputs between.
+# Every gate sits in a row of one height: nfets grow up from the substrate tap, pfets down from
+# the well tap, and a gate wider than a row's finger is folded into fingers of equal width.
+N_MAX = 1.5
+P_MAX = 3.0
+Y_N = TAP_HEIGHT + TAP_GAP
+Y_PAD = Y_N + N_MAX + PAD_RISE
+Y_P_TOP = Y_N + N_MAX + GATE_GAP + P_MAX
+Y_NTAP = Y_P_TOP + TAP_GAP
+ROW_HEIGHT = Y_NTAP + TAP_HEIGHT
+VSS_RAIL = TAP_HEIGHT / 2
+VDD_RAIL = Y_NTAP + TAP_HEIGHT / 2
+GATE_MARGIN = 0.3
 
-    nmos and pmos name the net of each source or drain region, left to right, with None for
-    a region left uncontacted; both have the output at the left end, where it crosses on met1.
+# row routing: met2 stubs from the pins up or down to met3 tracks
+TRACK_WIDTH = 0.33
+TRACK_SPACE = 0.3
+TRACK_PITCH = 0.65
+STUB_WIDTH = 0.14
+
+
+def gate_spec(nmos, pmos, inputs, wn, wp, l=0.15):
+    """One gate of a row.
+
+    nmos and pmos name the net of each source or drain region, left to right, with None for a
+    region left uncontacted; both have the output y at the left end, where it crosses on met1.
+    inputs names the input of each finger, and wn and wp are the widths of each finger.
     """
-    cell = DRAW.cell(name)
+    for width, most in ((wn, N_MAX), (wp, P_MAX)):
+        if grid(width) > most:
+            raise ValueError(f"a finger of {width} um is wider than the row's {most} um")
+    return {"nmos": nmos, "pmos": pmos, "inputs": inputs, "wn": grid(wn), "wp": grid(wp),
+            "l": l}
+
+
+def inverter(wn=0.42, wp=0.84, l=0.15):
+    fingers = max(math.ceil(round(wn / N_MAX, 6)), math.ceil(round(wp / P_MAX, 6)))
+    nmos = ["y" if index % 2 == 0 else "vss" for index in range(fingers + 1)]
+    pmos = ["y" if index % 2 == 0 else "vdd" for index in range(fingers + 1)]
+    return gate_spec(nmos, pmos, ["a"] * fingers, wn / fingers, wp / fingers, l)
+
+
+def nand2(wn=0.84, wp=0.84):
+    return gate_spec(["y", None, "vss"], ["y", "vdd", "y"], ["a", "b"], wn, wp)
+
+
+def nand3(wn=1.26, wp=0.84):
+    return gate_spec(["y", None, None, "vss"], ["y", "vdd", "y", "vdd"], ["a", "b", "c"], wn, wp)
+
+
+def nor3(wn=0.84, wp=3):
+    return gate_spec(["y", "vss", "y", "vss"], ["y", None, None, "vdd"], ["a", "b", "c"], wn, wp)
+
+
+def draw_gate(cell, x, spec):
+    """Devices, gate contacts and output of one gate with its left edge at x.
+
+    Returns the gate's right edge and the place of each pin on met1.
+    """
+    nmos, pmos, inputs = spec["nmos"], spec["pmos"], spec["inputs"]
+    wn, wp, l = spec["wn"], spec["wp"], spec["l"]
     fingers = len(inputs)
     sd = [OUTPUT_SD] + [GATE_SD] * (fingers - 1) + [SD_END]
-    x0 = 0.3
-    y_tap = 0.0
-    y_n = y_tap + TAP_HEIGHT + TAP_GAP
-    n = mos(cell, "n", x0, y_n, wn, l, fingers, sd, [net is not None for net in nmos])
-    y_pad = y_n + wn + PAD_RISE
-    y_p = y_n + wn + GATE_GAP
+    x0 = x + GATE_MARGIN
+    y_p = Y_P_TOP - wp
+    n = mos(cell, "n", x0, Y_N, wn, l, fingers, sd, [net is not None for net in nmos])
     p = mos(cell, "p", x0, y_p, wp, l, fingers, sd, [net is not None for net in pmos])
-    right = n["box"][2]
     for gate in n["gates"]:
-        box(cell, "poly", gate - l / 2, y_n + wn, gate + l / 2, y_p)
-    poly_pads(cell, n["gates"], y_pad, l)
-    for gate, net in zip(n["gates"], inputs):
-        via(cell, "mcon", gate, y_pad, below=False)
-        port(cell, "met1", net, gate, y_pad)
+        box(cell, "poly", gate - l / 2, Y_N + wn, gate + l / 2, y_p)
 
-    width = right + x0
-    vss = tap_strip(cell, "p", 0.1, width - 0.1, y_tap)
-    y_ntap = y_p + wp + TAP_GAP
-    vdd = tap_strip(cell, "n", 0.1, width - 0.1, y_ntap)
-    box(cell, "nwell", 0.1 - NWELL_PDIFF, y_p - NWELL_PDIFF, width - 0.1 + NWELL_PDIFF,
-        y_ntap + TAP_HEIGHT + NWELL_PDIFF)
-    port(cell, "met1", "vss", width / 2, vss)
-    port(cell, "met1", "vdd", width / 2, vdd)
+    # inputs, fingers of one input joined by a poly bar
+    pins = {}
+    for net in dict.fromkeys(inputs):
+        index = [i for i, name in enumerate(inputs) if name == net]
+        if index != list(range(index[0], index[-1] + 1)):
+            raise ValueError(f"the fingers of input {net} are not side by side")
+        gates = [n["gates"][i] for i in index]
+        if len(gates) > 1:
+            box(cell, "poly", gates[0] - l / 2, Y_PAD - POLY_PAD[1] / 2, gates[-1] + l / 2,
+                Y_PAD + POLY_PAD[1] / 2)
+        pins[net] = (gates[0], Y_PAD)
+    contacts = [x_pin for x_pin, _ in pins.values()]
+    poly_pads(cell, contacts, Y_PAD, l)
+    for x_pin in contacts:
+        via(cell, "mcon", x_pin, Y_PAD, below=False)
 
     # rails and output
-    n_mid = y_n + wn / 2
+    n_mid = Y_N + wn / 2
     p_mid = y_p + wp / 2
     for column, net in zip(n["columns"], nmos):
         if net == "vss":
-            box(cell, "li", column - LI_WIDTH / 2, vss, column + LI_WIDTH / 2, n["li"][1])
+            box(cell, "li", column - LI_WIDTH / 2, VSS_RAIL, column + LI_WIDTH / 2, n["li"][1])
         elif net == "y":
             via(cell, "mcon", column, n_mid, below=False)
     for column, net in zip(p["columns"], pmos):
         if net == "vdd":
-            box(cell, "li", column - LI_WIDTH / 2, p["li"][0], column + LI_WIDTH / 2, vdd)
+            box(cell, "li", column - LI_WIDTH / 2, p["li"][0], column + LI_WIDTH / 2, VDD_RAIL)
         elif net == "y":
             via(cell, "mcon", column, p_mid, below=False)
     out = [c for c, net in zip(n["columns"], nmos) if net == "y"]
@@ -338,26 +390,116 @@ def gate_cell(name, nmos, pmos, output, inputs, wn, wp, l=0.15):
         wire(cell, "met1", [(out[0], n_mid), (out[-1], n_mid)], 0.29)
     if len(out_p) > 1:
         wire(cell, "met1", [(out_p[0], p_mid), (out_p[-1], p_mid)], 0.29)
-    port(cell, "met1", output, out[0], (n_mid + p_mid) / 2)
+    pins["y"] = (out[0], p_mid)
+    return {"right": n["box"][2] + GATE_MARGIN, "pins": pins}
+
+
+def narrow_via(cell, name, x, y):
+    """A cut with pads no wider than the rules need across a vertical met2 stub."""
+    lower, upper, size, _, _, _ = CUTS[name]
+    across, along = {"via": ((0.055, 0.085), (0.055, 0.085)),
+                     "via2": ((0.04, 0.085), (0.065, 0.065))}[name]
+    centred(cell, name, x, y, size)
+    centred(cell, lower, x, y, size + 2 * across[0], size + 2 * across[1])
+    centred(cell, upper, x, y, size + 2 * along[0], size + 2 * along[1])
+
+
+def route_row(cell, nets, height):
+    """Join the pins of each net: via1 on each pin, a met2 stub to the net's met3 track.
+
+    Tracks are handed out left edge first; a net on a track ends a met3 space before the next.
+    """
+    tracks = [0.5 + index * TRACK_PITCH
+              for index in range(int((height - 1.0) // TRACK_PITCH) + 1)]
+    ends = [-math.inf] * len(tracks)
+    spans = sorted((min(x for x, _ in pins), max(x for x, _ in pins), net)
+                   for net, pins in nets.items() if len(pins) > 1)
+    for left, right, net in spans:
+        free = [index for index, end in enumerate(ends)
+                if left - end >= TRACK_WIDTH + TRACK_SPACE]
+        if not free:
+            raise ValueError(f"no track left for net {net}")
+        pins = nets[net]
+        middle = sum(y for _, y in pins) / len(pins)
+        index = min(free, key=lambda i: abs(tracks[i] - middle))
+        ends[index] = right
+        y_track = tracks[index]
+        for x, y in pins:
+            narrow_via(cell, "via", x, y)
+            if y != y_track:
+                box(cell, "met2", x - STUB_WIDTH / 2, min(y, y_track), x + STUB_WIDTH / 2,
+                    max(y, y_track))
+            narrow_via(cell, "via2", x, y_track)
+        box(cell, "met3", left - TRACK_WIDTH / 2, y_track - TRACK_WIDTH / 2,
+            right + TRACK_WIDTH / 2, y_track + TRACK_WIDTH / 2)
+
+
+def logic_row(name, gates, ports):
+    """A row of gates side by side on shared rails and implants, routed over the cells.
+
+    gates lists (spec, pins) with pins giving the net of each of the gate's pins.
+    """
+    cell = DRAW.cell(name)
+    x = 0.0
+    nets = {}
+    for spec, connect in gates:
+        drawn = draw_gate(cell, x, spec)
+        if set(connect) != set(drawn["pins"]):
+            raise ValueError(f"{name}: pins {sorted(drawn['pins'])} against {sorted(connect)}")
+        for pin, place in drawn["pins"].items():
+            nets.setdefault(connect[pin], []).append(place)
+        x = drawn["right"]
+    width = x
+
+    # taps, wells and implants across the row
+    tap_strip(cell, "p", 0.1, width - 0.1, 0.0)
+    tap_strip(cell, "n", 0.1, width - 0.1, Y_NTAP)
+    box(cell, "nwell", 0.1 - NWELL_PDIFF, Y_P_TOP - P_MAX - NWELL_PDIFF,
+        width - 0.1 + NWELL_PDIFF, ROW_HEIGHT + NWELL_PDIFF)
+    left, right = GATE_MARGIN - IMPLANT, width - GATE_MARGIN + IMPLANT
+    box(cell, "nsdm", left, Y_N - IMPLANT, right, Y_N + N_MAX + IMPLANT)
+    box(cell, "psdm", left, Y_P_TOP - P_MAX - IMPLANT, right, Y_P_TOP + IMPLANT)
+
+    route_row(cell, nets, ROW_HEIGHT)
+    for net in ports:
+        port(cell, "met1", net, *nets[net][0])
+    port(cell, "met1", "vss", width / 2, VSS_RAIL)
+    port(cell, "met1", "vdd", width / 2, VDD_RAIL)
     return cell
 
 
-def inverter(name, wn, wp, l=0.15):
-    return gate_cell(name, ["y", "vss"], ["y", "vdd"], "y", ["a"], wn, wp, l)
+def edge_gates(clk, rstb, q, prefix=""):
+    """pll_tadet_edge: three long-gate inverters, the set nand3 and the nand2 latch."""
+    def net(name):
+        return prefix + name
+    long = inverter(0.42, 0.84, 0.3)
+    return [
+        (long, {"a": clk, "y": net("d1")}),
+        (long, {"a": net("d1"), "y": net("d2")}),
+        (long, {"a": net("d2"), "y": net("d3")}),
+        (nand3(), {"a": clk, "b": net("d3"), "c": rstb, "y": net("setb")}),
+        (nand2(), {"a": net("setb"), "b": net("qn"), "y": q}),
+        (nand2(), {"a": q, "b": rstb, "y": net("qn")}),
+    ]
 
 
-def nand2(name, wn=0.84, wp=0.84):
-    return gate_cell(name, ["y", None, "vss"], ["y", "vdd", "y"], "y", ["a", "b"], wn, wp)
+def channel_strip(name):
+    """One input's logic: buffer pair, edge capture and arm drivers."""
+    gates = [
+        (inverter(1, 2), {"a": "ref", "y": "refb"}),
+        (inverter(2, 4), {"a": "refb", "y": "ckr"}),
+        *edge_gates("ckr", "rstb", "qr", "xer_"),
+        (inverter(1, 2), {"a": "qr", "y": "ar1"}),
+        (inverter(2, 4), {"a": "ar1", "y": "armr"}),
+    ]
+    return logic_row(name, gates, ["ref", "rstb", "qr", "armr"])
 
 
-def nand3(name, wn=1.26, wp=0.84):
-    return gate_cell(name, ["y", None, None, "vss"], ["y", "vdd", "y", "vdd"], "y",
-                     ["a", "b", "c"], wn, wp)
-
-
-def nor3(name, wn=0.84, wp=3):
-    return gate_cell(name, ["y", "vss", "y", "vss"], ["y", None, None, "vdd"], "y",
-                     ["a", "b", "c"], wn, wp)
+def single_gate(spec, inputs):
+    def draw(name):
+        pins = {pin: pin for pin in inputs + ["y"]}
+        return logic_row(name, [(spec, pins)], inputs + ["y"])
+    return draw
 
 
 # test cells
@@ -434,12 +576,15 @@ def mim_switched(name, units=4):
 
 
 TESTS = {
-    "pll_tadet_inv": lambda name: inverter(name, 0.42, 0.84),
-    "tadet_inv_2": lambda name: inverter(name, 2, 4),
-    "tadet_inv_long": lambda name: inverter(name, 0.42, 0.84, 0.5),
-    "pll_tadet_nand2": nand2,
-    "pll_tadet_nand3": nand3,
-    "pll_tadet_nor3": nor3,
+    "pll_tadet_inv": single_gate(inverter(0.42, 0.84), ["a"]),
+    "tadet_inv_2": single_gate(inverter(2, 4), ["a"]),
+    "tadet_inv_long": single_gate(inverter(0.42, 0.84, 0.5), ["a"]),
+    "pll_tadet_nand2": single_gate(nand2(), ["a", "b"]),
+    "pll_tadet_nand3": single_gate(nand3(), ["a", "b", "c"]),
+    "pll_tadet_nor3": single_gate(nor3(), ["a", "b", "c"]),
+    "pll_tadet_edge": lambda name: logic_row(name, edge_gates("clk", "rstb", "q"),
+                                             ["clk", "rstb", "q"]),
+    "tadet_strip": channel_strip,
     "tadet_nfet20": nfet_guarded,
     "tadet_mim4": mim_switched,
 }
