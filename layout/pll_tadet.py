@@ -7,6 +7,12 @@ import sys
 
 import klayout.db as db
 
+# time amplifier capacitors in MIM units for each channel
+NODE_B_BASE = 16
+NODE_B_SEGMENTS = [5, 6, 8, 9, 11, 13, 17]
+NODE_A_UNITS = 8
+ARRAY_ROWS = 11
+
 GRID = 0.005
 
 LAYERS = {
@@ -263,7 +269,7 @@ def mim(cell, x, y, side=MIM_UNIT):
     return {"centre": (x + side / 2, y + side / 2)}
 
 
-def mim_array(cell, x, y, count, side=MIM_UNIT, tab=0.9):
+def mim_row(cell, x, y, count, side=MIM_UNIT, tab=0.9):
     """A row of MIM units with one met4 top plate and a met3 tab below each bottom plate.
 
     Returns the top plate's strap box and the centre of each bottom plate's via2.
@@ -502,6 +508,287 @@ def single_gate(spec, inputs):
     return draw
 
 
+# MIM array
+
+# Magic keeps met3 of another net 1.34 um from a capm, so the bottom plate's via2 tab below each
+# unit needs a 1.8 um gap to the next row; the same gap across holds eight met2 tracks per column.
+ARRAY_PITCH = MIM_UNIT + 1.8
+ARRAY_TRACK = 0.36
+# Magic grows a via2 by 0.04 um to its contact, so the cut stays 0.15 um from capm and not 0.1.
+VIA2_DROP = 0.25
+VIA3_DROP = 0.25
+TRACK_START = CAPM_MET3 - 0.165 + 0.05
+STRAP = 1.0
+BUS_PITCH = 0.7
+BUS_WIDTH = 0.33
+SEL_PITCH = 0.5
+SWITCH_FINGER = 1.0
+
+
+def interleave(counts):
+    """Order of len(sum) draws, each the net furthest behind its even share."""
+    total = sum(counts.values())
+    taken = dict.fromkeys(counts, 0)
+    order = []
+    for step in range(total):
+        net = max(counts, key=lambda key: (counts[key] * (step + 1) / total - taken[key],
+                                           counts[key]))
+        taken[net] += 1
+        order.append(net)
+    return order
+
+
+def place_channel(rows, columns, counts):
+    """Nets of a rows x columns grid, each net in pairs of slots mirrored through the centre.
+
+    An odd net's last unit shares a mirrored pair with another odd net's, the pairs nearest the
+    centre going to the smallest nets. counts must fill the grid; "short" marks a fill unit.
+    """
+    if sum(counts.values()) != rows * columns or columns % 2:
+        raise ValueError(f"{sum(counts.values())} units in {rows} x {columns}")
+    mirror = lambda slot: (rows - 1 - slot[0], columns - 1 - slot[1])
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    half = [(i, j) for j in range(columns // 2) for i in range(rows)]
+    near = sorted(half, key=lambda s: (abs(s[0] - centre[0]) + abs(s[1] - centre[1]), s))
+    odd = sorted((net for net, count in counts.items() if count % 2),
+                 key=lambda net: (net == "short", counts[net]))
+    grid_nets = {}
+    for index in range(0, len(odd), 2):
+        slot = near[index // 2]
+        grid_nets[slot] = odd[index]
+        grid_nets[mirror(slot)] = odd[index + 1]
+
+    # the rest in pairs, along the half's columns in a snake
+    snake = [(i if j % 2 == 0 else rows - 1 - i, j) for j in range(columns // 2)
+             for i in range(rows)]
+    free = [slot for slot in snake if slot not in grid_nets]
+    pairs = interleave({net: count // 2 for net, count in counts.items() if count // 2})
+    for slot, net in zip(free, pairs):
+        grid_nets[slot] = net
+        grid_nets[mirror(slot)] = net
+    return grid_nets
+
+
+def mim_plan(base, segments, node_a, rows):
+    """Top and bottom net of every unit: a ring of dummies round node A's columns at the ends
+    and node B's columns between, the channels interleaved r f f r.
+    """
+    units = base + sum(segments)
+    half = -(-units // rows)
+    half += half % 2
+    b_columns = 2 * half
+    if node_a > rows:
+        raise ValueError(f"node A's {node_a} units do not fit a column of {rows}")
+    counts = {"vss": base, **{f"seg{k}": count for k, count in enumerate(segments)},
+              "short": rows * half - units}
+    placed = place_channel(rows, half, counts)
+
+    columns = [("ring", None), ("a", "r")]
+    columns += [("b", "r" if c % 4 in (0, 3) else "f") for c in range(b_columns)]
+    columns += [("a", "f"), ("ring", None)]
+    r_columns = [c + 2 for c in range(b_columns) if c % 4 in (0, 3)]
+    top = {}
+    plan = {}
+    for c, (kind, channel) in enumerate(columns):
+        top[c] = "vss" if kind == "ring" else f"{kind}_{channel}"
+    total_rows = rows + 2
+    for c, (kind, channel) in enumerate(columns):
+        for i in range(total_rows):
+            plan[(i, c)] = "short"
+        if kind == "a":
+            fill = rows - node_a
+            skip = set(range(fill // 2)) | set(range(rows - fill // 2, rows))
+            if fill % 2:
+                skip.add(rows // 2)
+            for i in range(rows):
+                if i not in skip:
+                    plan[(i + 1, c)] = "vss"
+    for j, c in enumerate(r_columns):
+        twin = c + 1 if (c - 2) % 4 == 0 else c - 1
+        for i in range(rows):
+            net = placed[(i, j)]
+            plan[(i + 1, c)] = net if net in ("vss", "short") else f"{net}_r"
+            plan[(i + 1, twin)] = net if net in ("vss", "short") else f"{net}_f"
+    return {"columns": columns, "rows": total_rows, "top": top, "bottom": plan}
+
+
+def centroids(plan):
+    """Offset in um of each capacitor's centroid from the array's centre, by top and bottom net."""
+    places = {}
+    for (i, c), bottom in plan["bottom"].items():
+        if bottom != "short":
+            places.setdefault((plan["top"][c], bottom), []).append((c, i))
+    middle = ((len(plan["columns"]) - 1) / 2, (plan["rows"] - 1) / 2)
+    return {key: tuple(round((sum(p[k] for p in spots) / len(spots) - middle[k]) * ARRAY_PITCH, 3)
+                       for k in (0, 1))
+            for key, spots in sorted(places.items())}
+
+
+def switch(cell, x, y, fingers, width):
+    """nfet of fingers of width each, drain regions on a met1 strap, sources down to vss.
+
+    Returns the drain strap's ends and height, the gate pad and the right edge.
+    """
+    sd = [SD_END] + [GATE_SD] * (fingers - 1) + [SD_END]
+    device = mos(cell, "n", x, y, width, 0.15, fingers, sd)
+    gates = device["gates"]
+    y_pad = y + width + PAD_RISE
+    for gate in gates:
+        box(cell, "poly", gate - 0.075, y + width, gate + 0.075, y_pad)
+    box(cell, "poly", gates[0] - 0.075, y_pad - POLY_PAD[1] / 2, gates[-1] + 0.075,
+        y_pad + POLY_PAD[1] / 2)
+    pad = gates[len(gates) // 2]
+    poly_pads(cell, [pad], y_pad)
+    middle = y + width / 2
+    drains = device["columns"][1::2]
+    for column in drains:
+        via(cell, "mcon", column, middle, below=False, above=False)
+    for column in device["columns"][0::2]:
+        box(cell, "li", column - LI_WIDTH / 2, y - TAP_GAP - TAP_HEIGHT / 2,
+            column + LI_WIDTH / 2, device["li"][1])
+    return {"drain": (drains[0], drains[-1], middle), "pad": (pad, y_pad),
+            "right": device["box"][2]}
+
+
+def tab(cell, x, x_cut, y_cut, half):
+    """met3 from the bottom plate of the unit at x down round a cut.
+
+    A part beside the plate is a met3 width wide and joins the plate's side over a met3 width.
+    """
+    left, right = x_cut - half, x_cut + half
+    if left < x - CAPM_MET3:
+        left = min(left, x - CAPM_MET3 - 0.3)
+    if right > x + MIM_UNIT + CAPM_MET3:
+        right = max(right, x + MIM_UNIT + CAPM_MET3 + 0.3)
+    box(cell, "met3", left, y_cut - half, right, y_cut + VIA2_DROP + 0.2)
+
+
+def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UNITS,
+              rows=ARRAY_ROWS):
+    """Both channels' node B segments and node A capacitors, with the segment switches below."""
+    cell = DRAW.cell(name)
+    plan = mim_plan(base, segments, node_a, rows)
+    columns, bottom = plan["columns"], plan["bottom"]
+    total_rows = plan["rows"]
+    pitch = ARRAY_PITCH
+    track_nets = ["vss"] + [f"seg{k}" for k in range(len(segments))]
+    y_top = (total_rows - 1) * pitch + MIM_UNIT
+    width = (len(columns) - 1) * pitch + MIM_UNIT
+
+    # units, bottom plate tabs and top plate straps
+    tracks = {}
+    for (i, c), net in bottom.items():
+        x, y = c * pitch, i * pitch
+        mim(cell, x, y)
+        if net == "short":
+            x_cut, y_cut = x + MIM_UNIT / 2, y - VIA3_DROP
+            centred(cell, "via3", x_cut, y_cut, 0.2)
+            tab(cell, x, x_cut, y_cut, 0.19)
+            continue
+        x_cut = x + TRACK_START + track_nets.index(net.split("_")[0]) * ARRAY_TRACK
+        y_cut = y - VIA2_DROP
+        narrow_via(cell, "via2", x_cut, y_cut)
+        tab(cell, x, x_cut, y_cut, 0.165)
+        tracks.setdefault((c, net), []).append((x_cut, y_cut))
+    for c in range(len(columns)):
+        x = c * pitch + MIM_UNIT / 2
+        box(cell, "met4", x - STRAP / 2, -0.5, x + STRAP / 2, y_top)
+
+    # top plate buses and ports
+    r_straps = [c for c, (kind, ch) in enumerate(columns) if kind == "b" and ch == "r"]
+    f_straps = [c for c, (kind, ch) in enumerate(columns) if kind == "b" and ch == "f"]
+    y_bus_r = y_top + 1.4
+    y_bus_f = -1.4
+    for straps, y_bus, net in ((r_straps, y_bus_r, "b_r"), (f_straps, y_bus_f, "b_f")):
+        left = straps[0] * pitch + MIM_UNIT / 2 - STRAP / 2
+        right = straps[-1] * pitch + MIM_UNIT / 2 + STRAP / 2
+        box(cell, "met4", left, y_bus - 0.5, right, y_bus + 0.5)
+        for c in straps:
+            x = c * pitch + MIM_UNIT / 2
+            box(cell, "met4", x - STRAP / 2, min(y_bus, 0), x + STRAP / 2, max(y_bus, y_top))
+        port(cell, "met4", net, (left + right) / 2, y_bus)
+    for c, (kind, channel) in enumerate(columns):
+        if kind == "a":
+            x = c * pitch + MIM_UNIT / 2
+            box(cell, "met4", x - STRAP / 2, y_top, x + STRAP / 2, y_bus_r + 0.5)
+            port(cell, "met4", f"a_{channel}", x, y_bus_r)
+
+    # segment buses on met3 below the array
+    channels = ["r", "f"]
+    bus_nets = [f"seg{k}_{ch}" for k in range(len(segments)) for ch in channels]
+    y_bus = {net: -1.6 - index * BUS_PITCH for index, net in enumerate(bus_nets)}
+    y_sel = [y_bus[bus_nets[-1]] - 0.7 - k * SEL_PITCH for k in range(len(segments))]
+    y_diff = y_sel[-1] - 0.6 - PAD_RISE - SWITCH_FINGER
+    y_tap = y_diff - TAP_GAP - TAP_HEIGHT
+    rail = y_tap + TAP_HEIGHT / 2
+    reach = {}
+    for (c, net), cuts in tracks.items():
+        x = cuts[0][0]
+        y_end = rail if net == "vss" else y_bus[net]
+        box(cell, "met2", x - STUB_WIDTH / 2, y_end, x + STUB_WIDTH / 2,
+            max(y for _, y in cuts))
+        if net == "vss":
+            narrow_via(cell, "via", x, rail)
+        else:
+            narrow_via(cell, "via2", x, y_end)
+            reach.setdefault(net, []).append(x)
+
+    # switches in one row, each drain strap on a lane between two columns' tracks
+    lanes = [c * pitch + TRACK_START + (len(track_nets) - 1) * ARRAY_TRACK / 2 + pitch / 2
+             for c in range(2 * len(columns))]
+    order = [f"seg{k}_r" for k in range(len(segments))]
+    order += [f"seg{k}_f" for k in reversed(range(len(segments)))]
+    x = GATE_MARGIN
+    pads = {}
+    for net in order:
+        fingers = segments[int(net[3:-2])]
+        size = 2 * SD_END + fingers * 0.15 + (fingers - 1) * GATE_SD
+        lane = next(lane for lane in lanes if lane >= x + 0.5)
+        x = max(x, lane - size + 0.5)
+        drawn = switch(cell, x, y_diff, fingers, SWITCH_FINGER)
+        left, right, y_drain = drawn["drain"]
+        lane = next(lane for lane in lanes if lane >= x + 0.5)
+        wire(cell, "met1", [(min(left, lane), y_drain), (max(right, lane), y_drain)], 0.29)
+        narrow_via(cell, "via", lane, y_drain)
+        box(cell, "met2", lane - STUB_WIDTH / 2, y_drain, lane + STUB_WIDTH / 2, y_bus[net])
+        narrow_via(cell, "via2", lane, y_bus[net])
+        reach[net].append(lane)
+        pads.setdefault(int(net[3:-2]), []).append(drawn["pad"])
+        x = drawn["right"] + 0.6
+    right_edge = max(width, x)
+    for net, xs in reach.items():
+        box(cell, "met3", min(xs) - 0.165, y_bus[net] - BUS_WIDTH / 2, max(xs) + 0.165,
+            y_bus[net] + BUS_WIDTH / 2)
+
+    # select lines, gate pads reached on li
+    for k, places in pads.items():
+        y_line = y_sel[k]
+        for x_pad, y_pad in places:
+            box(cell, "li", x_pad - LI_WIDTH / 2, y_pad, x_pad + LI_WIDTH / 2,
+                y_line + CONTACT / 2 + LI_END)
+            via(cell, "mcon", x_pad, y_line, below=False)
+        xs = [x_pad for x_pad, _ in places]
+        wire(cell, "met1", [(min(xs), y_line), (max(xs), y_line)], 0.23)
+        port(cell, "met1", f"sel{k}", min(xs), y_line)
+
+    # substrate tap and implant under the switches, ring straps down to it
+    box(cell, "nsdm", GATE_MARGIN - IMPLANT, y_diff - IMPLANT, x - 0.6 + IMPLANT,
+        y_diff + SWITCH_FINGER + IMPLANT)
+    tap_strip(cell, "p", 0, right_edge, y_tap)
+    for c, (kind, _) in enumerate(columns):
+        if kind == "ring":
+            x_strap = c * pitch + MIM_UNIT / 2
+            box(cell, "met4", x_strap - STRAP / 2, rail, x_strap + STRAP / 2, 0)
+            stack(cell, x_strap, rail, "met1", "met4")
+    port(cell, "met1", "vss", snap(right_edge / 2), rail)
+
+    guard = db.Region(cell.begin_shapes_rec(DRAW.layer(LAYERS["via2"])))
+    guard &= db.Region(cell.begin_shapes_rec(DRAW.layer(LAYERS["capm"])))
+    if not guard.is_empty():
+        raise ValueError(f"{name}: via2 under capm")
+    return cell, plan
+
+
 # test cells
 
 def nfet_guarded(name, w=5, l=0.15, fingers=4):
@@ -546,7 +833,7 @@ def nfet_guarded(name, w=5, l=0.15, fingers=4):
 def mim_switched(name, units=4):
     """MIM units on one top plate, the last one's bottom plate to vss through an nfet."""
     cell = DRAW.cell(name)
-    array = mim_array(cell, 0, 4.0, units)
+    array = mim_row(cell, 0, 4.0, units)
     x_top = array["right"] + 2.0
     y_top = (array["strap"][1] + array["strap"][3]) / 2
     box(cell, "met4", array["right"], array["strap"][1], x_top + 0.245, array["strap"][3])
@@ -587,6 +874,7 @@ TESTS = {
     "tadet_strip": channel_strip,
     "tadet_nfet20": nfet_guarded,
     "tadet_mim4": mim_switched,
+    "tadet_mim_array": lambda name: mim_array(name)[0],
 }
 
 
@@ -602,9 +890,14 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     for name, draw in TESTS.items():
         DRAW = Drawing()
-        draw(name)
+        cell = draw(name)
         DRAW.layout.write(str(out / f"{name}.gds"))
-        print(f"wrote {out / name}.gds")
+        size = cell.dbbox()
+        print(f"wrote {out / name}.gds, {size.width():.2f} x {size.height():.2f} um")
+    plan = mim_plan(NODE_B_BASE, NODE_B_SEGMENTS, NODE_A_UNITS, ARRAY_ROWS)
+    print("MIM array centroids from the centre (x, y) in um:")
+    for (top, bottom), offset in centroids(plan).items():
+        print(f"  {top} {bottom}: {offset[0]:+.3f} {offset[1]:+.3f}")
 
 
 DRAW = None
