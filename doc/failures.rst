@@ -840,3 +840,48 @@ A configuration of test cells alone is not signed off
   ended in an error of the spec check ("no binding row is measured by a bench").
   Fix: the test configuration has one bench, the drawn inverter's switching threshold at each
   corner, and its row.
+
+Switch row wider than the array
+  Cause: the 14 segment switches, one 1 um finger for each unit, take about 84 um in a row, while
+  the risers that join them to their buses were only offered lanes between the array's 20
+  columns. The lane search ran out and the script stopped.
+  Fix: the lanes go on at the column pitch past the array's right edge, and the row starts under
+  the ring's first column. The cell is 82.6 um wide against 80.2 um of capm.
+
+Select contacts outside their li
+  Cause: the li from each switch's gate pad ended at the centre of its select line, so half of
+  the mcon there had no li under it (ct.4, 14 places).
+  Fix: the li runs half a contact and an li end past the line.
+
+Bottom plate tabs narrower than met3's width
+  Cause: the tab of the eighth met2 track sticks 0.245 um out past the bottom plate's side and met
+  the plate only along the 0.14 um of plate below the capm, so KLayout and Magic found met3
+  under 0.3 um wide there (m3.1 and met3.1, 68 and 34 places).
+  Fix: a tab that leaves the plate's side is drawn 0.3 um out and joins the side over 0.3 um. It
+  ends 1.36 um from the next capm, inside Magic's 1.34 um to met3 of another net.
+
+Dummy via3 short of met3 on two sides
+  Cause: the via3 that shorts a dummy's plates sat in a 0.32 um met3 pad, 0.06 um round the cut,
+  where two adjacent sides need 0.09 um (via3.5, 74 places).
+  Fix: a 0.38 um pad.
+
+Via2 too close to the capm in Magic
+  Cause: each bottom plate's via2 was drawn 0.1 um below its capm, the kit's figure, but Magic
+  reads a via2 as a contact 0.04 um larger each side and found it 0.06 um away (capm.8, 278
+  places). KLayout's deck passed it.
+  Fix: the cut stays 0.15 um from the capm, and the script stops if any via2 lies under a capm.
+
+Matched pair gates shorted
+  Cause: the first pair drew every finger's poly with the long ends meant for the gate bars, so
+  each finger reached both the A bar below and the B bar above, and LVS found ga and gb shorted.
+  Fix: fingers get the plain end cap and only the A fingers reach down and the B fingers up.
+
+Pair dummies compared as devices
+  Cause: the end dummies had their gates on vss and their source and drain on s. signoff drops a
+  dummy only when its gate, source and drain are on one net, so LVS found 3 nfets against 2.
+  Fix: the dummies' gates go to s through li from the outer source column.
+
+Dummy gate li in a notch
+  Cause: the li joining a dummy's gate pad to the outer source column was narrower than the pad,
+  which left a 0.12 um slot between the pad and the column (li.3 in both decks).
+  Fix: the joining li is as tall as the pad.

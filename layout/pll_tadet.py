@@ -789,6 +789,74 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
     return cell, plan
 
 
+# matched pair
+
+def matched_pair(name, w=2.5, l=0.3, fingers=4):
+    """Two nfets a and b of fingers each on one source s, inside a substrate ring.
+
+    Fingers go in twos round a drain, the twos placed A B B A, and a dummy finger at each end
+    has its gate, source and drain on s.
+    """
+    if fingers % 4:
+        raise ValueError("a matched pair takes fingers in fours")
+    cell = DRAW.cell(name)
+    pattern = "ABBA" * (fingers // 4)
+    owners = ["dummy"] + [letter for letter in pattern for _ in range(2)] + ["dummy"]
+    nets = ["s", "s"]
+    for letter in pattern:
+        nets += [f"d{letter.lower()}", "s"]
+    nets.append("s")
+    sd = [SD_END] + [GATE_SD] * (len(owners) - 1) + [SD_END]
+    end = POLY_END + 0.3 + POLY_PAD[1]
+    device = mos(cell, "n", 0, 0, w, l, len(owners), sd)
+    x1, y1, x2, y2 = device["box"]
+    gates, columns = device["gates"], device["columns"]
+
+    # gates: A below, B above, dummies below
+    y_below = y1 - end + POLY_PAD[1] / 2
+    y_above = y2 + end - POLY_PAD[1] / 2
+    pads = {}
+    for gate, owner in zip(gates, owners):
+        if owner == "B":
+            box(cell, "poly", gate - l / 2, y1 - POLY_END, gate + l / 2, y2 + end)
+        else:
+            box(cell, "poly", gate - l / 2, y1 - end, gate + l / 2, y2 + POLY_END)
+        pads.setdefault(owner, []).append(gate)
+    for owner, y_bar in (("A", y_below), ("B", y_above)):
+        xs = pads[owner]
+        box(cell, "poly", xs[0] - l / 2, y_bar - POLY_PAD[1] / 2, xs[-1] + l / 2,
+            y_bar + POLY_PAD[1] / 2)
+        poly_pads(cell, xs, y_bar, l)
+        box(cell, "li", xs[0] - LI_WIDTH / 2, y_bar - CONTACT / 2 - LI_END,
+            xs[-1] + LI_WIDTH / 2, y_bar + CONTACT / 2 + LI_END)
+        for x in xs:
+            via(cell, "mcon", x, y_bar, below=False, above=False)
+        wire(cell, "met1", [(xs[0], y_bar), (xs[-1], y_bar)], 0.29)
+        port(cell, "met1", f"g{owner.lower()}", xs[0], y_bar)
+    poly_pads(cell, pads["dummy"], y_below, l)
+
+    # sources and drains on three met1 straps
+    y_mid = y1 + w / 2
+    straps = {"da": y_mid - 0.6, "s": y_mid, "db": y_mid + 0.6}
+    for net, y_strap in straps.items():
+        xs = [column for column, region in zip(columns, nets) if region == net]
+        for x in xs:
+            via(cell, "mcon", x, y_strap, below=False, above=False)
+        wire(cell, "met1", [(xs[0], y_strap), (xs[-1], y_strap)], 0.29)
+        port(cell, "met1", net, xs[0], y_strap)
+
+    clear = 0.4
+    inner = (x1 - clear, y1 - end - clear, x2 + clear, y2 + end + clear)
+    outer = guard_ring(cell, "p", *inner)
+    # LVS drops a dummy only with its gate on its own source and drain.
+    for x, column in zip(pads["dummy"], (columns[0], columns[-1])):
+        box(cell, "li", min(x, column) - LI_WIDTH / 2, y_below - CONTACT / 2 - LI_END,
+            max(x, column) + LI_WIDTH / 2, y_below + CONTACT / 2 + LI_END)
+        box(cell, "li", column - LI_WIDTH / 2, y_below, column + LI_WIDTH / 2, y_mid)
+    port(cell, "met1", "vss", (outer[0] + outer[2]) / 2, outer[1] + TAP_HEIGHT / 2)
+    return cell
+
+
 # test cells
 
 def nfet_guarded(name, w=5, l=0.15, fingers=4):
@@ -875,6 +943,8 @@ TESTS = {
     "tadet_nfet20": nfet_guarded,
     "tadet_mim4": mim_switched,
     "tadet_mim_array": lambda name: mim_array(name)[0],
+    "tadet_pair": matched_pair,
+    "tadet_pair40": lambda name: matched_pair(name, w=5, l=0.5, fingers=8),
 }
 
 
