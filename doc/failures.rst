@@ -842,7 +842,7 @@ A configuration of test cells alone is not signed off
   corner, and its row.
 
 Switch row wider than the array
-  Cause: the 14 segment switches, one 1 um finger for each unit, take about 84 um in a row, while
+  Cause: the 14 segment switches, one 1 um finger for each unit, take about 82 um in a row, while
   the risers that join them to their buses were only offered lanes between the array's 20
   columns. The lane search ran out and the script stopped.
   Fix: the lanes go on at the column pitch past the array's right edge, and the row starts under

@@ -517,7 +517,7 @@ ARRAY_TRACK = 0.36
 # Magic grows a via2 by 0.04 um to its contact, so the cut stays 0.15 um from capm and not 0.1.
 VIA2_DROP = 0.25
 VIA3_DROP = 0.25
-TRACK_START = CAPM_MET3 - 0.165 + 0.05
+TRACK_START = 0.165 - CAPM_MET3
 STRAP = 1.0
 BUS_PITCH = 0.7
 BUS_WIDTH = 0.33
@@ -526,7 +526,7 @@ SWITCH_FINGER = 1.0
 
 
 def interleave(counts):
-    """Order of len(sum) draws, each the net furthest behind its even share."""
+    """The nets spread out: each draw goes to the net furthest behind its even share."""
     total = sum(counts.values())
     taken = dict.fromkeys(counts, 0)
     order = []
@@ -570,8 +570,13 @@ def place_channel(rows, columns, counts):
 
 
 def mim_plan(base, segments, node_a, rows):
-    """Top and bottom net of every unit: a ring of dummies round node A's columns at the ends
-    and node B's columns between, the channels interleaved r f f r.
+    """Top and bottom net of every unit.
+
+    Node A has a column at each end, r on the left and f on the right. Node B's columns lie
+    between them, interleaved r f f r, and every f unit sits beside its r twin in the same row.
+    A ring of dummies goes round. Node A's two columns mirror each other, so each channel's node A
+    lies off the centre, and a segment of odd count keeps one unit off its mirrored place; --test
+    prints every centroid.
     """
     units = base + sum(segments)
     half = -(-units // rows)
@@ -695,8 +700,8 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
         box(cell, "met4", x - STRAP / 2, -0.5, x + STRAP / 2, y_top)
 
     # top plate buses and ports
-    r_straps = [c for c, (kind, ch) in enumerate(columns) if kind == "b" and ch == "r"]
-    f_straps = [c for c, (kind, ch) in enumerate(columns) if kind == "b" and ch == "f"]
+    r_straps = [c for c, column in enumerate(columns) if column == ("b", "r")]
+    f_straps = [c for c, column in enumerate(columns) if column == ("b", "f")]
     y_bus_r = y_top + 1.4
     y_bus_f = -1.4
     for straps, y_bus, net in ((r_straps, y_bus_r, "b_r"), (f_straps, y_bus_f, "b_f")):
@@ -714,8 +719,7 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
             port(cell, "met4", f"a_{channel}", x, y_bus_r)
 
     # segment buses on met3 below the array
-    channels = ["r", "f"]
-    bus_nets = [f"seg{k}_{ch}" for k in range(len(segments)) for ch in channels]
+    bus_nets = [f"seg{k}_{channel}" for k in range(len(segments)) for channel in "rf"]
     y_bus = {net: -1.6 - index * BUS_PITCH for index, net in enumerate(bus_nets)}
     y_sel = [y_bus[bus_nets[-1]] - 0.7 - k * SEL_PITCH for k in range(len(segments))]
     y_diff = y_sel[-1] - 0.6 - PAD_RISE - SWITCH_FINGER
@@ -736,12 +740,13 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
     # switches in one row, each drain strap on a lane between two columns' tracks
     lanes = [c * pitch + TRACK_START + (len(track_nets) - 1) * ARRAY_TRACK / 2 + pitch / 2
              for c in range(2 * len(columns))]
-    order = [f"seg{k}_r" for k in range(len(segments))]
-    order += [f"seg{k}_f" for k in reversed(range(len(segments)))]
+    order = [(k, "r") for k in range(len(segments))]
+    order += [(k, "f") for k in reversed(range(len(segments)))]
     x = GATE_MARGIN
     pads = {}
-    for net in order:
-        fingers = segments[int(net[3:-2])]
+    for k, channel in order:
+        net = f"seg{k}_{channel}"
+        fingers = segments[k]
         size = 2 * SD_END + fingers * 0.15 + (fingers - 1) * GATE_SD
         lane = next(lane for lane in lanes if lane >= x + 0.5)
         x = max(x, lane - size + 0.5)
@@ -753,7 +758,7 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
         box(cell, "met2", lane - STUB_WIDTH / 2, y_drain, lane + STUB_WIDTH / 2, y_bus[net])
         narrow_via(cell, "via2", lane, y_bus[net])
         reach[net].append(lane)
-        pads.setdefault(int(net[3:-2]), []).append(drawn["pad"])
+        pads.setdefault(k, []).append(drawn["pad"])
         x = drawn["right"] + 0.6
     right_edge = max(width, x)
     for net, xs in reach.items():
@@ -786,7 +791,7 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
     guard &= db.Region(cell.begin_shapes_rec(DRAW.layer(LAYERS["capm"])))
     if not guard.is_empty():
         raise ValueError(f"{name}: via2 under capm")
-    return cell, plan
+    return cell
 
 
 # matched pair
@@ -942,7 +947,7 @@ TESTS = {
     "tadet_strip": channel_strip,
     "tadet_nfet20": nfet_guarded,
     "tadet_mim4": mim_switched,
-    "tadet_mim_array": lambda name: mim_array(name)[0],
+    "tadet_mim_array": mim_array,
     "tadet_pair": matched_pair,
     "tadet_pair40": lambda name: matched_pair(name, w=5, l=0.5, fingers=8),
 }
