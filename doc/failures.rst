@@ -304,6 +304,91 @@ No ring edge at mismatch seed 1
   Fix: none yet; the bench fails that run rather than guessing codes, and the start at that seed
   is listed for the ring.
 
+Charge-transfer time amplifier (pll_tadet)
+------------------------------------------
+
+Code change read as an edge
+  Cause: nodes A and B were precharged only in reset, so a gain code that changed between edges
+  pulled node B down through the newly grounded segment and both comparators fired, giving an
+  extra pulse pair at 121 ns in the first transfer run at tt.
+  Fix: the precharge devices are held on whenever the channel is not armed.
+
+Comparator output drooped before the crossing
+  Cause: the first comparator had a diode-connected pfet load. With the pfet threshold near 1 V
+  the node-A device sat in triode at idle, the tail was shared with the threshold side, and the
+  output fell 0.6 V before node A reached the threshold, so the gain at code 0 read 1.1.
+  Fix: the node-A device drains to vdd, the output device has a fixed pfet load, and the tail is
+  switched on only while the channel is armed.
+
+Bias hold drifting over cycles
+  Cause: the M1 gate hold capacitor was refreshed only during reset, through a 1 um switch. Each
+  edge took about 50 mV from it, the refresh did not give it back, and the M1 current fell cycle
+  by cycle. The first sweep cycles read 20% low at tt, and at ss the code-7 reset reached 17 ns
+  and the next edge was lost.
+  Fix: the hold is refreshed whenever the channel is idle, through a 2 um switch with a half-size
+  dummy on vbn that takes back its charge when it opens.
+
+Phase 2 before the late current settled
+  Cause: t idles about 0.8 V above its working voltage, and M1 must discharge it before node A
+  moves. With the phase switch one long inverter earlier, the late channel had no phase 1 at all
+  and the gain at code 0 fell to 1.5 at tt.
+  Fix: the phase switch waits for the late channel, see the next entry.
+
+Phase-1 window narrow over corners
+  Cause: the phase switch came from a logic delay while the ramp follows C/I, so the phase-1 time
+  that suited tt left ff with the early channel crossing in phase 1, and ff compressed the
+  transfer at 100 ps by up to 13%.
+  Fix: the wait is a starved stage whose sink mirrors M1 into a MIM load, so it scales with C/I
+  like the ramp. ff now departs from the line by 8.8% at most.
+
+Long reset at the high codes
+  Cause: s1 falls by a factor of 1.37 from code 0 to code 7, so with one phase-1 time for all codes
+  the late channel at code 7 started phase 2 about 0.4 V above the threshold and took 2.9 ns at
+  s2. The pulses ended 5.4 ns after the later edge at tt and 8.5 ns at ss.
+  Fix: code-selected MIM units on the starved stage stretch phase 1 at the higher codes, and the
+  M1 current was raised from 140 to 200 uA. The code-7 pulses now end 3.3 ns after the later
+  edge at tt and 2.3 ns at ff.
+  Not fixed at ss: there they end 5.6 ns after it, and the channels re-arm at 6.8 ns, because
+  the comparator is slowest at ss where its input slope at code 7 is lowest.
+
+Starved stage kicked the comparator bias
+  Cause: the starved stage's sink first hung on the comparator tail line, which it pulled down by
+  50 mV at each phase switch, slowing both comparators at ss.
+  Fix: the sink hangs on vbn, which only refreshes the holds while a channel is idle.
+
+Gains low at ss
+  Cause: the early channel's lead is its current at the phase switch times the skew, and at ss
+  the 4 um pass device left M1's gate 10% short of its final value there, so every gain read 7 to
+  12% low.
+  Fix: a 10 um pass device; the ss gains read within 3% of the contract.
+
+Reset held by the comparator recovery
+  Cause: the reset ends only when both comparator outputs have cleared, and a 0.42 um pull-up
+  on the comparator output and a 0.42 um pull-down in its inverter held reset for 1.5 ns at tt
+  even with the stretch loads removed.
+  Fix: a 2 um pull-up and an inverter of twice the width; the channels re-arm 4.3 ns after the
+  later edge at tt.
+
+Adjacent-code steps over 1.22
+  Cause: the gains scatter by about 1.5% from code to code in a pattern that repeats at every
+  corner, which the integer unit counts can't follow, and the contract step of 1.213 leaves
+  0.6% against the 1.22 bound.
+  Not fixed: the worst step is 1.238 at tt, 1.222 at ss and 1.228 at ff. The scatter moves with
+  the phase-1 stretch, so the stretch units and the node-B units need fitting together.
+
+Phase lines at 0.8 vdd
+  Cause: driving the switch gates to 0.8 vdd was meant to keep t near its working voltage, but at
+  150 uA the 2 um switch needs about 1.07 V of vgs with its body effect, so t worked at 0.35 V
+  and idled 0.8 V above it as before.
+  Fix: the phase lines stay at vdd.
+
+Input noise set by length, not width
+  Cause: at 1 MHz the node-A noise is flicker noise of M1, which in this kit's model depends on
+  the current and the length but not the width. At 190 uA and L = 0.5 um the widths of 5 to 40
+  um all give 4.1 to 4.5 fs/sqrt(Hz) by the ta_noise_sweep deck, and L = 2 um gives 1.6.
+  Not fixed: M1 stays at 10 by 0.5 um. A 2 um length needs four times the gate charge, a larger
+  hold capacitor and a new phase-1 fit over corners.
+
 Bias and regulator (pll_bias, pll_ldo)
 --------------------------------------
 
