@@ -376,6 +376,14 @@ Adjacent-code steps over 1.22
   Not fixed: the worst step is 1.238 at tt, 1.222 at ss and 1.228 at ff. The scatter moves with
   the phase-1 stretch, so the stretch units and the node-B units need fitting together.
 
+Offset spread over mismatch seeds
+  Cause: ten mismatch seeds at tt (codes 0, 3 and 7, skews of -50, 0 and 50 ps) give offsets of
+  6.0 ps rms and 13.6 ps at the worst seed, against 6 ps budgeted for the TA. The part common to
+  the three codes is 6.0 ps rms and the difference between codes 7 and 0 only 3.1 ps rms, so most
+  of it is delay mismatch ahead of the ramp, in the input buffers, edge capture and arm drivers
+  kept from the first cut at 1 to 2 um, rather than the comparator or M1's current.
+  Not fixed: those paths need sizing for matching, and M1 a longer channel, as for the noise.
+
 Phase lines at 0.8 vdd
   Cause: driving the switch gates to 0.8 vdd was meant to keep t near its working voltage, but at
   150 uA the 2 um switch needs about 1.07 V of vgs with its body effect, so t worked at 0.35 V
