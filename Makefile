@@ -119,7 +119,7 @@ model-test: model $(patsubst %,$(MODEL_BUILD)/%,$(MODEL_TESTS))
 # shortest bench of each block once at the crossings of the specification's ranges, outside CI
 # (make -j8 crossings runs them side by side)
 CROSSING_CORNERS = ss_1v71_m40C ff_1v71_125C ss_1v71_125C_rclow ff_1v89_m40C_rchigh
-CROSSING_BENCHES = ldo startup osc div tadet cp
+CROSSING_BENCHES = ldo startup osc div tadet lpf cp
 CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),crossing-$(bench)-$(corner)))
 
 .PHONY: crossings $(CROSSING_RUNS)

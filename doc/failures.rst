@@ -805,6 +805,18 @@ A 100 ps step ceiling in the TA sweep moved the gains
   Fix: the small skews keep the 50 ps ceiling, and the large skews run in a second deck with a
   200 ps ceiling.
 
+compose read a list of signed skews as arithmetic
+  Cause: the first plain tadet deck built its skew order with ``compose order values -10n 10n
+  -1n ...``. ngspice read the list as one expression, so ``order`` held six values (10n - 1n gave
+  9n), and the code gains came out of the wrong cycles.
+  Fix: each negative value is written in parentheses, ``(-10n)``, which keeps nine values.
+
+A variable before [pwl] in alter is read as a list index
+  Cause: ``alter @vg$control[pwl] = wave`` in a foreach loop took ``$control[pwl]`` as an element
+  of the list variable ``control``, so the gain bits kept their first waveform and every code read
+  the gain of code 0 (2.917 at all eight).
+  Fix: the deck names each source in its own alter line.
+
 A divider clock without breakpoints moved the count
   Cause: the divider deck's clock pulse sets four breakpoints a cycle. A tanh-shaped sine of the
   same edge rate, which sets none, cut the tt run from 18,300 to 14,816 time points, but its ckin
