@@ -89,7 +89,7 @@ while j < 4
   let final = mean(wave[first, last])
   let target = mean(tap[first, last])
   if abs(final - target) > 20m
-    echo "node $&j of the preset lands over 20 mV from its tap"
+    echo "preset case $&j lands over 20 mV from its tap"
     quit 1
   end
   let outside = (abs(wave - final) gt 1m) and (time ge begin) and (time le finish)

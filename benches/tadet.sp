@@ -29,7 +29,8 @@ xdut vdd_ta 0 ref fb ta_en ta_gain0 ta_gain1 ta_gain2 pfd_rst up upb dn dnb pll_
 
 * The pump's gate capacitance loads up, upb, dn and dnb: copies of its eight steering switches,
 * sized as in pll_cp, with their channels held at vctrl = 0.9 V. The whole pump with its bias
-* and filter took 1.43 times the CPU a time point and moved the code gains by 0.3% at most.
+* and filter took 1.43 times the CPU a time point and moved the code gains by 0.3% at most
+* (ngspice by hand at tt).
 xsu1 vctrl upb vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as xmsu1 in pll_cp
 xsu2 vctrl up vctrl 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as xmsu2 in pll_cp
 xsu3 vctrl up vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as xmsu3 in pll_cp
@@ -69,10 +70,10 @@ let edge_end = 0
 * Pass 1 runs the skews within +-100 ps of every code and the bypass at a 50 ps ceiling. Pass 2
 * runs the +-1 and +-10 ns skews of every code, the power and the edge cases, which need only a
 * sign, a ratio or an average, at a 200 ps ceiling; a 50 ps one moved none of them by more than
-* 0.1%. Each code block runs in the order below, so that no -10 ns cycle follows a +10 ns one,
-* and a code changes midway between the reference edges before its block, 10 ns clear of any
-* edge. The first comparison after a change is measured, so a TA that needs a cycle to settle
-* a new code shows it as a gain or linearity error.
+* 0.1% (by hand at tt). Each code block runs in the order below, so that no -10 ns cycle
+* follows a +10 ns one, and a code changes midway between the reference edges before its
+* block, 10 ns clear of any edge. The first comparison after a change is measured, so a TA
+* that needs a cycle to settle a new code shows it as a gain or linearity error.
 foreach pass 1 2
   setplot const
   if $pass eq 1

@@ -328,19 +328,24 @@ Detector, pump and filter (``tadet`` bench)
      - ff
    * - TA gain, code 0 and code 7
      - about 3 and 12
-     - 2.99, 11.54
-     - 2.98, 11.88
-     - 2.92, 11.00
+     - 2.95, 11.52
+     - 2.97, 11.98
+     - 2.86, 11.00
+   * - largest error against A = 3*1.213^code
+     - at most 7%
+     - 1.6%
+     - 4.5%
+     - 5.8%
    * - largest gain step between codes
      - at most 1.22
-     - **1.2235**
-     - **1.253**
-     - **1.236**
+     - **1.2219**
+     - **1.2547**
+     - **1.2412**
    * - linearity within +-100 ps
      - at most 10%
-     - 3.9%
-     - 3.5%
-     - 3.8%
+     - 2.9%
+     - 4.4%
+     - 2.2%
    * - least large-signal slope, out to +-10 ns
      - at least 1
      - 1.15
@@ -351,16 +356,21 @@ Detector, pump and filter (``tadet`` bench)
      - 0
      - 0
      - 0
-   * - TA offset, nominal devices
+   * - TA offset at code 3, nominal devices
      - +-10 ps
-     - -1.1 ps
-     - -1.7 ps
-     - -0.8 ps
+     - -0.76 ps
+     - -1.05 ps
+     - -0.44 ps
    * - reset after the later edge
      - at most 5 ns
-     - 3.5 ns
-     - **5.40 ns**
-     - 2.3 ns
+     - 3.48 ns
+     - **5.39 ns**
+     - 2.30 ns
+   * - wrong signs around a missing feedback edge and a second one inside the reset
+     - 0
+     - 0
+     - 0
+     - 0
    * - pump current error (``cp`` bench)
      - at most 4%
      - 0.08%
@@ -371,11 +381,11 @@ Detector, pump and filter (``tadet`` bench)
      - 0.12%
      - 0.69%
      - 0.13%
-   * - preset settling to 1 mV
+   * - preset settling to 1 mV (``lpf`` bench)
      - at most 160 ns
      - 84.8 ns
-     - 108.9 ns
-     - 86.2 ns
+     - 108.8 ns
+     - 86.3 ns
 
 The pump's current error and up/down mismatch come from the ``cp`` deck (``signoff sim
 signoff/pll.toml cp`` at each corner, schematic), which reads the up and down currents of codes 8,
@@ -384,6 +394,15 @@ unit current that the bias cell really gives. It replaces the tadet bench's pump
 the same figures to seven digits. With the pump's reference diode at four units instead of eight
 (``tests/faults/circuit_pump_mirror.patch``, applied to a copy and run by hand at each corner),
 the current error reads 99.93% at tt, 99.90% at ss and 99.95% at ff against 4%.
+
+The TA figures come from the plain ``tadet`` deck (``signoff sim signoff/pll.toml tadet`` at each
+corner, schematic). It drives the detector into copies of the pump's steering switches, runs the
+skews within 100 ps of every code at a 50 ps step ceiling and the 1 and 10 ns skews, the power and
+the edge cases at 200 ps, and reads each comparison's output as the up area less the dn area. With
+up and dn swapped in a copy of the detector, every code's gain reads negative, the gain error
+200%, the least large-signal slope -2.9 and all 64 skews and all four edge comparisons take the
+wrong sign. The preset settling comes from the ``lpf`` deck, which reads the Python bench's figures
+to four digits at every corner.
 
 Static phase error of the detector, pump and filter (``detector`` bench, schematic, at the codes
 the trim rule picks with K = 380, the reset value of pll_ctrl, from the bench's own ring run at
@@ -530,31 +549,31 @@ TA gain per code (``tadet`` bench, same run)
      - 6
      - 7
    * - tt
-     - 2.99
-     - 3.66
-     - 4.43
-     - 5.39
-     - 6.55
-     - 7.89
-     - 9.52
-     - 11.54
-   * - ss
-     - 2.98
-     - 3.74
-     - 4.52
-     - 5.48
-     - 6.76
-     - 8.19
-     - 9.87
-     - 11.88
-   * - ff
-     - 2.92
+     - 2.95
      - 3.61
-     - 4.32
-     - 5.14
-     - 6.19
-     - 7.48
-     - 9.11
+     - 4.37
+     - 5.34
+     - 6.48
+     - 7.78
+     - 9.47
+     - 11.52
+   * - ss
+     - 2.97
+     - 3.73
+     - 4.53
+     - 5.50
+     - 6.79
+     - 8.22
+     - 9.94
+     - 11.98
+   * - ff
+     - 2.86
+     - 3.55
+     - 4.29
+     - 5.09
+     - 6.17
+     - 7.42
+     - 9.10
      - 11.00
 
 Every code stays within 7% of its tt value at ss and ff.
