@@ -24,7 +24,7 @@ that covers a finding is not built yet, the row says so, and the part stands in
      - breaks both bandwidth rows
      - One unity-gain preset buffer in ``pll_lpf`` (0.3 mA, off after release) whose input is
        switched between the taps, so its offset cancels in vhi - vlo. Settling to 1 mV in 160 ns.
-     - ``tadet`` bench, ``preset_settle_ns`` at every corner; ``startup`` bench. Bandwidth rows:
+     - ``lpf`` bench, ``preset_settle_ns`` at every corner; ``startup`` bench. Bandwidth rows:
        model, not built yet.
    * - R2
      - With the half-period sampling delay, A*Icp = 90 uA gives 3.44 MHz, and 13% more loop gain
