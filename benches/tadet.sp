@@ -373,9 +373,17 @@ let steps = gains[1, 7] / gains[0, 6]
 let ta_step_max = vecmax(steps)
 let ta_step_min = vecmin(steps)
 
-* offset at the power code, and the worst over the codes beside it
-let ta_offset_ps = 1e12 * offsets[power_code]
-let ta_offset_max_ps = 1e12 * vecmax(abs(offsets))
+* worst offset over the codes, with its sign, and the power code's beside it
+let worst = 0
+let c = 1
+while c < 8
+  if abs(offsets[c]) > abs(offsets[worst])
+    let worst = c
+  end
+  let c = c + 1
+end
+let ta_offset_ps = 1e12 * offsets[worst]
+let ta_offset_power_code_ps = 1e12 * offsets[power_code]
 
 print ta_gain_err_pct
 print ta_step_max
@@ -384,7 +392,7 @@ print ta_lin_err_pct
 print ta_large_slope_min
 print ta_sign_errors
 print ta_offset_ps
-print ta_offset_max_ps
+print ta_offset_power_code_ps
 print ta_reset_ns
 print ta_power_mw
 print ta_edge_errors
