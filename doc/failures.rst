@@ -990,3 +990,18 @@ Dummy gate li in a notch
   Cause: the li joining a dummy's gate pad to the outer source column was narrower than the pad,
   which left a 0.12 um slot between the pad and the column (li.3 in both decks).
   Fix: the joining li is as tall as the pad.
+
+Whole detector does not match its schematic yet (open)
+  Cause: the first drawing of pll_tadet (``layout/pll_tadet.py`` without ``--test``) was judged
+  with ``signoff extract`` on a scratch configuration whose schematic is spice/pll_tadet.spice
+  without its cw_* lines. Magic found 147 cap_mim_m3_1 groups against 31 and 278 nets against 158:
+  node B of each channel falls apart into pieces (one piece holds 66 top plates and the two
+  precharge and steering devices), so the array's top plate straps and buses are not all joined
+  in the flattened cell. The cause is not found yet.
+  Fix: none yet. DRC of the whole cell was not run in the time.
+
+Plain wire-load capacitors fail the layout check
+  Cause: signoff's lvs check counts an element with no model, such as the schematic's cw_*
+  capacitors, as an ideal element and fails the cell ("the schematic holds ideal elements").
+  Fix: the scratch configuration compares against a copy of spice/pll_tadet.spice without the
+  cw_* lines; the schematic itself is unchanged.

@@ -8,10 +8,12 @@ import sys
 import klayout.db as db
 
 # time amplifier capacitors in MIM units for each channel
-NODE_B_BASE = 16
-NODE_B_SEGMENTS = [5, 6, 8, 9, 11, 13, 17]
-NODE_A_UNITS = 8
-ARRAY_ROWS = 11
+NODE_B_BASE = 24
+NODE_B_SEGMENTS = [10, 12, 15, 18, 21, 27, 33]
+NODE_A_UNITS = 16
+ARRAY_ROWS = 16
+ARRAY_UNIT = 1.62
+SWITCH_PER_UNIT = 0.25
 
 GRID = 0.005
 
@@ -19,7 +21,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20),
     "poly": (66, 20), "npc": (95, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "poly_res": (66, 13), "rpm": (86, 20),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
@@ -43,6 +45,7 @@ LI_END = 0.08
 SD_END = 0.29
 SD_INNER = 0.28
 RAIL = 0.48
+RES_W = 0.35
 
 # cuts: size, spacing, pad below, pad above (square pads, sized for enclosure and area)
 CUTS = {
@@ -68,6 +71,16 @@ GATE_SD = POLY_PAD[0] + POLY_SPACE - 0.15
 # The output crosses the input pads' row on met1 at the left end, so its region is long
 # enough to keep that wire a met1 space from the first pad.
 OUTPUT_SD = 0.5
+
+
+def fold(width, most):
+    """Fewest fingers of one width on a 0.01 um grid, no wider than most, that make up width."""
+    for fingers in range(1, 200):
+        finger = width / fingers
+        if finger <= most + 1e-9 and abs(finger * 1000 - round(finger * 1000)) < 1e-6 \
+                and round(finger * 1000) % 10 == 0:
+            return fingers, round(finger, 3)
+    raise ValueError(f"no fold of {width} um into fingers up to {most} um")
 
 
 def grid(value):
@@ -424,7 +437,7 @@ def route_row(cell, nets, height):
         free = [index for index, end in enumerate(ends)
                 if left - end >= TRACK_WIDTH + TRACK_SPACE]
         if not free:
-            raise ValueError(f"no track left for net {net}")
+            raise ValueError(f"no track left for net {net} from {left:.1f} to {right:.1f} um")
         pins = nets[net]
         middle = sum(y for _, y in pins) / len(pins)
         index = min(free, key=lambda i: abs(tracks[i] - middle))
@@ -511,8 +524,10 @@ def single_gate(spec, inputs):
 # MIM array
 
 # Magic keeps met3 of another net 1.34 um from a capm, so the bottom plate's via2 tab below each
-# unit needs a 1.8 um gap to the next row; the same gap across holds eight met2 tracks per column.
-ARRAY_PITCH = MIM_UNIT + 1.8
+# unit needs a 1.8 um gap to the next row. Across, eight met2 tracks under a 1.62 um unit run
+# past its side, and the tab there stays 1.34 um from the next column's capm, which takes 2.7 um.
+ARRAY_GAP = 2.7
+ARRAY_PITCH = ARRAY_UNIT + ARRAY_GAP
 ARRAY_TRACK = 0.36
 # Magic grows a via2 by 0.04 um to its contact, so the cut stays 0.15 um from capm and not 0.1.
 VIA2_DROP = 0.25
@@ -663,8 +678,8 @@ def tab(cell, x, x_cut, y_cut, half):
     left, right = x_cut - half, x_cut + half
     if left < x - CAPM_MET3:
         left = min(left, x - CAPM_MET3 - 0.3)
-    if right > x + MIM_UNIT + CAPM_MET3:
-        right = max(right, x + MIM_UNIT + CAPM_MET3 + 0.3)
+    if right > x + ARRAY_UNIT + CAPM_MET3:
+        right = max(right, x + ARRAY_UNIT + CAPM_MET3 + 0.3)
     box(cell, "met3", left, y_cut - half, right, y_cut + VIA2_DROP + 0.2)
 
 
@@ -677,16 +692,16 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
     total_rows = plan["rows"]
     pitch = ARRAY_PITCH
     track_nets = ["vss"] + [f"seg{k}" for k in range(len(segments))]
-    y_top = (total_rows - 1) * pitch + MIM_UNIT
-    width = (len(columns) - 1) * pitch + MIM_UNIT
+    y_top = (total_rows - 1) * pitch + ARRAY_UNIT
+    width = (len(columns) - 1) * pitch + ARRAY_UNIT
 
     # units, bottom plate tabs and top plate straps
     tracks = {}
     for (i, c), net in bottom.items():
         x, y = c * pitch, i * pitch
-        mim(cell, x, y)
+        mim(cell, x, y, ARRAY_UNIT)
         if net == "short":
-            x_cut, y_cut = x + MIM_UNIT / 2, y - VIA3_DROP
+            x_cut, y_cut = x + ARRAY_UNIT / 2, y - VIA3_DROP
             centred(cell, "via3", x_cut, y_cut, 0.2)
             tab(cell, x, x_cut, y_cut, 0.19)
             continue
@@ -696,7 +711,7 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
         tab(cell, x, x_cut, y_cut, 0.165)
         tracks.setdefault((c, net), []).append((x_cut, y_cut))
     for c in range(len(columns)):
-        x = c * pitch + MIM_UNIT / 2
+        x = c * pitch + ARRAY_UNIT / 2
         box(cell, "met4", x - STRAP / 2, -0.5, x + STRAP / 2, y_top)
 
     # top plate buses and ports
@@ -705,16 +720,16 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
     y_bus_r = y_top + 1.4
     y_bus_f = -1.4
     for straps, y_bus, net in ((r_straps, y_bus_r, "b_r"), (f_straps, y_bus_f, "b_f")):
-        left = straps[0] * pitch + MIM_UNIT / 2 - STRAP / 2
-        right = straps[-1] * pitch + MIM_UNIT / 2 + STRAP / 2
+        left = straps[0] * pitch + ARRAY_UNIT / 2 - STRAP / 2
+        right = straps[-1] * pitch + ARRAY_UNIT / 2 + STRAP / 2
         box(cell, "met4", left, y_bus - 0.5, right, y_bus + 0.5)
         for c in straps:
-            x = c * pitch + MIM_UNIT / 2
+            x = c * pitch + ARRAY_UNIT / 2
             box(cell, "met4", x - STRAP / 2, min(y_bus, 0), x + STRAP / 2, max(y_bus, y_top))
         port(cell, "met4", net, (left + right) / 2, y_bus)
     for c, (kind, channel) in enumerate(columns):
         if kind == "a":
-            x = c * pitch + MIM_UNIT / 2
+            x = c * pitch + ARRAY_UNIT / 2
             box(cell, "met4", x - STRAP / 2, y_top, x + STRAP / 2, y_bus_r + 0.5)
             port(cell, "met4", f"a_{channel}", x, y_bus_r)
 
@@ -746,11 +761,11 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
     pads = {}
     for k, channel in order:
         net = f"seg{k}_{channel}"
-        fingers = segments[k]
+        fingers, finger = fold(SWITCH_PER_UNIT * segments[k], SWITCH_FINGER)
         size = 2 * SD_END + fingers * 0.15 + (fingers - 1) * GATE_SD
         lane = next(lane for lane in lanes if lane >= x + 0.5)
         x = max(x, lane - size + 0.5)
-        drawn = switch(cell, x, y_diff, fingers, SWITCH_FINGER)
+        drawn = switch(cell, x, y_diff, fingers, finger)
         left, right, y_drain = drawn["drain"]
         lane = next(lane for lane in lanes if lane >= x + 0.5)
         wire(cell, "met1", [(min(left, lane), y_drain), (max(right, lane), y_drain)], 0.29)
@@ -782,7 +797,7 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
     tap_strip(cell, "p", 0, right_edge, y_tap)
     for c, (kind, _) in enumerate(columns):
         if kind == "ring":
-            x_strap = c * pitch + MIM_UNIT / 2
+            x_strap = c * pitch + ARRAY_UNIT / 2
             box(cell, "met4", x_strap - STRAP / 2, rail, x_strap + STRAP / 2, 0)
             stack(cell, x_strap, rail, "met1", "met4")
     port(cell, "met1", "vss", snap(right_edge / 2), rail)
@@ -791,6 +806,15 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
     guard &= db.Region(cell.begin_shapes_rec(DRAW.layer(LAYERS["capm"])))
     if not guard.is_empty():
         raise ValueError(f"{name}: via2 under capm")
+    INFO[name] = {"bus": y_bus, "bus_x": {net: (min(xs), max(xs)) for net, xs in reach.items()},
+                  "sel": y_sel, "sel_x": {k: min(x for x, _ in places) for k, places in pads.items()},
+                  "rail": rail, "b_r": y_bus_r, "b_f": y_bus_f, "width": right_edge,
+                  "f_straps": (f_straps[0] * pitch + ARRAY_UNIT / 2,
+                               f_straps[-1] * pitch + ARRAY_UNIT / 2),
+                  "r_left": r_straps[0] * pitch + ARRAY_UNIT / 2,
+                  "a": {channel: c * pitch + ARRAY_UNIT / 2
+                        for c, (kind, channel) in enumerate(columns) if kind == "a"},
+                  "top": y_top}
     return cell
 
 
@@ -859,6 +883,497 @@ def matched_pair(name, w=2.5, l=0.3, fingers=4):
             max(x, column) + LI_WIDTH / 2, y_below + CONTACT / 2 + LI_END)
         box(cell, "li", column - LI_WIDTH / 2, y_below, column + LI_WIDTH / 2, y_mid)
     port(cell, "met1", "vss", (outer[0] + outer[2]) / 2, outer[1] + TAP_HEIGHT / 2)
+    return cell
+
+
+# whole detector
+
+# sizes from spice/pll_tadet.spice
+M1 = (10, 0.5)
+GATE_PASS = 10
+HOLD_MIM = 22.2
+BIAS_MIM = 22.2
+TAIL_MIM = 15.6
+THRESHOLD_MIM = 22.2
+STRETCH_MIM = 2.1
+TRIM_MIM = 1.0
+RESET_MIM = 1.2
+TRIM_SELECTS = ["n1", "n2", "n3", "gb2", "n5", "n7"]
+RESISTORS = [("xrbc", "vbn", "vbc", 50), ("xrb", "vbn", "vdd", 28), ("xrt1", "vthr", "vdd", 57),
+             ("xrt2", "vthr", "rt", 47), ("xrt3", "vss", "rt", 47)]
+
+ROW_GAP = 1.2
+ROW_WIDTH = 150.0
+LINE_PITCH = 0.7
+LINE_WIDTH = 0.33
+FET_END = 0.5
+EXT = 25.0
+JOG_PITCH = 0.8
+
+
+def fet(kind, d, g, s, w, l=0.15):
+    fingers, finger = fold(w, N_MAX if kind == "n" else P_MAX)
+    return {"fet": kind, "d": d, "g": g, "s": s, "fingers": fingers, "w": finger, "l": l}
+
+
+def draw_fet(cell, x, spec):
+    """One nfet or pfet of a row, its gate pad right of the diffusion and each net on one pin."""
+    kind, fingers, w, l = spec["fet"], spec["fingers"], spec["w"], spec["l"]
+    rail = "vss" if kind == "n" else "vdd"
+    sd = [FET_END] + [GATE_SD] * (fingers - 1) + [FET_END]
+    y = Y_N if kind == "n" else Y_P_TOP - w
+    device = mos(cell, kind, x + GATE_MARGIN, y, w, l, fingers, sd)
+    gates, columns, right = device["gates"], device["columns"], device["box"][2]
+    x_pad = right + 0.3
+    bar = (Y_PAD - POLY_PAD[1] / 2, Y_PAD + POLY_PAD[1] / 2)
+    for gate in gates:
+        if kind == "n":
+            box(cell, "poly", gate - l / 2, y + w, gate + l / 2, bar[1])
+        else:
+            box(cell, "poly", gate - l / 2, bar[0], gate + l / 2, y)
+    box(cell, "poly", gates[0] - l / 2, bar[0], x_pad, bar[1])
+    poly_pads(cell, [x_pad], Y_PAD)
+    via(cell, "mcon", x_pad, Y_PAD, below=False)
+    pins = [(spec["g"], (x_pad, Y_PAD))]
+
+    nets = [spec["s"] if index % 2 == 0 else spec["d"] for index in range(fingers + 1)]
+    middle = y + w / 2
+    signals = [net for net in dict.fromkeys(nets) if net != rail]
+    strapped = any(nets.count(net) > 1 for net in signals) and len(signals) == 2
+    for net in signals:
+        level = middle + (0.23 if net == spec["d"] else -0.23) * strapped
+        xs = [column for column, region in zip(columns, nets) if region == net]
+        for column in xs:
+            via(cell, "mcon", column, level, below=False)
+        if len(xs) > 1:
+            wire(cell, "met1", [(xs[0], level), (xs[-1], level)], 0.23)
+        pins.append((net, (xs[0], level)))
+    for column, net in zip(columns, nets):
+        if net == rail and kind == "n":
+            box(cell, "li", column - LI_WIDTH / 2, VSS_RAIL, column + LI_WIDTH / 2, device["li"][1])
+        elif net == rail:
+            box(cell, "li", column - LI_WIDTH / 2, device["li"][0], column + LI_WIDTH / 2, VDD_RAIL)
+    return {"right": x_pad + POLY_PAD[0] / 2 + GATE_MARGIN, "pins": pins}
+
+
+def line_via(cell, x, y, bottom):
+    """Cuts from a routing layer up to a met4 line, with pads no wider than the rules need."""
+    pads = {"via": (0.32, 0.37), "via2": (0.37, 0.38), "via3": (0.38, 0.33)}
+    for name in [name for name in CUTS if STACK.index(CUTS[name][0]) >= STACK.index(bottom)]:
+        lower, upper, size = CUTS[name][:3]
+        centred(cell, name, x, y, size)
+        centred(cell, lower, x, y, pads[name][0])
+        centred(cell, upper, x, y, pads[name][1])
+
+
+def place_row(name, items):
+    """Devices and gates of one row side by side; returns the cell, its pins and its width."""
+    cell = DRAW.cell(name)
+    x = 0.0
+    pins = []
+    for spec, connect in items:
+        if "fet" in spec:
+            drawn = draw_fet(cell, x, spec)
+            pins += drawn["pins"]
+        else:
+            drawn = draw_gate(cell, x, spec)
+            if set(connect) != set(drawn["pins"]):
+                raise ValueError(f"{name}: pins {sorted(drawn['pins'])} against {sorted(connect)}")
+            pins += [(connect[pin], place) for pin, place in drawn["pins"].items()]
+        x = drawn["right"]
+    return cell, pins, x
+
+
+def finish_row(cell, pins, width, lines):
+    """Taps, wells, implants, supplies and tracks of a placed row.
+
+    Pins on vdd or vss drop straight to their rail on met2. Returns each line's track height.
+    """
+    tap_strip(cell, "p", 0.1, width - 0.1, 0.0)
+    tap_strip(cell, "n", 0.1, width - 0.1, Y_NTAP)
+    box(cell, "nwell", 0.1 - NWELL_PDIFF, Y_P_TOP - P_MAX - NWELL_PDIFF,
+        width - 0.1 + NWELL_PDIFF, ROW_HEIGHT + NWELL_PDIFF)
+    left, right = GATE_MARGIN - IMPLANT, width - GATE_MARGIN + IMPLANT
+    box(cell, "nsdm", left, Y_N - IMPLANT, right, Y_N + N_MAX + IMPLANT)
+    box(cell, "psdm", left, Y_P_TOP - P_MAX - IMPLANT, right, Y_P_TOP + IMPLANT)
+    nets = {}
+    for net, (x, y) in pins:
+        if net in ("vdd", "vss"):
+            rail = VDD_RAIL if net == "vdd" else VSS_RAIL
+            narrow_via(cell, "via", x, y)
+            narrow_via(cell, "via", x, rail)
+            box(cell, "met2", x - STUB_WIDTH / 2, min(y, rail), x + STUB_WIDTH / 2, max(y, rail))
+        else:
+            nets.setdefault(net, []).append((x, y))
+    return route_lines(cell, nets, ROW_HEIGHT, lines)
+
+
+def route_lines(cell, nets, height, lines):
+    """route_row with a met4 line for each net that leaves the row, reached by via3 on its track."""
+    tracks = [0.5 + index * TRACK_PITCH
+              for index in range(int((height - 1.0) // TRACK_PITCH) + 1)]
+    ends = [-math.inf] * len(tracks)
+    spans = []
+    for net, pins in nets.items():
+        xs = [x for x, _ in pins] + ([lines[net]] if net in lines else [])
+        if len(xs) > 1:
+            spans.append((min(xs), max(xs), net))
+    landed = {}
+    for left, right, net in sorted(spans):
+        free = [index for index, end in enumerate(ends)
+                if left - end >= TRACK_WIDTH + TRACK_SPACE + 0.1]
+        if not free:
+            raise ValueError(f"no track left for net {net} from {left:.1f} to {right:.1f} um")
+        pins = nets[net]
+        middle = sum(y for _, y in pins) / len(pins)
+        index = min(free, key=lambda i: abs(tracks[i] - middle))
+        ends[index] = right
+        y_track = tracks[index]
+        for x, y in pins:
+            narrow_via(cell, "via", x, y)
+            if y != y_track:
+                box(cell, "met2", x - STUB_WIDTH / 2, min(y, y_track), x + STUB_WIDTH / 2,
+                    max(y, y_track))
+            narrow_via(cell, "via2", x, y_track)
+        box(cell, "met3", left - TRACK_WIDTH / 2, y_track - TRACK_WIDTH / 2,
+            right + TRACK_WIDTH / 2, y_track + TRACK_WIDTH / 2)
+        if net in lines:
+            line_via(cell, lines[net], y_track, "met3")
+            landed[net] = y_track
+    return landed
+
+
+def half_items(c):
+    """One time amplifier half, channel c, as row items: pfets first, then nfets."""
+    arm, armb = f"arm{c}", f"armb{c}"
+    t, g, a, b, vbh, tl, ts, co = (f"{net}_{c}" for net in ("t", "g", "a", "b", "vbh", "tl",
+                                                           "ts", "co"))
+    out = f"t{c}"
+    return [
+        (fet("p", a, arm, "vdd", 2), None),
+        (fet("p", b, arm, "vdd", 8), None),
+        (fet("p", "co_" + c, arm, "vdd", 2), None),
+        (fet("p", co, "vss", "vdd", 1.1, 0.5), None),
+        (inverter(0.84, 3.36), {"a": co, "y": out}),
+        (fet("n", ts, arm, "vss", 4), None),
+        (fet("n", tl, "vbc", ts, 8, 0.5), None),
+        (fet("n", "vdd", a, tl, 3, 0.5), None),
+        (fet("n", co, "vthr", tl, 3, 0.5), None),
+        (fet("n", a, "ph1", t, 2), None),
+        (fet("n", b, "ph2", t, 2), None),
+        (fet("n", g, armb, "vss", 1), None),
+        (fet("n", vbh, armb, "vbn", 2), None),
+        (fet("n", "vbn", arm, "vbn", 1), None),
+        (fet("n", g, arm, vbh, GATE_PASS), None),
+        (fet("n", t, g, "vss", *M1), None),
+    ]
+
+
+def keeper_items(c):
+    items = [(fet("p", f"seg{k}_{c}", f"s{k + 1}", f"keep_{c}", 0.42), None)
+             for k in range(len(NODE_B_SEGMENTS))]
+    return items + [(fet("p", f"keep_{c}", f"arm{c}", "vdd", 0.84), None)]
+
+
+def decoder_items():
+    inv = inverter()
+    nor2 = gate_spec(["y", "vss", "y"], ["y", None, "vdd"], ["a", "b"], 0.42, 1.68)
+    items = [(inv, {"a": f"ta_gain{k}", "y": f"gb{k}"}) for k in range(3)]
+    items += [(inv, {"a": f"gb{k}", "y": f"c{k}"}) for k in range(3)]
+    items += [
+        (nor3(), {"a": "c0", "b": "c1", "c": "c2", "y": "n1"}), (inv, {"a": "n1", "y": "s1"}),
+        (nor2, {"a": "c1", "b": "c2", "y": "n2"}), (inv, {"a": "n2", "y": "s2"}),
+        (nand2(), {"a": "c1", "b": "c0", "y": "a10"}), (nand2(), {"a": "a10", "b": "gb2", "y": "s3"}),
+        (inv, {"a": "s3", "y": "n3"}), (inv, {"a": "gb2", "y": "s4"}),
+        (nor2, {"a": "c1", "b": "c0", "y": "o10b"}), (inv, {"a": "o10b", "y": "o10"}),
+        (nand2(), {"a": "c2", "b": "o10", "y": "n5"}), (inv, {"a": "n5", "y": "s5"}),
+        (nand2(), {"a": "c2", "b": "c1", "y": "n6"}), (inv, {"a": "n6", "y": "s6"}),
+        (nand3(), {"a": "c2", "b": "c1", "c": "c0", "y": "n7"}), (inv, {"a": "n7", "y": "s7"}),
+    ]
+    return items
+
+
+def phase_items():
+    items = [
+        (nand2(), {"a": "qr", "b": "qf", "y": "bo0"}),
+        (inverter(0.84, 1.68), {"a": "bo0", "y": "bo1"}),
+        (fet("p", "bd", "bo1", "vdd", 2), None),
+        (fet("n", "bd", "vbn", "bs", 12, 0.5), None),
+        (fet("n", "bs", "bo1", "vss", 4), None),
+        (fet("n", "vbn", "vbn", "vss", 1.25, 0.5), None),
+    ]
+    items += [(fet("p", f"xt{k}", select, "vdd", 0.84), None)
+              for k, select in enumerate(TRIM_SELECTS)]
+    items += [
+        (inverter(0.84, 1.68), {"a": "bd", "y": "bo3"}),
+        (inverter(1, 2), {"a": "bo3", "y": "ph1"}),
+        (inverter(0.84, 1.68), {"a": "bo3", "y": "bo4"}),
+        (inverter(1, 2), {"a": "bo4", "y": "ph2"}),
+    ]
+    return items
+
+
+def logic_items():
+    inv = inverter()
+    items = [(inv, {"a": "ta_en", "y": "enb"})]
+    for c, q, cout in (("r", "qr", "cr"), ("f", "qf", "cf")):
+        items += [
+            (nand2(), {"a": f"t{c}", "b": "ta_en", "y": f"m{c}1"}),
+            (nand2(), {"a": q, "b": "enb", "y": f"m{c}2"}),
+            (nand2(), {"a": f"m{c}1", "b": f"m{c}2", "y": cout}),
+        ]
+    items += [
+        (nand2(), {"a": "cr", "b": "cf", "y": "rs0"}),
+        (inv, {"a": "rs0", "y": "rs1"}), (inv, {"a": "rs1", "y": "rs2"}),
+        (inverter(0.84, 1.68), {"a": "rs2", "y": "r1"}),
+        (inv, {"a": "r1", "y": "st1"}), (inv, {"a": "st1", "y": "st2"}),
+        (inv, {"a": "st2", "y": "st3"}), (inv, {"a": "st3", "y": "r2"}),
+        (nor3(), {"a": "r1", "b": "r2", "c": "pfd_rst", "y": "rn"}),
+        (inverter(1, 2), {"a": "rn", "y": "rp1"}), (inverter(6, 12), {"a": "rp1", "y": "rstb"}),
+    ]
+    for c, out, pulse, mid, comp in (("cr", "up", "u1", "u2", "upb"),
+                                     ("cf", "dn", "d1", "d2", "dnb")):
+        items += [
+            (nand2(), {"a": c, "b": "rn", "y": pulse}),
+            (inverter(1.68, 3.36), {"a": pulse, "y": out}),
+            (inverter(0.84, 1.68), {"a": pulse, "y": mid}),
+            (inverter(1.68, 3.36), {"a": mid, "y": comp}),
+        ]
+    return items
+
+
+def input_items(c, clock, edge):
+    buffered, q = f"ck{c}", f"q{c}"
+    return [
+        (inverter(1, 2), {"a": clock, "y": f"{clock}b"}),
+        (inverter(2, 4), {"a": f"{clock}b", "y": buffered}),
+        *edge_gates(buffered, "rstb", q, f"{edge}_"),
+        (inverter(1, 2), {"a": q, "y": f"armb{c}"}),
+        (inverter(2, 4), {"a": f"armb{c}", "y": f"arm{c}"}),
+    ]
+
+
+def resistor(cell, x, y, length, bottom_net, top_net):
+    """res_high_po of 0.35 um upright, body from y to y + length; returns the terminal centres."""
+    half = RES_W / 2
+    head = 2.08
+    box(cell, "poly", x - half, y - head, x + half, y + length + head)
+    box(cell, "poly_res", x - half, y, x + half, y + length)
+    box(cell, "psdm", x - 0.285, y - head - 0.11, x + 0.285, y + length + head + 0.11)
+    box(cell, "rpm", x - 0.635, y - head - 0.2, x + 0.635, y + length + head + 0.2)
+    box(cell, "npc", x - 0.27, y - head - 0.095, x + 0.27, y + length + head + 0.095)
+    terminals = []
+    for sign, start in ((-1, y), (1, y + length)):
+        far = start + sign * 2.0
+        box(cell, "licon", x - 0.095, start, x + 0.095, far)
+        box(cell, "li", x - half, start - sign * 0.08, x + half, start + sign * head)
+        for index in range(6):
+            centre = start + sign * (0.095 + index * 0.36)
+            centred(cell, "mcon", x, centre, CONTACT)
+        box(cell, "met1", x - 0.125, start - sign * 0.055, x + 0.125, start + sign * 2.05)
+        terminals.append((x, start + sign * 1.0))
+    return {bottom_net: terminals[0], top_net: terminals[1]}
+
+
+def jog(cell, lines, spans, net, part, y_jog, y_far):
+    """met3 from a net's line to its far line, which runs on to y_far."""
+    x_far = lines[net + part]
+    for x in (lines[net], x_far):
+        line_via(cell, x, y_jog, "met3")
+    wire(cell, "met3", [(lines[net], y_jog), (x_far, y_jog)], 0.33)
+    spans[net].append(y_jog)
+    spans[net + part] = [y_jog, y_far]
+
+
+def detector(name):
+    """pll_tadet: MIMs along the bottom, rows of devices, the MIM array and resistors on top."""
+    cell = DRAW.cell(name)
+    pitch = ROW_HEIGHT + ROW_GAP
+
+    # MIM row
+    y_mim = 2.5
+    group = [("vthr", THRESHOLD_MIM), ("vbc", TAIL_MIM), ("vbn", BIAS_MIM), ("vbh_f", HOLD_MIM),
+             ("vbh_r", HOLD_MIM), ("rs1", RESET_MIM), ("bd", STRETCH_MIM)]
+    mims, x = {}, 0.7
+    for net, side in group:
+        mim(cell, x, y_mim, side)
+        mims[net] = (x, x + side, y_mim + side)
+        x += side + BOTTOM_SPACE
+    plate_right = x - BOTTOM_SPACE + CAPM_MET3
+    box(cell, "met3", -1.5 - 0.3, y_mim - CAPM_MET3, plate_right, y_mim + 1.0)
+    stack(cell, -1.5, y_mim + 0.4, "met1", "met3")
+    trims = []
+    x_trim = LINE_PITCH * math.ceil((plate_right + 2.5) / LINE_PITCH)
+    for k in range(len(TRIM_SELECTS)):
+        centre = x_trim + 4 * LINE_PITCH * k
+        mim(cell, centre - TRIM_MIM / 2, y_mim, TRIM_MIM)
+        top = y_mim + TRIM_MIM + CAPM_MET3
+        box(cell, "met3", centre - 0.19, top - 0.1, centre + 0.19, top + 0.85)
+        trims.append((centre, top + 0.66))
+    bd_x = mims["bd"][0] + STRETCH_MIM / 2
+    box(cell, "met4", bd_x - 0.25, y_mim - 1.7, trims[-1][0] + 0.25, y_mim - 1.2)
+    for x_plate in [bd_x] + [centre for centre, _ in trims]:
+        box(cell, "met4", x_plate - 0.25, y_mim - 1.45, x_plate + 0.25, y_mim + 0.3)
+    y_channel = max(top for _, _, top in mims.values()) + 1.0
+
+    # rows, bottom up
+    specs = [
+        input_items("r", "ref", "xer") + list(reversed(input_items("f", "fb", "xef"))),
+        half_items("r"),
+        list(reversed(half_items("f"))),
+        phase_items(),
+        keeper_items("f") + logic_items(),
+        keeper_items("r") + decoder_items()[:12],
+        decoder_items()[12:],
+    ]
+    y_rows = y_channel + JOG_PITCH * (len(mims) + len(trims)) + 1.0
+    rows = []
+    for index, items in enumerate(specs):
+        row_cell, pins, width = place_row(f"{name}_row{index}", items)
+        if width > ROW_WIDTH:
+            raise ValueError(f"row {index} is {width:.1f} um wide")
+        rows.append((row_cell, pins, width, y_rows + index * pitch))
+    rows_top = rows[-1][3] + ROW_HEIGHT
+
+    # MIM array and resistors above
+    array = mim_array(f"{name}_array")
+    info = INFO[f"{name}_array"]
+    xa = EXT + 0.5
+    y_bar = rows_top + 4.5
+    ya = y_bar - info["rail"]
+    cell.insert(db.DCellInstArray(array.cell_index(), db.DTrans(db.DVector(xa, ya))))
+    x_res0 = LINE_PITCH * math.ceil((xa + info["width"] + 4.0) / LINE_PITCH)
+    y_res = y_bar + 3.5
+    terminals = {}
+    for index, (_, bottom, top, length) in enumerate(RESISTORS):
+        x_res = x_res0 + 4 * LINE_PITCH * index
+        ends = resistor(cell, x_res, y_res, length, bottom, top)
+        terminals[RESISTORS[index][0]] = ends
+    x_vdd = ROW_WIDTH + 1.5
+    ends = terminals
+    wire(cell, "met1", [ends["xrbc"]["vbn"], ends["xrb"]["vbn"]], 0.25)
+    wire(cell, "met1", [ends["xrt1"]["vthr"], ends["xrt2"]["vthr"]], 0.25)
+    wire(cell, "met1", [ends["xrt2"]["rt"], ends["xrt3"]["rt"]], 0.25)
+    y_vdd = y_res + max(length for *_, length in RESISTORS) + 3.5
+    for resistor_name in ("xrb", "xrt1"):
+        x_end, y_end = ends[resistor_name]["vdd"]
+        wire(cell, "met1", [(x_end, y_end), (x_end, y_vdd)], 0.25)
+    wire(cell, "met1", [(ends["xrb"]["vdd"][0], y_vdd), (x_vdd, y_vdd)], 0.48)
+    x_vss_end = ends["xrt3"]["vss"][0]
+    wire(cell, "met1", [ends["xrt3"]["vss"], (x_vss_end, y_bar)], 0.25)
+    wire(cell, "met1", [(-1.5, y_bar), (xa, y_bar)], RAIL)
+    wire(cell, "met1", [(xa + info["width"], y_bar), (x_vss_end, y_bar)], RAIL)
+
+    # which nets leave their row
+    blocks = {}
+    for index, (_, pins, _, _) in enumerate(rows):
+        for net, _ in pins:
+            blocks.setdefault(net, set()).add(index)
+    ranges = {}
+    ext = (LINE_PITCH, xa - 1.3)
+    for net in [f"seg{k}_{c}" for k in range(len(NODE_B_SEGMENTS)) for c in "rf"]:
+        ranges[net] = ext
+    for k in range(len(NODE_B_SEGMENTS)):
+        ranges[f"s{k + 1}"] = ext
+    ranges["b_r"] = ranges["a_r"] = ext
+    ranges["b_f"] = (xa + info["f_straps"][0] + 1, xa + info["f_straps"][1] - 1)
+    ranges["a_f"] = (xa + info["width"] + 0.7, x_res0 - 1.5)
+    for resistor_name, net in (("xrb", "vbn"), ("xrt1", "vthr"), ("xrbc", "vbc")):
+        ranges[net + ".res"] = (ends[resistor_name][net][0],) * 2
+    below = {net: (mims[net][0] + 0.1, mims[net][1] - 0.1, mims[net][2] - 0.5) for net in mims}
+    below.update({f"xt{k}": (centre, centre, y_tab) for k, (centre, y_tab) in enumerate(trims)})
+    for net, (low, high, _) in below.items():
+        ranges[net + ".mim"] = (low, high)
+    wanted = [net for net, where in blocks.items()
+              if net not in ("vdd", "vss") and (len(where) > 1 or net in ranges
+                                                 or net + ".mim" in ranges)]
+    median = {net: sorted(x for row in rows for pin, (x, _) in row[1] if pin == net)
+              for net in wanted}
+
+    # one met4 line each, on its own x
+    used, lines = set(), {}
+    def take(net, low, high, near):
+        slots = [k for k in range(math.ceil(low / LINE_PITCH - 1e-6),
+                                  math.floor(high / LINE_PITCH + 1e-6) + 1) if k not in used]
+        if not slots:
+            raise ValueError(f"no line left for {net}")
+        slot = min(slots, key=lambda k: abs(k * LINE_PITCH - near))
+        used.add(slot)
+        lines[net] = round(slot * LINE_PITCH, 3)
+    order = sorted(ranges, key=lambda net: (ranges[net][1] - ranges[net][0], net != "b_r"))
+    for net in order:
+        low, high = ranges[net]
+        xs = median.get(net) or [low]
+        take(net, low, high, low if net == "b_r" else xs[len(xs) // 2])
+    for net in wanted:
+        if net not in lines:
+            xs = median[net]
+            take(net, LINE_PITCH, ROW_WIDTH - LINE_PITCH, xs[len(xs) // 2])
+
+    # rows finished and placed
+    spans = {}
+    for row_cell, pins, width, y_row in rows:
+        landed = finish_row(row_cell, pins, width, {net: lines[net] for net, _ in pins
+                                                    if net in lines})
+        for net, y_track in landed.items():
+            spans.setdefault(net, []).append(y_row + y_track)
+        cell.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(db.DVector(0, y_row))))
+        wire(cell, "met1", [(-1.5, y_row + VSS_RAIL), (0.1, y_row + VSS_RAIL)], RAIL)
+        wire(cell, "met1", [(width - 0.1, y_row + VDD_RAIL), (x_vdd, y_row + VDD_RAIL)], RAIL)
+    wire(cell, "met1", [(-1.5, y_mim + 0.4), (-1.5, y_bar)], RAIL)
+    wire(cell, "met1", [(x_vdd, rows[0][3] + VDD_RAIL), (x_vdd, y_vdd)], RAIL)
+
+    # array ends of its lines
+    for net, y_bus in info["bus"].items():
+        y = ya + y_bus
+        box(cell, "met3", lines[net] - 0.19, y - BUS_WIDTH / 2, xa + info["bus_x"][net][0],
+            y + BUS_WIDTH / 2)
+        line_via(cell, lines[net], y, "met3")
+        spans[net].append(y)
+    for k, y_sel in enumerate(info["sel"]):
+        net, y = f"s{k + 1}", ya + y_sel
+        wire(cell, "met1", [(lines[net], y), (xa + info["sel_x"][k], y)], 0.23)
+        line_via(cell, lines[net], y, "met1")
+        spans[net].append(y)
+    y_r = ya + info["b_r"]
+    wire(cell, "met4", [(lines["a_r"], y_r), (xa + info["a"]["r"], y_r)], 0.5)
+    wire(cell, "met4", [(xa + info["r_left"], y_r), (xa + info["r_left"], y_r + 2),
+                        (lines["b_r"], y_r + 2)], 0.5)
+    wire(cell, "met4", [(xa + info["a"]["f"], y_r), (lines["a_f"], y_r)], 0.5)
+    spans["a_r"].append(y_r)
+    spans["b_r"].append(y_r + 2)
+    spans["a_f"].append(y_r)
+    spans["b_f"].append(ya + info["b_f"])
+
+    # resistor and MIM ends, each reached by a met3 jog from the net's line over the rows
+    for index, (resistor_name, net) in enumerate((("xrb", "vbn"), ("xrt1", "vthr"),
+                                                  ("xrbc", "vbc"))):
+        x_end, y_end = ends[resistor_name][net]
+        line_via(cell, x_end, y_end, "met1")
+        jog(cell, lines, spans, net, ".res", rows_top + 0.9 + index * JOG_PITCH, y_end)
+    for index, (net, (_, _, y_far)) in enumerate(below.items()):
+        jog(cell, lines, spans, net, ".mim", y_channel + 0.8 + index * JOG_PITCH, y_far)
+    for k, (centre, y_tab) in enumerate(trims):
+        line_via(cell, centre, y_tab, "met3")
+    for net, x in lines.items():
+        ys = spans.get(net, [])
+        if len(ys) < 2:
+            raise ValueError(f"line {net} reaches one place only")
+        box(cell, "met4", x - LINE_WIDTH / 2, min(ys) - LINE_WIDTH / 2, x + LINE_WIDTH / 2,
+            max(ys) + LINE_WIDTH / 2)
+
+    # one flat cell, labelled at its ports only
+    cell.flatten(True)
+    for layer in list(LABELS.values()) + list(PINS.values()):
+        cell.shapes(DRAW.layer(layer)).clear()
+    where = {net: place for row in rows for net, place in row[1]}
+    y_of = {net: row[3] for row in rows for net, _ in row[1]}
+    for net in ("ref", "fb", "ta_en", "ta_gain0", "ta_gain1", "ta_gain2", "pfd_rst", "up", "upb",
+                "dn", "dnb"):
+        x, y = where[net]
+        port(cell, "met1", net, x, y_of[net] + y)
+    port(cell, "met1", "vss", -1.5, y_bar - 2.0)
+    port(cell, "met1", "vdd", x_vdd, y_vdd - 2.0)
     return cell
 
 
@@ -953,14 +1468,38 @@ TESTS = {
 }
 
 
+def picture(gds, png):
+    """The drawn cell in the kit's layer colours, a small PNG."""
+    import klayout.lay as lay
+    import os
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    properties = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 900, 900)
+
+
 def main():
     global DRAW
     parser = argparse.ArgumentParser()
     parser.add_argument("--test", action="store_true", help="draw the test cells, one file each")
+    parser.add_argument("--png", default=None, help="also write a picture of pll_tadet here")
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
     if not args.test:
-        sys.exit("pll_tadet is not drawn yet. Use --test for the test cells.")
+        out = pathlib.Path(args.out or "build/layout")
+        out.mkdir(parents=True, exist_ok=True)
+        DRAW = Drawing()
+        cell = detector("pll_tadet")
+        DRAW.layout.write(str(out / "pll_tadet.gds"), db.SaveLayoutOptions())
+        size = cell.dbbox()
+        print(f"wrote {out}/pll_tadet.gds, {size.width():.2f} x {size.height():.2f} um, "
+              f"{size.width() * size.height():.0f} um2")
+        if args.png:
+            picture(out / "pll_tadet.gds", args.png)
+        return
     out = pathlib.Path(args.out or "build/layout_test")
     out.mkdir(parents=True, exist_ok=True)
     for name, draw in TESTS.items():
@@ -976,6 +1515,7 @@ def main():
 
 
 DRAW = None
+INFO = {}
 
 if __name__ == "__main__":
     main()
