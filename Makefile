@@ -29,7 +29,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # what CI runs
-test: tests model-test rtl lock signoff pending
+test: tests model-test rtl lock signoff signoff-tadet pending
 
 # The loop bench at one corner, e.g. make loop CORNER=ss_1v71_125C. It builds the loop model
 # first, because the bench compares its settling run with the model's step response.
@@ -139,11 +139,17 @@ $(CROSSING_RUNS): crossing-%: setup
 area:
 	$(PYTHON) benches/area.py
 
-# detector layout: the test cells, drawn and then judged by DRC, LVS and the inverter's row
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+# detector layout: the drawn cell and its configuration, and the test cells of the drawing script
+KLAYOUT_PYTHON ?= $(PYTHON)
 
-.PHONY: layout-test
+.PHONY: layout signoff-tadet layout-test
 
-layout-test:
+layout: setup
+	$(KLAYOUT_PYTHON) layout/pll_tadet.py
+
+signoff-tadet: layout
+	$(SIGNOFF) run signoff/tadet.toml
+
+layout-test: setup
 	$(KLAYOUT_PYTHON) layout/pll_tadet.py --test
 	$(SIGNOFF) run tests/cases/layout/test.toml
