@@ -91,7 +91,7 @@ xsw x selb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 * own and stays flat through the ramp, while a shared bias node would dip again at the
 * other channel's edge and lower the early channel's current.
 xm1 t g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; width barely moves the noise (ta_noise_sweep), long for mismatch
-xgp g arm vbh vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; settles the gate within 1% before phase 2 at ss
+xgp g arm vbh vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; weak at ss (vgs near 0.85 V), 20 um brings the ss code-0 gain within 2% of ff
 xgn g armb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; holds M1 off in reset
 xrf vbh armb vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; refresh while idle, 10 ns at ss
 xrd vbn arm vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; half-size dummy takes back the switch charge
@@ -106,14 +106,14 @@ cw_t t vss 2f  ; 20 um of met1
 
 * transfer capacitors
 xca a b sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=16  ; C_A, 100 fF
-xcb b vss sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=24  ; base of C_B, gain 3 with parasitics
-xk1 b s1 keep vdd vss pll_tadet_seg units=10  ; segments fitted to 3*1.213^code
+xcb b vss sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=23  ; base of C_B, gain 3 with parasitics
+xk1 b s1 keep vdd vss pll_tadet_seg units=10  ; segments fitted to the steps at tt, ss and ff
 xk2 b s2 keep vdd vss pll_tadet_seg units=12
-xk3 b s3 keep vdd vss pll_tadet_seg units=15
-xk4 b s4 keep vdd vss pll_tadet_seg units=18
-xk5 b s5 keep vdd vss pll_tadet_seg units=21
-xk6 b s6 keep vdd vss pll_tadet_seg units=27
-xk7 b s7 keep vdd vss pll_tadet_seg units=33
+xk3 b s3 keep vdd vss pll_tadet_seg units=14
+xk4 b s4 keep vdd vss pll_tadet_seg units=17
+xk5 b s5 keep vdd vss pll_tadet_seg units=20
+xk6 b s6 keep vdd vss pll_tadet_seg units=24
+xk7 b s7 keep vdd vss pll_tadet_seg units=32
 xkeep keep arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; releases the open plates at the edge
 cw_a a vss 2f  ; 20 um of met1
 cw_b b vss 6f  ; 60 um of met1 across the bank
@@ -193,7 +193,7 @@ xmr vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF, shares the refresh charge
 xrbc vbn vbc vss sky130_fd_pr__res_high_po w=0.35 l=50  ; comparator tails kept off vbn
 xcbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6  ; 0.5 pF
-xrt1 vdd vthr vss sky130_fd_pr__res_high_po w=0.35 l=57  ; threshold 0.38 vdd below vdd
+xrt1 vdd vthr vss sky130_fd_pr__res_high_po w=0.35 l=65  ; threshold 0.41 vdd below vdd, room for a 100 ps lead in phase 1 at ff
 xrt2 vthr rt vss sky130_fd_pr__res_high_po w=0.35 l=47
 xrt3 rt vss vss sky130_fd_pr__res_high_po w=0.35 l=47
 xcth vthr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF, holds vthr against kickback
