@@ -374,7 +374,8 @@ Adjacent-code steps over 1.22
   corner, which the integer unit counts can't follow, and the contract step of 1.213 leaves
   0.6% against the 1.22 bound.
   Not fixed: the worst step is 1.238 at tt, 1.222 at ss and 1.228 at ff. The scatter moves with
-  the phase-1 stretch, so the stretch units and the node-B units need fitting together.
+  the phase-1 stretch, so the stretch units and the node-B units need fitting together. The second
+  pass refit the node-B units, see "Steps over 1.22 after the threshold change".
 
 Offset spread over mismatch seeds
   Cause: ten mismatch seeds at tt (codes 0, 3 and 7, skews of -50, 0 and 50 ps) give offsets of
@@ -396,6 +397,61 @@ Input noise set by length, not width
   um all give 4.1 to 4.5 fs/sqrt(Hz) by the ta_noise_sweep deck, and L = 2 um gives 1.6.
   Not fixed: M1 stays at 10 by 0.5 um. A 2 um length needs four times the gate charge, a larger
   hold capacitor and a new phase-1 fit over corners.
+
+Early channel crossing in phase 1 at ff
+  Cause: in the tadet deck the ff transfer fell below the +-50 ps line by 7 to 10% at both +-100
+  ps, at every code. A transient of code 0 at ff showed the early channel's node A at 1.169 V at
+  the phase switch against vthr at 1.173 V, with the trip about 50 mV above vthr, so its
+  comparator had fired before phase 2. The late channel was 0.40 V above vthr there, and a
+  100 ps lead takes 0.42 V in phase 1 at ff, against 0.19 V at ss, where M1 settles slowly.
+  Fix: vthr at 0.59 vdd (0.41 vdd below vdd, xrt1 57 to 65 um). Pass 1 of the deck at ff gives
+  6.0% with this alone, 4.95% with vthr at 0.57 vdd (l=71); the lower one was dropped for the
+  ss reset, see below.
+
+Code-0 gain spread over corners
+  Cause: at ss the 10 um gate pass device has only about 0.85 V of vgs. In a code-0 transient
+  at ss the late channel's gate rose from 0.67 to 0.87 V and its current from 26 to 158 uA over
+  the 200 ps before the phase switch, so code 0, which has the shortest phase 1, read 2.88 at ss
+  against 3.18 at ff. The step from code 0 to 1 was then 1.247 at ss and 1.185 at ff,
+  and no unit counts could meet 1.22 at ss without taking code 0 past 6% of the contract at ff
+  (the best fit over the three corners gave 1.222 at 6.0%).
+  Fix: a 20 um pass device. With vthr at 0.57 vdd it moves the ss code-0 gain from 3.007 to
+  3.072 in pass 1 of the deck, and with vthr at 0.59 vdd pass 1 gives code-0 gains of 3.106 at
+  tt, 3.108 at ss and 3.153 at ff, and 4.64, 6.86 and 4.20% off the line.
+  Seen but left: ph1 falls about 30 ps (ff) to 40 ps (ss) before ph2 rises, and in that gap t
+  falls to 0.12 V at ss and M1's current dips to 83 uA; both channels see the same gap.
+
+M1 current raised
+  Cause: tried for the ss reset, xrb 28 to 22 um, about 27% more current, with vthr at 0.59 vdd
+  and the 20 um pass device.
+  Result: pass 1 of the deck gives a 6.10 ns reset at ss against 6.61, and 7.87% off the line at
+  ff against 4.20%, because the gate delays in the phase-2 timing stage do not scale with the
+  current. Not kept.
+
+Steps over 1.22 after the threshold change
+  Cause: the lower threshold and the wider pass device moved the gains, and with the old node-B
+  units pass 1 of the deck gave worst steps of 1.222 at tt, 1.221 at ss and 1.230 at ff.
+  Fix: the units were fitted to the measured gains at the three corners by a minimax search over
+  whole units, one unit moving a gain by about 0.0635. The first fit (base 23, segments 10, 12,
+  14, 17, 20, 24, 32) was predicted at 1.2193 and the deck gave 1.2165, 1.2185 and 1.2228 at tt,
+  ss and ff. The second, fitted to those gains (base 24, segments 9, 12, 14, 17, 19, 25, 31),
+  gives 1.2148, 1.2139 and 1.2126, with linearity 4.03, 4.94 and 4.42%, contract 3.71, 4.34 and
+  4.38%, and large-signal ratios 1.041, 1.061 and 1.027. The stretch units were left as they were.
+
+Reset at ss longer with the lower threshold
+  Cause: pass 1 of the deck gives 5.57 ns at ss with vthr at 0.62 vdd, 6.61 ns at 0.59 vdd with the
+  20 um pass device and 7.70 ns at 0.57 vdd, where the 20 um device moved it by 0.02 ns. A code-7 transient at ss shows
+  M1 saturated at 157 to 160 uA through phase 2 at both thresholds, while the comparator's tail
+  node follows node A down to 0.1 to 0.2 V and leaves the tail device in triode. Its output then
+  falls over about 5 ns, and the output inverter trips with node A about 125 mV below vthr at 0.62
+  vdd and about 195 mV below it at 0.59 vdd, so the lower threshold costs more in the comparator than in
+  the ramp.
+  Tried: the comparator tail at 16 um in place of 8 (twice the current). The deck gives 5.41 ns
+  at ss and 3.12 ns at tt, but the stronger tail moves the trip toward vdd, so at ff the transfer
+  departs from the line by 13.6% and the contract by 7.2%, and the steps read 1.224 at tt and
+  1.227 at ss. Not kept.
+  Not fixed: 6.87 ns at ss. The comparator needs its tail kept in saturation at a low input level
+  without moving its trip, which the sizes alone did not give here.
 
 Bias and regulator (pll_bias, pll_ldo)
 --------------------------------------
