@@ -439,17 +439,20 @@ Steps over 1.22 after the threshold change
   4.38%, and large-signal ratios 1.041, 1.061 and 1.027. The stretch units were left as they were.
 
 Reset at ss longer with the lower threshold
-  Cause: pass 1 of the deck gives 5.57 ns at ss with vthr at 0.62 vdd, 6.61 ns at 0.59 vdd with the
-  20 um pass device and 7.70 ns at 0.57 vdd, where the 20 um device moved it by 0.02 ns. A code-7 transient at ss shows
-  M1 saturated at 157 to 160 uA through phase 2 at both thresholds, while the comparator's tail
-  node follows node A down to 0.1 to 0.2 V and leaves the tail device in triode. Its output then
-  falls over about 5 ns, and the output inverter trips with node A about 125 mV below vthr at 0.62
-  vdd and about 195 mV below it at 0.59 vdd, so the lower threshold costs more in the comparator than in
-  the ramp.
+  Cause: pass 1 of the deck gives 5.57 ns at ss with vthr at 0.62 vdd, 6.61 ns at 0.59 vdd with
+  the 20 um pass device and 7.70 ns at 0.57 vdd, where the 20 um device moved it by 0.02 ns. A
+  code-7 transient at ss shows M1 saturated at 157 to 160 uA through phase 2 at both thresholds,
+  while the comparator's tail node follows node A down to 0.1 to 0.2 V and leaves the tail device
+  in triode. Its output then falls over about 5 ns, and the output inverter trips with node A
+  about 125 mV below vthr at 0.62 vdd and about 195 mV below it at 0.59 vdd, so the lower
+  threshold costs more in the comparator than in the ramp.
   Tried: the comparator tail at 16 um in place of 8 (twice the current). The deck gives 5.41 ns
   at ss and 3.12 ns at tt, but the stronger tail moves the trip toward vdd, so at ff the transfer
   departs from the line by 13.6% and the contract by 7.2%, and the steps read 1.224 at tt and
   1.227 at ss. Not kept.
+  Tried: the 16 um tail with the pfet load doubled to 2.2 um, to keep the trip where it was. At
+  tt and ss the comparators never fired in the deck (34 and 12 sign errors, the reset window run
+  out), and at ff every gain rose, code 0 to 3.40, 13% over the contract. Not kept.
   Not fixed: 6.87 ns at ss. The comparator needs its tail kept in saturation at a low input level
   without moving its trip, which the sizes alone did not give here.
 
