@@ -102,7 +102,7 @@ meas tran dn_late trig v(dn) val=$&half rise=4 targ v(dn) val=$&half fall=4
 let refbuf_delay_per_v = (buffer_high - buffer_low)/0.05
 let gain = ((up_late - dn_late) - (up_early - dn_early))/100p
 let duty = overlap_s*fref
-print refbuf_delay_per_v overlap_s phase1_s phase2_s gate_v drain_v gain
+print refbuf_delay_per_v overlap_s phase1_s phase2_s gain
 
 * Icp from the up-only pump
 op
