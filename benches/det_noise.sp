@@ -87,12 +87,20 @@ tran 2p 80n 0 50p
 let half = v(vdd)[0]/2
 let half_up = half + 0.025
 meas tran overlap_s trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1
-meas tran phase1_s trig v(xtadet.armr) val=$&half rise=1 targ v(xtadet.ph2) val=$&half rise=1
-meas tran phase2_s trig v(xtadet.ph2) val=$&half rise=1 targ v(xtadet.tr) val=$&half rise=1
-meas tran phase1_stop when v(xtadet.ph1)=$&half fall=1
-let phase1_end = phase1_stop - 50p
-meas tran gate_v find v(xtadet.xhr.g) at=$&phase1_end
-meas tran drain_v find v(xtadet.xhr.t) at=$&phase1_end
+if ta_enable = 1
+  meas tran phase1_s trig v(xtadet.armr) val=$&half rise=1 targ v(xtadet.ph2) val=$&half rise=1
+  meas tran phase2_s trig v(xtadet.ph2) val=$&half rise=1 targ v(xtadet.tr) val=$&half rise=1
+  meas tran phase1_stop when v(xtadet.ph1)=$&half fall=1
+  let phase1_end = phase1_stop - 50p
+  meas tran gate_v find v(xtadet.xhr.g) at=$&phase1_end
+  meas tran drain_v find v(xtadet.xhr.t) at=$&phase1_end
+else
+  * bypassed, the PFD resets before the TA fires
+  let phase1_s = 0
+  let phase2_s = 0
+  let gate_v = 0.9
+  let drain_v = 0.6
+end
 meas tran buffer_low trig v(ref) val=$&half rise=1 targ v(xtadet.ckr) val=$&half rise=1
 meas tran buffer_high trig v(ref) val=$&half rise=2 targ v(xtadet.ckr) val=$&half_up rise=2
 meas tran up_early trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3

@@ -9,7 +9,7 @@ import klayout.db as db
 
 # time amplifier capacitors in MIM units for each channel
 NODE_B_BASE = 24
-NODE_B_SEGMENTS = [10, 12, 15, 18, 21, 27, 33]
+NODE_B_SEGMENTS = [9, 12, 14, 17, 19, 25, 31]
 NODE_A_UNITS = 16
 ARRAY_ROWS = 16
 ARRAY_UNIT = 1.62
@@ -890,7 +890,7 @@ def matched_pair(name, w=2.5, l=0.3, fingers=4):
 
 # sizes from spice/pll_tadet.spice
 M1 = (10, 0.5)
-GATE_PASS = 10
+GATE_PASS = 20
 HOLD_MIM = 22.2
 BIAS_MIM = 22.2
 TAIL_MIM = 15.6
@@ -899,7 +899,7 @@ STRETCH_MIM = 2.1
 TRIM_MIM = 1.0
 RESET_MIM = 1.2
 TRIM_SELECTS = ["n1", "n2", "n3", "gb2", "n5", "n7"]
-RESISTORS = [("xrbc", "vbn", "vbc", 50), ("xrb", "vbn", "vdd", 28), ("xrt1", "vthr", "vdd", 57),
+RESISTORS = [("xrbc", "vbn", "vbc", 50), ("xrbias", "vbn", "vdd", 28), ("xrt1", "vthr", "vdd", 65),
              ("xrt2", "vthr", "rt", 47), ("xrt3", "vss", "rt", 47)]
 
 ROW_GAP = 1.2
@@ -1251,14 +1251,14 @@ def detector(name):
         terminals[RESISTORS[index][0]] = ends
     x_vdd = ROW_WIDTH + 1.5
     ends = terminals
-    wire(cell, "met1", [ends["xrbc"]["vbn"], ends["xrb"]["vbn"]], 0.25)
+    wire(cell, "met1", [ends["xrbc"]["vbn"], ends["xrbias"]["vbn"]], 0.25)
     wire(cell, "met1", [ends["xrt1"]["vthr"], ends["xrt2"]["vthr"]], 0.25)
     wire(cell, "met1", [ends["xrt2"]["rt"], ends["xrt3"]["rt"]], 0.25)
     y_vdd = y_res + max(length for *_, length in RESISTORS) + 3.5
-    for resistor_name in ("xrb", "xrt1"):
+    for resistor_name in ("xrbias", "xrt1"):
         x_end, y_end = ends[resistor_name]["vdd"]
         wire(cell, "met1", [(x_end, y_end), (x_end, y_vdd)], 0.25)
-    wire(cell, "met1", [(ends["xrb"]["vdd"][0], y_vdd), (x_vdd, y_vdd)], 0.48)
+    wire(cell, "met1", [(ends["xrbias"]["vdd"][0], y_vdd), (x_vdd, y_vdd)], 0.48)
     x_vss_end = ends["xrt3"]["vss"][0]
     wire(cell, "met1", [ends["xrt3"]["vss"], (x_vss_end, y_bar)], 0.25)
     wire(cell, "met1", [(-1.5, y_bar), (xa, y_bar)], RAIL)
@@ -1278,7 +1278,7 @@ def detector(name):
     ranges["b_r"] = ranges["a_r"] = ext
     ranges["b_f"] = (xa + info["f_straps"][0] + 1, xa + info["f_straps"][1] - 1)
     ranges["a_f"] = (xa + info["width"] + 0.7, x_res0 - 1.5)
-    for resistor_name, net in (("xrb", "vbn"), ("xrt1", "vthr"), ("xrbc", "vbc")):
+    for resistor_name, net in (("xrbias", "vbn"), ("xrt1", "vthr"), ("xrbc", "vbc")):
         ranges[net + ".res"] = (ends[resistor_name][net][0],) * 2
     below = {net: (mims[net][0] + 0.1, mims[net][1] - 0.1, mims[net][2] - 0.5) for net in mims}
     below.update({f"xt{k}": (centre, centre, y_tab) for k, (centre, y_tab) in enumerate(trims)})
@@ -1346,7 +1346,7 @@ def detector(name):
     spans["b_f"].append(ya + info["b_f"])
 
     # resistor and MIM ends, each reached by a met3 jog from the net's line over the rows
-    for index, (resistor_name, net) in enumerate((("xrb", "vbn"), ("xrt1", "vthr"),
+    for index, (resistor_name, net) in enumerate((("xrbias", "vbn"), ("xrt1", "vthr"),
                                                   ("xrbc", "vbc"))):
         x_end, y_end = ends[resistor_name][net]
         line_via(cell, x_end, y_end, "met1")

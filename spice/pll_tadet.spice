@@ -188,7 +188,7 @@ cw_ph1 ph1 vss 3f  ; 30 um of met1
 cw_ph2 ph2 vss 3f  ; 30 um of met1
 
 * bias
-xrb vdd vbn vss sky130_fd_pr__res_high_po w=0.35 l=28  ; about 28 kOhm, M1 near 200 uA
+xrbias vdd vbn vss sky130_fd_pr__res_high_po w=0.35 l=28  ; about 28 kOhm, M1 near 200 uA
 xmr vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08  ; M1/8 replica
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF, shares the refresh charge
 xrbc vbn vbc vss sky130_fd_pr__res_high_po w=0.35 l=50  ; comparator tails kept off vbn
