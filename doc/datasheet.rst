@@ -327,45 +327,50 @@ Detector, pump and filter (``tadet`` bench)
      - ss
      - ff
    * - TA gain, code 0 and code 7
-     - about 3 and 12
-     - 2.95, 11.52
-     - 2.97, 11.98
-     - 2.86, 11.00
+     - about 3 and 11.6
+     - 3.07, 11.17
+     - 3.04, 11.10
+     - 3.13, 11.15
    * - largest error against A = 3*1.213^code
      - at most 7%
-     - 1.6%
-     - 4.5%
-     - 5.8%
+     - 3.7%
+     - 4.3%
+     - 4.4%
    * - largest gain step between codes
      - at most 1.22
-     - **1.2219**
-     - **1.2547**
-     - **1.2412**
+     - 1.215
+     - 1.214
+     - 1.213
    * - linearity within +-100 ps
      - at most 10%
-     - 2.9%
+     - 4.0%
+     - 4.9%
      - 4.4%
-     - 2.2%
    * - least large-signal slope, out to +-10 ns
      - at least 1
-     - 1.15
-     - 1.25
-     - 1.09
+     - 1.04
+     - 1.06
+     - 1.03
    * - wrong signs over +-10 ns
      - 0
      - 0
      - 0
      - 0
-   * - TA offset at code 3, nominal devices
+   * - TA offset, worst code, nominal devices
      - +-10 ps
-     - -0.76 ps
-     - -1.05 ps
-     - -0.44 ps
+     - -1.08 ps
+     - -1.46 ps
+     - -0.96 ps
    * - reset after the later edge
      - at most 5 ns
-     - 3.48 ns
-     - **5.39 ns**
-     - 2.30 ns
+     - 3.81 ns
+     - **6.86 ns**
+     - 2.46 ns
+   * - detector power at 50 MHz
+     - at most 0.5 mW
+     - 0.29 mW
+     - 0.29 mW
+     - 0.31 mW
    * - wrong signs around a missing feedback edge and a second one inside the reset
      - 0
      - 0
@@ -395,13 +400,16 @@ the same figures to seven digits. With the pump's reference diode at four units 
 (``tests/faults/circuit_pump_mirror.patch``, applied to a copy and run by hand at each corner),
 the current error reads 99.93% at tt, 99.90% at ss and 99.95% at ff against 4%.
 
-The TA figures come from the plain ``tadet`` deck (``signoff sim signoff/pll.toml tadet`` at each
-corner, schematic). It drives the detector into copies of the pump's steering switches, runs the
+The TA figures come from the plain ``tadet`` deck on the charge-transfer TA (``signoff sim
+signoff/pll.toml tadet`` at each corner on commit 56d8af8, schematic). It drives the detector into copies of the pump's steering switches, runs the
 skews within 100 ps of every code at a 50 ps step ceiling and the 1 and 10 ns skews, the power and
 the edge cases at 200 ps, and reads each comparison's output as the up area less the dn area. With
 up and dn swapped in a copy of the detector, every code's gain reads negative, the gain error
 200%, the least large-signal slope -2.9 and all 64 skews and all four edge comparisons take the
-wrong sign. The preset settling comes from the ``lpf`` deck, which reads the Python bench's figures
+wrong sign. With the node-B segment of code 3 switched by the code 4 line
+(``tests/faults/circuit_ta_segment.patch`` on a copy, tt), code 3 reads the gain of code 2, and the
+gain error reads 17.9%, the largest step 1.45 and the least step 0.99996. The preset settling
+comes from the ``lpf`` deck, which reads the Python bench's figures
 to four digits at every corner.
 
 Static phase error of the detector, pump and filter (``detector`` bench, schematic, at the codes
@@ -409,9 +417,12 @@ the trim rule picks with K = 380, the reset value of pll_ctrl, from the bench's 
 each corner). With nominal devices at tt the trim picks ta_gain 4 and icp 7 from a ring gain of
 175 MHz/V, and the error is 4.0 ps, with 1.5 ps between vctrl 0.5 and 1.3 V. At ss it picks 3 and
 13 from 94 MHz/V (7.6 ps), and at ff 3 and 8 from 218 MHz/V (5.9 ps). The 30 mismatch seeds at
-tt run at the nominal tt codes and give 5.6 to 36.6 ps, the worst at sample 17, against 50 ps
-(``signoff sim signoff/pll.toml detector --corner tt_1v80_27C --samples 30``). Most of the spread
-is the first-cut TA's own offset. The reference spur, from the pump's ripple through the filter and
+tt run at the nominal tt codes. With the first-cut TA they gave 5.6 to 36.6 ps, the worst at
+sample 17, and with the charge-transfer TA 3.5 to 36.6 ps, the worst at sample 6, against 50 ps
+(clean-clone ``.ci/run`` of commit 56d8af8).
+Over 10 seeds at codes 0, 3 and 7 the TA alone moves its zero by 6.0 ps rms, nearly the same at
+every code, so the spread comes from the input buffers, edge capture and arm drivers that both
+TAs share rather than from the comparators. The reference spur, from the pump's ripple through the filter and
 the ring gain measured at that corner, is -79.4 dBc at tt, -80.8 dBc at ss and -72.4 dBc at ff
 (stretch limit -35 dBc).
 
@@ -581,29 +592,139 @@ Every code stays within 7% of its tt value at ss and ff.
 The time amplifier
 ------------------
 
-The TA comes from the resettable low-noise time amplifier of the report "Frequency Discriminator
-Based Phase Noise Filter (PNF) for Ultra-Clean Local Oscillator (LO)/Clock, Evolving at Commercial
-Timescales", section 1.2.2. There it was tuned for noise, and its gain was left to float with
-process and was not linear. Here the gain sets the loop bandwidth, so we changed two things. The
-gain is a ratio of like devices, so it holds over corners, and it is selected by a 3-bit code so
-that the calibration can trim it. Each channel fires once per edge and is re-armed only by the
-reset after both edges, so an error far beyond the linear range, or a missing edge, still gives
-PFD behaviour of the right sign and at least unity gain.
+The TA is the resettable low-noise time amplifier of the report "Frequency Discriminator Based
+Phase Noise Filter (PNF) for Ultra-Clean Local Oscillator (LO)/Clock, Evolving at Commercial
+Timescales", section 1.2.2, built so that its gain is a ratio of like capacitors. Each half has a
+wide input NMOS, a small node A and a node-B load. Node A and node B are precharged to vdd while
+the channel is idle. An explicit MIM C_A sits between node A and node B, and the code-selected
+MIM units C_B sit between node B and ground.
 
-In this first cut each half of the TA has a ramp node with a 242 fF MIM capacitor, precharged to
-vdd. From its own input edge a slow unit leg discharges it, and the fast leg of the selected code
-adds to that current until both edges have arrived. Both halves then ramp at the slow rate, so the
-crossing times differ by A times the input skew, with A the ratio of fast plus slow to slow
-current. The legs are stacks of the same shape with their gates at vdd, so the ratio holds over
-corners and the ramp capacitor cancels. The report's charge-transfer form, with an explicit
-capacitor on node A and code-switched load units on node B, is not built yet. Switching load
-units onto one ramp node at the second edge shares charge and brings the time gain back towards
-one, so that form needs its own transfer device and is listed as pending.
+When a channel's edge arrives, its input device M1 turns on as a current source of about 200 uA
+and draws its current from node A through two steering switches. In this first phase the current
+passes through C_A and C_B in series, so node A falls at s1 = I(1/C_A + 1/C_B). A fixed time
+after both channels have armed, both halves switch together to the second phase, in which the
+transfer device draws the same current from node B. Node A then follows node B and falls at
+s2 = I/C_B. The channel that started first leads by s1 times the input skew when the phases
+switch, so the two node-A voltages cross the shared comparator threshold A times the skew apart,
+with
 
-The pump runs at Icp = 11.25 uA for A*Icp = 50 uA, so its noise and its mismatch (0.12% with
-nominal devices at tt) reach the input divided by 4.4.
-The comparison of input-referred noise and static phase error with and without the TA, from the
-same benches, is not made yet, nor is the detector drawn, so its area is not known.
+    A = s1/s2 = 1 + C_B/C_A.
+
+The current cancels, so A does not follow the process corner, the supply or the bias. The gain
+codes add thermometer segments of node-B units (code >= k for k = 1 to 7) through bottom-plate
+switches scaled with each segment, so nothing switches at the edge. Each half has one
+differential comparator against the shared threshold, and its offset reaches the input divided
+by s1, which is nearly the same at every code. Beyond the linear range the early channel crosses
+the threshold within its first phase, so the output skew stays larger than the input skew with
+the right sign out to half a reference period.
+
+The report's TA was optimised for noise, and its gain was left to the parasitic capacitance of
+node A and the transfer rate of its devices. Here the gain sets the loop bandwidth, so node A
+carries an explicit capacitor, the gain is a trimmed ratio, and the second phase runs on the same
+current as the first. The phase-2 start comes from a starved stage whose sink mirrors M1 and whose
+load is MIM, so the delay tracks C/I like the ramps and the late channel always has some first
+phase.
+
+The input devices are sized against their noise. The report's relation, S proportional to
+C(eta*W + C)/W^3, favours a wide input device. In this kit the noise of M1 at 1 MHz is flicker
+noise, which depends on length and current and hardly on width, so width buys nothing beyond
+matching and the input buffer's load. The sweep below holds node A at its phase-1 bias point with
+M1 at 190 uA and code 3 (``benches/ta_noise_sweep.sp``, tt, .noise, an estimate). The node-A noise
+current is converted to time by s1, and the last column divides it by the gain as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1 W/L (um)
+     - gate capacitance
+     - noise current at 1 MHz
+     - node-A noise over s1
+     - over s1 and A
+     - gate drive power
+   * - 5/0.5
+     - 17 fF
+     - 26.1 pA/sqrt(Hz)
+     - 21.9 fs/sqrt(Hz)
+     - 4.08 fs/sqrt(Hz)
+     - 1.5 uW
+   * - 10/0.5 (built)
+     - 33 fF
+     - 28.1 pA/sqrt(Hz)
+     - 23.5 fs/sqrt(Hz)
+     - 4.40 fs/sqrt(Hz)
+     - 2.6 uW
+   * - 20/0.5
+     - 64 fF
+     - 28.4 pA/sqrt(Hz)
+     - 23.8 fs/sqrt(Hz)
+     - 4.45 fs/sqrt(Hz)
+     - 4.6 uW
+   * - 40/0.5
+     - 124 fF
+     - 26.7 pA/sqrt(Hz)
+     - 22.4 fs/sqrt(Hz)
+     - 4.18 fs/sqrt(Hz)
+     - 8.2 uW
+   * - 20/1
+     - 122 fF
+     - 17.7 pA/sqrt(Hz)
+     - 14.8 fs/sqrt(Hz)
+     - 2.77 fs/sqrt(Hz)
+     - 9.4 uW
+   * - 20/2
+     - 241 fF
+     - 10.4 pA/sqrt(Hz)
+     - 8.7 fs/sqrt(Hz)
+     - 1.62 fs/sqrt(Hz)
+     - 20.5 uW
+
+The last column is a continuous-time figure for a ramp that runs at 1 MHz offset. The loop sees
+the TA's noise once a reference period, as the crossing-time error of each comparison. The
+``det_noise`` deck takes that view. It integrates M1's noise current over the two phases of the
+transient, counts the first phase at full weight and the second divided by the gain, and samples
+the result at 50 MHz. At tt with the trim codes (4 and 7) the detector reads 0.45 fs/sqrt(Hz) at
+its input, 0.43 of it from the TA and 0.15 from the pump (``signoff sim signoff/pll.toml
+det_noise --corner tt_1v80_27C`` on commit 56d8af8, schematic, estimate). That is well below the
+detector's share of the random-jitter budget. A longer input device (20/2 um) would cut the TA's
+part by about 2.7 but needs four times the gate charge and a larger hold capacitor, so it is left
+for the next pass.
+
+With and without the TA, at the same codes (ta_gain 4, icp 7 at tt, ``det_noise`` deck with
+ta_enable 1 and 0, schematic, estimate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - with the TA
+     - TA bypassed
+   * - detector gain from 100 ps of skew
+     - 6.60
+     - 1.10
+   * - pump noise at the detector input
+     - 0.15 fs/sqrt(Hz)
+     - 0.88 fs/sqrt(Hz)
+   * - TA noise at the detector input
+     - 0.43 fs/sqrt(Hz)
+     - none
+   * - static phase error, worst of 30 seeds
+     - 36.6 ps (``.ci/run`` of commit 56d8af8)
+     - not run yet
+
+The bypassed static phase error and the drawn cell's area are not measured yet
+(``detector_with_without_ta`` and ``tadet_layout`` in ``signoff/pending``).
+
+Two rows of the TA are open. The reset at ss takes 6.86 ns against 5 ns, because the comparator's
+tail node follows node A down and its tail device leaves saturation near the end of the code-7
+ramp. The offset over mismatch seeds (6.0 ps rms at tt) is above the 6 ps that the static phase
+error budget gives the TA, though the row itself holds.
+
+The first whole drawing of the detector (``layout/pll_tadet.py``, 153.5 by 190.5 um) is not yet
+DRC clean or LVS matched, so every loop bench still simulates the schematic with its estimated
+wire loads.
+
+.. image:: pll_tadet_layout.png
+   :width: 320px
 
 Closed loop
 -----------

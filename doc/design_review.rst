@@ -209,9 +209,12 @@ that covers a finding is not built yet, the row says so, and the part stands in
        of its noise relation, with 565 ps of slow-leg mismatch referred through T/A and a 5.4 ns
        reset at ss.
      - breaks static_phase_error and ta_reset
-     - The charge-transfer TA with an explicit node-A capacitor and code-selected node-B units,
-       drawn and extracted.
-     - Not built yet; ``tadet_structure`` in ``signoff/pending``.
+     - The charge-transfer TA with an explicit node-A capacitor and code-selected node-B units.
+       The same current runs both phases, first through C_A and C_B in series and then from
+       node B alone, so A = 1 + C_B/C_A; one comparator per channel against a shared threshold.
+     - ``tadet`` bench at every corner: gain within 4.4% of the contract, steps at most 1.215,
+       offset under 1.5 ps, linearity under 5%; ta_reset still misses at ss (6.86 ns) and the
+       drawing is not yet clean (``signoff/pending``).
    * - D11
      - ``make loop`` printed every figure and exited 2 on the unprinted ``step_mismatch_pct``.
      - the main command looks broken
@@ -238,7 +241,8 @@ that covers a finding is not built yet, the row says so, and the part stands in
        can't know.
      - the drawn row would be judged at a stale code
      - The drawn row takes the worst over every gain code, stepped in one transient.
-     - Not built yet (drawn detector).
+     - Not built yet: the drawn detector does not match its schematic yet
+       (``tadet:spec:static_phase_error_drawn``).
    * - E4
      - The trim counted the chord from vlo to vhi, while bandwidth follows the local gain, up to
        20% off at ss.

@@ -26,29 +26,31 @@ and high-resistance poly, simulated in ngspice 45.
 ## Results
 
 Each figure names the bench that made it and whether it comes from the loop model or from
-schematic transistors with estimated wire loads (no layout is drawn yet). Worst over the tt, ss and
+schematic transistors with estimated wire loads (the detector's layout is drawn but not yet clean, so every figure is from the schematic). Worst over the tt, ss and
 ff corners unless the row says otherwise. A figure in bold misses its limit and stands in
 `signoff/pending`.
 
 | figure | limit | value | from |
 |---|---|---|---|
-| lock time from reset, band search and trim included, worst of N = 8, 12, 16 | at most 20 us | 15.96 us (ff) | `model` bench, model |
-| closed-loop bandwidth after trim, N = 8 to 16 | 2 to 4 MHz | 2.58 to 3.39 MHz | `model` bench, model |
-| jitter peaking (stretch) | at most 1.5 dB | 1.08 dB (ff) | `model` bench, model |
-| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 12 ps | **37.4 ps** (ss), estimate | `model` bench, model |
-| deterministic jitter, 20 mV on vdd, 1 to 20 MHz | at most 40 ps | 36.9 ps (ss), regulator path only | `model` bench, model |
+| lock time from reset, band search and trim included, worst of N = 8, 12, 16 | at most 20 us | 16.38 us (ff) | `model` bench, model |
+| closed-loop bandwidth after trim, N = 8 to 16 | 2 to 4 MHz | 2.42 to 3.07 MHz | `model` bench, model |
+| jitter peaking (stretch) | at most 1.5 dB | 1.03 dB (ff) | `model` bench, model |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 12 ps | **39.9 ps** (ss), estimate | `model` bench, model |
+| deterministic jitter, 20 mV on vdd, 1 to 20 MHz | at most 40 ps | 38.0 ps (ss), regulator path only | `model` bench, model |
 | static phase error, worst of 30 mismatch seeds at tt | at most 50 ps | 36.6 ps | `detector` bench, schematic |
 | quadrature spacing error, worst band and worst of 20 seeds at tt | at most 4 deg | 3.61 deg | `quad` bench, schematic |
 | output range | 400 to 800 MHz | 245.7 to 929.2 MHz | `osc` bench, schematic |
 | least band overlap | at least 10% | 21.5% (ss) | `osc` bench, schematic |
-| reference spur (stretch) | at most -35 dBc | -72.4 dBc (ff) | `detector` bench, schematic |
-| lock error of the transistor loop, last ten cycles after a 50 ps step | at most 20 ps | 17.8 ps (ff) | `loop` bench, schematic around a fitted oscillator |
-| step response of the model against the transistor loop | within 20% | 13.6% (ff) | `loop` bench, model and schematic |
-| power of the analog blocks in the locked loop at 800 MHz, tt | at most 14 mW | 7.45 mW | `loop` bench, schematic |
+| reference spur (stretch) | at most -35 dBc | -73.5 dBc (ff) | `detector` bench, schematic |
+| lock error of the transistor loop, last ten cycles after a 50 ps step | at most 20 ps | 15.2 ps (ff) | `loop` bench, schematic around a fitted oscillator |
+| step response of the model against the transistor loop | within 20% | 15.2% (ff) | `loop` bench, model and schematic |
+| power of the analog blocks in the locked loop at 800 MHz, tt | at most 14 mW | 7.53 mW | `loop` bench, schematic |
 | logic bench, cases and failed checks | at least 10, none | 19 cases, 0 failed | `logic` bench |
 
 Every figure in the table comes from one clean-clone `.ci/run` (`signoff run signoff/pll.toml`)
-of commit 1cfafd4, whose circuits and benches this release keeps. The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
+of commit 56d8af8, whose circuits and benches this release keeps. The detector in it is the
+charge-transfer TA, simulated as a schematic, because its first drawing (`signoff/tadet.toml`)
+is not yet DRC clean or LVS matched. The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
 `signoff/pending` lists every row of the specification that is not met or not built yet.
 
 ## Tools
@@ -72,6 +74,7 @@ SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is
 | `make logic-bench` | the Icarus reset test and the self-checking logic bench closed around the model |
 | `make -j8 crossings` | each block's shortest bench at the four crossings of `benches/crossings.toml`, outside CI |
 | `make area` | the area estimate of every block from the netlists |
+| `make signoff-tadet` | draws the detector with `layout/pll_tadet.py` and runs its analog configuration (DRC, LVS, extraction) |
 
 ## Layout of the repository
 
