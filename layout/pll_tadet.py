@@ -428,29 +428,7 @@ def route_row(cell, nets, height):
 
     Tracks are handed out left edge first; a net on a track ends a met3 space before the next.
     """
-    tracks = [0.5 + index * TRACK_PITCH
-              for index in range(int((height - 1.0) // TRACK_PITCH) + 1)]
-    ends = [-math.inf] * len(tracks)
-    spans = sorted((min(x for x, _ in pins), max(x for x, _ in pins), net)
-                   for net, pins in nets.items() if len(pins) > 1)
-    for left, right, net in spans:
-        free = [index for index, end in enumerate(ends)
-                if left - end >= TRACK_WIDTH + TRACK_SPACE]
-        if not free:
-            raise ValueError(f"no track left for net {net} from {left:.1f} to {right:.1f} um")
-        pins = nets[net]
-        middle = sum(y for _, y in pins) / len(pins)
-        index = min(free, key=lambda i: abs(tracks[i] - middle))
-        ends[index] = right
-        y_track = tracks[index]
-        for x, y in pins:
-            narrow_via(cell, "via", x, y)
-            if y != y_track:
-                box(cell, "met2", x - STUB_WIDTH / 2, min(y, y_track), x + STUB_WIDTH / 2,
-                    max(y, y_track))
-            narrow_via(cell, "via2", x, y_track)
-        box(cell, "met3", left - TRACK_WIDTH / 2, y_track - TRACK_WIDTH / 2,
-            right + TRACK_WIDTH / 2, y_track + TRACK_WIDTH / 2)
+    route_lines(cell, nets, height, {}, margin=0)
 
 
 def logic_row(name, gates, ports):
@@ -1008,7 +986,7 @@ def finish_row(cell, pins, width, lines):
     return route_lines(cell, nets, ROW_HEIGHT, lines)
 
 
-def route_lines(cell, nets, height, lines):
+def route_lines(cell, nets, height, lines, margin=0.1):
     """route_row with a met4 line for each net that leaves the row, reached by via3 on its track."""
     tracks = [0.5 + index * TRACK_PITCH
               for index in range(int((height - 1.0) // TRACK_PITCH) + 1)]
@@ -1021,7 +999,7 @@ def route_lines(cell, nets, height, lines):
     landed = {}
     for left, right, net in sorted(spans):
         free = [index for index, end in enumerate(ends)
-                if left - end >= TRACK_WIDTH + TRACK_SPACE + 0.1]
+                if left - end >= TRACK_WIDTH + TRACK_SPACE + margin]
         if not free:
             raise ValueError(f"no track left for net {net} from {left:.1f} to {right:.1f} um")
         pins = nets[net]
