@@ -414,16 +414,17 @@ to four digits at every corner.
 
 Static phase error of the detector, pump and filter (``detector`` bench, schematic, at the codes
 the trim rule picks with K = 380, the reset value of pll_ctrl, from the bench's own ring run at
-each corner). With nominal devices at tt the trim picks ta_gain 4 and icp 7 from a ring gain of
-175 MHz/V, and the error is 4.0 ps, with 1.5 ps between vctrl 0.5 and 1.3 V. At ss it picks 3 and
-13 from 94 MHz/V (7.6 ps), and at ff 3 and 8 from 218 MHz/V (5.9 ps). The 30 mismatch seeds at
+each corner, figures from the clean-clone ``.ci/run`` of commit 56d8af8 with the charge-transfer
+TA). With nominal devices at tt the trim picks ta_gain 4 and icp 7 from a ring gain of 173 MHz/V,
+and the error is 1.7 ps, with 0.4 ps between vctrl 0.5 and 1.3 V. At ss it picks 3 and 13 from
+93 MHz/V (8.4 ps), and at ff 3 and 8 from 220 MHz/V (5.4 ps). The 30 mismatch seeds at
 tt run at the nominal tt codes. With the first-cut TA they gave 5.6 to 36.6 ps, the worst at
 sample 17, and with the charge-transfer TA 3.5 to 36.6 ps, the worst at sample 6, against 50 ps
 (clean-clone ``.ci/run`` of commit 56d8af8).
 Over 10 seeds at codes 0, 3 and 7 the TA alone moves its zero by 6.0 ps rms, nearly the same at
 every code, so the spread comes from the input buffers, edge capture and arm drivers that both
 TAs share rather than from the comparators. The reference spur, from the pump's ripple through the filter and
-the ring gain measured at that corner, is -79.4 dBc at tt, -80.8 dBc at ss and -72.4 dBc at ff
+the ring gain measured at that corner, is -81.7 dBc at tt, -79.9 dBc at ss and -73.5 dBc at ff
 (stretch limit -35 dBc).
 
 A mismatch seed of the bench skips the ring run and the spur, and starts its operating point from
@@ -545,7 +546,8 @@ tt. The ``startup`` bench runs on KLU, which took the same tt deck from 258 to 2
 two runs one after the other on the same loaded machine, and it takes 205 CPU-seconds at tt, 234 at ss
 and 293 at ff.
 
-TA gain per code (``tadet`` bench, same run)
+TA gain per code (``tadet`` bench, charge-transfer TA, ``signoff sim`` at each corner on commit
+56d8af8, schematic)
 
 .. list-table::
    :header-rows: 1
@@ -560,34 +562,34 @@ TA gain per code (``tadet`` bench, same run)
      - 6
      - 7
    * - tt
-     - 2.95
-     - 3.61
-     - 4.37
-     - 5.34
-     - 6.48
-     - 7.78
-     - 9.47
-     - 11.52
+     - 3.07
+     - 3.68
+     - 4.40
+     - 5.30
+     - 6.38
+     - 7.59
+     - 9.22
+     - 11.17
    * - ss
-     - 2.97
-     - 3.73
-     - 4.53
-     - 5.50
-     - 6.79
-     - 8.22
-     - 9.94
-     - 11.98
+     - 3.04
+     - 3.60
+     - 4.35
+     - 5.27
+     - 6.32
+     - 7.57
+     - 9.14
+     - 11.10
    * - ff
-     - 2.86
-     - 3.55
-     - 4.29
-     - 5.09
-     - 6.17
-     - 7.42
-     - 9.10
-     - 11.00
+     - 3.13
+     - 3.71
+     - 4.48
+     - 5.32
+     - 6.46
+     - 7.75
+     - 9.29
+     - 11.15
 
-Every code stays within 7% of its tt value at ss and ff.
+Every code stays within 2.2% of its tt value at ss and ff, and within 4.4% of the contract.
 
 The time amplifier
 ------------------

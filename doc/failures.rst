@@ -456,6 +456,22 @@ Reset at ss longer with the lower threshold
   Not fixed: 6.87 ns at ss. The comparator needs its tail kept in saturation at a low input level
   without moving its trip, which the sizes alone did not give here.
 
+Detector noise deck on the first-cut leg
+  Cause: benches/det_noise.sp copied the first-cut TA's slow leg (pll_tadet_leg), which the
+  charge-transfer TA no longer has, so the deck stopped and took the model bench with it at tt.
+  Fix: the deck copies the TA's input device at its own bias, with the phase lengths, gain and
+  pump current measured in the same run.
+
+Input device copied at the phase switch
+  Cause: the copy's gate and drain were first read when ph2 rose, where the tail node has already
+  collapsed to 0.09 to 0.19 V, so the copy ran at 30 to 100 uA in triode against about 200 uA.
+  Fix: the bias is read 50 ps before ph1 falls, which gives 218 uA and a drain near 0.57 V at tt.
+
+Bypassed detector voided the noise deck
+  Cause: with ta_en = 0 the PFD resets on the edge latches before either comparator fires, so
+  the measure of phase 2 found no crossing and the figures that rest on it failed.
+  Fix: with ta_enable = 0 the deck skips the phase measures and leaves the TA term out.
+
 Bias and regulator (pll_bias, pll_ldo)
 --------------------------------------
 
