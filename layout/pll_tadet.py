@@ -16,6 +16,8 @@ ARRAY_UNIT = 1.62
 SWITCH_PER_UNIT = 0.25
 
 GRID = 0.005
+MIN_WIDTH = 0.42
+FOLD_ERROR = 0.005
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20),
@@ -74,13 +76,19 @@ OUTPUT_SD = 0.5
 
 
 def fold(width, most):
-    """Fewest fingers of one width on a 0.01 um grid, no wider than most, that make up width."""
-    for fingers in range(1, 200):
-        finger = width / fingers
-        if finger <= most + 1e-9 and abs(finger * 1000 - round(finger * 1000)) < 1e-6 \
-                and round(finger * 1000) % 10 == 0:
-            return fingers, round(finger, 3)
-    raise ValueError(f"no fold of {width} um into fingers up to {most} um")
+    """Fewest fingers of one width on a 0.01 um grid, no wider than most, that make up width.
+
+    Where no such fold keeps a finger at MIN_WIDTH or more, the total may miss width by up to
+    FOLD_ERROR, which LVS accepts, rather than draw fingers that Magic refuses.
+    """
+    for error in (0, FOLD_ERROR):
+        for fingers in range(math.ceil(round(width / most, 6)), 200):
+            finger = round(width / fingers, 2)
+            if finger < MIN_WIDTH - 1e-9:
+                break
+            if finger <= most + 1e-9 and abs(finger * fingers - width) <= error * width + 1e-9:
+                return fingers, finger
+    raise ValueError(f"no fold of {width} um into fingers of {MIN_WIDTH} to {most} um")
 
 
 def grid(value):
@@ -322,6 +330,12 @@ TRACK_WIDTH = 0.33
 TRACK_SPACE = 0.3
 TRACK_PITCH = 0.65
 STUB_WIDTH = 0.14
+# A track's met3 is at least 0.75 um long for met3's minimum area. A stub shorter than
+# STUB_NOTCH would leave a slot under met2's spacing between its two cut pads, so it is drawn as
+# wide as the pads.
+TRACK_LEAST = 0.42
+STUB_NOTCH = 0.49
+STUB_FILL = 0.26
 
 
 def gate_spec(nmos, pmos, inputs, wn, wp, l=0.15):
@@ -935,13 +949,24 @@ def draw_fet(cell, x, spec):
 
 
 def line_via(cell, x, y, bottom):
-    """Cuts from a routing layer up to a met4 line, with pads no wider than the rules need."""
+    """Cuts from a routing layer up to a met4 line, with pads no wider than the rules need.
+
+    On a met3 wire the via3 pad keeps to the wire's 0.33 um, so it stays a track space from the
+    next track. A stack from below met3 runs its met3 pad 0.45 um down the line, to reach met3's
+    minimum area of 0.24 um2.
+    """
     pads = {"via": (0.32, 0.37), "via2": (0.37, 0.38), "via3": (0.38, 0.33)}
     for name in [name for name in CUTS if STACK.index(CUTS[name][0]) >= STACK.index(bottom)]:
         lower, upper, size = CUTS[name][:3]
         centred(cell, name, x, y, size)
-        centred(cell, lower, x, y, pads[name][0])
-        centred(cell, upper, x, y, pads[name][1])
+        if name != "via3":
+            centred(cell, lower, x, y, pads[name][0])
+        elif bottom == "met3":
+            centred(cell, lower, x, y, 0.38, TRACK_WIDTH)
+        else:
+            box(cell, lower, x - 0.19, y - 0.45, x + 0.19, y + 0.19)
+        if name != "via2":
+            centred(cell, upper, x, y, pads[name][1])
 
 
 def place_row(name, items):
@@ -995,7 +1020,7 @@ def route_lines(cell, nets, height, lines, margin=0.1):
     for net, pins in nets.items():
         xs = [x for x, _ in pins] + ([lines[net]] if net in lines else [])
         if len(xs) > 1:
-            spans.append((min(xs), max(xs), net))
+            spans.append((min(xs), max(min(xs) + TRACK_LEAST, max(xs)), net))
     landed = {}
     for left, right, net in sorted(spans):
         free = [index for index, end in enumerate(ends)
@@ -1009,9 +1034,9 @@ def route_lines(cell, nets, height, lines, margin=0.1):
         y_track = tracks[index]
         for x, y in pins:
             narrow_via(cell, "via", x, y)
+            stub = STUB_WIDTH if abs(y - y_track) >= STUB_NOTCH else STUB_FILL
             if y != y_track:
-                box(cell, "met2", x - STUB_WIDTH / 2, min(y, y_track), x + STUB_WIDTH / 2,
-                    max(y, y_track))
+                box(cell, "met2", x - stub / 2, min(y, y_track), x + stub / 2, max(y, y_track))
             narrow_via(cell, "via2", x, y_track)
         box(cell, "met3", left - TRACK_WIDTH / 2, y_track - TRACK_WIDTH / 2,
             right + TRACK_WIDTH / 2, y_track + TRACK_WIDTH / 2)
@@ -1176,8 +1201,8 @@ def detector(name):
     for net, side in group:
         mim(cell, x, y_mim, side)
         mims[net] = (x, x + side, y_mim + side)
-        x += side + BOTTOM_SPACE
-    plate_right = x - BOTTOM_SPACE + CAPM_MET3
+        x += side + 2 * CAPM_MET3 + BOTTOM_SPACE
+    plate_right = x - BOTTOM_SPACE - CAPM_MET3
     box(cell, "met3", -1.5 - 0.3, y_mim - CAPM_MET3, plate_right, y_mim + 1.0)
     stack(cell, -1.5, y_mim + 0.4, "met1", "met3")
     trims = []
