@@ -1066,6 +1066,40 @@ Dummy gate li in a notch
   which left a 0.12 um slot between the pad and the column (li.3 in both decks).
   Fix: the joining li is as tall as the pad.
 
+Segment switch fingers under 0.42 um
+  Cause: fold took the fewest fingers whose width is a multiple of 0.01 um. The 6.25 and 7.75 um
+  switches of the 25 and 31 unit segments have no such fold into fingers of 1 um or less except
+  25 fingers of 0.25 and 0.31 um, which Magic refuses (diff/tap.2, 250 places in pll_tadet).
+  Fix: fold keeps every finger at 0.42 um or more and, where no exact fold exists, takes the fewest
+  fingers within 0.5% of the width. The two switches are drawn as 7 fingers of 0.89 um (6.23 um)
+  and 8 of 0.97 um (7.76 um), inside LVS's 1%.
+
+Bottom plates of the MIM row too close
+  Cause: the bias, threshold, hold, reset and stretch capacitors were placed 1.2 um apart capm to
+  capm, but each met3 bottom plate reaches 0.14 um past its capm, so the plates were 0.92 um apart
+  (KLayout capm.2b, 6 places) and each capm 1.06 um from the next plate (Magic capm.11 and
+  met3.3c, 52 places).
+  Fix: the row leaves 1.2 um between bottom plates, 1.48 um between capm.
+
+Via3 pads over the next track
+  Cause: the via3 under each met4 line sat in a 0.38 um square of met3 on a 0.33 um track, which
+  left 0.295 um to the track beside it at the 0.65 um pitch (KLayout m3.2 107, Magic met3.2 428
+  places in the rows).
+  Fix: on a met3 wire the pad is as high as the wire and 0.38 um along it, so each corner keeps
+  the 0.09 um enclosure on one side (via3.5).
+
+Met3 islands under the minimum area
+  Cause: the stacks from the select lines and resistor ends up to their met4 lines left a 0.38 um
+  square of met3 (0.144 um2), and a track whose pins and line stand at one x was a 0.33 um square
+  (KLayout m3.6 25, Magic met3.6 111 places).
+  Fix: a stack's met3 pad runs 0.45 um down its line, and every track is at least 0.75 um long.
+
+Met2 slot between a pin and its track
+  Cause: where a pin lies 0.35 to 0.49 um from its track, the met2 pads of its via and via2 were
+  joined only by the 0.14 um stub, which left a slot of 0.13 um between them (KLayout m2.2 4,
+  Magic met2.2 12 places).
+  Fix: such a stub is drawn as wide as the pads, 0.26 um.
+
 Whole detector does not match its schematic yet (open)
   Cause: the first drawing of pll_tadet (``layout/pll_tadet.py`` without ``--test``) was judged
   with ``signoff extract`` on a scratch configuration whose schematic is spice/pll_tadet.spice
