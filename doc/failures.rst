@@ -1100,6 +1100,15 @@ Met2 slot between a pin and its track
   Magic met2.2 12 places).
   Fix: such a stub is drawn as wide as the pads, 0.26 um.
 
+Comparator pair straps off narrow fingers
+  Cause: the comparator's 3 um devices take four fingers of 0.75 um in a matched pair, and
+  matched_pair put the drain straps 0.6 um above and below the diffusion's centre, outside it.
+  Their contacts had no li under them (ct.4), met1 and li came too close (m1.2, li.3), and LVS
+  found 4 devices against 2 (scratch cell of matched_pair at w = 0.75 um).
+  Fix: fingers too narrow for three straps inside take the drain straps 0.3 um beyond the
+  diffusion on li raised from each drain column, with the gate bars moved out by 0.225 um. The
+  test cell tadet_pair_narrow passes both decks and LVS.
+
 Whole detector does not match its schematic yet (open)
   Cause: the first drawing of pll_tadet (``layout/pll_tadet.py`` without ``--test``) was judged
   with ``signoff extract`` on a scratch configuration whose schematic is spice/pll_tadet.spice

@@ -811,6 +811,8 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
 
 
 # matched pair
+PAIR_STRAP = 0.6
+PAIR_OUT = 0.3
 
 def matched_pair(name, w=2.5, l=0.3, fingers=4):
     """Two nfets a and b of fingers each on one source s, inside a substrate ring.
@@ -828,7 +830,8 @@ def matched_pair(name, w=2.5, l=0.3, fingers=4):
         nets += [f"d{letter.lower()}", "s"]
     nets.append("s")
     sd = [SD_END] + [GATE_SD] * (len(owners) - 1) + [SD_END]
-    end = POLY_END + 0.3 + POLY_PAD[1]
+    inside = w / 2 >= PAIR_STRAP + CONTACT / 2 + LI_END
+    end = POLY_END + 0.3 + POLY_PAD[1] if inside else PAIR_OUT + 0.52 + POLY_PAD[1] / 2
     device = mos(cell, "n", 0, 0, w, l, len(owners), sd)
     x1, y1, x2, y2 = device["box"]
     gates, columns = device["gates"], device["columns"]
@@ -857,14 +860,24 @@ def matched_pair(name, w=2.5, l=0.3, fingers=4):
     poly_pads(cell, pads["dummy"], y_below, l)
 
     # sources and drains on three met1 straps
+    # Fingers too narrow for three straps raise each drain column's li out of the diffusion to
+    # a strap beside it, and the gate bars move out to keep li and met1 spacing.
     y_mid = y1 + w / 2
-    straps = {"da": y_mid - 0.6, "s": y_mid, "db": y_mid + 0.6}
+    if inside:
+        straps = {"da": y_mid - PAIR_STRAP, "s": y_mid, "db": y_mid + PAIR_STRAP}
+    else:
+        straps = {"da": y1 - PAIR_OUT, "s": y_mid, "db": y2 + PAIR_OUT}
+    pins = {"ga": (pads["A"][0], y_below), "gb": (pads["B"][0], y_above)}
     for net, y_strap in straps.items():
         xs = [column for column, region in zip(columns, nets) if region == net]
         for x in xs:
             via(cell, "mcon", x, y_strap, below=False, above=False)
+            if not inside and net != "s":
+                box(cell, "li", x - LI_WIDTH / 2, min(y_strap - CONTACT / 2 - LI_END, y1),
+                    x + LI_WIDTH / 2, max(y_strap + CONTACT / 2 + LI_END, y2))
         wire(cell, "met1", [(xs[0], y_strap), (xs[-1], y_strap)], 0.29)
         port(cell, "met1", net, xs[0], y_strap)
+        pins[net] = (xs[0], y_strap)
 
     clear = 0.4
     inner = (x1 - clear, y1 - end - clear, x2 + clear, y2 + end + clear)
@@ -875,6 +888,7 @@ def matched_pair(name, w=2.5, l=0.3, fingers=4):
             max(x, column) + LI_WIDTH / 2, y_below + CONTACT / 2 + LI_END)
         box(cell, "li", column - LI_WIDTH / 2, y_below, column + LI_WIDTH / 2, y_mid)
     port(cell, "met1", "vss", (outer[0] + outer[2]) / 2, outer[1] + TAP_HEIGHT / 2)
+    INFO[name] = {"pins": pins, "outer": outer}
     return cell
 
 
@@ -895,6 +909,9 @@ RESISTORS = [("xrbc", "vbn", "vbc", 50), ("xrbias", "vbn", "vdd", 28), ("xrt1", 
              ("xrt2", "vthr", "rt", 47), ("xrt3", "vss", "rt", 47)]
 
 ROW_GAP = 1.2
+# comparator input pair, finger width, length and fingers of each device
+COMPARATOR_PAIR = (0.75, 0.5, 4)
+PAIR_MARGIN = 0.6
 ROW_WIDTH = 150.0
 LINE_PITCH = 0.7
 LINE_WIDTH = 0.33
@@ -978,6 +995,9 @@ def place_row(name, items):
         if "fet" in spec:
             drawn = draw_fet(cell, x, spec)
             pins += drawn["pins"]
+        elif "pair" in spec:
+            drawn = draw_pair(cell, x, spec, connect)
+            pins += drawn["pins"]
         else:
             drawn = draw_gate(cell, x, spec)
             if set(connect) != set(drawn["pins"]):
@@ -987,18 +1007,38 @@ def place_row(name, items):
     return cell, pins, x
 
 
+def draw_pair(cell, x, spec, connect):
+    """A ringed matched pair in a gap of the row's taps, wells and implants, on its rails."""
+    gaps = INFO.setdefault(cell.name, {}).setdefault("gaps", [])
+    pair = matched_pair(f"{cell.name}_pair{len(gaps)}", *spec["pair"])
+    x1, y1, x2, _ = INFO[pair.name]["outer"]
+    dx, dy = x + PAIR_MARGIN - x1, -y1
+    cell.insert(db.DCellInstArray(pair.cell_index(), db.DTrans(db.DVector(dx, dy))))
+    right = x + 2 * PAIR_MARGIN + x2 - x1
+    gaps.append((x, right))
+    pins = [(connect[pin], (x_pin + dx, y_pin + dy))
+            for pin, (x_pin, y_pin) in INFO[pair.name]["pins"].items()]
+    return {"right": right, "pins": pins}
+
+
 def finish_row(cell, pins, width, lines):
     """Taps, wells, implants, supplies and tracks of a placed row.
 
     Pins on vdd or vss drop straight to their rail on met2. Returns each line's track height.
     """
-    tap_strip(cell, "p", 0.1, width - 0.1, 0.0)
-    tap_strip(cell, "n", 0.1, width - 0.1, Y_NTAP)
-    box(cell, "nwell", 0.1 - NWELL_PDIFF, Y_P_TOP - P_MAX - NWELL_PDIFF,
-        width - 0.1 + NWELL_PDIFF, ROW_HEIGHT + NWELL_PDIFF)
-    left, right = GATE_MARGIN - IMPLANT, width - GATE_MARGIN + IMPLANT
-    box(cell, "nsdm", left, Y_N - IMPLANT, right, Y_N + N_MAX + IMPLANT)
-    box(cell, "psdm", left, Y_P_TOP - P_MAX - IMPLANT, right, Y_P_TOP + IMPLANT)
+    gaps = INFO.get(cell.name, {}).get("gaps", [])
+    edges = [0.0] + [x for gap in gaps for x in gap] + [width]
+    for start, stop in zip(edges[0::2], edges[1::2]):
+        tap_strip(cell, "p", start + 0.1, stop - 0.1, 0.0)
+        tap_strip(cell, "n", start + 0.1, stop - 0.1, Y_NTAP)
+        box(cell, "nwell", start + 0.1 - NWELL_PDIFF, Y_P_TOP - P_MAX - NWELL_PDIFF,
+            stop - 0.1 + NWELL_PDIFF, ROW_HEIGHT + NWELL_PDIFF)
+        left, right = start + GATE_MARGIN - IMPLANT, stop - GATE_MARGIN + IMPLANT
+        box(cell, "nsdm", left, Y_N - IMPLANT, right, Y_N + N_MAX + IMPLANT)
+        box(cell, "psdm", left, Y_P_TOP - P_MAX - IMPLANT, right, Y_P_TOP + IMPLANT)
+    for start, stop in gaps:
+        for rail in (VSS_RAIL, VDD_RAIL):
+            box(cell, "met1", start - 0.1, rail - RAIL / 2, stop + 0.1, rail + RAIL / 2)
     nets = {}
     for net, (x, y) in pins:
         if net in ("vdd", "vss"):
@@ -1060,8 +1100,7 @@ def half_items(c):
         (inverter(0.84, 3.36), {"a": co, "y": out}),
         (fet("n", ts, arm, "vss", 4), None),
         (fet("n", tl, "vbc", ts, 8, 0.5), None),
-        (fet("n", "vdd", a, tl, 3, 0.5), None),
-        (fet("n", co, "vthr", tl, 3, 0.5), None),
+        ({"pair": COMPARATOR_PAIR}, {"ga": a, "da": "vdd", "gb": "vthr", "db": co, "s": tl}),
         (fet("n", a, "ph1", t, 2), None),
         (fet("n", b, "ph2", t, 2), None),
         (fet("n", g, armb, "vss", 1), None),
@@ -1468,6 +1507,7 @@ TESTS = {
     "tadet_mim_array": mim_array,
     "tadet_pair": matched_pair,
     "tadet_pair40": lambda name: matched_pair(name, w=5, l=0.5, fingers=8),
+    "tadet_pair_narrow": lambda name: matched_pair(name, w=0.75, l=0.5),
 }
 
 

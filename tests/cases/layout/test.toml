@@ -25,7 +25,7 @@ res = "low"
 cap = "low"
 
 [library]
-cells = ["pll_tadet_inv", "tadet_inv_2", "tadet_inv_long", "pll_tadet_nand2", "pll_tadet_nand3", "pll_tadet_nor3", "tadet_nfet20", "tadet_mim4", "pll_tadet_edge", "tadet_strip", "tadet_mim_array", "tadet_pair", "tadet_pair40"]
+cells = ["pll_tadet_inv", "tadet_inv_2", "tadet_inv_long", "pll_tadet_nand2", "pll_tadet_nand3", "pll_tadet_nor3", "tadet_nfet20", "tadet_mim4", "pll_tadet_edge", "tadet_strip", "tadet_mim_array", "tadet_pair", "tadet_pair40", "tadet_pair_narrow"]
 layout = "build/layout_test/{cell}.gds"
 schematic = "tests/cases/layout/{cell}.spice"
 
