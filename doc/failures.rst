@@ -1109,6 +1109,12 @@ Comparator pair straps off narrow fingers
   diffusion on li raised from each drain column, with the gate bars moved out by 0.225 um. The
   test cell tadet_pair_narrow passes both decks and LVS.
 
+Empty row piece after the input pair
+  Cause: the input pair ends the first half row, and the row's taps, wells and implants were
+  drawn on every piece between its pairs, so a piece of no width was left after it (KLayout 9
+  places in nwell, implant and met1 rules, Magic 39, most of them diff/tap.10 and licon.1).
+  Fix: a piece narrower than two gate margins gets no taps, wells or implants.
+
 Whole detector does not match its schematic yet (open)
   Cause: the first drawing of pll_tadet (``layout/pll_tadet.py`` without ``--test``) was judged
   with ``signoff extract`` on a scratch configuration whose schematic is spice/pll_tadet.spice

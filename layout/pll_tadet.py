@@ -895,8 +895,10 @@ def matched_pair(name, w=2.5, l=0.3, fingers=4):
 # whole detector
 
 # sizes from spice/pll_tadet.spice
-M1 = (10, 0.5)
 GATE_PASS = 20
+# matched pairs as finger width, length and fingers of each device: M1 and the comparator
+INPUT_PAIR = (2.5, 0.5, 4)
+COMPARATOR_PAIR = (0.75, 0.5, 4)
 HOLD_MIM = 22.2
 BIAS_MIM = 22.2
 TAIL_MIM = 15.6
@@ -909,8 +911,6 @@ RESISTORS = [("xrbc", "vbn", "vbc", 50), ("xrbias", "vbn", "vdd", 28), ("xrt1", 
              ("xrt2", "vthr", "rt", 47), ("xrt3", "vss", "rt", 47)]
 
 ROW_GAP = 1.2
-# comparator input pair, finger width, length and fingers of each device
-COMPARATOR_PAIR = (0.75, 0.5, 4)
 PAIR_MARGIN = 0.6
 ROW_WIDTH = 150.0
 LINE_PITCH = 0.7
@@ -998,6 +998,8 @@ def place_row(name, items):
         elif "pair" in spec:
             drawn = draw_pair(cell, x, spec, connect)
             pins += drawn["pins"]
+        elif "space" in spec:
+            drawn = {"right": x + spec["space"]}
         else:
             drawn = draw_gate(cell, x, spec)
             if set(connect) != set(drawn["pins"]):
@@ -1029,6 +1031,8 @@ def finish_row(cell, pins, width, lines):
     gaps = INFO.get(cell.name, {}).get("gaps", [])
     edges = [0.0] + [x for gap in gaps for x in gap] + [width]
     for start, stop in zip(edges[0::2], edges[1::2]):
+        if stop - start < 2 * GATE_MARGIN:
+            continue  # a pair that ends the row
         tap_strip(cell, "p", start + 0.1, stop - 0.1, 0.0)
         tap_strip(cell, "n", start + 0.1, stop - 0.1, Y_NTAP)
         box(cell, "nwell", start + 0.1 - NWELL_PDIFF, Y_P_TOP - P_MAX - NWELL_PDIFF,
@@ -1087,7 +1091,10 @@ def route_lines(cell, nets, height, lines, margin=0.1):
 
 
 def half_items(c):
-    """One time amplifier half, channel c, as row items: pfets first, then nfets."""
+    """One time amplifier half, channel c, as row items: pfets first, then nfets.
+
+    Its input device M1 is drawn with the other channel's in input_pair.
+    """
     arm, armb = f"arm{c}", f"armb{c}"
     t, g, a, b, vbh, tl, ts, co = (f"{net}_{c}" for net in ("t", "g", "a", "b", "vbh", "tl",
                                                            "ts", "co"))
@@ -1107,8 +1114,11 @@ def half_items(c):
         (fet("n", vbh, armb, "vbn", 2), None),
         (fet("n", "vbn", arm, "vbn", 1), None),
         (fet("n", g, arm, vbh, GATE_PASS), None),
-        (fet("n", t, g, "vss", *M1), None),
     ]
+
+
+def input_pair():
+    return ({"pair": INPUT_PAIR}, {"ga": "g_r", "da": "t_r", "gb": "g_f", "db": "t_f", "s": "vss"})
 
 
 def keeper_items(c):
@@ -1261,7 +1271,7 @@ def detector(name):
     # rows, bottom up
     specs = [
         input_items("r", "ref", "xer") + list(reversed(input_items("f", "fb", "xef"))),
-        half_items("r"),
+        half_items("r") + [input_pair()],
         list(reversed(half_items("f"))),
         phase_items(),
         keeper_items("f") + logic_items(),
@@ -1271,6 +1281,10 @@ def detector(name):
     y_rows = y_channel + JOG_PITCH * (len(mims) + len(trims)) + 1.0
     rows = []
     for index, items in enumerate(specs):
+        # The f half starts over the input pair, mirroring the r half that ends there, so both
+        # channels reach M1 over like lengths and each node A stays beside its own array line.
+        if index == 2:
+            items = [({"space": INFO[f"{name}_row1"]["gaps"][-1][0]}, None)] + items
         row_cell, pins, width = place_row(f"{name}_row{index}", items)
         if width > ROW_WIDTH:
             raise ValueError(f"row {index} is {width:.1f} um wide")
