@@ -1078,7 +1078,7 @@ Bottom plates of the MIM row too close
   Cause: the bias, threshold, hold, reset and stretch capacitors were placed 1.2 um apart capm to
   capm, but each met3 bottom plate reaches 0.14 um past its capm, so the plates were 0.92 um apart
   (KLayout capm.2b, 6 places) and each capm 1.06 um from the next plate (Magic capm.11 and
-  met3.3c, 52 places).
+  met3.3c, 45 places).
   Fix: the row leaves 1.2 um between bottom plates, 1.48 um between capm.
 
 Via3 pads over the next track
