@@ -11,7 +11,7 @@ import klayout.db as db
 NODE_B_BASE = 24
 NODE_B_SEGMENTS = [9, 12, 14, 17, 19, 25, 31]
 NODE_A_UNITS = 16
-ARRAY_ROWS = 16
+ARRAY_ROWS = 14
 ARRAY_UNIT = 1.62
 SWITCH_PER_UNIT = 0.25
 
@@ -501,125 +501,106 @@ def single_gate(spec, inputs):
 
 # MIM array
 
-# Magic keeps met3 of another net 1.34 um from a capm, so the bottom plate's via2 tab below each
-# unit needs a 1.8 um gap to the next row. Across, eight met2 tracks under a 1.62 um unit run
-# past its side, and the tab there stays 1.34 um from the next column's capm, which takes 2.7 um.
-ARRAY_GAP = 2.7
-ARRAY_PITCH = ARRAY_UNIT + ARRAY_GAP
-ARRAY_TRACK = 0.36
-# Magic grows a via2 by 0.04 um to its contact, so the cut stays 0.15 um from capm and not 0.1.
-VIA2_DROP = 0.25
-VIA3_DROP = 0.25
-TRACK_START = 0.165 - CAPM_MET3
-STRAP = 1.0
+# Each channel's node B is one met3 bottom plate under all its units, so a channel's units sit at
+# the capm spacing. Top plates are met4 strips, one for each run of a net down a column, and each
+# run leaves by a met4 lane in the gap beside its column to a met3 bus below the array. The f
+# channel is the mirror image of the r channel about a middle dummy column, so both nodes B and A
+# see the same wiring, and no plate edge of one channel faces the other's.
+ARRAY_COLUMNS = 12
+UNIT_SPACE = 0.84
+STRIP = 1.14  # met4 over a unit covers its via3 array and no more, for room to pass
+LANE = 0.3
+LANE_SPACE = 0.32
+# Two lanes and their spaces fill the 1.58 um between the strips of a channel's neighbouring
+# columns.
+LANE_GAP = 1.1
+# Magic keeps a capm 1.34 um from met3 of another net, so a channel's plate and the dummy
+# columns' plates are 1.5 um apart at the capm.
+PLATE_GAP = 1.5
+PLATE_MARGIN = 0.5
+DUMMY_VIA = 0.3
+BRIDGE = 0.5
+
+# node B terminals below the bottom row, then the buses
+TERMINAL = 0.5
+TERMINAL_DROP = 1.1
 BUS_PITCH = 0.7
 BUS_WIDTH = 0.33
+BUS_CLEAR = 2.0
 SEL_PITCH = 0.5
-SWITCH_FINGER = 1.0
+SWITCH_FINGER = 1.6
+RISER_PITCH = 0.7
+
+# Left half of each channel, bottom up and column by column: the net and its units there. The
+# right half is the point image, filled in the same order with the rest of each net, so every
+# column holds two runs at most and an odd net is off centre by its one extra unit.
+ARRAY_RUNS = [("a", 8), ("vss", 12), ("seg6", 16), ("short", 0), ("seg1", 6), ("seg2", 7),
+              ("seg5", 12), ("seg3", 9), ("seg0", 4), ("seg4", 10)]
 
 
-def interleave(counts):
-    """The nets spread out: each draw goes to the net furthest behind its even share."""
-    total = sum(counts.values())
-    taken = dict.fromkeys(counts, 0)
-    order = []
-    for step in range(total):
-        net = max(counts, key=lambda key: (counts[key] * (step + 1) / total - taken[key],
-                                           counts[key]))
-        taken[net] += 1
-        order.append(net)
-    return order
-
-
-def place_channel(rows, columns, counts):
-    """Nets of a rows x columns grid, each net in pairs of slots mirrored through the centre.
-
-    An odd net's last unit shares a mirrored pair with another odd net's, the pairs nearest the
-    centre going to the smallest nets. counts must fill the grid; "short" marks a fill unit.
-    """
-    if sum(counts.values()) != rows * columns or columns % 2:
-        raise ValueError(f"{sum(counts.values())} units in {rows} x {columns}")
-    mirror = lambda slot: (rows - 1 - slot[0], columns - 1 - slot[1])
-    centre = ((rows - 1) / 2, (columns - 1) / 2)
-    half = [(i, j) for j in range(columns // 2) for i in range(rows)]
-    near = sorted(half, key=lambda s: (abs(s[0] - centre[0]) + abs(s[1] - centre[1]), s))
-    odd = sorted((net for net, count in counts.items() if count % 2),
-                 key=lambda net: (net == "short", counts[net]))
-    grid_nets = {}
-    for index in range(0, len(odd), 2):
-        slot = near[index // 2]
-        grid_nets[slot] = odd[index]
-        grid_nets[mirror(slot)] = odd[index + 1]
-
-    # the rest in pairs, along the half's columns in a snake
-    snake = [(i if j % 2 == 0 else rows - 1 - i, j) for j in range(columns // 2)
-             for i in range(rows)]
-    free = [slot for slot in snake if slot not in grid_nets]
-    pairs = interleave({net: count // 2 for net, count in counts.items() if count // 2})
-    for slot, net in zip(free, pairs):
-        grid_nets[slot] = net
-        grid_nets[mirror(slot)] = net
-    return grid_nets
-
-
-def mim_plan(base, segments, node_a, rows):
-    """Top and bottom net of every unit.
-
-    Node A has a column at each end, r on the left and f on the right. Node B's columns lie
-    between them, interleaved r f f r, and every f unit sits beside its r twin in the same row.
-    A ring of dummies goes round. Node A's two columns mirror each other, so each channel's node A
-    lies off the centre, and a segment of odd count keeps one unit off its mirrored place; --test
-    prints every centroid.
-    """
-    units = base + sum(segments)
-    half = -(-units // rows)
-    half += half % 2
-    b_columns = 2 * half
-    if node_a > rows:
-        raise ValueError(f"node A's {node_a} units do not fit a column of {rows}")
-    counts = {"vss": base, **{f"seg{k}": count for k, count in enumerate(segments)},
-              "short": rows * half - units}
-    placed = place_channel(rows, half, counts)
-
-    columns = [("ring", None), ("a", "r")]
-    columns += [("b", "r" if c % 4 in (0, 3) else "f") for c in range(b_columns)]
-    columns += [("a", "f"), ("ring", None)]
-    r_columns = [c + 2 for c in range(b_columns) if c % 4 in (0, 3)]
-    top = {}
+def mim_plan(base, segments, node_a, rows=ARRAY_ROWS, columns=ARRAY_COLUMNS, runs=ARRAY_RUNS):
+    """Top plate net of every unit of one channel by (row, column); "short" is a fill unit."""
+    counts = {"a": node_a, "vss": base, **{f"seg{k}": count for k, count in enumerate(segments)}}
+    counts["short"] = rows * columns - sum(counts.values())
+    if columns % 2 or counts["short"] < 0 or set(counts) != {net for net, _ in runs}:
+        raise ValueError(f"the array's runs do not fit {rows} x {columns} units")
     plan = {}
-    for c, (kind, channel) in enumerate(columns):
-        top[c] = "vss" if kind == "ring" else f"{kind}_{channel}"
-    total_rows = rows + 2
-    for c, (kind, channel) in enumerate(columns):
-        for i in range(total_rows):
-            plan[(i, c)] = "short"
-        if kind == "a":
-            fill = rows - node_a
-            skip = set(range(fill // 2)) | set(range(rows - fill // 2, rows))
-            if fill % 2:
-                skip.add(rows // 2)
-            for i in range(rows):
-                if i not in skip:
-                    plan[(i + 1, c)] = "vss"
-    for j, c in enumerate(r_columns):
-        twin = c + 1 if (c - 2) % 4 == 0 else c - 1
-        for i in range(rows):
-            net = placed[(i, j)]
-            plan[(i + 1, c)] = net if net in ("vss", "short") else f"{net}_r"
-            plan[(i + 1, twin)] = net if net in ("vss", "short") else f"{net}_f"
-    return {"columns": columns, "rows": total_rows, "top": top, "bottom": plan}
+    for mirror in (False, True):
+        place = 0
+        for net, left in runs:
+            for _ in range(counts[net] - left if mirror else left):
+                i, j = place % rows, place // rows
+                plan[(rows - 1 - i, columns - 1 - j) if mirror else (i, j)] = net
+                place += 1
+        if place != rows * columns // 2:
+            raise ValueError(f"{place} units in a half of {rows * columns // 2}")
+    for j in range(columns):
+        if len(column_runs(plan, rows, j)) > 2:
+            raise ValueError(f"column {j} holds more than two runs")
+    return plan
 
 
-def centroids(plan):
-    """Offset in um of each capacitor's centroid from the array's centre, by top and bottom net."""
+def column_runs(plan, rows, j):
+    """Runs of one net up column j as (net, first row, last row), fill units left out."""
+    runs = []
+    for i in range(rows):
+        net = plan[(i, j)]
+        if net == "short":
+            continue
+        if runs and runs[-1][0] == net and runs[-1][2] == i - 1:
+            runs[-1] = (net, runs[-1][1], i)
+        else:
+            runs.append((net, i, i))
+    return runs
+
+
+def array_columns(columns=ARRAY_COLUMNS):
+    """(channel, channel column, capm left edge) of each column: dummy, r, dummy, f mirrored, dummy."""
+    kinds = [("dummy", None)] + [("r", j) for j in range(columns)] + [("dummy", None)]
+    kinds += [("f", j) for j in reversed(range(columns))] + [("dummy", None)]
+    placed, x = [], 0.0
+    for index, (channel, j) in enumerate(kinds):
+        if index:
+            x += ARRAY_UNIT + (LANE_GAP if channel == kinds[index - 1][0] else PLATE_GAP)
+        placed.append((channel, j, round(x, 3)))
+    return placed
+
+
+def centroids(plan, rows=ARRAY_ROWS):
+    """Offset in um of each net's centroid from the centre of its channel's columns."""
+    placed = array_columns()
+    pitch = ARRAY_UNIT + UNIT_SPACE
     places = {}
-    for (i, c), bottom in plan["bottom"].items():
-        if bottom != "short":
-            places.setdefault((plan["top"][c], bottom), []).append((c, i))
-    middle = ((len(plan["columns"]) - 1) / 2, (plan["rows"] - 1) / 2)
-    return {key: tuple(round((sum(p[k] for p in spots) / len(spots) - middle[k]) * ARRAY_PITCH, 3)
-                       for k in (0, 1))
-            for key, spots in sorted(places.items())}
+    for channel in "rf":
+        xs = [x for kind, _, x in placed if kind == channel]
+        middle = (min(xs) + max(xs) + ARRAY_UNIT) / 2
+        for kind, j, x in placed:
+            for i in range(rows):
+                if kind == channel and plan[(i, j)] != "short":
+                    places.setdefault(f"{plan[(i, j)]}_{channel}", []).append(
+                        (x + ARRAY_UNIT / 2 - middle, (i - (rows - 1) / 2) * pitch))
+    return {net: tuple(round(sum(p[k] for p in spots) / len(spots), 3) for k in (0, 1))
+            for net, spots in sorted(places.items())}
 
 
 def switch(cell, x, y, fingers, width):
@@ -648,115 +629,152 @@ def switch(cell, x, y, fingers, width):
             "right": device["box"][2]}
 
 
-def tab(cell, x, x_cut, y_cut, half):
-    """met3 from the bottom plate of the unit at x down round a cut.
+def array_unit(cell, x, y):
+    """capm and via3 of one unit; its met3 and met4 are drawn with the plate and strips."""
+    box(cell, "capm", x, y, x + ARRAY_UNIT, y + ARRAY_UNIT)
+    size, space = CUTS["via3"][2], CUTS["via3"][3]
+    for cx in row(x + CAPM_VIA3, x + ARRAY_UNIT - CAPM_VIA3, size, space):
+        for cy in row(y + CAPM_VIA3, y + ARRAY_UNIT - CAPM_VIA3, size, space):
+            centred(cell, "via3", cx, cy, size)
 
-    A part beside the plate is a met3 width wide and joins the plate's side over a met3 width.
-    """
-    left, right = x_cut - half, x_cut + half
-    if left < x - CAPM_MET3:
-        left = min(left, x - CAPM_MET3 - 0.3)
-    if right > x + ARRAY_UNIT + CAPM_MET3:
-        right = max(right, x + ARRAY_UNIT + CAPM_MET3 + 0.3)
-    box(cell, "met3", left, y_cut - half, right, y_cut + VIA2_DROP + 0.2)
+
+def strip(cell, cx, y_low, y_high):
+    """met4 over units whose capm runs from y_low to y_high, a strip width across."""
+    inset = (ARRAY_UNIT - STRIP) / 2
+    box(cell, "met4", cx - STRIP / 2, y_low + inset, cx + STRIP / 2, y_high - inset)
+
+
+def plate_via(cell, cx, y_via, y_strip):
+    """A unit's top plate down to its own bottom plate: a via3 beside the capm, met4 to the strip."""
+    pad = CUTS["via3"][2] + 2 * 0.065
+    centred(cell, "via3", cx, y_via, CUTS["via3"][2])
+    box(cell, "met4", cx - pad / 2, min(y_via - pad / 2, y_strip), cx + pad / 2,
+        max(y_via + pad / 2, y_strip))
+
+
+def lane_via(cell, x, y):
+    """via3 from a lane onto its bus, with a met4 pad round the cut."""
+    centred(cell, "via3", x, y, CUTS["via3"][2])
+    centred(cell, "met4", x, y, CUTS["via3"][2] + 2 * 0.065)
 
 
 def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UNITS,
               rows=ARRAY_ROWS):
-    """Both channels' node B segments and node A capacitors, with the segment switches below."""
+    """Both channels' node A and node B capacitors and the node B segment switches below."""
     cell = DRAW.cell(name)
     plan = mim_plan(base, segments, node_a, rows)
-    columns, bottom = plan["columns"], plan["bottom"]
-    total_rows = plan["rows"]
-    pitch = ARRAY_PITCH
-    track_nets = ["vss"] + [f"seg{k}" for k in range(len(segments))]
-    y_top = (total_rows - 1) * pitch + ARRAY_UNIT
-    width = (len(columns) - 1) * pitch + ARRAY_UNIT
+    placed = array_columns()
+    pitch = ARRAY_UNIT + UNIT_SPACE
+    y_of = [i * pitch for i in range(rows + 2)]
+    y_capm_top = y_of[-1] + ARRAY_UNIT
+    width = placed[-1][2] + ARRAY_UNIT
+    channel_nets = ["vss", "a"] + [f"seg{k}" for k in range(len(segments))]
+    bus_nets = ["vss"] + [f"{net}_{c}" for net in channel_nets[1:] for c in "rf"]
+    y_bus = {net: -BUS_CLEAR - BUS_WIDTH / 2 - index * BUS_PITCH
+             for index, net in enumerate(bus_nets)}
+    reach = {}
 
-    # units, bottom plate tabs and top plate straps
-    tracks = {}
-    for (i, c), net in bottom.items():
-        x, y = c * pitch, i * pitch
-        mim(cell, x, y, ARRAY_UNIT)
-        if net == "short":
-            x_cut, y_cut = x + ARRAY_UNIT / 2, y - VIA3_DROP
-            centred(cell, "via3", x_cut, y_cut, 0.2)
-            tab(cell, x, x_cut, y_cut, 0.19)
+    # units, top plates and lanes
+    for channel, j, x in placed:
+        cx = x + ARRAY_UNIT / 2
+        for y in y_of:
+            array_unit(cell, x, y)
+        if channel == "dummy":
+            strip(cell, cx, y_of[0], y_capm_top)
             continue
-        x_cut = x + TRACK_START + track_nets.index(net.split("_")[0]) * ARRAY_TRACK
-        y_cut = y - VIA2_DROP
-        narrow_via(cell, "via2", x_cut, y_cut)
-        tab(cell, x, x_cut, y_cut, 0.165)
-        tracks.setdefault((c, net), []).append((x_cut, y_cut))
-    for c in range(len(columns)):
-        x = c * pitch + ARRAY_UNIT / 2
-        box(cell, "met4", x - STRAP / 2, -0.5, x + STRAP / 2, y_top)
+        for y, y_via in ((y_of[0], -DUMMY_VIA), (y_of[-1], y_capm_top + DUMMY_VIA)):
+            strip(cell, cx, y, y + ARRAY_UNIT)
+            plate_via(cell, cx, y_via, y + ARRAY_UNIT / 2)
+        for i in range(rows):
+            if plan[(i, j)] == "short":
+                y = y_of[i + 1]
+                strip(cell, cx, y, y + ARRAY_UNIT)
+                plate_via(cell, cx, y - UNIT_SPACE / 2, y + ARRAY_UNIT / 2)
+        sides = (1, -1) if channel == "r" else (-1, 1)
+        for side, (net, first, last) in zip(sides, column_runs(plan, rows, j)):
+            y_first, y_last = y_of[first + 1], y_of[last + 1] + ARRAY_UNIT
+            strip(cell, cx, y_first, y_last)
+            x_lane = cx + side * (STRIP / 2 + LANE_SPACE + LANE / 2)
+            y_bridge = y_first + ARRAY_UNIT / 2
+            box(cell, "met4", cx, y_bridge - BRIDGE / 2, x_lane + side * LANE / 2,
+                y_bridge + BRIDGE / 2)
+            bus = net if net == "vss" else f"{net}_{channel}"
+            box(cell, "met4", x_lane - LANE / 2, y_bus[bus], x_lane + LANE / 2,
+                y_bridge + BRIDGE / 2)
+            lane_via(cell, x_lane, y_bus[bus])
+            reach.setdefault(bus, []).append(x_lane)
 
-    # top plate buses and ports
-    r_straps = [c for c, column in enumerate(columns) if column == ("b", "r")]
-    f_straps = [c for c, column in enumerate(columns) if column == ("b", "f")]
-    y_bus_r = y_top + 1.4
-    y_bus_f = -1.4
-    for straps, y_bus, net in ((r_straps, y_bus_r, "b_r"), (f_straps, y_bus_f, "b_f")):
-        left = straps[0] * pitch + ARRAY_UNIT / 2 - STRAP / 2
-        right = straps[-1] * pitch + ARRAY_UNIT / 2 + STRAP / 2
-        box(cell, "met4", left, y_bus - 0.5, right, y_bus + 0.5)
-        for c in straps:
-            x = c * pitch + ARRAY_UNIT / 2
-            box(cell, "met4", x - STRAP / 2, min(y_bus, 0), x + STRAP / 2, max(y_bus, y_top))
-        port(cell, "met4", net, (left + right) / 2, y_bus)
-    for c, (kind, channel) in enumerate(columns):
-        if kind == "a":
-            x = c * pitch + ARRAY_UNIT / 2
-            box(cell, "met4", x - STRAP / 2, y_top, x + STRAP / 2, y_bus_r + 0.5)
-            port(cell, "met4", f"a_{channel}", x, y_bus_r)
+    # bottom plates, one for each channel and one for each dummy column
+    pieces = []
+    for channel, j, x in placed:
+        if pieces and pieces[-1][0] == channel and channel != "dummy":
+            pieces[-1][2] = x + ARRAY_UNIT
+        else:
+            pieces.append([channel, x, x + ARRAY_UNIT])
+    for channel, left, right in pieces:
+        high = y_capm_top + (CAPM_MET3 if channel == "dummy" else PLATE_MARGIN)
+        box(cell, "met3", left - CAPM_MET3, -PLATE_MARGIN, right + CAPM_MET3, high)
+    terminals = {}
+    for channel, j, x in placed:
+        cx = x + ARRAY_UNIT / 2
+        if channel == "dummy":
+            centred(cell, "via3", cx, -DUMMY_VIA, CUTS["via3"][2])
+        elif j == ARRAY_COLUMNS // 2:
+            terminals[f"b_{channel}"] = (cx, -TERMINAL_DROP)
+            box(cell, "met3", cx - TERMINAL / 2 - 0.1, -TERMINAL_DROP - TERMINAL / 2 - 0.1,
+                cx + TERMINAL / 2 + 0.1, 0)
+            lane_via(cell, cx, -TERMINAL_DROP)
+            centred(cell, "met4", cx, -TERMINAL_DROP, TERMINAL)
+            port(cell, "met4", f"b_{channel}", cx, -TERMINAL_DROP)
 
-    # segment buses on met3 below the array
-    bus_nets = [f"seg{k}_{channel}" for k in range(len(segments)) for channel in "rf"]
-    y_bus = {net: -1.6 - index * BUS_PITCH for index, net in enumerate(bus_nets)}
+    # segment switches in one row, each drain strap on its own riser
     y_sel = [y_bus[bus_nets[-1]] - 0.7 - k * SEL_PITCH for k in range(len(segments))]
     y_diff = y_sel[-1] - 0.6 - PAD_RISE - SWITCH_FINGER
     y_tap = y_diff - TAP_GAP - TAP_HEIGHT
     rail = y_tap + TAP_HEIGHT / 2
-    reach = {}
-    for (c, net), cuts in tracks.items():
-        x = cuts[0][0]
-        y_end = rail if net == "vss" else y_bus[net]
-        box(cell, "met2", x - STUB_WIDTH / 2, y_end, x + STUB_WIDTH / 2,
-            max(y for _, y in cuts))
-        if net == "vss":
-            narrow_via(cell, "via", x, rail)
-        else:
-            narrow_via(cell, "via2", x, y_end)
-            reach.setdefault(net, []).append(x)
-
-    # switches in one row, each drain strap on a lane between two columns' tracks
-    lanes = [c * pitch + TRACK_START + (len(track_nets) - 1) * ARRAY_TRACK / 2 + pitch / 2
-             for c in range(2 * len(columns))]
+    risers = [2.0 + k * RISER_PITCH for k in range(int(width // RISER_PITCH))]
     order = [(k, "r") for k in range(len(segments))]
     order += [(k, "f") for k in reversed(range(len(segments)))]
-    x = GATE_MARGIN
+    x = placed[0][2] + ARRAY_UNIT + GATE_MARGIN
     pads = {}
     for k, channel in order:
         net = f"seg{k}_{channel}"
         fingers, finger = fold(SWITCH_PER_UNIT * segments[k], SWITCH_FINGER)
         size = 2 * SD_END + fingers * 0.15 + (fingers - 1) * GATE_SD
-        lane = next(lane for lane in lanes if lane >= x + 0.5)
-        x = max(x, lane - size + 0.5)
+        riser = next(riser for riser in risers if riser >= x + 0.5)
+        x = max(x, riser - size + 0.5)
         drawn = switch(cell, x, y_diff, fingers, finger)
         left, right, y_drain = drawn["drain"]
-        lane = next(lane for lane in lanes if lane >= x + 0.5)
-        wire(cell, "met1", [(min(left, lane), y_drain), (max(right, lane), y_drain)], 0.29)
-        narrow_via(cell, "via", lane, y_drain)
-        box(cell, "met2", lane - STUB_WIDTH / 2, y_drain, lane + STUB_WIDTH / 2, y_bus[net])
-        narrow_via(cell, "via2", lane, y_bus[net])
-        reach[net].append(lane)
+        riser = next(riser for riser in risers if riser >= x + 0.5)
+        wire(cell, "met1", [(min(left, riser), y_drain), (max(right, riser), y_drain)], 0.29)
+        narrow_via(cell, "via", riser, y_drain)
+        box(cell, "met2", riser - STUB_WIDTH / 2, y_drain, riser + STUB_WIDTH / 2, y_bus[net])
+        narrow_via(cell, "via2", riser, y_bus[net])
+        reach[net].append(riser)
         pads.setdefault(k, []).append(drawn["pad"])
         x = drawn["right"] + 0.6
-    right_edge = max(width, x)
+    if x > width:
+        raise ValueError(f"{name}: the switch row is wider than the array")
+
+    # buses, the dummy columns' strips down them to the rail
+    ends = {}
     for net, xs in reach.items():
-        box(cell, "met3", min(xs) - 0.165, y_bus[net] - BUS_WIDTH / 2, max(xs) + 0.165,
+        left, right = min(xs), max(xs)
+        if net == "vss":
+            left, right = placed[0][2] + ARRAY_UNIT / 2, placed[-1][2] + ARRAY_UNIT / 2
+        elif net == "a_f":
+            right = width + 0.5
+        else:
+            left = min(left, -0.5)
+        box(cell, "met3", left - 0.19, y_bus[net] - BUS_WIDTH / 2, right + 0.19,
             y_bus[net] + BUS_WIDTH / 2)
+        ends[net] = (left - 0.19, right + 0.19)
+    for channel, _, x in placed:
+        if channel == "dummy":
+            cx = x + ARRAY_UNIT / 2
+            box(cell, "met4", cx - STRIP / 2, rail, cx + STRIP / 2, ARRAY_UNIT / 2)
+            lane_via(cell, cx, y_bus["vss"])
+            stack(cell, cx, rail, "met1", "met4")
 
     # select lines, gate pads reached on li
     for k, places in pads.items():
@@ -769,30 +787,24 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
         wire(cell, "met1", [(min(xs), y_line), (max(xs), y_line)], 0.23)
         port(cell, "met1", f"sel{k}", min(xs), y_line)
 
-    # substrate tap and implant under the switches, ring straps down to it
-    box(cell, "nsdm", GATE_MARGIN - IMPLANT, y_diff - IMPLANT, x - 0.6 + IMPLANT,
+    # substrate tap and implant under the switches
+    first = placed[0][2] + ARRAY_UNIT + GATE_MARGIN
+    box(cell, "nsdm", first - IMPLANT, y_diff - IMPLANT, x - 0.6 + IMPLANT,
         y_diff + SWITCH_FINGER + IMPLANT)
-    tap_strip(cell, "p", 0, right_edge, y_tap)
-    for c, (kind, _) in enumerate(columns):
-        if kind == "ring":
-            x_strap = c * pitch + ARRAY_UNIT / 2
-            box(cell, "met4", x_strap - STRAP / 2, rail, x_strap + STRAP / 2, 0)
-            stack(cell, x_strap, rail, "met1", "met4")
-    port(cell, "met1", "vss", snap(right_edge / 2), rail)
+    tap_strip(cell, "p", 0, width, y_tap)
+    port(cell, "met1", "vss", snap(width / 2), rail)
+    for net in ("a_r", "a_f"):
+        x_end = ends[net][0] + 0.2 if net == "a_r" else ends[net][1] - 0.2
+        port(cell, "met3", net, x_end, y_bus[net])
 
     guard = db.Region(cell.begin_shapes_rec(DRAW.layer(LAYERS["via2"])))
     guard &= db.Region(cell.begin_shapes_rec(DRAW.layer(LAYERS["capm"])))
     if not guard.is_empty():
         raise ValueError(f"{name}: via2 under capm")
-    INFO[name] = {"bus": y_bus, "bus_x": {net: (min(xs), max(xs)) for net, xs in reach.items()},
+    INFO[name] = {"bus": {net: y for net, y in y_bus.items() if net != "vss"},
+                  "bus_x": {net: ends[net] for net in y_bus if net != "vss"},
                   "sel": y_sel, "sel_x": {k: min(x for x, _ in places) for k, places in pads.items()},
-                  "rail": rail, "b_r": y_bus_r, "b_f": y_bus_f, "width": right_edge,
-                  "f_straps": (f_straps[0] * pitch + ARRAY_UNIT / 2,
-                               f_straps[-1] * pitch + ARRAY_UNIT / 2),
-                  "r_left": r_straps[0] * pitch + ARRAY_UNIT / 2,
-                  "a": {channel: c * pitch + ARRAY_UNIT / 2
-                        for c, (kind, channel) in enumerate(columns) if kind == "a"},
-                  "top": y_top}
+                  "rail": rail, "width": width, **terminals}
     return cell
 
 
@@ -1253,8 +1265,10 @@ def detector(name):
         ranges[net] = ext
     for k in range(len(NODE_B_SEGMENTS)):
         ranges[f"s{k + 1}"] = ext
-    ranges["b_r"] = ranges["a_r"] = ext
-    ranges["b_f"] = (xa + info["f_straps"][0] + 1, xa + info["f_straps"][1] - 1)
+    ranges["a_r"] = ext
+    for net in ("b_r", "b_f"):
+        x_node = xa + info[net][0]
+        ranges[net] = (x_node - LINE_PITCH / 2, x_node + LINE_PITCH / 2)
     ranges["a_f"] = (xa + info["width"] + 0.7, x_res0 - 1.5)
     for resistor_name, net in (("xrbias", "vbn"), ("xrt1", "vthr"), ("xrbc", "vbc")):
         ranges[net + ".res"] = (ends[resistor_name][net][0],) * 2
@@ -1278,11 +1292,11 @@ def detector(name):
         slot = min(slots, key=lambda k: abs(k * LINE_PITCH - near))
         used.add(slot)
         lines[net] = round(slot * LINE_PITCH, 3)
-    order = sorted(ranges, key=lambda net: (ranges[net][1] - ranges[net][0], net != "b_r"))
+    order = sorted(ranges, key=lambda net: ranges[net][1] - ranges[net][0])
     for net in order:
         low, high = ranges[net]
         xs = median.get(net) or [low]
-        take(net, low, high, low if net == "b_r" else xs[len(xs) // 2])
+        take(net, low, high, xs[len(xs) // 2])
     for net in wanted:
         if net not in lines:
             xs = median[net]
@@ -1304,24 +1318,20 @@ def detector(name):
     # array ends of its lines
     for net, y_bus in info["bus"].items():
         y = ya + y_bus
-        box(cell, "met3", lines[net] - 0.19, y - BUS_WIDTH / 2, xa + info["bus_x"][net][0],
-            y + BUS_WIDTH / 2)
+        x_end = xa + info["bus_x"][net][1 if net == "a_f" else 0]
+        box(cell, "met3", lines[net] - 0.19, y - BUS_WIDTH / 2, x_end, y + BUS_WIDTH / 2)
         line_via(cell, lines[net], y, "met3")
         spans[net].append(y)
     for k, y_sel in enumerate(info["sel"]):
         net, y = f"s{k + 1}", ya + y_sel
         wire(cell, "met1", [(lines[net], y), (xa + info["sel_x"][k], y)], 0.23)
         line_via(cell, lines[net], y, "met1")
+        centred(cell, "met3", lines[net], y, 0.38, 0.7)
         spans[net].append(y)
-    y_r = ya + info["b_r"]
-    wire(cell, "met4", [(lines["a_r"], y_r), (xa + info["a"]["r"], y_r)], 0.5)
-    wire(cell, "met4", [(xa + info["r_left"], y_r), (xa + info["r_left"], y_r + 2),
-                        (lines["b_r"], y_r + 2)], 0.5)
-    wire(cell, "met4", [(xa + info["a"]["f"], y_r), (lines["a_f"], y_r)], 0.5)
-    spans["a_r"].append(y_r)
-    spans["b_r"].append(y_r + 2)
-    spans["a_f"].append(y_r)
-    spans["b_f"].append(ya + info["b_f"])
+    for net in ("b_r", "b_f"):
+        x_node, y_node = xa + info[net][0], ya + info[net][1]
+        wire(cell, "met4", [(lines[net], y_node), (x_node, y_node)], LINE_WIDTH)
+        spans[net].append(y_node)
 
     # resistor and MIM ends, each reached by a met3 jog from the net's line over the rows
     for index, (resistor_name, net) in enumerate((("xrbias", "vbn"), ("xrt1", "vthr"),
@@ -1488,8 +1498,8 @@ def main():
         print(f"wrote {out / name}.gds, {size.width():.2f} x {size.height():.2f} um")
     plan = mim_plan(NODE_B_BASE, NODE_B_SEGMENTS, NODE_A_UNITS, ARRAY_ROWS)
     print("MIM array centroids from the centre (x, y) in um:")
-    for (top, bottom), offset in centroids(plan).items():
-        print(f"  {top} {bottom}: {offset[0]:+.3f} {offset[1]:+.3f}")
+    for net, offset in centroids(plan).items():
+        print(f"  {net}: {offset[0]:+.3f} {offset[1]:+.3f}")
 
 
 DRAW = None
