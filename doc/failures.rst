@@ -1066,14 +1066,65 @@ Dummy gate li in a notch
   which left a 0.12 um slot between the pad and the column (li.3 in both decks).
   Fix: the joining li is as tall as the pad.
 
-Whole detector does not match its schematic yet (open)
-  Cause: the first drawing of pll_tadet (``layout/pll_tadet.py`` without ``--test``) was judged
-  with ``signoff extract`` on a scratch configuration whose schematic is spice/pll_tadet.spice
-  without its cw_* lines. Magic found 147 cap_mim_m3_1 groups against 31 and 278 nets against 158:
-  node B of each channel falls apart into pieces (one piece holds 66 top plates and the two
-  precharge and steering devices), so the array's top plate straps and buses are not all joined
-  in the flattened cell. The cause is not found yet.
-  Fix: none yet. DRC of the whole cell was not run in the time.
+MIM array rules at the 1.62 um unit
+  Cause: each unit had a met3 bottom plate of its own with a via2 tab down to one of eight met2
+  tracks under its column, which the 2.3 um unit left room for. At the schematic's 1.62 um unit
+  the tabs and plates came within 1.2 um of other bottom plates and within Magic's 1.34 um of
+  other capm, and the tabs round their cuts fell under met3's width and area (KLayout capm.2b_a,
+  capm.11, m3.2, m3.6, Magic capm.11, met3.2, met3.6 in the array).
+  Fix: node B, which every unit of a channel shares, is one met3 plate under all that channel's
+  units, which sit at the 0.84 um capm spacing, and no via2 is left in the array. The top plates
+  are met4 strips, one for each run of a net up a column, and each run leaves by a met4 lane in
+  the gap beside its column to a met3 bus below. Both decks pass the array as a test cell and
+  find nothing in it within the whole cell.
+
+Array planned for the first-cut TA
+  Cause: the array still followed the first-cut TA, whose node-A capacitor went from node A to
+  vss, and node B was the top plate of columns joined by buses above and below. The extract of
+  the first whole drawing found 147 cap_mim_m3_1 groups against 31, node B of each channel in
+  pieces and two groups of bottom plates on vss. The drawing was replaced rather than traced.
+  Fix: C_A's top plates are on node A and its bottom plates are the channel's node B plate, so
+  node B is one piece of met3. With the schematic's node-B MIMs listed bottom plate second
+  (below), ``signoff extract`` matches 318 devices and 13 ports.
+
+Segment switch fingers under 0.42 um
+  Cause: the switches, 0.25 um for each unit, were folded into fingers of at most 1 um on a
+  0.01 um grid, which split the 6.25 and 7.75 um switches into 25 fingers of 0.25 and 0.31 um
+  (Magic diff/tap.2, 250 places in the whole cell).
+  Fix: fingers of up to 1.6 um, so those switches are 5 fingers of 1.25 and 1.55 um.
+
+Node B terminal pads under met4's area
+  Cause: the via3 from each node-B plate to its line had a 0.33 um met4 pad (KLayout m4.4a and
+  Magic met4.4a in the test cell).
+  Fix: a 0.5 um pad.
+
+Node B line cut beside the array's own
+  Cause: the whole cell's node-B line ended in a via3 of its own on the plate, 0.31 um from the
+  array's terminal cut (via3.2).
+  Fix: the line joins the terminal's met4 pad and has no cut there.
+
+Select line pads under met3's area
+  Cause: the via stack from each select line up to its met4 line left a 0.38 um met3 pad alone
+  (KLayout m3.6 in 7 places, Magic met3.6 in 21).
+  Fix: the met3 pad is 0.38 by 0.7 um.
+
+Channels interleaved by columns coupled their nodes B
+  Cause: the first redraw interleaved the two channels' columns r f f r on plates joined by
+  spines above and below, so every plate edge faced the other channel's 1.5 um away. The whole
+  cell's extract gave 25.6 fF between the two nodes B, 51.0 and 42.5 fF from node B to vss, and
+  10.6 and 13.9 fF from node A to node B in the r and f channels.
+  Fix: each channel is one block on one plate, and the f block is the mirror image of the r block
+  about a dummy column between them. The test cell's extract gives 38.6 fF from node B to vss and
+  9.2 fF from node A to node B in both channels, and 0.02 fF between the two nodes B.
+
+Schematic lists node B as the top plate of C_B (open)
+  Cause: spice/pll_tadet.spice has ``xcb b vss`` and, in pll_tadet_seg, ``xc b x``, so node B is
+  the top plate of the base and segment MIMs there, while the drawn array has node B on the
+  bottom plate of every unit. signoff compares a MIM's top plate first.
+  Fix: none in the schematic yet. A copy without the cw_* lines and with ``xcb vss b`` and
+  ``xc x b`` matches the whole drawn cell (``signoff extract`` on a scratch configuration). The
+  drawn node B carries about 40 fF to vss and 83 fF to the segments' top plates, against the
+  schematic's 6 fF estimate, so the gain codes are still to be refitted on the extracted cell.
 
 Plain wire-load capacitors fail the layout check
   Cause: signoff's lvs check counts an element with no model, such as the schematic's cw_*
