@@ -721,9 +721,11 @@ tail node follows node A down and its tail device leaves saturation near the end
 ramp. The offset over mismatch seeds (6.0 ps rms at tt) is above the 6 ps that the static phase
 error budget gives the TA, though the row itself holds.
 
-The first whole drawing of the detector (``layout/pll_tadet.py``, 153.5 by 190.5 um) is not yet
-DRC clean or LVS matched, so every loop bench still simulates the schematic with its estimated
-wire loads.
+The whole drawing of the detector (``layout/pll_tadet.py``, 153.5 by 167.1 um) is not yet DRC
+clean or LVS matched, so every loop bench still simulates the schematic with its estimated wire
+loads. Its MIM array, with the two channels mirrored about a dummy column at the top of the
+picture, passes both DRC decks and matches a copy of the schematic in which node B is the
+bottom plate of every unit.
 
 .. image:: pll_tadet_layout.png
    :width: 320px
