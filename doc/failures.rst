@@ -1082,7 +1082,7 @@ Array planned for the first-cut TA
   Cause: the array still followed the first-cut TA, whose node-A capacitor went from node A to
   vss, and node B was the top plate of columns joined by buses above and below. The extract of
   the first whole drawing found 147 cap_mim_m3_1 groups against 31, node B of each channel in
-  pieces and two groups of bottom plates on vss. The drawing was replaced rather than traced.
+  pieces and two MIM bottom plates on vss. The drawing was replaced rather than traced.
   Fix: C_A's top plates are on node A and its bottom plates are the channel's node B plate, so
   node B is one piece of met3. With the schematic's node-B MIMs listed bottom plate second
   (below), ``signoff extract`` matches 318 devices and 13 ports.

@@ -528,6 +528,8 @@ BUS_PITCH = 0.7
 BUS_WIDTH = 0.33
 BUS_CLEAR = 2.0
 SEL_PITCH = 0.5
+# Switch fingers go up to 1.6 um because a 1 um limit on the 0.01 um grid split the 6.25 and
+# 7.75 um switches into fingers under 0.42 um.
 SWITCH_FINGER = 1.6
 RISER_PITCH = 0.7
 
