@@ -22,7 +22,7 @@ tests: setup
 lock: tools
 	$(SIGNOFF) lock
 
-signoff: setup
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -58,12 +58,12 @@ xlqn q rstb qn vdd vss pll_tadet_nand2
 .ends pll_tadet_edge
 
 * node-B segment, a group of unit capacitors chosen by the gain code
-* The bottom plate is grounded by the switch when chosen. Otherwise it is held at vdd while
+* The top plate is grounded by the switch when chosen. Otherwise it is held at vdd while
 * the channel is idle and floats with node B once armed, so an open segment adds almost no
 * load and its plate never falls below vss to turn its own switch on.
 
 .subckt pll_tadet_seg b sel keep vdd vss units=1
-xc b x sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m={units}  ; unit C_A/16, 6.25 fF
+xc x b sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m={units}  ; unit C_A/16, 6.25 fF
 xsw x sel vss vss sky130_fd_pr__nfet_01v8 w={0.25*units} l=0.15 ad={0.0725*units} as={0.0725*units} pd={0.5*units+0.58} ps={0.5*units+0.58}  ; 0.25 um a unit, 6 ps
 xkp x sel keep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; keeper, static
 .ends pll_tadet_seg
@@ -96,17 +96,14 @@ xgn g armb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xrf vbh armb vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; refresh while idle, 10 ns at ss
 xrd vbn arm vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; half-size dummy takes back the switch charge
 xch vbh vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF, gate step near 50 mV
-cw_g g vss 2f  ; 20 um of met1
-cw_vbh vbh vss 2f  ; 20 um of met1
 
 * steering switches
 xsa a ph1 t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; saturated down to 1.05 V on node A
 xsb b ph2 t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; same as xsa for one t voltage
-cw_t t vss 2f  ; 20 um of met1
 
 * transfer capacitors
 xca a b sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=16  ; C_A, 100 fF
-xcb b vss sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=24  ; base of C_B, gain 3 with parasitics
+xcb vss b sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=24  ; base of C_B, gain 3 with parasitics
 xk1 b s1 keep vdd vss pll_tadet_seg units=9  ; segments fitted to the steps at tt, ss and ff
 xk2 b s2 keep vdd vss pll_tadet_seg units=12
 xk3 b s3 keep vdd vss pll_tadet_seg units=14
@@ -115,8 +112,6 @@ xk5 b s5 keep vdd vss pll_tadet_seg units=19
 xk6 b s6 keep vdd vss pll_tadet_seg units=25
 xk7 b s7 keep vdd vss pll_tadet_seg units=31
 xkeep keep arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; releases the open plates at the edge
-cw_a a vss 2f  ; 20 um of met1
-cw_b b vss 6f  ; 60 um of met1 across the bank
 
 * precharge
 * Nodes A and B are held at vdd whenever the channel is not armed, not only in reset, so a
@@ -134,7 +129,6 @@ xcl co vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.5 ad=0.32 as=0.32 pd=2.78 p
 xct tl vbc ts vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; tail near 180 uA while armed
 xcs ts arm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; tail on only while armed
 xcr co arm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; output back high within 100 ps of reset
-cw_co co vss 1f  ; 10 um of met1
 
 * output
 xo1 co out vdd vss pll_tadet_inv wn=0.84 wp=3.36  ; trips below mid-rail, the output low sits near 0.2 V
@@ -157,8 +151,6 @@ xar1 qr armbr vdd vss pll_tadet_inv wn=1 wp=2
 xar2 armbr armr vdd vss pll_tadet_inv wn=2 wp=4
 xaf1 qf armbf vdd vss pll_tadet_inv wn=1 wp=2
 xaf2 armbf armf vdd vss pll_tadet_inv wn=2 wp=4
-cw_armr armr vss 3f  ; 30 um of met1
-cw_armf armf vss 3f  ; 30 um of met1
 
 * phase lines
 * ph2 takes over once the later channel's M1 current has settled, so both halves run
@@ -183,9 +175,6 @@ xbo3 bd bo3 vdd vss pll_tadet_inv wn=0.84 wp=1.68  ; squares the slow bd edge
 xph1 bo3 ph1 vdd vss pll_tadet_inv wn=1 wp=2  ; two switch gates
 xbo4 bo3 bo4 vdd vss pll_tadet_inv wn=0.84 wp=1.68
 xph2 bo4 ph2 vdd vss pll_tadet_inv wn=1 wp=2
-cw_bd bd vss 2f  ; 20 um of met1
-cw_ph1 ph1 vss 3f  ; 30 um of met1
-cw_ph2 ph2 vss 3f  ; 30 um of met1
 
 * bias
 xrbias vdd vbn vss sky130_fd_pr__res_high_po w=0.35 l=28  ; about 28 kOhm, M1 near 200 uA
@@ -197,7 +186,6 @@ xrt1 vdd vthr vss sky130_fd_pr__res_high_po w=0.35 l=65  ; threshold 0.41 vdd be
 xrt2 vthr rt vss sky130_fd_pr__res_high_po w=0.35 l=47
 xrt3 rt vss vss sky130_fd_pr__res_high_po w=0.35 l=47
 xcth vthr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1 pF, holds vthr against kickback
-cw_vthr vthr vss 4f  ; 40 um of met1
 
 * gain decoder, thermometer code >= k for k = 1 to 7
 xgi0 ta_gain0 gb0 vdd vss pll_tadet_inv  ; static, minimum size
@@ -252,7 +240,6 @@ xst4 st3 r2 vdd vss pll_tadet_inv wn=0.42 wp=0.84
 xrn r1 r2 pfd_rst rn vdd vss pll_tadet_nor3
 xrp1 rn rp1 vdd vss pll_tadet_inv wn=1 wp=2      ; taper to the rstb driver
 xrp2 rp1 rstb vdd vss pll_tadet_inv wn=6 wp=12    ; precharge gates and latches
-cw_rstb rstb vss 5f  ; 50 um of met1
 
 * outputs to the pump switches
 * rn ends both pulses one reset delay after the later one starts and holds them
@@ -266,8 +253,4 @@ xod1 cf rn d1 vdd vss pll_tadet_nand2
 xod2 d1 dn vdd vss pll_tadet_inv wn=1.68 wp=3.36
 xod3 d1 d2 vdd vss pll_tadet_inv wn=0.84 wp=1.68
 xod4 d2 dnb vdd vss pll_tadet_inv wn=1.68 wp=3.36
-cw_up up vss 3f  ; 30 um of met1 to the pump
-cw_upb upb vss 3f
-cw_dn dn vss 3f
-cw_dnb dnb vss 3f
 .ends pll_tadet
