@@ -190,8 +190,12 @@ from a resistor-degenerated converter. With low R the ring runs fast, its slowes
 high R and fast cold transistors the fastest band falls short of 800 MHz. The sink needs a
 reference that does not follow the resistor corner, which is not built yet.
 
-Detector, pump and filter (``tadet`` bench)
--------------------------------------------
+Detector (``tadet`` bench)
+--------------------------
+
+The figures below come from the plain ``tadet`` deck on the charge-transfer TA (``make
+crossing-tadet-CORNER``, one run each on commit 464b212, schematic). Each run took 173 to 240
+CPU-seconds (``/usr/bin/time``, two runs at once).
 
 .. list-table::
    :header-rows: 1
@@ -202,52 +206,109 @@ Detector, pump and filter (``tadet`` bench)
      - ff_1v71_125C
      - ss_1v71_125C_rclow
      - ff_1v89_m40C_rchigh
-   * - largest gain ratio of adjacent TA codes
+   * - TA gain, code 0 and code 7
+     - about 3 and 11.6
+     - 2.21, 10.52
+     - 3.08, 11.03
+     - 3.06, 10.87
+     - 2.98, 11.16
+   * - largest error against A = 3*1.213^code
+     - at most 7%
+     - **26.3%**
+     - 4.9%
+     - 6.3%
+     - 4.8%
+   * - largest gain step between codes
      - at most 1.22
-     - **1.235**
-     - **1.224**
-     - **1.265**
-     - **1.227**
-   * - TA linearity within 100 ps
+     - **1.447**
+     - **1.2209**
+     - 1.2147
+     - **1.2250**
+   * - least gain step between codes
+     - at least 1
+     - 1.178
+     - 1.178
+     - 1.176
+     - 1.196
+   * - linearity within +-100 ps
      - at most 10%
-     - 5.6%
-     - 5.1%
-     - 6.1%
+     - **101.6%**
      - 5.2%
-   * - TA reset after the later edge
+     - 8.7%
+     - 2.4%
+   * - least large-signal slope, out to +-10 ns
+     - at least 1
+     - **-16.4**
+     - 1.04
+     - 1.04
+     - 1.04
+   * - wrong signs over +-10 ns
+     - 0
+     - **7**
+     - 0
+     - 0
+     - 0
+   * - TA offset, worst code, nominal devices
+     - +-10 ps
+     - -3.01 ps
+     - -1.03 ps
+     - -1.62 ps
+     - -0.99 ps
+   * - reset after the later edge
      - at most 5 ns
-     - 4.57 ns
-     - 3.37 ns
-     - 4.59 ns
-     - 2.71 ns
-   * - pump current error
-     - at most 4%
-     - 0.14%
-     - 1.31%
-     - 3.50%
-     - 0.17%
-   * - pump up/down mismatch
-     - at most 3%
-     - 0.18%
-     - 1.36%
-     - **3.59%**
-     - 0.19%
-   * - preset settling
-     - at most 160 ns
-     - 113.8 ns
-     - 80.0 ns
-     - 61.5 ns
-     - 114.6 ns
+     - **3.9e7 ns**
+     - 3.59 ns
+     - 4.91 ns
+     - 3.80 ns
+   * - detector power at 50 MHz
+     - at most 0.5 mW
+     - 0.33 mW
+     - 0.28 mW
+     - 0.28 mW
+     - 0.32 mW
+   * - wrong signs around a missing feedback edge and a second one inside the reset
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - gain with the TA bypassed (printed, no row)
+     -
+     - 1.05
+     - 1.06
+     - 1.08
+     - 1.05
 
-The TA's gain step misses at every crossing, as it does at ss in CI (``ta_gain_step`` in
-``signoff/pending``). With slow transistors and low resistance the pump's up and down currents part by 3.59%.
-Its cause is not diagnosed yet.
+At ss_1v71_m40C the TA is too slow for the bench's 20 ns cycle. A copy of the run's deck that also
+wrote node A, the gate of M1 and its hold capacitor (ngspice on the run's own ``run.sp`` and
+``.spiceinit``) shows the cause. The refresh device ``xrf`` passes vbn (0.95 V) to the hold
+capacitor with its gate at vdd, and at 1.71 V and -40 C it no longer reaches it, so the hold
+capacitor sits at 0.90 V after the first comparisons and droops to 0.81 V by the code-7 block.
+M1 then draws about 52 uA, read from node A's slope and C_B, against the 226 uA of the
+``det_noise`` deck's copy of M1 at tt, and the code-7 ramp crosses the threshold 15.8 ns after the
+edge. The pulses end 5.4 ns after the later edge at code 2 and 14 to 18 ns after it at code 7, so
+the control changes that the bench makes 10 ns after an edge land inside a comparison, and the
+comparisons of the high codes overrun into the next cycle. The 3.9e7 ns is the deck's interpolation of such
+a window, where the pulse stands level at the half-supply line, and not a real time. The
+starved stage that times phase 1 mirrors vbn and not the drooped hold capacitor, so phase 1 is
+also too short there. A refresh path that passes vbn at cold ss is the next step.
 
-The pump figures above came from the pump part of the ``tadet`` bench. That part is now the ``cp``
-bench, a DC deck, and ``signoff sim benches/crossings.toml cp`` at the four crossings reads the same
-figures: 0.1356% and 0.1829% at ss_1v71_m40C, 1.3128% and 1.3634% at ff_1v71_125C, 3.4969% and
-**3.5856%** at ss_1v71_125C_rclow, and 0.1670% and 0.1870% at ff_1v89_m40C_rchigh (current error
-and up/down mismatch, schematic).
+The largest gain step misses 1.22 at both fast crossings, by 0.001 and 0.005, where the three CI
+corners read 1.213 to 1.215. Every other TA row holds at the three crossings other than
+ss_1v71_m40C, and the reset at ss_1v71_125C_rclow is 4.91 ns, 0.09 ns inside its row. These misses
+stand in ``signoff/pending`` as ``crossing_tadet``.
+
+Pump and filter (``cp`` and ``lpf`` benches)
+--------------------------------------------
+
+The pump's figures at the crossings come from the ``cp`` bench, a DC deck (``signoff sim
+benches/crossings.toml cp`` at each crossing): 0.1356% and 0.1829% at ss_1v71_m40C, 1.3128% and
+1.3634% at ff_1v71_125C, 3.4969% and **3.5856%** at ss_1v71_125C_rclow, and 0.1670% and 0.1870% at
+ff_1v89_m40C_rchigh (current error and up/down mismatch, schematic). With slow transistors and low
+resistance the pump's up and down currents part by more than 3%, which is not diagnosed yet. The
+first-cut Python tadet bench read the same pump figures and a preset settling of 113.8, 80.0, 61.5
+and 114.6 ns at the four crossings, against 160 ns. The ``lpf`` deck, which now holds that row in
+CI, has not been run at the crossings.
 
 Divider (``div`` bench)
 -----------------------
