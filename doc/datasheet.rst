@@ -433,11 +433,11 @@ where a nominal run took 187 at tt, 175 at ss and 339 at ff. The 33 runs took 41
 still over the bench's 30-minute share (``signoff sim signoff/pll.toml detector -j 2``, commit
 f6ab74a). The node guesses moved no seed's error by more than 0.19 ps.
 
-The detector and pump timing noise at the detector input (``det_noise`` deck, schematic, an
-estimate from .noise at the bias points, ta_gain 5 and icp 7 at every corner) is 5.3e-32 s^2/Hz at
-tt, 1.0e-31 at ss and 3.0e-32 at ff, one-sided and white, about 0.23 fs/sqrt(Hz) at tt, of which
-the pump gives 83%. The reference buffer's delay changes by -7.4 ps/V of vdd at tt, -4.5 at ss and
--6.9 at ff.
+The detector and pump timing noise at the detector input (``det_noise`` deck, ``signoff sim
+signoff/pll.toml det_noise`` at each corner on commit 464b212, schematic, an estimate from .noise
+at the bias points, ta_gain 4 and icp 7 at every corner) is 2.05e-31 s^2/Hz at tt, 2.09e-31 at ss
+and 1.66e-31 at ff, one-sided and white, about 0.45 fs/sqrt(Hz) at tt, and the TA gives 89% of the variance there.
+The reference buffer's delay changes by -7.4 ps/V of vdd at tt, -4.5 at ss and -6.9 at ff.
 
 Divider (``div`` bench)
 
@@ -691,8 +691,15 @@ detector's share of the random-jitter budget. A longer input device (20/2 um) wo
 part by about 2.7 but needs four times the gate charge and a larger hold capacitor, so it is left
 for the next pass.
 
-With and without the TA, at the same codes (ta_gain 4, icp 7 at tt, ``det_noise`` deck with
-ta_enable 1 and 0, schematic, estimate):
+With and without the TA
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the detector with ``ta_en`` at 1 and at 0 at tt, from the same decks on commit
+464b212 (schematic). Both columns run at the codes that the trim picks with the TA, ta_gain 4
+and icp 7. The trim in ``pll_ctrl`` takes A = 3*1.213^code whether or not ``ta_en`` is set, so it
+picks the same codes with the TA bypassed. A trim that knew the bypassed gain of about 1.1 would
+need icp near 42 for the same A*Icp, past the largest code of 15, and at icp 15 the loop gain would
+still be 2.8 times short.
 
 .. list-table::
    :header-rows: 1
@@ -700,21 +707,71 @@ ta_enable 1 and 0, schematic, estimate):
    * - Figure
      - with the TA
      - TA bypassed
+     - Run
    * - detector gain from 100 ps of skew
      - 6.60
      - 1.10
+     - ``det_noise`` deck, ta_enable 1 and 0
+   * - A*Icp from the skews of -40 to +40 ps, vctrl 0.9 V
+     - 58.0 uA
+     - 9.55 uA
+     - ``detector`` bench, nominal devices
    * - pump noise at the detector input
      - 0.15 fs/sqrt(Hz)
      - 0.88 fs/sqrt(Hz)
+     - ``det_noise`` deck, estimate
    * - TA noise at the detector input
      - 0.43 fs/sqrt(Hz)
      - none
+     - ``det_noise`` deck, estimate
+   * - detector noise at the detector input, in all
+     - 0.45 fs/sqrt(Hz)
+     - 0.88 fs/sqrt(Hz)
+     - ``det_noise`` deck, estimate
+   * - detector's share of the random jitter at 800 MHz
+     - 0.92 ps
+     - 1.78 ps
+     - ``pllmodel`` on the model bench's tt parameter file, model estimate
+   * - random jitter at 800 MHz, every source
+     - 29.95 ps
+     - 29.98 ps
+     - ``pllmodel`` on the same file, model estimate
+   * - static phase error, nominal devices
+     - 1.7 ps
+     - 18.6 ps
+     - ``detector`` bench
+   * - pump charge where up and dn are equally wide, referred to the input
+     - 3.5 ps
+     - 19.8 ps
+     - ``detector`` bench, nominal devices
    * - static phase error, worst of 30 seeds
-     - 36.6 ps (``.ci/run`` of commit 56d8af8)
-     - not run yet
+     - 36.6 ps (sample 6), none over 50 ps
+     - 144.5 ps (sample 6), 17 seeds over 50 ps
+     - ``detector`` bench, 30 mismatch seeds at the fixed codes
+   * - drawn cell area
+     - waits for the clean layout (``tadet_layout``)
+     - the same cell, which holds the bypass
+     -
 
-The bypassed static phase error and the drawn cell's area are not measured yet
-(``detector_with_without_ta`` and ``tadet_layout`` in ``signoff/pending``).
+The noise rows come from ``signoff sim signoff/pll.toml det_noise --corner tt_1v80_27C``, and the
+bypassed column from the same command with ``--at ta_enable=0``. The model bench at tt (``signoff
+sim signoff/pll.toml model --corner tt_1v80_27C``) wrote the parameter file, and ``pllmodel`` ran on
+it twice, once as written and once with ``det_noise_s2_per_hz`` set to the bypassed 7.78e-31
+s^2/Hz. Every other parameter stays that of the TA, so the loop that shapes the detector's noise is
+the trimmed loop with the TA, and the bypassed figure is the detector's noise through that loop.
+With the TA bypassed at icp 7 the real loop gain would fall about six times, which the model was
+not run on. The ring sets the random jitter, so the total moves by 0.04 ps.
+
+The static phase error rows come from ``signoff sim CONFIG detector --samples 30 --corner
+tt_1v80_27C``. The bypassed column runs a scratch configuration, a copy of ``signoff/pll.toml``
+whose detector bench is a copy of ``benches/detector.sp`` with ``vta_en`` at 0 V. Without the TA
+the pump's charge errors reach the input through an A*Icp about six times smaller, so the error
+with nominal devices rises from 1.7 to 18.6 ps and the worst seed from 36.6 to 144.5 ps, past the
+50 ps row. The worst seed is sample 6 in both columns, and the column with the TA repeats the
+clean-clone CI of commit 56d8af8. Both nominal runs pick ta_gain 4 and icp 7 from their own ring
+run, which reads 173.1 MHz/V with the TA and 177.0 MHz/V with it bypassed. The detector fires
+during that run, and the cause of the 2% is not traced. The bypassed run took 1,374 CPU-seconds
+for its 31 runs and the run with the TA 1,773 (``/usr/bin/time``, two runs at once).
 
 Two rows of the TA are open. The reset at ss takes 6.86 ns against 5 ns, because the comparator's
 tail node follows node A down and its tail device leaves saturation near the end of the code-7
