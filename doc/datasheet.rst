@@ -436,8 +436,9 @@ f6ab74a). The node guesses moved no seed's error by more than 0.19 ps.
 The detector and pump timing noise at the detector input (``det_noise`` deck, ``signoff sim
 signoff/pll.toml det_noise`` at each corner on commit 464b212, schematic, an estimate from .noise
 at the bias points, ta_gain 4 and icp 7 at every corner) is 2.05e-31 s^2/Hz at tt, 2.09e-31 at ss
-and 1.66e-31 at ff, one-sided and white, about 0.45 fs/sqrt(Hz) at tt, and the TA gives 89% of the variance there.
-The reference buffer's delay changes by -7.4 ps/V of vdd at tt, -4.5 at ss and -6.9 at ff.
+and 1.66e-31 at ff, one-sided and white, about 0.45 fs/sqrt(Hz) at tt, and the TA gives 89% of
+the variance there. The reference buffer's delay changes by -7.4 ps/V of vdd at tt, -4.5 at ss and
+-6.9 at ff.
 
 Divider (``div`` bench)
 
