@@ -456,6 +456,18 @@ Reset at ss longer with the lower threshold
   Not fixed: 6.87 ns at ss. The comparator needs its tail kept in saturation at a low input level
   without moving its trip, which the sizes alone did not give here.
 
+Hold capacitor short of vbn at the cold slow crossing
+  Cause: at ss, 1.71 V and -40 C with high R and C the tadet deck reads a gain error of 26.3%,
+  linearity of 101.6% and 7 wrong signs (``make crossing-tadet-ss_1v71_m40C``). A copy of that run's
+  deck that also wrote the gate of M1, its hold capacitor and vbn shows the nfet refresh device
+  ``xrf``, gate at vdd, leaving the hold capacitor at 0.90 V against vbn at 0.95 V after the first
+  comparisons and at 0.81 V by the code-7 block. M1 then draws about 52 uA, the code-7 ramp
+  crosses the threshold 15.8 ns after the edge, and the high codes' comparisons run into the
+  bench's control changes and the next cycle. The phase-1 stage mirrors vbn, not the hold
+  capacitor, so at code 7 phase 1 ends before node A has fallen 0.1 V.
+  Not fixed: the refresh needs a path that passes vbn at cold ss, such as a transmission gate, and
+  phase 1 then needs fitting again over corners.
+
 Detector noise deck on the first-cut leg
   Cause: benches/det_noise.sp copied the first-cut TA's slow leg (pll_tadet_leg), which the
   charge-transfer TA no longer has, so the deck stopped and took the model bench with it at tt.
