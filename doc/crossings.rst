@@ -34,8 +34,8 @@ once outside CI at four more corners, defined in ``benches/crossings.toml``:
      - -40 C
      - high
 
-``make -j8 crossings`` runs the ``ldo``, ``startup``, ``osc``, ``div``, ``tadet`` and ``cp`` benches at each
-of them with ``signoff sim benches/crossings.toml BENCH --corner CORNER``, and writes the rows of
+``make -j8 crossings`` runs the ``ldo``, ``startup``, ``osc``, ``div``, ``tadet``, ``lpf`` and ``cp``
+benches at each of them with ``signoff sim benches/crossings.toml BENCH --corner CORNER``, and writes the rows of
 each run to ``build/crossings/``. Every figure below is from schematic transistors, on the circuits
 of this release. A figure in bold misses its row, and each miss stands in ``signoff/pending``
 under a key of its own.
@@ -306,9 +306,10 @@ benches/crossings.toml cp`` at each crossing): 0.1356% and 0.1829% at ss_1v71_m4
 1.3634% at ff_1v71_125C, 3.4969% and **3.5856%** at ss_1v71_125C_rclow, and 0.1670% and 0.1870% at
 ff_1v89_m40C_rchigh (current error and up/down mismatch, schematic). With slow transistors and low
 resistance the pump's up and down currents part by more than 3%, which is not diagnosed yet. The
-first-cut Python tadet bench read the same pump figures and a preset settling of 113.8, 80.0, 61.5
-and 114.6 ns at the four crossings, against 160 ns. The ``lpf`` deck, which now holds that row in
-CI, has not been run at the crossings.
+``lpf`` deck (``make crossing-lpf-CORNER``, one run each on commit 464b212, schematic, 11 to 14
+CPU-seconds) reads a preset settling to 1 mV of 113.8 ns at ss_1v71_m40C, 80.0 ns at
+ff_1v71_125C, 61.5 ns at ss_1v71_125C_rclow and 114.6 ns at ff_1v89_m40C_rchigh, against 160 ns,
+as the first-cut Python tadet bench did.
 
 Divider (``div`` bench)
 -----------------------
