@@ -279,19 +279,20 @@ CPU-seconds (``/usr/bin/time``, two runs at once).
      - 1.08
      - 1.05
 
-At ss_1v71_m40C the TA is too slow for the bench's 20 ns cycle. A copy of the run's deck that also
-wrote node A, the gate of M1 and its hold capacitor (ngspice on the run's own ``run.sp`` and
-``.spiceinit``) shows the cause. The refresh device ``xrf`` passes vbn (0.95 V) to the hold
+At ss_1v71_m40C the TA is too slow for the bench's 20 ns cycle. Two copies of the run's deck that
+also wrote node A, the gate of M1, its hold capacitor and vbn (ngspice on the run's own ``run.sp``
+and ``.spiceinit``) show the cause. The refresh device ``xrf`` passes vbn (0.95 V) to the hold
 capacitor with its gate at vdd, and at 1.71 V and -40 C it no longer reaches it, so the hold
 capacitor sits at 0.90 V after the first comparisons and droops to 0.81 V by the code-7 block.
 M1 then draws about 52 uA, read from node A's slope and C_B, against the 226 uA of the
 ``det_noise`` deck's copy of M1 at tt, and the code-7 ramp crosses the threshold 15.8 ns after the
 edge. The pulses end 5.4 ns after the later edge at code 2 and 14 to 18 ns after it at code 7, so
 the control changes that the bench makes 10 ns after an edge land inside a comparison, and the
-comparisons of the high codes overrun into the next cycle. The 3.9e7 ns is the deck's interpolation of such
-a window, where the pulse stands level at the half-supply line, and not a real time. The
-starved stage that times phase 1 mirrors vbn and not the drooped hold capacitor, so phase 1 is
-also too short there. A refresh path that passes vbn at cold ss is the next step.
+comparisons of the high codes overrun into the next cycle. The reset figure of 3.9e7 ns is not a
+real time. The deck interpolates the end of a pulse between two time points, and in one window of
+the second pass the output barely changed between them. The starved stage that times phase 1
+mirrors vbn and not the drooped hold capacitor, so phase 1 is also too short there. A refresh path
+that passes vbn at cold ss is the next step.
 
 The largest gain step misses 1.22 at both fast crossings, by 0.001 and 0.005, where the three CI
 corners read 1.213 to 1.215. Every other TA row holds at the three crossings other than
