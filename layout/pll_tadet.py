@@ -546,6 +546,7 @@ SEL_PITCH = 0.5
 # 7.75 um switches into fingers under 0.42 um.
 SWITCH_FINGER = 1.6
 RISER_PITCH = 0.7
+KEEPER_DROP = 1.0
 
 # Left half of each channel, bottom up and column by column: the net and its units there. The
 # right half is the point image, filled in the same order with the rest of each net, so every
@@ -645,6 +646,31 @@ def switch(cell, x, y, fingers, width):
             "right": device["box"][2]}
 
 
+def keeper(cell, riser, y_top, side):
+    """Segment keeper pfet of 0.42 um with its drain under the riser and its gate pad above.
+
+    The source lies on the given side of the drain. Returns the gate pad, the height of the
+    drain's via and the source's contact below.
+    """
+    x = riser - 0.58 if side < 0 else riser - 0.15
+    y = y_top - MIN_WIDTH
+    device = mos(cell, "p", x, y, MIN_WIDTH, 0.15)
+    gate = device["gates"][0]
+    source, drain = device["columns"][::-side]
+    y_gate = y_top + PAD_RISE
+    box(cell, "poly", gate - 0.075, y_top, gate + 0.075, y_gate)
+    poly_pads(cell, [gate], y_gate)
+    via(cell, "mcon", gate, y_gate, below=False)
+    y_drain = y + MIN_WIDTH / 2
+    via(cell, "mcon", drain, y_drain, below=False)
+    narrow_via(cell, "via", drain, y_drain)
+    y_contact = y - 0.35
+    box(cell, "li", source - LI_WIDTH / 2, y_contact - CONTACT / 2 - LI_END,
+        source + LI_WIDTH / 2, device["li"][0])
+    via(cell, "mcon", source, y_contact, below=False)
+    return {"gate": (gate, y_gate), "drain": y_drain, "source": (source, y_contact)}
+
+
 def array_unit(cell, x, y):
     """capm and via3 of one unit; its met3 and met4 are drawn with the plate and strips."""
     box(cell, "capm", x, y, x + ARRAY_UNIT, y + ARRAY_UNIT)
@@ -685,9 +711,12 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
     y_capm_top = y_of[-1] + ARRAY_UNIT
     width = placed[-1][2] + ARRAY_UNIT
     channel_nets = ["vss", "a"] + [f"seg{k}" for k in range(len(segments))]
+    # Each channel's buses lie under its own columns only, r and f at the same heights, so
+    # the two channels' top plate nets never run side by side.
     bus_nets = ["vss"] + [f"{net}_{c}" for net in channel_nets[1:] for c in "rf"]
-    y_bus = {net: -BUS_CLEAR - BUS_WIDTH / 2 - index * BUS_PITCH
-             for index, net in enumerate(bus_nets)}
+    y_bus = {net: -BUS_CLEAR - BUS_WIDTH / 2 - channel_nets.index(net.rsplit("_", 1)[0]
+                                                                  if net != "vss" else net)
+             * BUS_PITCH for net in bus_nets}
     reach = {}
 
     # units, top plates and lanes
@@ -743,34 +772,69 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
             centred(cell, "met4", cx, -TERMINAL_DROP, TERMINAL)
             port(cell, "met4", f"b_{channel}", cx, -TERMINAL_DROP)
 
-    # segment switches in one row, each drain strap on its own riser
+    # segment switches and keepers, the f row the mirror image of the r row
     y_sel = [y_bus[bus_nets[-1]] - 0.7 - k * SEL_PITCH for k in range(len(segments))]
     y_diff = y_sel[-1] - 0.6 - PAD_RISE - SWITCH_FINGER
     y_tap = y_diff - TAP_GAP - TAP_HEIGHT
     rail = y_tap + TAP_HEIGHT / 2
     risers = [2.0 + k * RISER_PITCH for k in range(int(width // RISER_PITCH))]
-    order = [(k, "r") for k in range(len(segments))]
-    order += [(k, "f") for k in reversed(range(len(segments)))]
     x = placed[0][2] + ARRAY_UNIT + GATE_MARGIN
-    pads = {}
-    for k, channel in order:
-        net = f"seg{k}_{channel}"
+    pads, spots = {}, []
+    for k in range(len(segments)):
         fingers, finger = fold(SWITCH_PER_UNIT * segments[k], SWITCH_FINGER)
         size = 2 * SD_END + fingers * 0.15 + (fingers - 1) * GATE_SD
         riser = next(riser for riser in risers if riser >= x + 0.5)
         x = max(x, riser - size + 0.5)
-        drawn = switch(cell, x, y_diff, fingers, finger)
-        left, right, y_drain = drawn["drain"]
         riser = next(riser for riser in risers if riser >= x + 0.5)
+        spots.append((k, "r", x, riser, fingers, finger))
+        spots.append((k, "f", width - x - size, width - riser, fingers, finger))
+        x += size + 0.6
+    if x > width / 2:
+        raise ValueError(f"{name}: the switch row is wider than a channel")
+    y_keeper = y_tap - KEEPER_DROP
+    y_source = y_keeper - MIN_WIDTH - 0.35
+    y_keep = {"r": y_source - 0.7}
+    vdd_rail = y_keep["r"] - 1.3
+    y_keep["f"] = vdd_rail - 1.3
+    keep_x = {c: [] for c in "rf"}
+    for k, channel, x_switch, riser, fingers, finger in spots:
+        net = f"seg{k}_{channel}"
+        drawn = switch(cell, x_switch, y_diff, fingers, finger)
+        left, right, y_drain = drawn["drain"]
         wire(cell, "met1", [(min(left, riser), y_drain), (max(right, riser), y_drain)], 0.29)
         narrow_via(cell, "via", riser, y_drain)
         box(cell, "met2", riser - STUB_WIDTH / 2, y_drain, riser + STUB_WIDTH / 2, y_bus[net])
         narrow_via(cell, "via2", riser, y_bus[net])
         reach[net].append(riser)
         pads.setdefault(k, []).append(drawn["pad"])
-        x = drawn["right"] + 0.6
-    if x > width:
-        raise ValueError(f"{name}: the switch row is wider than the array")
+
+        # keeper below the tap, its drain on the switch's riser
+        side = -1 if channel == "r" else 1
+        kept = keeper(cell, riser, y_keeper, side)
+        box(cell, "met2", riser - STUB_WIDTH / 2, kept["drain"], riser + STUB_WIDTH / 2, y_drain)
+        x_gate = riser + side * RISER_PITCH
+        wire(cell, "met1", [(kept["gate"][0], kept["gate"][1]), (x_gate, kept["gate"][1])], 0.23)
+        narrow_via(cell, "via", x_gate, kept["gate"][1])
+        box(cell, "met2", x_gate - STUB_WIDTH / 2, kept["gate"][1], x_gate + STUB_WIDTH / 2,
+            y_sel[k])
+        narrow_via(cell, "via", x_gate, y_sel[k])
+        pads[k].append((x_gate, None))
+        x_source, y_contact = kept["source"]
+        narrow_via(cell, "via", x_source, y_contact)
+        box(cell, "met2", x_source - STUB_WIDTH / 2, y_keep[channel], x_source + STUB_WIDTH / 2,
+            y_contact)
+        narrow_via(cell, "via", x_source, y_keep[channel])
+        keep_x[channel].append(x_source)
+
+    # keeper lines, both out at the left and both as long, on either side of the vdd tap
+    far = max(keep_x["f"]) + 0.3
+    for channel in "rf":
+        wire(cell, "met1", [(-0.5, y_keep[channel]), (far, y_keep[channel])], 0.23)
+        port(cell, "met1", f"keep_{channel}", -0.3, y_keep[channel])
+    middle = tap_strip(cell, "n", 0, width, vdd_rail - TAP_HEIGHT / 2)
+    box(cell, "nwell", -NWELL_PDIFF, vdd_rail - TAP_HEIGHT / 2 - NWELL_PDIFF, width + NWELL_PDIFF,
+        y_keeper + NWELL_PDIFF)
+    port(cell, "met1", "vdd", snap(width / 2), middle)
 
     # buses, the dummy columns' strips down them to the rail
     ends = {}
@@ -780,8 +844,8 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
             left, right = placed[0][2] + ARRAY_UNIT / 2, placed[-1][2] + ARRAY_UNIT / 2
         elif net == "a_f":
             right = width + 0.5
-        else:
-            left = min(left, -0.5)
+        elif net == "a_r":
+            left = -0.5
         box(cell, "met3", left - 0.19, y_bus[net] - BUS_WIDTH / 2, right + 0.19,
             y_bus[net] + BUS_WIDTH / 2)
         ends[net] = (left - 0.19, right + 0.19)
@@ -796,6 +860,8 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
     for k, places in pads.items():
         y_line = y_sel[k]
         for x_pad, y_pad in places:
+            if y_pad is None:
+                continue
             box(cell, "li", x_pad - LI_WIDTH / 2, y_pad, x_pad + LI_WIDTH / 2,
                 y_line + CONTACT / 2 + LI_END)
             via(cell, "mcon", x_pad, y_line, below=False)
@@ -805,8 +871,9 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
 
     # substrate tap and implant under the switches
     first = placed[0][2] + ARRAY_UNIT + GATE_MARGIN
-    box(cell, "nsdm", first - IMPLANT, y_diff - IMPLANT, x - 0.6 + IMPLANT,
-        y_diff + SWITCH_FINGER + IMPLANT)
+    for low, high in ((first, x - 0.6), (width - x + 0.6, width - first)):
+        box(cell, "nsdm", low - IMPLANT, y_diff - IMPLANT, high + IMPLANT,
+            y_diff + SWITCH_FINGER + IMPLANT)
     tap_strip(cell, "p", 0, width, y_tap)
     port(cell, "met1", "vss", snap(width / 2), rail)
     for net in ("a_r", "a_f"):
@@ -817,8 +884,9 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
     guard &= db.Region(cell.begin_shapes_rec(DRAW.layer(LAYERS["capm"])))
     if not guard.is_empty():
         raise ValueError(f"{name}: via2 under capm")
-    INFO[name] = {"bus": {net: y for net, y in y_bus.items() if net != "vss"},
-                  "bus_x": {net: ends[net] for net in y_bus if net != "vss"},
+    INFO[name] = {"bus": {net: y_bus[net] for net in ("a_r", "a_f")},
+                  "bus_x": {net: ends[net] for net in ("a_r", "a_f")},
+                  "keep": y_keep, "vdd": vdd_rail, "bottom": y_keep["f"] - 0.5,
                   "sel": y_sel, "sel_x": {k: min(x for x, _ in places) for k, places in pads.items()},
                   "rail": rail, "width": width, **terminals}
     return cell
@@ -1136,9 +1204,8 @@ def input_pair():
 
 
 def keeper_items(c):
-    items = [(fet("p", f"seg{k}_{c}", f"s{k + 1}", f"keep_{c}", 0.42), None)
-             for k in range(len(NODE_B_SEGMENTS))]
-    return items + [(fet("p", f"keep_{c}", f"arm{c}", "vdd", 0.84), None)]
+    """The keep line's release pfet; the segment keepers are drawn in the array."""
+    return [(fet("p", f"keep_{c}", f"arm{c}", "vdd", 0.84), None)]
 
 
 def decoder_items():
@@ -1309,8 +1376,8 @@ def detector(name):
     array = mim_array(f"{name}_array")
     info = INFO[f"{name}_array"]
     xa = EXT + 0.5
-    y_bar = rows_top + 4.5
-    ya = y_bar - info["rail"]
+    ya = rows_top + 4.3 - info["bottom"]
+    y_bar = ya + info["rail"]
     cell.insert(db.DCellInstArray(array.cell_index(), db.DTrans(db.DVector(xa, ya))))
     x_res0 = LINE_PITCH * math.ceil((xa + info["width"] + 4.0) / LINE_PITCH)
     y_res = y_bar + 3.5
@@ -1341,8 +1408,8 @@ def detector(name):
             blocks.setdefault(net, set()).add(index)
     ranges = {}
     ext = (LINE_PITCH, xa - 1.3)
-    for net in [f"seg{k}_{c}" for k in range(len(NODE_B_SEGMENTS)) for c in "rf"]:
-        ranges[net] = ext
+    for c in "rf":
+        ranges[f"keep_{c}"] = ext
     for k in range(len(NODE_B_SEGMENTS)):
         ranges[f"s{k + 1}"] = ext
     ranges["a_r"] = ext
@@ -1408,6 +1475,14 @@ def detector(name):
         line_via(cell, lines[net], y, "met1")
         centred(cell, "met3", lines[net], y, 0.38, 0.7)
         spans[net].append(y)
+    for c, y_keep in info["keep"].items():
+        net, y = f"keep_{c}", ya + y_keep
+        wire(cell, "met1", [(lines[net], y), (xa - 0.3, y)], 0.23)
+        line_via(cell, lines[net], y, "met1")
+        centred(cell, "met3", lines[net], y, 0.38, 0.7)
+        spans[net].append(y)
+    y = ya + info["vdd"]
+    wire(cell, "met1", [(xa + info["width"] - 0.3, y), (x_vdd, y)], RAIL)
     for net in ("b_r", "b_f"):
         x_node, y_node = xa + info[net][0], ya + info[net][1]
         wire(cell, "met4", [(lines[net], y_node), (x_node, y_node)], LINE_WIDTH)
