@@ -1173,3 +1173,19 @@ Plain wire-load capacitors fail the layout check
   capacitors, as an ideal element and fails the cell ("the schematic holds ideal elements").
   Fix: the scratch configuration compares against a copy of spice/pll_tadet.spice without the
   cw_* lines; the schematic itself is unchanged.
+
+Segment top plates unequal between the channels and coupled across them
+  Cause: every segment bus of both channels ran from the array's left edge, so the f channel's
+  buses passed under the whole r channel, side by side with the r buses at 0.7 um, and each
+  segment net went on by a met4 line over the rows to its keeper. The extract of the whole cell
+  (``signoff extract signoff/tadet.toml pll_tadet``, totals per net) gave the segment top plates
+  26.6 to 58.8 fF in the r channel against 36.7 to 61.8 fF in the f channel, and 4.5 to 7.9 fF
+  between the two channels' top plates of one segment. An open plate floats with node B, so this
+  coupled the two nodes B and loaded the f node B more.
+  Fix: each channel's buses lie under its own columns only, a_r and a_f leave on opposite sides,
+  the f switch row is the mirror image of the r row, and each segment keeper sits below its
+  switch on the same riser, so no segment line leaves the array. The same extract gives 18.9,
+  23.9, 24.6, 24.8, 25.1, 41.8 and 45.3 fF on the r segments and at most 0.2 fF more or less on
+  the f ones, and under 0.02 fF between the two channels' segment nets. The two keep lines still
+  leave by met4 lines over the rows to their release pfets, 13.4 fF on keep_r against 15.5 fF on
+  keep_f, with 1.7 fF between them (open).
