@@ -71,19 +71,21 @@ while cycle < cycles
   let cycle = cycle + 1
 end
 
-* Feedback pulses are half a period high, so that they fall with the reference and the
-* steps at both falling edges are shared.
+* Feedback pulses fall together with the reference, so that the two falling edges share
+* their time steps; breakpoints tens of picoseconds apart would cut the steps to a tenth
+* of that.
 let fbwave = vector(2 + 8 * cycles) * 0
 let points = 2
 let cycle = 0
 while cycle < cycles
   let at = tfirst + cycle * period + skew[cycle]
+  let fall = tfirst + cycle * period + period / 2
   let fbwave[points] = at - tedge / 2
   let fbwave[points + 2] = at + tedge / 2
   let fbwave[points + 3] = vsupply
-  let fbwave[points + 4] = at + period / 2 - tedge / 2
+  let fbwave[points + 4] = fall - tedge / 2
   let fbwave[points + 5] = vsupply
-  let fbwave[points + 6] = at + period / 2 + tedge / 2
+  let fbwave[points + 6] = fall + tedge / 2
   let points = points + 8
   let cycle = cycle + 1
 end
