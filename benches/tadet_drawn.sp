@@ -42,9 +42,12 @@ xsd3 vctrl dnb vctrl 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 xsd4 vctrl dn vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as xmsd4 in pll_cp
 vctl vctrl 0 0.9
 
-* Keep the tight truncation tolerance. With the default one a single small-skew output
-* scatters by tens of picoseconds.
-.options method=trap trtol=1 klu
+* Keep the tight truncation tolerance, and the charge tolerance under a tenth of its
+* default. With trtol at its default a single small-skew output scatters by tens of
+* picoseconds. With chgtol at 1e-14 the small logic nodes escape the truncation check: the
+* worst mismatch seed at tt (seed 7) read 24.9 ps at code 2, against 20.0 ps from four
+* skews a code at a 50 ps step ceiling, and 19.8 ps at 3e-15.
+.options method=trap trtol=1 chgtol=3e-15 klu
 
 .control
 set num_threads=1
@@ -54,20 +57,18 @@ let period = 20n
 let tedge = 100p
 let ceiling = 1n
 
-* The first comparison after pfd_rst falls runs at zero skew and is not measured, because
-* its up pulse came out 9 ps wider than in a repeat (code 0, nominal tt). Then each code
-* runs one comparison at each skew below. Its code changes midway between reference edges,
-* 10 ns before its first comparison; at tt a repeat of both comparisons after them moved
-* no code's offset by more than 0.25 ps.
+* Each code runs one comparison at each skew below. Its code changes midway between
+* reference edges, 10 ns before its first comparison; in the nominal run at tt a repeat of
+* both comparisons moved no code's offset by more than 0.15 ps, the first code's included.
 compose order values (-30p) 30p
 let in_block = length(order)
-let cycles = 1 + 8 * in_block
+let cycles = 8 * in_block
 let skew = vector(cycles) * 0
 let code = vector(cycles) * 0
-let cycle = 1
+let cycle = 0
 while cycle < cycles
-  let code[cycle] = floor((cycle - 1) / in_block)
-  let skew[cycle] = order[cycle - 1 - in_block * code[cycle]]
+  let code[cycle] = floor(cycle / in_block)
+  let skew[cycle] = order[cycle - in_block * code[cycle]]
   let cycle = cycle + 1
 end
 
@@ -147,7 +148,7 @@ while cycle < cycles
 end
 let opens[cycles] = tstop
 let out = vector(cycles) * 0
-let cycle = 1
+let cycle = 0
 while cycle < cycles
   let first = vecmax((time le opens[cycle]) * index)
   let last = vecmax((time le opens[cycle + 1]) * index)
@@ -161,7 +162,7 @@ end
 let offsets = vector(8) * 0
 let c = 0
 while c < 8
-  let b = 1 + c * in_block
+  let b = c * in_block
   if out[b + 1] le out[b]
     echo "code $&c: the width difference does not rise with the skew"
     quit 1
