@@ -46,7 +46,7 @@ vctl vctrl 0 0.9
 * default. With trtol at its default a single small-skew output scatters by tens of
 * picoseconds. With chgtol at 1e-14 the small logic nodes escape the truncation check: the
 * worst mismatch seed at tt (seed 7) read 24.9 ps at code 2, against 20.0 ps from four
-* skews a code at a 50 ps step ceiling, and 19.8 ps at 3e-15.
+* skews a code at a 50 ps step ceiling, and 19.7 ps at 3e-15.
 .options method=trap trtol=1 chgtol=3e-15 klu
 
 .control
