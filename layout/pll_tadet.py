@@ -9,7 +9,7 @@ import klayout.db as db
 
 # time amplifier capacitors in MIM units for each channel
 NODE_B_BASE = 24
-NODE_B_SEGMENTS = [9, 12, 14, 17, 19, 25, 31]
+NODE_B_SEGMENTS = [9, 11, 14, 17, 19, 25, 31]
 NODE_A_UNITS = 16
 ARRAY_ROWS = 14
 ARRAY_UNIT = 1.62

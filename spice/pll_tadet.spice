@@ -105,7 +105,7 @@ xsb b ph2 t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 xca a b sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=16  ; C_A, 100 fF
 xcb vss b sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=24  ; base of C_B, gain 3 with parasitics
 xk1 b s1 keep vdd vss pll_tadet_seg units=9  ; segments fitted to the steps at tt, ss and ff
-xk2 b s2 keep vdd vss pll_tadet_seg units=12
+xk2 b s2 keep vdd vss pll_tadet_seg units=11
 xk3 b s3 keep vdd vss pll_tadet_seg units=14
 xk4 b s4 keep vdd vss pll_tadet_seg units=17
 xk5 b s5 keep vdd vss pll_tadet_seg units=19

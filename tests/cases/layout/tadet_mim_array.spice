@@ -6,14 +6,14 @@
 xcar a_r b_r sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=16
 xcbr vss b_r sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=24
 xcr0 sr0 b_r sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=9
-xcr1 sr1 b_r sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=12
+xcr1 sr1 b_r sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=11
 xcr2 sr2 b_r sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=14
 xcr3 sr3 b_r sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=17
 xcr4 sr4 b_r sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=19
 xcr5 sr5 b_r sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=25
 xcr6 sr6 b_r sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=31
 xsr0 sr0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.65 as=0.65 pd=5.08 ps=5.08
-xsr1 sr1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsr1 sr1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 xsr2 sr2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xsr3 sr3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.23 as=1.23 pd=9.08 ps=9.08
 xsr4 sr4 sel4 vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=0.15 ad=1.38 as=1.38 pd=10.08 ps=10.08
@@ -30,14 +30,14 @@ xkr6 sr6 sel6 keep_r vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xcaf a_f b_f sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=16
 xcbf vss b_f sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=24
 xcf0 sf0 b_f sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=9
-xcf1 sf1 b_f sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=12
+xcf1 sf1 b_f sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=11
 xcf2 sf2 b_f sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=14
 xcf3 sf3 b_f sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=17
 xcf4 sf4 b_f sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=19
 xcf5 sf5 b_f sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=25
 xcf6 sf6 b_f sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=31
 xsf0 sf0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.65 as=0.65 pd=5.08 ps=5.08
-xsf1 sf1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsf1 sf1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 xsf2 sf2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xsf3 sf3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.23 as=1.23 pd=9.08 ps=9.08
 xsf4 sf4 sel4 vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=0.15 ad=1.38 as=1.38 pd=10.08 ps=10.08
