@@ -902,7 +902,8 @@ def matched_pair(name, w=2.5, l=0.3, fingers=4):
             max(x, column) + LI_WIDTH / 2, y_below + CONTACT / 2 + LI_END)
         box(cell, "li", column - LI_WIDTH / 2, y_below, column + LI_WIDTH / 2, y_mid)
     port(cell, "met1", "vss", (outer[0] + outer[2]) / 2, outer[1] + TAP_HEIGHT / 2)
-    INFO[name] = {"pins": pins, "outer": outer}
+    INFO[name] = {"pins": pins, "outer": outer, "gates": gates, "straps": straps,
+                  "at": {"ga": y_below, "gb": y_above}}
     return cell
 
 
@@ -932,6 +933,10 @@ LINE_WIDTH = 0.33
 FET_END = 0.5
 EXT = 25.0
 JOG_PITCH = 0.8
+PHASE_ROW_X = (0.0, 7.0)
+# The keepers' source nets leave the twin half rows for keeper rows that are not mirrored.
+UNPAIRED = {"keep_r"}
+X_VSS = -4.0
 
 
 def fet(kind, d, g, s, w, l=0.15):
@@ -1037,7 +1042,7 @@ def draw_pair(cell, x, spec, connect):
     return {"right": right, "pins": pins}
 
 
-def finish_row(cell, pins, width, lines):
+def finish_row(cell, pins, width, lines, assign=None):
     """Taps, wells, implants, supplies and tracks of a placed row.
 
     Pins on vdd or vss drop straight to their rail on met2. Returns each line's track height.
@@ -1066,17 +1071,21 @@ def finish_row(cell, pins, width, lines):
             box(cell, "met2", x - STUB_WIDTH / 2, min(y, rail), x + STUB_WIDTH / 2, max(y, rail))
         else:
             nets.setdefault(net, []).append((x, y))
-    return route_lines(cell, nets, ROW_HEIGHT, lines)
+    return route_lines(cell, nets, ROW_HEIGHT, lines, assign=assign)
 
 
-def route_lines(cell, nets, height, lines, margin=0.1):
-    """route_row with a met4 line for each net that leaves the row, reached by via3 on its track."""
+def route_lines(cell, nets, height, lines, margin=0.1, assign=None):
+    """route_row with met4 lines for each net that leaves the row, reached by via3 on its track.
+
+    lines gives the x of each of a net's lines. assign gives a net's track index where it must
+    be that of a twin row, and each net's index is kept in INFO for the twin.
+    """
     tracks = [0.5 + index * TRACK_PITCH
               for index in range(int((height - 1.0) // TRACK_PITCH) + 1)]
     ends = [-math.inf] * len(tracks)
     spans = []
     for net, pins in nets.items():
-        xs = [x for x, _ in pins] + ([lines[net]] if net in lines else [])
+        xs = [x for x, _ in pins] + list(lines.get(net, []))
         if len(xs) > 1:
             spans.append((min(xs), max(min(xs) + TRACK_LEAST, max(xs)), net))
     landed = {}
@@ -1088,6 +1097,11 @@ def route_lines(cell, nets, height, lines, margin=0.1):
         pins = nets[net]
         middle = sum(y for _, y in pins) / len(pins)
         index = min(free, key=lambda i: abs(tracks[i] - middle))
+        if assign and net in assign:
+            index = assign[net]
+            if index not in free:
+                raise ValueError(f"track {index} of the twin row is taken for net {net}")
+        INFO.setdefault(cell.name, {}).setdefault("tracks", {})[net] = index
         ends[index] = right
         y_track = tracks[index]
         for x, y in pins:
@@ -1098,8 +1112,8 @@ def route_lines(cell, nets, height, lines, margin=0.1):
             narrow_via(cell, "via2", x, y_track)
         box(cell, "met3", left - TRACK_WIDTH / 2, y_track - TRACK_WIDTH / 2,
             right + TRACK_WIDTH / 2, y_track + TRACK_WIDTH / 2)
-        if net in lines:
-            line_via(cell, lines[net], y_track, "met3")
+        for x_line in lines.get(net, []):
+            line_via(cell, x_line, y_track, "met3")
             landed[net] = y_track
     return landed
 
@@ -1114,6 +1128,7 @@ def half_items(c):
                                                            "ts", "co"))
     out = f"t{c}"
     return [
+        (fet("p", f"keep_{c}", arm, "vdd", 0.84), None),
         (fet("p", a, arm, "vdd", 2), None),
         (fet("p", b, arm, "vdd", 8), None),
         (fet("p", "co_" + c, arm, "vdd", 2), None),
@@ -1136,9 +1151,8 @@ def input_pair():
 
 
 def keeper_items(c):
-    items = [(fet("p", f"seg{k}_{c}", f"s{k + 1}", f"keep_{c}", 0.42), None)
-             for k in range(len(NODE_B_SEGMENTS))]
-    return items + [(fet("p", f"keep_{c}", f"arm{c}", "vdd", 0.84), None)]
+    return [(fet("p", f"seg{k}_{c}", f"s{k + 1}", f"keep_{c}", 0.42), None)
+            for k in range(len(NODE_B_SEGMENTS))]
 
 
 def decoder_items():
@@ -1168,8 +1182,6 @@ def phase_items():
         (fet("n", "bs", "bo1", "vss", 4), None),
         (fet("n", "vbn", "vbn", "vss", 1.25, 0.5), None),
     ]
-    items += [(fet("p", f"xt{k}", select, "vdd", 0.84), None)
-              for k, select in enumerate(TRIM_SELECTS)]
     items += [
         (inverter(0.84, 1.68), {"a": "bd", "y": "bo3"}),
         (inverter(1, 2), {"a": "bo3", "y": "ph1"}),
@@ -1179,16 +1191,29 @@ def phase_items():
     return items
 
 
-def logic_items():
+def trim_items():
+    return [(fet("p", f"xt{k}", select, "vdd", 0.84), None) for k, select in enumerate(TRIM_SELECTS)]
+
+
+def channel_logic_items(c):
+    """One channel's bypass select and its pump outputs, drawn once for each channel."""
+    q, cout, t = f"q{c}", f"c{c}", f"t{c}"
+    out, pulse, mid, comp = ("up", "u1", "u2", "upb") if c == "r" else ("dn", "d1", "d2", "dnb")
+    return [
+        (nand2(), {"a": t, "b": "ta_en", "y": f"m{c}1"}),
+        (nand2(), {"a": q, "b": "enb", "y": f"m{c}2"}),
+        (nand2(), {"a": f"m{c}1", "b": f"m{c}2", "y": cout}),
+        (nand2(), {"a": cout, "b": "rn", "y": pulse}),
+        (inverter(1.68, 3.36), {"a": pulse, "y": out}),
+        (inverter(0.84, 1.68), {"a": pulse, "y": mid}),
+        (inverter(1.68, 3.36), {"a": mid, "y": comp}),
+    ]
+
+
+def reset_items():
     inv = inverter()
-    items = [(inv, {"a": "ta_en", "y": "enb"})]
-    for c, q, cout in (("r", "qr", "cr"), ("f", "qf", "cf")):
-        items += [
-            (nand2(), {"a": f"t{c}", "b": "ta_en", "y": f"m{c}1"}),
-            (nand2(), {"a": q, "b": "enb", "y": f"m{c}2"}),
-            (nand2(), {"a": f"m{c}1", "b": f"m{c}2", "y": cout}),
-        ]
-    items += [
+    return [
+        (inv, {"a": "ta_en", "y": "enb"}),
         (nand2(), {"a": "cr", "b": "cf", "y": "rs0"}),
         (inv, {"a": "rs0", "y": "rs1"}), (inv, {"a": "rs1", "y": "rs2"}),
         (inverter(0.84, 1.68), {"a": "rs2", "y": "r1"}),
@@ -1197,15 +1222,6 @@ def logic_items():
         (nor3(), {"a": "r1", "b": "r2", "c": "pfd_rst", "y": "rn"}),
         (inverter(1, 2), {"a": "rn", "y": "rp1"}), (inverter(6, 12), {"a": "rp1", "y": "rstb"}),
     ]
-    for c, out, pulse, mid, comp in (("cr", "up", "u1", "u2", "upb"),
-                                     ("cf", "dn", "d1", "d2", "dnb")):
-        items += [
-            (nand2(), {"a": c, "b": "rn", "y": pulse}),
-            (inverter(1.68, 3.36), {"a": pulse, "y": out}),
-            (inverter(0.84, 1.68), {"a": pulse, "y": mid}),
-            (inverter(1.68, 3.36), {"a": mid, "y": comp}),
-        ]
-    return items
 
 
 def input_items(c, clock, edge):
@@ -1256,18 +1272,29 @@ def detector(name):
     cell = DRAW.cell(name)
     pitch = ROW_HEIGHT + ROW_GAP
 
-    # MIM row
+    # The two channels are mirror images about one axis on the half line pitch, at the array's
+    # middle, so every line of the f channel has its r twin's slot mirrored.
+    placed = array_columns()
+    axis = LINE_PITCH / 2 * round((EXT + 0.5 + (placed[-1][2] + ARRAY_UNIT) / 2) / (LINE_PITCH / 2))
+    mirror_slot = round(2 * axis / LINE_PITCH)
+
+    # MIM row, the hold capacitors mirrored about the axis on each side of vbn's
     y_mim = 2.5
-    group = [("vthr", THRESHOLD_MIM), ("vbc", TAIL_MIM), ("vbn", BIAS_MIM), ("vbh_f", HOLD_MIM),
-             ("vbh_r", HOLD_MIM), ("rs1", RESET_MIM), ("bd", STRETCH_MIM)]
+    step = HOLD_MIM + 2 * CAPM_MET3 + BOTTOM_SPACE
+    group = [("vthr", THRESHOLD_MIM, 0.7), ("vbh_r", HOLD_MIM, axis - BIAS_MIM / 2 - step),
+             ("vbn", BIAS_MIM, axis - BIAS_MIM / 2), ("vbh_f", HOLD_MIM, axis + BIAS_MIM / 2 + step - HOLD_MIM),
+             ("vbc", TAIL_MIM, None), ("rs1", RESET_MIM, None), ("bd", STRETCH_MIM, None)]
     mims, x = {}, 0.7
-    for net, side in group:
-        mim(cell, x, y_mim, side)
-        mims[net] = (x, x + side, y_mim + side)
-        x += side + 2 * CAPM_MET3 + BOTTOM_SPACE
+    for net, side, left in group:
+        left = x if left is None else round(left, 3)
+        if left < x - 1e-6:
+            raise ValueError(f"the {net} MIM overlaps its neighbour")
+        mim(cell, left, y_mim, side)
+        mims[net] = (left, left + side, y_mim + side)
+        x = left + side + 2 * CAPM_MET3 + BOTTOM_SPACE
     plate_right = x - BOTTOM_SPACE - CAPM_MET3
-    box(cell, "met3", -1.5 - 0.3, y_mim - CAPM_MET3, plate_right, y_mim + 1.0)
-    stack(cell, -1.5, y_mim + 0.4, "met1", "met3")
+    box(cell, "met3", X_VSS - 0.3, y_mim - CAPM_MET3, plate_right, y_mim + 1.0)
+    stack(cell, X_VSS, y_mim + 0.4, "met1", "met3")
     trims = []
     x_trim = LINE_PITCH * math.ceil((plate_right + 2.5) / LINE_PITCH)
     for k in range(len(TRIM_SELECTS)):
@@ -1283,27 +1310,66 @@ def detector(name):
     y_channel = max(top for _, _, top in mims.values()) + 1.0
 
     # rows, bottom up
+    # A channel's part of a twin row is drawn once for each channel and the f copy placed
+    # mirrored, with the r copy's tracks, so both see the same wiring.
+    def single(items, index, x_row=0.0):
+        row_cell, pins, width = place_row(f"{name}_row{index}", items)
+        return [{"cell": row_cell, "pins": pins, "width": width, "x": x_row, "mirror": False}]
+
+    def twin(items_r, items_f, index, gap, extra=None):
+        pieces = []
+        for c, items in (("r", items_r), ("f", items_f)):
+            row_cell, pins, width = place_row(f"{name}_row{index}_{c}", items)
+            pieces.append({"cell": row_cell, "pins": pins, "width": width, "mirror": c == "f"})
+        r, f = pieces
+        r["x"] = axis - gap / 2 - r["width"]
+        f["x"] = 2 * axis - r["x"]
+        if extra:
+            extra(r, f)
+        f["twin"] = {pin_f: pin_r for (pin_f, _), (pin_r, _) in zip(f["pins"], r["pins"])}
+        return pieces
+
+    pair = matched_pair(f"{name}_input_pair", *INPUT_PAIR)
+    pair_info = INFO[pair.name]
+    pair_width = pair_info["outer"][2] - pair_info["outer"][0] + 2 * PAIR_MARGIN
+
+    def input_pair_pins(r, f):
+        # Each half reaches M1's gate and drain on the pair's inner fingers, r left of the
+        # middle and f at the mirror place, so the stubs mirror too.
+        dx = r["width"] + PAIR_MARGIN - pair_info["outer"][0]
+        dy = -pair_info["outer"][1]
+        gates, straps, at = pair_info["gates"], pair_info["straps"], pair_info["at"]
+        r["pins"] += [("g_r", (gates[3] + dx, at["ga"] + dy)), ("t_r", (gates[4] + dx, straps["da"] + dy)),
+                      ("vss", (pair_info["pins"]["s"][0] + dx, pair_info["pins"]["s"][1] + dy))]
+        f["pins"] += [("g_f", (gates[3] + dx, at["gb"] + dy)), ("t_f", (gates[4] + dx, straps["db"] + dy)),
+                      ("vss", (pair_info["pins"]["s"][0] + dx, pair_info["pins"]["s"][1] + dy))]
+        r["pair"] = (dx, dy)
+
     specs = [
-        input_items("r", "ref", "xer") + list(reversed(input_items("f", "fb", "xef"))),
-        half_items("r") + [input_pair()],
-        list(reversed(half_items("f"))),
-        phase_items(),
-        keeper_items("f") + logic_items(),
-        keeper_items("r") + decoder_items()[:12],
-        decoder_items()[12:],
+        lambda index: twin(input_items("r", "ref", "xer"), input_items("f", "fb", "xef"), index, 2.0),
+        lambda index: single(phase_items()[:6], index, PHASE_ROW_X[0]),
+        lambda index: single(phase_items()[6:] + trim_items(), index, PHASE_ROW_X[1]),
+        lambda index: twin(channel_logic_items("r"), channel_logic_items("f"), index, 2.0),
+        lambda index: single(keeper_items("r") + decoder_items()[:12], index),
+        lambda index: single(keeper_items("f") + reset_items(), index),
+        lambda index: single(decoder_items()[12:], index),
+        lambda index: twin(half_items("r"), half_items("f"), index, pair_width, input_pair_pins),
     ]
     y_rows = y_channel + JOG_PITCH * (len(mims) + len(trims)) + 1.0
     rows = []
-    for index, items in enumerate(specs):
-        # The f half starts over the input pair, mirroring the r half that ends there, so both
-        # channels reach M1 over like lengths and each node A stays beside its own array line.
-        if index == 2:
-            items = [({"space": INFO[f"{name}_row1"]["gaps"][-1][0]}, None)] + items
-        row_cell, pins, width = place_row(f"{name}_row{index}", items)
-        if width > ROW_WIDTH:
-            raise ValueError(f"row {index} is {width:.1f} um wide")
-        rows.append((row_cell, pins, width, y_rows + index * pitch))
-    rows_top = rows[-1][3] + ROW_HEIGHT
+    for index, spec in enumerate(specs):
+        pieces = spec(index)
+        pins = []
+        for piece in pieces:
+            for net, (x_pin, y_pin) in piece["pins"]:
+                pins.append((net, (piece["x"] - x_pin if piece["mirror"] else piece["x"] + x_pin, y_pin)))
+        left = min(p["x"] - p["width"] if p["mirror"] else p["x"] for p in pieces)
+        right = max(p["x"] if p["mirror"] else p["x"] + p["width"] for p in pieces)
+        if left < X_VSS + 0.5 or right > ROW_WIDTH:
+            raise ValueError(f"row {index} runs from {left:.1f} to {right:.1f} um")
+        rows.append({"pieces": pieces, "pins": pins, "left": left, "right": right,
+                     "y": y_rows + index * pitch})
+    rows_top = rows[-1]["y"] + ROW_HEIGHT
 
     # MIM array and resistors above
     array = mim_array(f"{name}_array")
@@ -1331,13 +1397,13 @@ def detector(name):
     wire(cell, "met1", [(ends["xrbias"]["vdd"][0], y_vdd), (x_vdd, y_vdd)], 0.48)
     x_vss_end = ends["xrt3"]["vss"][0]
     wire(cell, "met1", [ends["xrt3"]["vss"], (x_vss_end, y_bar)], 0.25)
-    wire(cell, "met1", [(-1.5, y_bar), (xa, y_bar)], RAIL)
+    wire(cell, "met1", [(X_VSS, y_bar), (xa, y_bar)], RAIL)
     wire(cell, "met1", [(xa + info["width"], y_bar), (x_vss_end, y_bar)], RAIL)
 
     # which nets leave their row
     blocks = {}
-    for index, (_, pins, _, _) in enumerate(rows):
-        for net, _ in pins:
+    for index, row in enumerate(rows):
+        for net, _ in row["pins"]:
             blocks.setdefault(net, set()).add(index)
     ranges = {}
     ext = (LINE_PITCH, xa - 1.3)
@@ -1356,44 +1422,126 @@ def detector(name):
     below.update({f"xt{k}": (centre, centre, y_tab) for k, (centre, y_tab) in enumerate(trims)})
     for net, (low, high, _) in below.items():
         ranges[net + ".mim"] = (low, high)
+    partner, shared = {"vbh_r.mim": "vbh_f.mim"}, set()
+    for row in rows:
+        for net_f, net_r in row["pieces"][-1].get("twin", {}).items():
+            if net_f in ("vdd", "vss"):
+                continue
+            if net_f == net_r:
+                shared.add(net_r)
+            elif net_r not in UNPAIRED:
+                partner[net_r] = net_f
+    followers = set(partner.values())
     wanted = [net for net, where in blocks.items()
               if net not in ("vdd", "vss") and (len(where) > 1 or net in ranges
-                                                 or net + ".mim" in ranges)]
-    median = {net: sorted(x for row in rows for pin, (x, _) in row[1] if pin == net)
+                                                 or net + ".mim" in ranges or net in shared)]
+    median = {net: sorted(x for row in rows for pin, (x, _) in row["pins"]
+                          if pin == net and (net not in shared or x < axis))
               for net in wanted}
 
-    # one met4 line each, on its own x
+    # one met4 line each, on its own x, and the twin's on the mirror slot
     used, lines = set(), {}
     def take(net, low, high, near):
+        twin_net = partner.get(net) or (net + "|m" if net in shared else None)
+        twin_low, twin_high = ranges.get(twin_net, (LINE_PITCH, ROW_WIDTH - LINE_PITCH))
+        def fits(k):
+            if k in used:
+                return False
+            if twin_net is None:
+                return True
+            m = mirror_slot - k
+            return (m != k and m not in used
+                    and twin_low - 1e-6 <= m * LINE_PITCH <= twin_high + 1e-6)
         slots = [k for k in range(math.ceil(low / LINE_PITCH - 1e-6),
-                                  math.floor(high / LINE_PITCH + 1e-6) + 1) if k not in used]
+                                  math.floor(high / LINE_PITCH + 1e-6) + 1) if fits(k)]
         if not slots:
             raise ValueError(f"no line left for {net}")
         slot = min(slots, key=lambda k: abs(k * LINE_PITCH - near))
         used.add(slot)
         lines[net] = round(slot * LINE_PITCH, 3)
-    order = sorted(ranges, key=lambda net: ranges[net][1] - ranges[net][0])
+        if twin_net:
+            used.add(mirror_slot - slot)
+            lines[twin_net] = round((mirror_slot - slot) * LINE_PITCH, 3)
+    def freedom(net):
+        spans_of = [ranges[key] for key in (net, partner.get(net)) if key in ranges]
+        return min(high - low for low, high in spans_of)
+    order = sorted(ranges, key=freedom)
     for net in order:
+        if net in followers:
+            continue
         low, high = ranges[net]
         xs = median.get(net) or [low]
         take(net, low, high, xs[len(xs) // 2])
     for net in wanted:
-        if net not in lines:
+        if net not in lines and net not in followers:
             xs = median[net]
             take(net, LINE_PITCH, ROW_WIDTH - LINE_PITCH, xs[len(xs) // 2])
+    missing = [net for net in wanted if net not in lines]
+    if missing:
+        raise ValueError(f"no line for {missing}")
 
     # rows finished and placed
     spans = {}
-    for row_cell, pins, width, y_row in rows:
-        landed = finish_row(row_cell, pins, width, {net: lines[net] for net, _ in pins
-                                                    if net in lines})
-        for net, y_track in landed.items():
-            spans.setdefault(net, []).append(y_row + y_track)
-        cell.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(db.DVector(0, y_row))))
-        wire(cell, "met1", [(-1.5, y_row + VSS_RAIL), (0.1, y_row + VSS_RAIL)], RAIL)
-        wire(cell, "met1", [(width - 0.1, y_row + VDD_RAIL), (x_vdd, y_row + VDD_RAIL)], RAIL)
-    wire(cell, "met1", [(-1.5, y_mim + 0.4), (-1.5, y_bar)], RAIL)
-    wire(cell, "met1", [(x_vdd, rows[0][3] + VDD_RAIL), (x_vdd, y_vdd)], RAIL)
+    for row in rows:
+        y_row = row["y"]
+        for piece in row["pieces"]:
+            twin_map = piece.get("twin")
+            first = len(row["pieces"]) == 2 and twin_map is None
+            local, keys = {}, {}
+            for net, _ in piece["pins"]:
+                if net not in lines or net in local:
+                    continue
+                if twin_map is not None and net in shared:
+                    keys[net] = [net + "|m"]
+                elif first and net in shared:
+                    keys[net] = [net]
+                else:
+                    keys[net] = [net] + ([net + "|m"] if net + "|m" in lines else [])
+                local[net] = [piece["x"] - lines[key] if piece["mirror"] else lines[key] - piece["x"]
+                              for key in keys[net]]
+            assign = None
+            if twin_map is not None:
+                tracks = INFO[row["pieces"][0]["cell"].name]["tracks"]
+                assign = {net: tracks[twin_map[net]] for net, _ in piece["pins"]
+                          if twin_map[net] in tracks and twin_map[net] not in UNPAIRED}
+            landed = finish_row(piece["cell"], piece["pins"], piece["width"], local, assign)
+            for net, y_track in landed.items():
+                for key in keys.get(net, []):
+                    spans.setdefault(key, []).append(y_row + y_track)
+            if piece["mirror"]:
+                place = db.DTrans(db.DTrans.M90, db.DVector(piece["x"], y_row))
+            else:
+                place = db.DTrans(db.DVector(piece["x"], y_row))
+            cell.insert(db.DCellInstArray(piece["cell"].cell_index(), place))
+            if "pair" in piece:
+                dx, dy = piece["pair"]
+                cell.insert(db.DCellInstArray(pair.cell_index(), db.DTrans(
+                    db.DVector(piece["x"] + dx, y_row + dy))))
+        if len(row["pieces"]) == 2:
+            r, f = row["pieces"]
+            for rail in (VSS_RAIL, VDD_RAIL):
+                box(cell, "met1", r["x"] + r["width"] - 0.1, y_row + rail - RAIL / 2,
+                    f["x"] - f["width"] + 0.1, y_row + rail + RAIL / 2)
+        wire(cell, "met1", [(X_VSS, y_row + VSS_RAIL), (row["left"] + 0.1, y_row + VSS_RAIL)], RAIL)
+        wire(cell, "met1", [(row["right"] - 0.1, y_row + VDD_RAIL), (x_vdd, y_row + VDD_RAIL)],
+             RAIL)
+    wire(cell, "met1", [(X_VSS, y_mim + 0.4), (X_VSS, y_bar)], RAIL)
+    wire(cell, "met1", [(x_vdd, rows[0]["y"] + VDD_RAIL), (x_vdd, y_vdd)], RAIL)
+
+    # A shared net whose lines meet no other row is bridged on met3 in the gap below its row.
+    lone = {}
+    for net in sorted(shared):
+        if len(blocks[net]) == 1:
+            lone.setdefault(next(iter(blocks[net])), []).append(net)
+    for index, nets in lone.items():
+        if len(nets) > 3:
+            raise ValueError(f"row {index} needs {len(nets)} bridges where 3 fit")
+        for k, net in enumerate(nets):
+            y = rows[index]["y"] - 0.31 - k * (TRACK_WIDTH + TRACK_SPACE)
+            wire(cell, "met3", [(lines[net], y), (lines[net + "|m"], y)], TRACK_WIDTH)
+            for key in (net, net + "|m"):
+                line_via(cell, lines[key], y, "met3")
+                spans[key].append(y)
 
     # array ends of its lines
     for net, y_bus in info["bus"].items():
@@ -1430,17 +1578,19 @@ def detector(name):
         box(cell, "met4", x - LINE_WIDTH / 2, min(ys) - LINE_WIDTH / 2, x + LINE_WIDTH / 2,
             max(ys) + LINE_WIDTH / 2)
 
+    INFO[name] = {"lines": lines, "axis": axis}
+
     # one flat cell, labelled at its ports only
     cell.flatten(True)
     for layer in list(LABELS.values()) + list(PINS.values()):
         cell.shapes(DRAW.layer(layer)).clear()
-    where = {net: place for row in rows for net, place in row[1]}
-    y_of = {net: row[3] for row in rows for net, _ in row[1]}
+    where = {net: place for row in rows for net, place in row["pins"]}
+    y_of = {net: row["y"] for row in rows for net, _ in row["pins"]}
     for net in ("ref", "fb", "ta_en", "ta_gain0", "ta_gain1", "ta_gain2", "pfd_rst", "up", "upb",
                 "dn", "dnb"):
         x, y = where[net]
         port(cell, "met1", net, x, y_of[net] + y)
-    port(cell, "met1", "vss", -1.5, y_bar - 2.0)
+    port(cell, "met1", "vss", X_VSS, y_bar - 2.0)
     port(cell, "met1", "vdd", x_vdd, y_vdd - 2.0)
     return cell
 
