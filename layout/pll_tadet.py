@@ -869,7 +869,8 @@ def matched_pair(name, w=2.5, l=0.3, fingers=4):
             xs[-1] + LI_WIDTH / 2, y_bar + CONTACT / 2 + LI_END)
         for x in xs:
             via(cell, "mcon", x, y_bar, below=False, above=False)
-        wire(cell, "met1", [(xs[0], y_bar), (xs[-1], y_bar)], 0.29)
+        # Both gate bars run the A fingers' span on met1, so the two gates see like wiring.
+        wire(cell, "met1", [(pads["A"][0], y_bar), (pads["A"][-1], y_bar)], 0.29)
         port(cell, "met1", f"g{owner.lower()}", xs[0], y_bar)
     poly_pads(cell, pads["dummy"], y_below, l)
 
@@ -933,7 +934,7 @@ LINE_WIDTH = 0.33
 FET_END = 0.5
 EXT = 25.0
 JOG_PITCH = 0.8
-PHASE_ROW_X = (0.0, 7.0)
+PHASE_ROW_X = (29.4, 14.0)
 # The keepers' source nets leave the twin half rows for keeper rows that are not mirrored.
 UNPAIRED = {"keep_r"}
 X_VSS = -4.0
@@ -1350,9 +1351,9 @@ def detector(name):
         lambda index: single(phase_items()[:6], index, PHASE_ROW_X[0]),
         lambda index: single(phase_items()[6:] + trim_items(), index, PHASE_ROW_X[1]),
         lambda index: twin(channel_logic_items("r"), channel_logic_items("f"), index, 2.0),
+        lambda index: single(decoder_items()[12:], index),
         lambda index: single(keeper_items("r") + decoder_items()[:12], index),
         lambda index: single(keeper_items("f") + reset_items(), index),
-        lambda index: single(decoder_items()[12:], index),
         lambda index: twin(half_items("r"), half_items("f"), index, pair_width, input_pair_pins),
     ]
     y_rows = y_channel + JOG_PITCH * (len(mims) + len(trims)) + 1.0
@@ -1440,7 +1441,7 @@ def detector(name):
               for net in wanted}
 
     # one met4 line each, on its own x, and the twin's on the mirror slot
-    used, lines = set(), {}
+    used, taken, lines = set(), set(), {}
     def take(net, low, high, near):
         twin_net = partner.get(net) or (net + "|m" if net in shared else None)
         twin_low, twin_high = ranges.get(twin_net, (LINE_PITCH, ROW_WIDTH - LINE_PITCH))
@@ -1450,7 +1451,8 @@ def detector(name):
             if twin_net is None:
                 return True
             m = mirror_slot - k
-            return (m != k and m not in used
+            return (abs(m - k) > 2 and m not in used
+                    and not {k - 1, k + 1, m - 1, m + 1} & taken
                     and twin_low - 1e-6 <= m * LINE_PITCH <= twin_high + 1e-6)
         slots = [k for k in range(math.ceil(low / LINE_PITCH - 1e-6),
                                   math.floor(high / LINE_PITCH + 1e-6) + 1) if fits(k)]
@@ -1458,10 +1460,14 @@ def detector(name):
             raise ValueError(f"no line left for {net}")
         slot = min(slots, key=lambda k: abs(k * LINE_PITCH - near))
         used.add(slot)
+        taken.add(slot)
         lines[net] = round(slot * LINE_PITCH, 3)
         if twin_net:
             used.add(mirror_slot - slot)
+            taken.add(mirror_slot - slot)
             lines[twin_net] = round((mirror_slot - slot) * LINE_PITCH, 3)
+            # Twin lines keep an empty slot each side, so their neighbours can't differ.
+            used.update({slot - 1, slot + 1, mirror_slot - slot - 1, mirror_slot - slot + 1})
     def freedom(net):
         spans_of = [ranges[key] for key in (net, partner.get(net)) if key in ranges]
         return min(high - low for low, high in spans_of)
