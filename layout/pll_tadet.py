@@ -935,9 +935,11 @@ FET_END = 0.5
 EXT = 25.0
 JOG_PITCH = 0.8
 PHASE_ROW_X = (29.4, 14.0)
-# The keepers' source nets leave the twin half rows for keeper rows that are not mirrored.
-UNPAIRED = {"keep_r"}
 X_VSS = -4.0
+# Track of each net in a half row: the integrating and gate nodes at the top, the arm and phase
+# lines at the bottom, the quiet bias nets between, so no switching track runs beside node A or B.
+HALF_TRACKS = {"a_r": 8, "b_r": 7, "g_r": 6, "t_r": 6, "vbh_r": 5, "vthr": 4, "vbc": 4, "vbn": 4,
+               "armr": 0, "armbr": 1, "keep_r": 1, "ph1": 2, "ph2": 2, "co_r": 3, "tr": 3}
 
 
 def fet(kind, d, g, s, w, l=0.15):
@@ -1043,7 +1045,7 @@ def draw_pair(cell, x, spec, connect):
     return {"right": right, "pins": pins}
 
 
-def finish_row(cell, pins, width, lines, assign=None):
+def finish_row(cell, pins, width, lines, assign=None, prefer=None):
     """Taps, wells, implants, supplies and tracks of a placed row.
 
     Pins on vdd or vss drop straight to their rail on met2. Returns each line's track height.
@@ -1072,10 +1074,10 @@ def finish_row(cell, pins, width, lines, assign=None):
             box(cell, "met2", x - STUB_WIDTH / 2, min(y, rail), x + STUB_WIDTH / 2, max(y, rail))
         else:
             nets.setdefault(net, []).append((x, y))
-    return route_lines(cell, nets, ROW_HEIGHT, lines, assign=assign)
+    return route_lines(cell, nets, ROW_HEIGHT, lines, assign=assign, prefer=prefer)
 
 
-def route_lines(cell, nets, height, lines, margin=0.1, assign=None):
+def route_lines(cell, nets, height, lines, margin=0.1, assign=None, prefer=None):
     """route_row with met4 lines for each net that leaves the row, reached by via3 on its track.
 
     lines gives the x of each of a net's lines. assign gives a net's track index where it must
@@ -1098,6 +1100,8 @@ def route_lines(cell, nets, height, lines, margin=0.1, assign=None):
         pins = nets[net]
         middle = sum(y for _, y in pins) / len(pins)
         index = min(free, key=lambda i: abs(tracks[i] - middle))
+        if prefer and net in prefer:
+            index = min(free, key=lambda i: abs(i - prefer[net]))
         if assign and net in assign:
             index = assign[net]
             if index not in free:
@@ -1430,7 +1434,7 @@ def detector(name):
                 continue
             if net_f == net_r:
                 shared.add(net_r)
-            elif net_r not in UNPAIRED:
+            else:
                 partner[net_r] = net_f
     followers = set(partner.values())
     wanted = [net for net, where in blocks.items()
@@ -1509,8 +1513,12 @@ def detector(name):
             if twin_map is not None:
                 tracks = INFO[row["pieces"][0]["cell"].name]["tracks"]
                 assign = {net: tracks[twin_map[net]] for net, _ in piece["pins"]
-                          if twin_map[net] in tracks and twin_map[net] not in UNPAIRED}
-            landed = finish_row(piece["cell"], piece["pins"], piece["width"], local, assign)
+                          if twin_map[net] in tracks}
+            half = any(net == "a_r" for net, _ in piece["pins"])
+            prefer = {net: HALF_TRACKS[net] for net, _ in piece["pins"]
+                      if half and net in HALF_TRACKS}
+            landed = finish_row(piece["cell"], piece["pins"], piece["width"], local, assign,
+                                prefer)
             for net, y_track in landed.items():
                 for key in keys.get(net, []):
                     spans.setdefault(key, []).append(y_row + y_track)
