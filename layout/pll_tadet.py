@@ -934,7 +934,7 @@ LINE_WIDTH = 0.33
 FET_END = 0.5
 EXT = 25.0
 JOG_PITCH = 0.8
-PHASE_ROW_X = (12.6, 7.0)
+PHASE_ROW_X = (29.4, 14.0)
 X_VSS = -4.0
 # Track of each net in a half row: the integrating and gate nodes at the top, the arm and phase
 # lines at the bottom, the quiet bias nets between, so no switching track runs beside node A or B.
@@ -1482,14 +1482,10 @@ def detector(name):
         low, high = ranges[net]
         xs = median.get(net) or [low]
         take(net, low, high, xs[len(xs) // 2])
-    # Twin lines stay right of the keeper and select lines, so both twins cross the same rows.
-    inner = (xa - 0.6, 2 * axis - xa + 0.6)
     for net in wanted:
         if net not in lines and net not in followers:
             xs = median[net]
-            low, high = inner if net in partner or net in shared else (LINE_PITCH,
-                                                                        ROW_WIDTH - LINE_PITCH)
-            take(net, low, high, xs[len(xs) // 2])
+            take(net, LINE_PITCH, ROW_WIDTH - LINE_PITCH, xs[len(xs) // 2])
     missing = [net for net in wanted if net not in lines]
     if missing:
         raise ValueError(f"no line for {missing}")
