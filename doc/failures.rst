@@ -1173,3 +1173,24 @@ Plain wire-load capacitors fail the layout check
   capacitors, as an ideal element and fails the cell ("the schematic holds ideal elements").
   Fix: the scratch configuration compares against a copy of spice/pll_tadet.spice without the
   cw_* lines; the schematic itself is unchanged.
+
+Drawn channels unequal, an offset of about 100 ps (open)
+  Cause: the r half and the f half sat in different rows and reached their lines over different
+  lengths, the f half was not drawn as a mirror image, and the arm, phase and logic tracks ran
+  beside nodes A and B. ``signoff extract`` on the drawn cell gave 29.7 fF on armr against 48.8
+  on armf, 7.2 on tr against 13.8 on tf, 47.1 on node A of the r half against 41.0, 11.8 on g
+  against 8.6, and 4.1 and 5.2 fF from arm to node A. The static phase error deck, run with
+  ``signoff sim`` on a scratch configuration at tt_1v80_27C, read -92 to -120 ps over the eight
+  gain codes.
+  Fix: both halves share one row. The f half is a copy of the r half placed mirrored about the
+  array's middle and routed on the same tracks, and the input pair sits on the axis. The input
+  row and the channels' select and pump logic are drawn the same way, every channel net and its
+  twin take mirrored line slots with an empty slot beside each, and a net both halves share has
+  a line in each. In the half row, nodes A and B take the top tracks and the arm lines the bottom
+  ones. The same runs now give 34.6 fF on armr against 30.7, 16.8 on tr against 16.2, 39.9 on
+  node A against 37.3, 11.6 on g against 10.2, equal couplings from each switching line to both
+  halves, and arm to node A under 0.3 fF. The deck reads +21 to +34 ps, so the target of 5 ps is
+  not met. Still unequal: node A's coupling to vss on its way to the array (14.9 fF against
+  13.0), the keep nets (20.5 fF against 27.8, both up from 5 fF since the keeper pfets moved
+  into the half rows), the arm lines where they cross the decoder and keeper rows, and armb to
+  vbh at 3.6 fF in each half.
