@@ -1592,8 +1592,6 @@ def detector(name):
         box(cell, "met4", x - LINE_WIDTH / 2, min(ys) - LINE_WIDTH / 2, x + LINE_WIDTH / 2,
             max(ys) + LINE_WIDTH / 2)
 
-    INFO[name] = {"lines": lines, "axis": axis}
-
     # one flat cell, labelled at its ports only
     cell.flatten(True)
     for layer in list(LABELS.values()) + list(PINS.values()):
