@@ -1222,3 +1222,19 @@ Drawn channels unequal, an offset of about 100 ps (open)
   13.0), the keep nets (20.5 fF against 27.8, both up from 5 fF since the keeper pfets moved
   into the half rows), the arm lines where they cross the decoder and keeper rows, and armb to
   vbh at 3.6 fF in each half.
+
+Joined layout branches found no line for keep_r
+  Cause: the mirrored half rows put keep_r and keep_f on line slots mirrored about the array's
+  axis, while the array brought both keep lines out at its left, one above and one below its vdd
+  tap. ``make layout`` stopped with "no line left for keep_r".
+  Fix: keep_f leaves the array at its right on the same height as keep_r, as a_f mirrors a_r, and
+  its line takes the mirror slot right of the array. The resistors moved 1.4 um to the right, so
+  that gap holds the a_f and keep_f lines with an empty slot between them. The release pfets are
+  in the half rows and the segment keepers in the array, so the decoder and reset rows hold no
+  keeper. DRC in both decks, LVS and ``make layout-test`` pass. The whole cell's extract gives
+  11.6 fF on keep_r against 11.4 fF on keep_f with no coupling between them, 39.5 fF on node A
+  against 39.3, 141.7 fF on node B against 141.1, 11.2 fF on g against 10.2, 33.8 fF on armr
+  against 30.2, and the segment nets within 0.2 fF. The largest coupling across the channels is
+  2.9 fF between qr and qf, and every other is under 0.4 fF. The static phase error deck at
+  tt_1v80_27C with nominal devices reads +14.1 to +17.6 ps over the eight gain codes, so the
+  target of 5 ps is still not met.
