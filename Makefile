@@ -22,7 +22,7 @@ tests: setup
 lock: tools
 	$(SIGNOFF) lock
 
-signoff: layout
+signoff: setup
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -9,7 +9,7 @@ import klayout.db as db
 
 # time amplifier capacitors in MIM units for each channel
 NODE_B_BASE = 24
-NODE_B_SEGMENTS = [9, 11, 14, 17, 19, 25, 31]
+NODE_B_SEGMENTS = [10, 12, 15, 16, 21, 24, 30]
 NODE_A_UNITS = 16
 ARRAY_ROWS = 14
 ARRAY_UNIT = 1.62
@@ -551,8 +551,8 @@ KEEPER_DROP = 1.0
 # Left half of each channel, bottom up and column by column: the net and its units there. The
 # right half is the point image, filled in the same order with the rest of each net, so every
 # column holds two runs at most and an odd net is off centre by its one extra unit.
-ARRAY_RUNS = [("a", 8), ("vss", 12), ("seg6", 16), ("short", 0), ("seg1", 6), ("seg2", 7),
-              ("seg5", 12), ("seg3", 9), ("seg0", 4), ("seg4", 10)]
+ARRAY_RUNS = [("a", 8), ("seg6", 15), ("seg0", 5), ("seg1", 6), ("seg3", 8), ("short", 0),
+              ("vss", 12), ("seg4", 10), ("seg5", 12), ("seg2", 8)]
 
 
 def mim_plan(base, segments, node_a, rows=ARRAY_ROWS, columns=ARRAY_COLUMNS, runs=ARRAY_RUNS):
@@ -867,6 +867,12 @@ def mim_array(name, base=NODE_B_BASE, segments=NODE_B_SEGMENTS, node_a=NODE_A_UN
             via(cell, "mcon", x_pad, y_line, below=False)
         xs = [x_pad for x_pad, _ in places]
         wire(cell, "met1", [(min(xs), y_line), (max(xs), y_line)], 0.23)
+        # A gate pad that lands beside a keeper's via pad would leave a notch under met1's
+        # spacing between them, so close pads are joined into one.
+        xs_sorted = sorted(xs)
+        for x_left, x_right in zip(xs_sorted, xs_sorted[1:]):
+            if x_right - x_left < 0.6:
+                box(cell, "met1", x_left - 0.15, y_line - 0.16, x_right + 0.15, y_line + 0.16)
         port(cell, "met1", f"sel{k}", min(xs), y_line)
 
     # substrate tap and implant under the switches

@@ -104,13 +104,13 @@ xsb b ph2 t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 * transfer capacitors
 xca a b sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=16  ; C_A, 100 fF
 xcb vss b sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 m=24  ; base of C_B, gain 3 with parasitics
-xk1 b s1 keep vdd vss pll_tadet_seg units=9  ; segments fitted to the steps at tt, ss and ff
-xk2 b s2 keep vdd vss pll_tadet_seg units=11
-xk3 b s3 keep vdd vss pll_tadet_seg units=14
-xk4 b s4 keep vdd vss pll_tadet_seg units=17
-xk5 b s5 keep vdd vss pll_tadet_seg units=19
-xk6 b s6 keep vdd vss pll_tadet_seg units=25
-xk7 b s7 keep vdd vss pll_tadet_seg units=31
+xk1 b s1 keep vdd vss pll_tadet_seg units=10  ; segments fitted to the steps at tt, ss and ff
+xk2 b s2 keep vdd vss pll_tadet_seg units=12
+xk3 b s3 keep vdd vss pll_tadet_seg units=15
+xk4 b s4 keep vdd vss pll_tadet_seg units=16
+xk5 b s5 keep vdd vss pll_tadet_seg units=21
+xk6 b s6 keep vdd vss pll_tadet_seg units=24
+xk7 b s7 keep vdd vss pll_tadet_seg units=30
 xkeep keep arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; releases the open plates at the edge
 
 * precharge
