@@ -42,8 +42,10 @@ xsd4 vctrl dn vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 vctl vctrl 0 0.9
 
 * Keep the tight truncation tolerance. With the default one a single small-skew output
-* scatters by tens of picoseconds.
-.options method=trap trtol=1 klu
+* scatters by tens of picoseconds. The charge tolerance is tightened too, because at the default
+* one a code's gain moved by up to 1.3% with small changes elsewhere in the netlist (code 2 at
+* ss read 4.34 against 4.39), which is as large as the margin of the 1.22 step.
+.options method=trap trtol=1 chgtol=3e-15 klu
 
 .control
 set num_threads=1

@@ -750,9 +750,9 @@ still be 2.8 times short.
      - 144.5 ps (sample 6), 17 seeds over 50 ps
      - ``detector`` bench, 30 mismatch seeds at the fixed codes
    * - drawn cell area
-     - waits for the clean layout (``tadet_layout``)
+     - 28,183 um2 (156.0 by 180.6 um)
      - the same cell, which holds the bypass
-     -
+     - ``make layout``, DRC clean and matched
 
 The noise rows come from ``signoff sim signoff/pll.toml det_noise --corner tt_1v80_27C``, and the
 bypassed column from the same command with ``--at ta_enable=0``. The model bench at tt (``signoff
@@ -779,11 +779,39 @@ tail node follows node A down and its tail device leaves saturation near the end
 ramp. The offset over mismatch seeds (6.0 ps rms at tt) is above the 6 ps that the static phase
 error budget gives the TA, though the row itself holds.
 
-The whole drawing of the detector (``layout/pll_tadet.py``, 153.5 by 167.1 um) is not yet DRC
-clean or LVS matched, so every loop bench still simulates the schematic with its estimated wire
-loads. Its MIM array, with the two channels mirrored about a dummy column at the top of the
-picture, passes both DRC decks and matches a copy of the schematic in which node B is the
-bottom plate of every unit.
+Drawn detector
+--------------
+
+The detector is drawn by ``layout/pll_tadet.py`` (156.0 by 180.6 um, 28,183 um2). Both halves
+sit in one row under the MIM array, the f half a mirrored copy of the r half about the array's
+axis, with the shared input device M1 drawn as one A B B A pair on that axis and each comparator
+pair drawn A B B A. Each channel's MIM units sit on one met3 plate, which is node B, at the
+0.84 um capm spacing, with their top plates on met4 runs to A, vss and the seven segment buses.
+The units of each channel are placed common-centroid from a table of runs (worst centroid offset
+0.21 um), and the f array is the mirror image of the r array about a dummy column. The segment
+switches and their keepers sit under each channel's own columns. The cell is DRC clean in the
+kit's KLayout deck and in Magic's full rules and matches its schematic (318 devices and 13 ports,
+``signoff run signoff/tadet.toml --only drc,lvs,pex``), and its extraction holds 1,761 fF of
+wiring.
+
+The drawn cell is judged in ``signoff/tadet.toml`` by its static phase error, the input skew at
+which its up and dn pulses are equally wide, worst over every gain code (``benches/tadet_drawn.sp``,
+one transient of sixteen comparisons at -30 and +30 ps). With nominal devices the extracted cell
+reads DRAWN_NOMINAL. The offset comes from the wiring and not the devices, because the schematic
+reads -1.1, -1.2 and -1.0 ps in the same deck. The first whole drawing read -120 ps at tt, because
+the f channel's arm line carried 48.8 fF against 29.7 fF and coupled 5.2 fF onto its node A, and
+mirroring the halves, the array and their lines took it to the figures above (doc/failures.rst,
+Detector layout). What is left is mostly the arm lines, 33.8 against 30.2 fF, and the two gate
+nets, 11.2 against 10.2 fF. DRAWN_SEEDS
+
+The loop benches of ``signoff/pll.toml`` still simulate the detector's schematic, which now has
+no estimated wire loads, because the extracted cell's offset is over the +-10 ps of ta_offset at
+every corner, and its gains have not been refitted to the drawn parasitics. On the first whole
+drawing the extracted codes read 3.16 to 10.29 at tt (11.3% from the contract), because the
+drawing adds about 40 fF from node B to vss and 8 to 19 fF from node B to each segment's top
+plate, and the loop bench locked at that drawing's offset (static phase error -91.0 ps at tt,
+``signoff sim signoff/pll.toml loop`` with the drawn cell, commit 0a24154), in 2,287 CPU-seconds
+against 2,425 on the schematic.
 
 .. image:: pll_tadet_layout.png
    :width: 320px
