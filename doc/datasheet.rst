@@ -328,29 +328,29 @@ Detector, pump and filter (``tadet`` bench)
      - ff
    * - TA gain, code 0 and code 7
      - about 3 and 11.6
-     - 3.07, 11.17
-     - 3.04, 11.10
-     - 3.13, 11.15
+     - 3.05, 11.11
+     - 2.99, 11.00
+     - 3.09, 11.19
    * - largest error against A = 3*1.213^code
      - at most 7%
-     - 3.7%
-     - 4.3%
-     - 4.4%
+     - 4.1%
+     - 5.1%
+     - 3.5%
    * - largest gain step between codes
      - at most 1.22
+     - 1.212
      - 1.215
-     - 1.214
-     - 1.213
+     - 1.212
    * - linearity within +-100 ps
      - at most 10%
-     - 4.0%
-     - 4.9%
-     - 4.4%
+     - 3.9%
+     - 4.3%
+     - 6.5%
    * - least large-signal slope, out to +-10 ns
      - at least 1
      - 1.04
      - 1.06
-     - 1.03
+     - 1.02
    * - wrong signs over +-10 ns
      - 0
      - 0
@@ -358,19 +358,19 @@ Detector, pump and filter (``tadet`` bench)
      - 0
    * - TA offset, worst code, nominal devices
      - +-10 ps
-     - -1.08 ps
-     - -1.46 ps
-     - -0.96 ps
+     - -0.81 ps
+     - -1.01 ps
+     - -0.65 ps
    * - reset after the later edge
      - at most 5 ns
-     - 3.81 ns
-     - **6.86 ns**
-     - 2.46 ns
+     - 3.60 ns
+     - **6.52 ns**
+     - 2.34 ns
    * - detector power at 50 MHz
      - at most 0.5 mW
-     - 0.29 mW
-     - 0.29 mW
-     - 0.31 mW
+     - 0.28 mW
+     - 0.28 mW
+     - 0.30 mW
    * - wrong signs around a missing feedback edge and a second one inside the reset
      - 0
      - 0
@@ -401,7 +401,8 @@ the same figures to seven digits. With the pump's reference diode at four units 
 the current error reads 99.93% at tt, 99.90% at ss and 99.95% at ff against 4%.
 
 The TA figures come from the plain ``tadet`` deck on the charge-transfer TA (``signoff sim
-signoff/pll.toml tadet`` at each corner on commit 56d8af8, schematic). It drives the detector into copies of the pump's steering switches, runs the
+signoff/pll.toml tadet`` at each corner, this release's deck and schematic without wire-load
+estimates, segments of 10 to 30 units). It drives the detector into copies of the pump's steering switches, runs the
 skews within 100 ps of every code at a 50 ps step ceiling and the 1 and 10 ns skews, the power and
 the edge cases at 200 ps, and reads each comparison's output as the up area less the dn area. With
 up and dn swapped in a copy of the detector, every code's gain reads negative, the gain error
@@ -547,8 +548,8 @@ tt. The ``startup`` bench runs on KLU, which took the same tt deck from 258 to 2
 two runs one after the other on the same loaded machine, and it takes 205 CPU-seconds at tt, 234 at ss
 and 293 at ff.
 
-TA gain per code (``tadet`` bench, charge-transfer TA, ``signoff sim`` at each corner on commit
-56d8af8, schematic)
+TA gain per code (``tadet`` bench, charge-transfer TA, ``signoff sim`` at each corner on this release's deck and
+schematic, chgtol 3e-15)
 
 .. list-table::
    :header-rows: 1
@@ -563,34 +564,34 @@ TA gain per code (``tadet`` bench, charge-transfer TA, ``signoff sim`` at each c
      - 6
      - 7
    * - tt
-     - 3.07
-     - 3.68
-     - 4.40
-     - 5.30
-     - 6.38
-     - 7.59
-     - 9.22
-     - 11.17
+     - 3.05
+     - 3.69
+     - 4.46
+     - 5.41
+     - 6.42
+     - 7.73
+     - 9.25
+     - 11.11
    * - ss
-     - 3.04
-     - 3.60
-     - 4.35
-     - 5.27
-     - 6.32
-     - 7.57
+     - 2.99
+     - 3.63
+     - 4.39
+     - 5.34
+     - 6.37
+     - 7.65
      - 9.14
-     - 11.10
+     - 11.00
    * - ff
-     - 3.13
-     - 3.71
-     - 4.48
-     - 5.32
-     - 6.46
-     - 7.75
-     - 9.29
-     - 11.15
+     - 3.09
+     - 3.73
+     - 4.49
+     - 5.44
+     - 6.44
+     - 7.81
+     - 9.32
+     - 11.19
 
-Every code stays within 2.2% of its tt value at ss and ff, and within 4.4% of the contract.
+Every code stays within 2% of its tt value at ss and ff, and within 5.1% of the contract.
 
 The time amplifier
 ------------------
@@ -774,7 +775,7 @@ run, which reads 173.1 MHz/V with the TA and 177.0 MHz/V with it bypassed. The d
 during that run, and the cause of the 2% is not traced. The bypassed run took 1,374 CPU-seconds
 for its 31 runs and the run with the TA 1,773 (``/usr/bin/time``, two runs at once).
 
-Two rows of the TA are open. The reset at ss takes 6.86 ns against 5 ns, because the comparator's
+Two rows of the TA are open. The reset at ss takes 6.52 ns against 5 ns, because the comparator's
 tail node follows node A down and its tail device leaves saturation near the end of the code-7
 ramp. The offset over mismatch seeds (6.0 ps rms at tt) is above the 6 ps that the static phase
 error budget gives the TA, though the row itself holds.
@@ -797,12 +798,18 @@ wiring.
 The drawn cell is judged in ``signoff/tadet.toml`` by its static phase error, the input skew at
 which its up and dn pulses are equally wide, worst over every gain code (``benches/tadet_drawn.sp``,
 one transient of sixteen comparisons at -30 and +30 ps). With nominal devices the extracted cell
-reads DRAWN_NOMINAL. The offset comes from the wiring and not the devices, because the schematic
-reads -1.1, -1.2 and -1.0 ps in the same deck. The first whole drawing read -120 ps at tt, because
+reads +17.9 ps at tt (code 0), +34.6 ps at ss (code 7) and +12.8 ps at ff (code 0), and +14.1 to
++17.9 ps over the codes at tt (``signoff sim`` of the deck at each corner without samples, on the
+extraction of this release's drawing). The offset comes from the wiring and not the devices,
+because the schematic read 1.1, 1.2 and 1.0 ps in magnitude in the same deck. The first whole drawing read -120 ps at tt, because
 the f channel's arm line carried 48.8 fF against 29.7 fF and coupled 5.2 fF onto its node A, and
 mirroring the halves, the array and their lines took it to the figures above (doc/failures.rst,
 Detector layout). What is left is mostly the arm lines, 33.8 against 30.2 fF, and the two gate
-nets, 11.2 against 10.2 fF. DRAWN_SEEDS
+nets, 11.2 against 10.2 fF. Over the 30 mismatch seeds at tt the extracted cell reads 8.3 to
+82.4 ps, the worst at sample 20, and 9 seeds are over the 50 ps of static_phase_error_drawn
+(``signoff sim signoff/tadet.toml tadet``, 64 CPU-minutes for the 30 runs with four at once),
+against 1.0 to 22.6 ps on the schematic. The seeds spread far wider on the extracted cell, where
+every wide device is drawn as fingers, and the cause is not traced yet.
 
 The loop benches of ``signoff/pll.toml`` still simulate the detector's schematic, which now has
 no estimated wire loads, because the extracted cell's offset is over the +-10 ps of ta_offset at

@@ -212,9 +212,11 @@ that covers a finding is not built yet, the row says so, and the part stands in
      - The charge-transfer TA with an explicit node-A capacitor and code-selected node-B units.
        The same current runs both phases, first through C_A and C_B in series and then from
        node B alone, so A = 1 + C_B/C_A; one comparator per channel against a shared threshold.
-     - ``tadet`` bench at every corner: gain within 4.4% of the contract, steps at most 1.215,
-       offset under 1.5 ps, linearity under 5%; ta_reset still misses at ss (6.86 ns) and the
-       drawing is not yet clean (``signoff/pending``).
+     - ``tadet`` bench at every corner on the schematic: gain within 5.1% of the contract, steps
+       at most 1.215, offset under 1.1 ps, linearity under 6.5%; ta_reset still misses at ss
+       (6.52 ns). The drawing is DRC clean and matched, but its wiring leaves +13 to +35 ps of
+       offset between the channels, so the loop benches still run the schematic
+       (``signoff/pending``).
    * - D11
      - ``make loop`` printed every figure and exited 2 on the unprinted ``step_mismatch_pct``.
      - the main command looks broken
@@ -241,7 +243,8 @@ that covers a finding is not built yet, the row says so, and the part stands in
        can't know.
      - the drawn row would be judged at a stale code
      - The drawn row takes the worst over every gain code, stepped in one transient.
-     - Not built yet: the drawn detector does not match its schematic yet
+     - ``tadet`` bench of ``signoff/tadet.toml`` (``benches/tadet_drawn.sp``) on the extracted
+       cell, every code in one transient, 30 seeds; the row misses and is pending
        (``tadet:spec:static_phase_error_drawn``).
    * - E4
      - The trim counted the chord from vlo to vhi, while bandwidth follows the local gain, up to
@@ -257,5 +260,7 @@ that covers a finding is not built yet, the row says so, and the part stands in
        crossings run when the corners close. The circuit fault, a pump reference diode with half
        its units, doubles Icp and so the model's bandwidth (bandwidth_high caught it in the
        clean-clone run of commit 0e30e45); it is now aimed at the pump bench's cp_current, which
-       catches it at every corner in seconds.
+       catches it at every corner in seconds. The detector brings the second circuit fault (a
+       node-B segment on the wrong code line, caught by ta_gain_contract) and the layout fault
+       (a keeper via left out on one channel, caught by LVS).
      - ``[[fault]]`` entries; ``doc/crossings.rst``.

@@ -456,6 +456,16 @@ Reset at ss longer with the lower threshold
   Not fixed: 6.87 ns at ss. The comparator needs its tail kept in saturation at a low input level
   without moving its trip, which the sizes alone did not give here.
 
+Gain steps read past 1.22 at the default charge tolerance
+  Cause: with the wire-load estimates gone from the schematic and a segment of 11 units, the
+  tadet deck read steps of 1.224, 1.231 and 1.223 at tt, ss and ff, and a refit that a linear
+  model of the gains put at 1.2155 read the same. A small change elsewhere in the netlist moved
+  single code gains by up to 1.3% (code 2 at ss read 4.34, where its neighbours put it near 4.39).
+  The same deck with chgtol=3e-15, as the drawn detector's deck already runs, read 1.212, 1.215
+  and 1.212 on the refitted counts (``signoff sim`` at each corner on a copy of the deck).
+  Fix: the tadet deck runs at chgtol=3e-15, about 11% more CPU, and the segments are 10, 12, 15,
+  16, 21, 24 and 30 units.
+
 Hold capacitor short of vbn at the cold slow crossing
   Cause: at ss, 1.71 V and -40 C with high R and C the tadet deck reads a gain error of 26.3%,
   linearity of 101.6% and 7 wrong signs (``make crossing-tadet-ss_1v71_m40C``). A copy of that run's
