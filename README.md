@@ -26,7 +26,7 @@ and high-resistance poly, simulated in ngspice 45.
 ## Results
 
 Each figure names the bench that made it and whether it comes from the loop model or from
-schematic transistors with estimated wire loads (the detector's layout is drawn but not yet clean, so every figure is from the schematic). Worst over the tt, ss and
+schematic transistors (the detector's layout is drawn, DRC clean and matched, and judged on its own in `signoff/tadet.toml`, but the loop benches still simulate its schematic). Worst over the tt, ss and
 ff corners unless the row says otherwise. A figure in bold misses its limit and stands in
 `signoff/pending`.
 
@@ -48,9 +48,10 @@ ff corners unless the row says otherwise. A figure in bold misses its limit and 
 | logic bench, cases and failed checks | at least 10, none | 19 cases, 0 failed | `logic` bench |
 
 Every figure in the table comes from one clean-clone `.ci/run` (`signoff run signoff/pll.toml`)
-of commit 56d8af8, whose circuits and benches this release keeps. The detector in it is the
-charge-transfer TA, simulated as a schematic, because its first drawing (`signoff/tadet.toml`)
-is not yet DRC clean or LVS matched. The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
+of commit 56d8af8. This release keeps its circuits and benches apart from the detector, whose schematic
+lost its estimated wire loads and had its node-B segments refitted when its drawing came to match it, and whose
+tadet deck now runs at a tighter charge tolerance. The detector's own figures over corners, and those of its
+drawing, are in the datasheet with their runs. The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
 `signoff/pending` lists every row of the specification that is not met or not built yet.
 
 ## Tools
