@@ -415,18 +415,18 @@ to four digits at every corner.
 
 Static phase error of the detector, pump and filter (``detector`` bench, schematic, at the codes
 the trim rule picks with K = 380, the reset value of pll_ctrl, from the bench's own ring run at
-each corner, figures from the clean-clone ``.ci/run`` of commit 56d8af8 with the charge-transfer
-TA). With nominal devices at tt the trim picks ta_gain 4 and icp 7 from a ring gain of 173 MHz/V,
-and the error is 1.7 ps, with 0.4 ps between vctrl 0.5 and 1.3 V. At ss it picks 3 and 13 from
-93 MHz/V (8.4 ps), and at ff 3 and 8 from 220 MHz/V (5.4 ps). The 30 mismatch seeds at
-tt run at the nominal tt codes. With the first-cut TA they gave 5.6 to 36.6 ps, the worst at
-sample 17, and with the charge-transfer TA 3.5 to 36.6 ps, the worst at sample 6, against 50 ps
-(clean-clone ``.ci/run`` of commit 56d8af8).
+each corner, figures from the clean-clone ``.ci/run`` of commit e2a8656 with the charge-transfer
+TA and its refitted segments). With nominal devices at tt the trim picks ta_gain 4 and icp 7 from a
+ring gain of 174 MHz/V, and the error is 3.5 ps, with 1.1 ps between vctrl 0.5 and 1.3 V. At ss it
+picks 3 and 13 from 93 MHz/V (6.3 ps), and at ff 3 and 8 from 219 MHz/V (5.5 ps). The 30 mismatch
+seeds at tt run at the nominal tt codes. With the first-cut TA they gave 5.6 to 36.6 ps, the worst
+at sample 17, and with the charge-transfer TA of this release 2.8 to 36.5 ps, the worst at sample
+6, against 50 ps.
 Over 10 seeds at codes 0, 3 and 7 the TA alone moves its zero by 6.0 ps rms, nearly the same at
 every code, so the spread comes from the input buffers, edge capture and arm drivers that both
 TAs share rather than from the comparators. The reference spur, from the pump's ripple through the filter and
-the ring gain measured at that corner, is -81.7 dBc at tt, -79.9 dBc at ss and -73.5 dBc at ff
-(stretch limit -35 dBc).
+the ring gain measured at that corner, is -81.5 dBc at tt, -80.2 dBc at ss and -73.1 dBc at ff
+(stretch limit -35 dBc, same run).
 
 A mismatch seed of the bench skips the ring run and the spur, and starts its operating point from
 node guesses. It took 50 to 79 CPU-seconds (59 on average) on a machine loaded with other runs,

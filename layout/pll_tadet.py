@@ -1200,7 +1200,7 @@ def route_lines(cell, nets, height, lines, margin=0.1, assign=None, prefer=None)
 def half_items(c):
     """One time amplifier half, channel c, as row items: pfets first, then nfets.
 
-    Its input device M1 is drawn with the other channel's in input_pair.
+    Its input device M1 is drawn with the other channel's as one pair on the row's axis.
     """
     arm, armb = f"arm{c}", f"armb{c}"
     t, g, a, b, vbh, tl, ts, co = (f"{net}_{c}" for net in ("t", "g", "a", "b", "vbh", "tl",
@@ -1223,10 +1223,6 @@ def half_items(c):
         (fet("n", "vbn", arm, "vbn", 1), None),
         (fet("n", g, arm, vbh, GATE_PASS), None),
     ]
-
-
-def input_pair():
-    return ({"pair": INPUT_PAIR}, {"ga": "g_r", "da": "t_r", "gb": "g_f", "db": "t_f", "s": "vss"})
 
 
 def decoder_items():

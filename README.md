@@ -32,26 +32,24 @@ ff corners unless the row says otherwise. A figure in bold misses its limit and 
 
 | figure | limit | value | from |
 |---|---|---|---|
-| lock time from reset, band search and trim included, worst of N = 8, 12, 16 | at most 20 us | 16.38 us (ff) | `model` bench, model |
-| closed-loop bandwidth after trim, N = 8 to 16 | 2 to 4 MHz | 2.42 to 3.07 MHz | `model` bench, model |
-| jitter peaking (stretch) | at most 1.5 dB | 1.03 dB (ff) | `model` bench, model |
-| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 12 ps | **39.9 ps** (ss), estimate | `model` bench, model |
-| deterministic jitter, 20 mV on vdd, 1 to 20 MHz | at most 40 ps | 38.0 ps (ss), regulator path only | `model` bench, model |
-| static phase error, worst of 30 mismatch seeds at tt | at most 50 ps | 36.6 ps | `detector` bench, schematic |
+| lock time from reset, band search and trim included, worst of N = 8, 12, 16 | at most 20 us | 16.46 us (ff) | `model` bench, model |
+| closed-loop bandwidth after trim, N = 8 to 16 | 2 to 4 MHz | 2.50 to 3.11 MHz | `model` bench, model |
+| jitter peaking (stretch) | at most 1.5 dB | 1.04 dB (ff) | `model` bench, model |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 12 ps | **39.0 ps** (ss), estimate | `model` bench, model |
+| deterministic jitter, 20 mV on vdd, 1 to 20 MHz | at most 40 ps | 37.6 ps (ss), regulator path only | `model` bench, model |
+| static phase error, worst of 30 mismatch seeds at tt | at most 50 ps | 36.5 ps | `detector` bench, schematic |
 | quadrature spacing error, worst band and worst of 20 seeds at tt | at most 4 deg | 3.61 deg | `quad` bench, schematic |
 | output range | 400 to 800 MHz | 245.7 to 929.2 MHz | `osc` bench, schematic |
 | least band overlap | at least 10% | 21.5% (ss) | `osc` bench, schematic |
-| reference spur (stretch) | at most -35 dBc | -73.5 dBc (ff) | `detector` bench, schematic |
-| lock error of the transistor loop, last ten cycles after a 50 ps step | at most 20 ps | 15.2 ps (ff) | `loop` bench, schematic around a fitted oscillator |
-| step response of the model against the transistor loop | within 20% | 15.2% (ff) | `loop` bench, model and schematic |
+| reference spur (stretch) | at most -35 dBc | -73.1 dBc (ff) | `detector` bench, schematic |
+| lock error of the transistor loop, last ten cycles after a 50 ps step | at most 20 ps | 16.5 ps (ff) | `loop` bench, schematic around a fitted oscillator |
+| step response of the model against the transistor loop | within 20% | 14.7% (ff) | `loop` bench, model and schematic |
 | power of the analog blocks in the locked loop at 800 MHz, tt | at most 14 mW | 7.53 mW | `loop` bench, schematic |
 | logic bench, cases and failed checks | at least 10, none | 19 cases, 0 failed | `logic` bench |
 
 Every figure in the table comes from one clean-clone `.ci/run` (`signoff run signoff/pll.toml`)
-of commit 56d8af8. This release keeps its circuits and benches apart from the detector, whose schematic
-lost its estimated wire loads and had its node-B segments refitted when its drawing came to match it, and whose
-tadet deck now runs at a tighter charge tolerance. The detector's own figures over corners, and those of its
-drawing, are in the datasheet with their runs. The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
+of commit e2a8656. Its detector is the charge-transfer TA simulated as a schematic, whose drawing is judged on its
+own in `signoff/tadet.toml` (DRC clean, matched, and its static phase error row pending). The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
 `signoff/pending` lists every row of the specification that is not met or not built yet.
 
 ## Tools
