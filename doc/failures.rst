@@ -1181,20 +1181,19 @@ Channels interleaved by columns coupled their nodes B
   about a dummy column between them. The test cell's extract gives 38.6 fF from node B to vss and
   9.2 fF from node A to node B in both channels, and 0.02 fF between the two nodes B.
 
-Schematic lists node B as the top plate of C_B (open)
-  Cause: spice/pll_tadet.spice has ``xcb b vss`` and, in pll_tadet_seg, ``xc b x``, so node B is
+Schematic listed node B as the top plate of C_B
+  Cause: spice/pll_tadet.spice had ``xcb b vss`` and, in pll_tadet_seg, ``xc b x``, so node B was
   the top plate of the base and segment MIMs there, while the drawn array has node B on the
   bottom plate of every unit. signoff compares a MIM's top plate first.
-  Fix: none in the schematic yet. A copy without the cw_* lines and with ``xcb vss b`` and
-  ``xc x b`` matches the whole drawn cell (``signoff extract`` on a scratch configuration). The
-  drawn node B carries about 40 fF to vss and 83 fF to the segments' top plates, against the
-  schematic's 6 fF estimate, so the gain codes are still to be refitted on the extracted cell.
+  Fix: the schematic lists them as ``xcb vss b`` and ``xc x b``, and the whole drawn cell matches.
+  The drawn node B carries about 40 fF to vss and 83 fF to the segments' top plates, against the
+  old 6 fF estimate, so the extracted gains differ from the schematic's (tadet_layout).
 
 Plain wire-load capacitors fail the layout check
   Cause: signoff's lvs check counts an element with no model, such as the schematic's cw_*
   capacitors, as an ideal element and fails the cell ("the schematic holds ideal elements").
-  Fix: the scratch configuration compares against a copy of spice/pll_tadet.spice without the
-  cw_* lines; the schematic itself is unchanged.
+  Fix: the cw_* lines are gone from spice/pll_tadet.spice, since the extraction of the drawing
+  carries the wiring, and the node-B segments were refitted for the schematic without them.
 
 Segment top plates unequal between the channels and coupled across them
   Cause: every segment bus of both channels ran from the array's left edge, so the f channel's
@@ -1210,7 +1209,7 @@ Segment top plates unequal between the channels and coupled across them
   23.9, 24.6, 24.8, 25.1, 41.8 and 45.3 fF on the r segments and at most 0.2 fF more or less on
   the f ones, and under 0.02 fF between the two channels' segment nets. The two keep lines still
   leave by met4 lines over the rows to their release pfets, 13.4 fF on keep_r against 15.5 fF on
-  keep_f, with 1.7 fF between them (open).
+  keep_f, with 1.7 fF between them, which the join of the two branches below mends.
 
 Drawn channels unequal, an offset of about 100 ps (open)
   Cause: the r half and the f half sat in different rows and reached their lines over different
