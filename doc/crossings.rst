@@ -193,9 +193,9 @@ reference that does not follow the resistor corner, which is not built yet.
 Detector (``tadet`` bench)
 --------------------------
 
-The figures below come from the plain ``tadet`` deck on the charge-transfer TA (``make
-crossing-tadet-CORNER``, one run each on commit 464b212, schematic). Each run took 173 to 240
-CPU-seconds (``/usr/bin/time``, two runs at once).
+The figures below come from the plain ``tadet`` deck on the charge-transfer TA with this release's
+refitted segments and charge tolerance (``make crossing-tadet-CORNER``, one run each on commit
+d4941de's circuits and deck, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -208,64 +208,64 @@ CPU-seconds (``/usr/bin/time``, two runs at once).
      - ff_1v89_m40C_rchigh
    * - TA gain, code 0 and code 7
      - about 3 and 11.6
-     - 2.21, 10.52
-     - 3.08, 11.03
-     - 3.06, 10.87
-     - 2.98, 11.16
+     - 2.26, 10.78
+     - 3.14, 11.10
+     - 2.99, 10.82
+     - 2.96, 11.10
    * - largest error against A = 3*1.213^code
      - at most 7%
-     - **26.3%**
-     - 4.9%
-     - 6.3%
+     - **24.8%**
      - 4.8%
+     - 6.7%
+     - 4.3%
    * - largest gain step between codes
      - at most 1.22
-     - **1.447**
-     - **1.2209**
-     - 1.2147
-     - **1.2250**
+     - **1.450**
+     - 1.209
+     - **1.223**
+     - 1.217
    * - least gain step between codes
      - at least 1
-     - 1.178
-     - 1.178
-     - 1.176
-     - 1.196
+     - 1.199
+     - 1.183
+     - 1.187
+     - 1.193
    * - linearity within +-100 ps
      - at most 10%
-     - **101.6%**
-     - 5.2%
-     - 8.7%
-     - 2.4%
+     - **101.4%**
+     - 5.4%
+     - 7.5%
+     - 3.4%
    * - least large-signal slope, out to +-10 ns
      - at least 1
-     - **-16.4**
+     - **-16.9**
      - 1.04
      - 1.04
      - 1.04
    * - wrong signs over +-10 ns
      - 0
-     - **7**
+     - **6**
      - 0
      - 0
      - 0
    * - TA offset, worst code, nominal devices
      - +-10 ps
-     - -3.01 ps
-     - -1.03 ps
-     - -1.62 ps
-     - -0.99 ps
+     - -3.14 ps
+     - -0.87 ps
+     - -1.46 ps
+     - -0.74 ps
    * - reset after the later edge
      - at most 5 ns
-     - **3.9e7 ns**
-     - 3.59 ns
-     - 4.91 ns
-     - 3.80 ns
+     - **7.1e7 ns**
+     - 3.41 ns
+     - 4.60 ns
+     - 3.62 ns
    * - detector power at 50 MHz
      - at most 0.5 mW
-     - 0.33 mW
-     - 0.28 mW
-     - 0.28 mW
      - 0.32 mW
+     - 0.27 mW
+     - 0.27 mW
+     - 0.31 mW
    * - wrong signs around a missing feedback edge and a second one inside the reset
      - 0
      - 0
@@ -273,11 +273,11 @@ CPU-seconds (``/usr/bin/time``, two runs at once).
      - 0
      - 0
    * - gain with the TA bypassed (printed, no row)
-     -
-     - 1.05
+     - 
+     - 1.07
      - 1.06
      - 1.08
-     - 1.05
+     - 1.04
 
 At ss_1v71_m40C the TA is too slow for the bench's 20 ns cycle. Two copies of the run's deck that
 also wrote node A, the gate of M1, its hold capacitor and vbn (ngspice on the run's own ``run.sp``
@@ -288,16 +288,18 @@ M1 then draws about 52 uA, read from node A's slope and C_B, against the 226 uA 
 ``det_noise`` deck's copy of M1 at tt, and the code-7 ramp crosses the threshold 15.8 ns after the
 edge. The pulses end 5.4 ns after the later edge at code 2 and 14 to 18 ns after it at code 7, so
 the control changes that the bench makes 10 ns after an edge land inside a comparison, and the
-comparisons of the high codes overrun into the next cycle. The reset figure of 3.9e7 ns is not a
+comparisons of the high codes overrun into the next cycle. The reset figure of 7.1e7 ns is not a
 real time. The deck interpolates the end of a pulse between two time points, and in one window of
 the second pass the output barely changed between them. The starved stage that times phase 1
 mirrors vbn and not the drooped hold capacitor, so phase 1 is also too short there. A refresh path
 that passes vbn at cold ss is the next step.
 
-The largest gain step misses 1.22 at both fast crossings, by 0.001 and 0.005, where the three CI
-corners read 1.213 to 1.215. Every other TA row holds at the three crossings other than
-ss_1v71_m40C, and the reset at ss_1v71_125C_rclow is 4.91 ns, 0.09 ns inside its row. These misses
-stand in ``signoff/pending`` as ``crossing_tadet``.
+The largest gain step misses 1.22 at ss_1v71_125C_rclow, by 0.003, where the three CI corners read
+1.212 to 1.215, and that crossing's gain error is 6.7%, 0.3% inside its row. Every other TA row
+holds at the three crossings other than ss_1v71_m40C. The node voltages in the paragraph above come
+from copies of that crossing's run on commit 464b212, before the segments were refitted, which
+read the same misses. These misses stand in
+``signoff/pending`` as ``crossing_tadet``.
 
 Pump and filter (``cp`` and ``lpf`` benches)
 --------------------------------------------
