@@ -42,11 +42,16 @@ xsd3 vctrl dnb vctrl 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 xsd4 vctrl dn vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as xmsd4 in pll_cp
 vctl vctrl 0 0.9
 
-* Keep the tight truncation tolerance, and the charge tolerance under a tenth of its
+* Keep the tight truncation tolerance, and the charge tolerance under a third of its
 * default. With trtol at its default a single small-skew output scatters by tens of
-* picoseconds. With chgtol at 1e-14 the small logic nodes escape the truncation check: the
-* worst mismatch seed at tt (seed 7) read 24.9 ps at code 2, against 20.0 ps from four
-* skews a code at a 50 ps step ceiling, and 19.7 ps at 3e-15.
+* picoseconds. At trtol=3 the nominal offsets at tt moved by up to 8.4 ps (code 5), and by
+* up to 3.9 ps with chgtol lowered to 1e-15 to keep the small nodes' tolerance. With chgtol
+* at 1e-14 the small logic nodes escape the truncation check: the worst mismatch seed at tt
+* (seed 7) read 24.9 ps at code 2, against 20.0 ps from four skews a code at a 50 ps step
+* ceiling, and 19.7 ps at 3e-15.
+* Device bypass stays off and the method stays trap. On the extracted cell bypass moved
+* code 6 by 0.23 ps at tt for 1% of CPU, and gear at order 2 took a third more iterations
+* and moved code 2 by 1.3 ps.
 .options method=trap trtol=1 chgtol=3e-15 klu
 
 .control
@@ -123,8 +128,9 @@ foreach bit 0 1 2
   end
 end
 
-* The 1 ns ceiling only bounds the quiet part of each cycle; the truncation tolerance sets
-* the steps around the edges.
+* The 1 ns ceiling only bounds the quiet part of each cycle. The truncation tolerance sets
+* the steps around the edges, and the 9.5 ns after each rising edge hold three quarters of
+* the time points on the extracted cell, so shorter quiet stretches would save little.
 let tstop = tfirst + cycles * period
 save v(up) v(dn)
 tran 5p $&tstop 0 $&ceiling
