@@ -1247,3 +1247,55 @@ Joined layout branches found no line for keep_r
   2.9 fF between qr and qf, and every other is under 0.4 fF. The static phase error deck at
   tt_1v80_27C with nominal devices reads +14.1 to +17.6 ps over the eight gain codes, so the
   target of 5 ps is still not met.
+
+Mismatch seeds spread three times wider on the drawn cell (open)
+  Cause: the drawn time amplifier turns each millivolt of device mismatch into about three times
+  the offset that the schematic gives, because its ramps are slower. The fingers add little. With
+  ``signoff sim`` on scratch configurations at tt_1v80_27C, the drawn deck's eight code offsets
+  stood 33.1 ps rms from the nominal over ten seeds on the extraction and 11.7 ps on the
+  schematic. With reltol at 1e-4 in place of the default, the extraction's nominal run moved by
+  0.3 ps at most and its seed 1 by 1.6 ps, so the spread is not integration error.
+
+  The kit's nfet_01v8 and pfet_01v8 draw one threshold shift for each instance, with a sigma of
+  3.356 and 5.856 mV at 1 um2 that falls as the square root of the area. No bin has a coefficient
+  of its own. The nfet's shift is scaled by factors that grow for narrow, short and small devices
+  (0.965 + 0.245/w, 0.992 + 0.064/l and 0.999 + 0.056/wl), and the pfet's is not. A device split
+  into fingers therefore keeps its Pelgrom sigma apart from those factors. M1 goes from 1.68 mV as
+  one 10/0.5 device to 1.87 mV as four 2.5 um fingers, the comparator pair from 3.33 to 4.55 mV,
+  the tail from 1.90 to 2.53 mV and the gate pass from 2.73 to 4.14 mV. Each finger and each drawn
+  MIM unit is a draw of its own, while the schematic's ``m=16`` MIM is one draw.
+
+  Fingers were tested both ways. The schematic with the ten wide devices of each TA half and the
+  phase-line sink split as drawn read 9.6 ps rms over ten seeds. The extraction with its parallel
+  fingers merged into one device each read 23.0 ps rms over six seeds.
+
+  A 5 mV threshold shift on one device of the r half (``alter`` of its delvto, nominal devices)
+  measured how far each device moves the offset. M1 moved it by 1.6 to 2.2 ps/mV on the schematic
+  and 4.4 to 6.1 ps/mV on the extraction. The comparator's threshold device moved it by 0.8 to 0.9
+  against 2.2 to 3.2 ps/mV, its load by 0.3 against 1.0 to 1.3, its tail by 0.5 against 1.5 to
+  2.1, and the refresh switch by 0.06 to 0.2 against 0.4 to 1.2 ps/mV. These figures times the
+  kit's sigmas, over both halves, give 6.9 and 8.8 ps at codes 0 and 7 on the schematic and 31.8
+  and 36.4 ps on the extraction, which would read 26.2 and 29.7 ps with unfingered sigmas. The
+  fingers account for a factor of 1.2 and the conversion for a factor of 3.4 to 3.8.
+
+  In one comparison at +30 ps, node A of the extraction falls at 3.4 V/ns in phase 1 at code 0
+  against 6.0 V/ns on the schematic, and in phase 2 at 0.56 and 0.13 V/ns at codes 0 and 7 against
+  1.0 and 0.20 V/ns. The extraction adds about 40 fF to node A and 142 fF to node B of each half,
+  and M1 as four 2.5 um fingers carries 17% less current than as one 10 um device at the same bias
+  (45 against 54 uA, the mean of 100 instances each at 0.75 V on the gate). M1's current error
+  acts for the time node A takes to fall its whole swing at the phase-1 rate, and a comparator
+  offset converts at C_A/I, so both grow as the ramps slow. The schematic with the extracted
+  totals added as capacitors on nodes A, B, g and arm moved the offset by 3.7 to 13.6 ps/mV for
+  M1. The schematic with fingers alone moved it by 2.1 to 2.9 ps/mV. The refresh switch's share
+  rises with the code, which suggests that the hold capacitor does not settle to vbn between
+  comparisons on the drawn cell. That was not traced further.
+
+  Fix: none yet. Drawing the devices unfingered would take back the factor of 1.2 at most. The
+  schematic reads low because it has carried no wire load on nodes A and B since its cw_*
+  capacitors were removed, and the extraction is right for this drawing. With the nominal offset
+  gone, 33 ps rms over 30 seeds reaches 70 to 80 ps at the worst seed, and 50 ps needs about 20 ps
+  rms. The conversion must therefore fall by about 1.7. The ramps can be brought back to the
+  schematic's rate by taking wiring off nodes A and B, or by scaling M1's current and the phase-1
+  wait with the drawn capacitance. The largest shares after that are 20 ps from the comparator's
+  threshold device and 15 ps from its load at code 0, and 25 ps from the refresh switch at code 7,
+  so larger comparator devices and a settled refresh come next.
