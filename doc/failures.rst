@@ -1287,8 +1287,9 @@ Mismatch seeds spread three times wider on the drawn cell (open)
   offset converts at C_A/I, so both grow as the ramps slow. The schematic with the extracted
   totals added as capacitors on nodes A, B, g and arm moved the offset by 3.7 to 13.6 ps/mV for
   M1. The schematic with fingers alone moved it by 2.1 to 2.9 ps/mV. The refresh switch's share
-  rises with the code, which suggests that the hold capacitor does not settle to vbn between
-  comparisons on the drawn cell. That was not traced further.
+  rises with the code. With nominal devices, just before each comparison the hold node vbh sits
+  9.2 to 14.1 mV below vbn on the extraction, growing over the run, against 4.5 to 6.2 mV on the
+  schematic, so the refresh does not settle and vbh follows the switch's strength.
 
   Fix: none yet. Drawing the devices unfingered would take back the factor of 1.2 at most. The
   schematic reads low because it has carried no wire load on nodes A and B since its cw_*
