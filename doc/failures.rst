@@ -1254,7 +1254,7 @@ Mismatch seeds spread three times wider on the drawn cell (open)
   ``signoff sim`` on scratch configurations at tt_1v80_27C, the drawn deck's eight code offsets
   stood 33.1 ps rms from the nominal over ten seeds on the extraction and 11.7 ps on the
   schematic. With reltol at 1e-4 in place of the default, the extraction's nominal run moved by
-  0.3 ps at most and its seed 1 by 1.6 ps, so the spread is not integration error.
+  0.3 ps at most and its seeds 1 and 2 by 1.6 ps at most, so the spread is not integration error.
 
   The kit's nfet_01v8 and pfet_01v8 draw one threshold shift for each instance, with a sigma of
   3.356 and 5.856 mV at 1 um2 that falls as the square root of the area. No bin has a coefficient
