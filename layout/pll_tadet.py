@@ -924,29 +924,32 @@ def matched_pair(name, w=2.5, l=0.3, fingers=4):
     x1, y1, x2, y2 = device["box"]
     gates, columns = device["gates"], device["columns"]
 
-    # gates: A below, B above, dummies below
+    # gates: A below, B above, dummies both ways
+    # The B side is the A side mirrored: both gate bars span the A fingers in poly, li and
+    # met1, and the dummies have pads at both ends, so a and b load their gates alike.
     y_below = y1 - end + POLY_PAD[1] / 2
     y_above = y2 + end - POLY_PAD[1] / 2
     pads = {}
     for gate, owner in zip(gates, owners):
-        if owner == "B":
-            box(cell, "poly", gate - l / 2, y1 - POLY_END, gate + l / 2, y2 + end)
-        else:
-            box(cell, "poly", gate - l / 2, y1 - end, gate + l / 2, y2 + POLY_END)
+        low = y1 - (POLY_END if owner == "B" else end)
+        high = y2 + (POLY_END if owner == "A" else end)
+        box(cell, "poly", gate - l / 2, low, gate + l / 2, high)
         pads.setdefault(owner, []).append(gate)
+    span = (pads["A"][0], pads["A"][-1])
     for owner, y_bar in (("A", y_below), ("B", y_above)):
         xs = pads[owner]
-        box(cell, "poly", xs[0] - l / 2, y_bar - POLY_PAD[1] / 2, xs[-1] + l / 2,
+        box(cell, "poly", span[0] - l / 2, y_bar - POLY_PAD[1] / 2, span[1] + l / 2,
             y_bar + POLY_PAD[1] / 2)
         poly_pads(cell, xs, y_bar, l)
-        box(cell, "li", xs[0] - LI_WIDTH / 2, y_bar - CONTACT / 2 - LI_END,
-            xs[-1] + LI_WIDTH / 2, y_bar + CONTACT / 2 + LI_END)
+        box(cell, "li", span[0] - LI_WIDTH / 2, y_bar - CONTACT / 2 - LI_END,
+            span[1] + LI_WIDTH / 2, y_bar + CONTACT / 2 + LI_END)
         for x in xs:
             via(cell, "mcon", x, y_bar, below=False, above=False)
         # Both gate bars run the A fingers' span on met1, so the two gates see like wiring.
         wire(cell, "met1", [(pads["A"][0], y_bar), (pads["A"][-1], y_bar)], 0.29)
         port(cell, "met1", f"g{owner.lower()}", xs[0], y_bar)
     poly_pads(cell, pads["dummy"], y_below, l)
+    poly_pads(cell, pads["dummy"], y_above, l)
 
     # sources and drains on three met1 straps
     # Fingers too narrow for three straps raise each drain column's li out of the diffusion to
@@ -957,6 +960,7 @@ def matched_pair(name, w=2.5, l=0.3, fingers=4):
     else:
         straps = {"da": y1 - PAIR_OUT, "s": y_mid, "db": y2 + PAIR_OUT}
     pins = {"ga": (pads["A"][0], y_below), "gb": (pads["B"][0], y_above)}
+    drains = [column for column, region in zip(columns, nets) if region in ("da", "db")]
     for net, y_strap in straps.items():
         xs = [column for column, region in zip(columns, nets) if region == net]
         for x in xs:
@@ -964,7 +968,10 @@ def matched_pair(name, w=2.5, l=0.3, fingers=4):
             if not inside and net != "s":
                 box(cell, "li", x - LI_WIDTH / 2, min(y_strap - CONTACT / 2 - LI_END, y1),
                     x + LI_WIDTH / 2, max(y_strap + CONTACT / 2 + LI_END, y2))
-        wire(cell, "met1", [(xs[0], y_strap), (xs[-1], y_strap)], 0.29)
+        # Both drain straps span all the drains, so the inner device's strap is as long as the
+        # outer one's.
+        ends = (xs[0], xs[-1]) if net == "s" else (drains[0], drains[-1])
+        wire(cell, "met1", [(ends[0], y_strap), (ends[1], y_strap)], 0.29)
         port(cell, "met1", net, xs[0], y_strap)
         pins[net] = (xs[0], y_strap)
 
@@ -973,9 +980,11 @@ def matched_pair(name, w=2.5, l=0.3, fingers=4):
     outer = guard_ring(cell, "p", *inner)
     # LVS drops a dummy only with its gate on its own source and drain.
     for x, column in zip(pads["dummy"], (columns[0], columns[-1])):
-        box(cell, "li", min(x, column) - LI_WIDTH / 2, y_below - CONTACT / 2 - LI_END,
-            max(x, column) + LI_WIDTH / 2, y_below + CONTACT / 2 + LI_END)
-        box(cell, "li", column - LI_WIDTH / 2, y_below, column + LI_WIDTH / 2, y_mid)
+        for y_pad in (y_below, y_above):
+            box(cell, "li", min(x, column) - LI_WIDTH / 2, y_pad - CONTACT / 2 - LI_END,
+                max(x, column) + LI_WIDTH / 2, y_pad + CONTACT / 2 + LI_END)
+            box(cell, "li", column - LI_WIDTH / 2, min(y_pad, y_mid), column + LI_WIDTH / 2,
+                max(y_pad, y_mid))
     port(cell, "met1", "vss", (outer[0] + outer[2]) / 2, outer[1] + TAP_HEIGHT / 2)
     INFO[name] = {"pins": pins, "outer": outer, "gates": gates, "straps": straps,
                   "at": {"ga": y_below, "gb": y_above}}
@@ -1010,10 +1019,13 @@ EXT = 25.0
 JOG_PITCH = 0.8
 PHASE_ROW_X = (29.4, 14.0)
 X_VSS = -4.0
+SINGLE_CLEAR = 2.0
 # Track of each net in a half row: the integrating and gate nodes at the top, the arm and phase
 # lines at the bottom, the quiet bias nets between, so no switching track runs beside node A or B.
 HALF_TRACKS = {"a_r": 8, "b_r": 7, "g_r": 6, "t_r": 6, "vbh_r": 5, "vthr": 4, "vbc": 4, "vbn": 4,
                "armr": 0, "armbr": 1, "keep_r": 1, "ph1": 2, "ph2": 2, "co_r": 3, "tr": 3}
+PHASE_TRACKS = {"vbn": 0, "bs": 1, "bo1": 2, "bo0": 3, "bd": 3, "guard_low": 5, "qr": 6, "qf": 7,
+                "guard_high": 8}
 
 
 def fet(kind, d, g, s, w, l=0.15):
@@ -1119,7 +1131,7 @@ def draw_pair(cell, x, spec, connect):
     return {"right": right, "pins": pins}
 
 
-def finish_row(cell, pins, width, lines, assign=None, prefer=None):
+def finish_row(cell, pins, width, lines, assign=None, prefer=None, reach=None):
     """Taps, wells, implants, supplies and tracks of a placed row.
 
     Pins on vdd or vss drop straight to their rail on met2. Returns each line's track height.
@@ -1148,10 +1160,10 @@ def finish_row(cell, pins, width, lines, assign=None, prefer=None):
             box(cell, "met2", x - STUB_WIDTH / 2, min(y, rail), x + STUB_WIDTH / 2, max(y, rail))
         else:
             nets.setdefault(net, []).append((x, y))
-    return route_lines(cell, nets, ROW_HEIGHT, lines, assign=assign, prefer=prefer)
+    return route_lines(cell, nets, ROW_HEIGHT, lines, assign=assign, prefer=prefer, reach=reach)
 
 
-def route_lines(cell, nets, height, lines, margin=0.1, assign=None, prefer=None):
+def route_lines(cell, nets, height, lines, margin=0.1, assign=None, prefer=None, reach=None):
     """route_row with met4 lines for each net that leaves the row, reached by via3 on its track.
 
     lines gives the x of each of a net's lines. assign gives a net's track index where it must
@@ -1162,7 +1174,7 @@ def route_lines(cell, nets, height, lines, margin=0.1, assign=None, prefer=None)
     ends = [-math.inf] * len(tracks)
     spans = []
     for net, pins in nets.items():
-        xs = [x for x, _ in pins] + list(lines.get(net, []))
+        xs = [x for x, _ in pins] + list(lines.get(net, [])) + list((reach or {}).get(net, []))
         if len(xs) > 1:
             spans.append((min(xs), max(min(xs) + TRACK_LEAST, max(xs)), net))
     landed = {}
@@ -1414,6 +1426,8 @@ def detector(name):
         f["pins"] += [("g_f", (gates[3] + dx, at["gb"] + dy)), ("t_f", (gates[4] + dx, straps["db"] + dy)),
                       ("vss", (pair_info["pins"]["s"][0] + dx, pair_info["pins"]["s"][1] + dy))]
         r["pair"] = (dx, dy)
+        r["stubs"] = {"g": r["pins"][-3][1], "t": r["pins"][-2][1]}
+        f["stubs"] = {"g": f["pins"][-3][1], "t": f["pins"][-2][1]}
 
     specs = [
         lambda index: twin(input_items("r", "ref", "xer"), input_items("f", "fb", "xef"), index, 2.0),
@@ -1509,18 +1523,32 @@ def detector(name):
                           if pin == net and (net not in shared or x < axis))
               for net in wanted}
 
+    # A single row is drawn once, left of the axis, so a channel's line over it would see
+    # wiring that its twin does not. Channel lines keep clear of the single rows they pass.
+    def passed(net):
+        where = blocks.get(net)
+        if not where:
+            return []
+        low = -1 if net + ".mim" in ranges else min(where)
+        high = len(rows) if net + ".res" in ranges else max(where)
+        return [(rows[index]["left"] - SINGLE_CLEAR, rows[index]["right"] + SINGLE_CLEAR)
+                for index in range(low + 1, high) if len(rows[index]["pieces"]) == 1]
+
     # one met4 line each, on its own x, and the twin's on the mirror slot
     used, taken, lines = set(), set(), {}
     def take(net, low, high, near):
         twin_net = partner.get(net) or (net + "|m" if net in shared else None)
         twin_low, twin_high = ranges.get(twin_net, (LINE_PITCH, ROW_WIDTH - LINE_PITCH))
+        keep_out = passed(net) if net in partner else []
         def fits(k):
             if k in used:
                 return False
             if twin_net is None:
                 return True
             m = mirror_slot - k
-            return (abs(m - k) > 2 and m not in used
+            clear = all(not left <= x * LINE_PITCH <= right
+                        for x in (k, m) for left, right in keep_out)
+            return (abs(m - k) > 2 and m not in used and clear
                     and not {k - 1, k + 1, m - 1, m + 1} & taken
                     and twin_low - 1e-6 <= m * LINE_PITCH <= twin_high + 1e-6)
         slots = [k for k in range(math.ceil(low / LINE_PITCH - 1e-6),
@@ -1582,8 +1610,19 @@ def detector(name):
             half = any(net == "a_r" for net, _ in piece["pins"])
             prefer = {net: HALF_TRACKS[net] for net, _ in piece["pins"]
                       if half and net in HALF_TRACKS}
-            landed = finish_row(piece["cell"], piece["pins"], piece["width"], local, assign,
-                                prefer)
+            # The phase row's nand takes both channels' q. Their tracks run side by side over
+            # one span, between two vdd tracks tied beyond the row's end, so each sees the
+            # other and a guard and nothing else.
+            reach, pins = {}, piece["pins"]
+            if any(net == "bo0" for net, _ in pins):
+                prefer = dict(PHASE_TRACKS)
+                xs = [x for net, (x, _) in pins if net in ("qr", "qf")] + local["qr"] + local["qf"]
+                for net in ("qr", "qf", "guard_low", "guard_high"):
+                    reach[net] = [min(xs), max(xs)]
+                pins = pins + [("guard_low", (piece["width"] + 1.0, VDD_RAIL)),
+                               ("guard_high", (piece["width"] + 1.7, VDD_RAIL))]
+            landed = finish_row(piece["cell"], pins, piece["width"], local, assign, prefer,
+                                reach)
             for net, y_track in landed.items():
                 for key in keys.get(net, []):
                     spans.setdefault(key, []).append(y_row + y_track)
@@ -1606,6 +1645,25 @@ def detector(name):
              RAIL)
     wire(cell, "met1", [(X_VSS, y_mim + 0.4), (X_VSS, y_bar)], RAIL)
     wire(cell, "met1", [(x_vdd, rows[0]["y"] + VDD_RAIL), (x_vdd, y_vdd)], RAIL)
+
+    # The pair's pins for r sit lower than those for f, so the r stubs from the tracks run
+    # further over the pair. Each stub is drawn on to its twin's pin level, with a via's pad
+    # there, so both channels' gate and drain nets see mirrored wiring.
+    half = rows[-1]
+    r, f = half["pieces"]
+    tracks = INFO[r["cell"].name]["tracks"]
+    for net in ("g", "t"):
+        (x_r, y_r), (_, y_f) = r["stubs"][net], f["stubs"][net]
+        y_track = 0.5 + tracks[f"{net}_r"] * TRACK_PITCH
+        for x, y_twin in ((r["x"] + x_r, y_f), (f["x"] - x_r, y_r)):
+            top = max(y_r, y_f, y_track)
+            box(cell, "met2", x - STUB_WIDTH / 2, half["y"] + min(y_r, y_f), x + STUB_WIDTH / 2,
+                half["y"] + top)
+            for y_stub in (y_r, y_f):
+                if abs(y_stub - y_track) < STUB_NOTCH:
+                    box(cell, "met2", x - STUB_FILL / 2, half["y"] + min(y_stub, y_track),
+                        x + STUB_FILL / 2, half["y"] + max(y_stub, y_track))
+            centred(cell, "met2", x, half["y"] + y_twin, 0.26, 0.32)
 
     # A shared net whose lines meet no other row is bridged on met3 in the gap below its row.
     lone = {}
@@ -1663,8 +1721,34 @@ def detector(name):
         ys = spans.get(net, [])
         if len(ys) < 2:
             raise ValueError(f"line {net} reaches one place only")
+    # A shared net's mirrored line runs as far as its own, over the same rows.
+    for net in lines:
+        if net.endswith("|m"):
+            spans[net] += spans[net[:-2]]
+    for net, x in lines.items():
+        ys = spans[net]
         box(cell, "met4", x - LINE_WIDTH / 2, min(ys) - LINE_WIDTH / 2, x + LINE_WIDTH / 2,
             max(ys) + LINE_WIDTH / 2)
+
+    # The select lines cross the r half on their way to the array and have no twins. A
+    # dummy tied to vdd crosses the f half at each one's mirror slot, so both halves see
+    # the same lines overhead.
+    y_half = rows[-1]["y"]
+    y_tie, y_top = y_half - 0.7, rows_top + 0.1
+    def over(net, low, high):
+        return min(spans[net]) < high and max(spans[net]) > low
+    crossing = [x for net, x in lines.items() if over(net, y_half, rows_top)]
+    for net, x in lines.items():
+        mirror = round(2 * axis - x, 3)
+        if not over(net, y_half, rows_top) or any(abs(mirror - other) < 1e-6 for other in crossing):
+            continue
+        if any(abs(mirror - lines[other]) < 1e-6 and over(other, y_tie - 0.65, y_top + 0.65)
+               for other in lines):
+            raise ValueError(f"no room for the dummy of line {net}")
+        box(cell, "met4", mirror - LINE_WIDTH / 2, y_tie - LINE_WIDTH / 2, mirror + LINE_WIDTH / 2,
+            y_top + LINE_WIDTH / 2)
+        line_via(cell, mirror, y_tie, "met1")
+        wire(cell, "met1", [(mirror, rows[-2]["y"] + VDD_RAIL), (mirror, y_tie)], 0.23)
 
     # one flat cell, labelled at its ports only
     cell.flatten(True)
