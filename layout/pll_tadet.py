@@ -1024,8 +1024,14 @@ SINGLE_CLEAR = 2.0
 # lines at the bottom, the quiet bias nets between, so no switching track runs beside node A or B.
 HALF_TRACKS = {"a_r": 8, "b_r": 7, "g_r": 6, "t_r": 6, "vbh_r": 5, "vthr": 4, "vbc": 4, "vbn": 4,
                "armr": 0, "armbr": 1, "keep_r": 1, "ph1": 2, "ph2": 2, "co_r": 3, "tr": 3}
-PHASE_TRACKS = {"vbn": 0, "bs": 1, "bo1": 2, "bo0": 3, "bd": 3, "guard_low": 5, "qr": 6, "qf": 7,
-                "guard_high": 8}
+# Tracks of the single rows where both channels meet, keyed by a net found only in that row
+SINGLE_TWINS = [("qr", "qf"), ("cr", "cf")]
+SINGLE_TRACKS = {
+    "bo0": {"vbn": 0, "bs": 1, "bo1": 2, "bo0": 3, "bd": 3, "guard_low": 5, "qr": 6, "qf": 7,
+            "guard_high": 8},
+    "rs0": {"rs0": 0, "rs2": 0, "st1": 0, "st3": 0, "rp1": 0, "enb": 1, "cr": 2, "cf": 3,
+            "ta_en": 4, "rs1": 5, "r1": 5, "rn": 6, "st2": 7, "r2": 7, "rstb": 8},
+}
 
 
 def fet(kind, d, g, s, w, l=0.15):
@@ -1610,15 +1616,21 @@ def detector(name):
             half = any(net == "a_r" for net, _ in piece["pins"])
             prefer = {net: HALF_TRACKS[net] for net, _ in piece["pins"]
                       if half and net in HALF_TRACKS}
-            # The phase row's nand takes both channels' q. Their tracks run side by side over
-            # one span, between two vdd tracks tied beyond the row's end, so each sees the
-            # other and a guard and nothing else.
+            # Twin nets that meet in a single row run there side by side over one span, each
+            # with a static track on its other side. The phase row has room for two vdd guard
+            # tracks, tied beyond its end, and the reset row puts enb and ta_en there.
             reach, pins = {}, piece["pins"]
-            if any(net == "bo0" for net, _ in pins):
-                prefer = dict(PHASE_TRACKS)
-                xs = [x for net, (x, _) in pins if net in ("qr", "qf")] + local["qr"] + local["qf"]
-                for net in ("qr", "qf", "guard_low", "guard_high"):
-                    reach[net] = [min(xs), max(xs)]
+            names = {net for net, _ in pins}
+            for marker, order in SINGLE_TRACKS.items():
+                if marker in names:
+                    prefer = dict(order)
+            for net_r, net_f in SINGLE_TWINS:
+                if len(row["pieces"]) == 1 and net_r in local and net_f in local:
+                    xs = [x for net, (x, _) in pins if net in (net_r, net_f)]
+                    reach[net_r] = reach[net_f] = [min(xs + local[net_r] + local[net_f]),
+                                                   max(xs + local[net_r] + local[net_f])]
+            if "bo0" in names:
+                reach["guard_low"] = reach["guard_high"] = reach["qr"]
                 pins = pins + [("guard_low", (piece["width"] + 1.0, VDD_RAIL)),
                                ("guard_high", (piece["width"] + 1.7, VDD_RAIL))]
             landed = finish_row(piece["cell"], pins, piece["width"], local, assign, prefer,
