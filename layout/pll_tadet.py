@@ -1724,7 +1724,11 @@ def detector(name):
                                                   ("xrbc", "vbc"))):
         x_end, y_end = ends[resistor_name][net]
         line_via(cell, x_end, y_end, "met1")
-        jog(cell, lines, spans, net, ".res", rows_top + 0.9 + index * JOG_PITCH, y_end)
+        y_jog = rows_top + 0.9 + index * JOG_PITCH
+        jog(cell, lines, spans, net, ".res", y_jog, y_end)
+        # The jog crosses the a_f and keep_f lines on its way to the resistors, so it runs on
+        # to the mirror of its far end and crosses a_r and keep_r alike.
+        wire(cell, "met3", [(round(2 * axis - x_end, 3), y_jog), (lines[net], y_jog)], 0.33)
     for index, (net, (_, _, y_far)) in enumerate(below.items()):
         jog(cell, lines, spans, net, ".mim", y_channel + 0.8 + index * JOG_PITCH, y_far)
     for k, (centre, y_tab) in enumerate(trims):
