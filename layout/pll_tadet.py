@@ -1027,10 +1027,10 @@ HALF_TRACKS = {"a_r": 8, "b_r": 7, "g_r": 6, "t_r": 6, "vbh_r": 5, "vthr": 4, "v
 # Tracks of the single rows where both channels meet, keyed by a net found only in that row
 SINGLE_TWINS = [("qr", "qf"), ("cr", "cf")]
 SINGLE_TRACKS = {
-    "bo0": {"vbn": 0, "bs": 1, "bo1": 2, "bo0": 3, "bd": 3, "guard_low": 5, "qr": 6, "qf": 7,
-            "guard_high": 8},
-    "rs0": {"rs0": 0, "rs2": 0, "st1": 0, "st3": 0, "rp1": 0, "enb": 1, "cr": 2, "cf": 3,
-            "ta_en": 4, "rs1": 5, "r1": 5, "rn": 6, "st2": 7, "r2": 7, "rstb": 8},
+    "bo0": {"vbn": 0, "bs": 1, "bo1": 2, "bo0": 3, "bd": 3, "guard_0": 4, "qr": 5, "guard_1": 6,
+            "qf": 7, "guard_2": 8},
+    "rs0": {"rs0": 0, "rs2": 0, "st1": 0, "st3": 0, "rp1": 0, "enb": 1, "cr": 2, "ta_en": 3,
+            "cf": 4, "guard_0": 5, "rn": 6, "st2": 7, "r2": 7, "rs1": 8, "r1": 8, "rstb": 8},
 }
 
 
@@ -1616,9 +1616,10 @@ def detector(name):
             half = any(net == "a_r" for net, _ in piece["pins"])
             prefer = {net: HALF_TRACKS[net] for net, _ in piece["pins"]
                       if half and net in HALF_TRACKS}
-            # Twin nets that meet in a single row run there side by side over one span, each
-            # with a static track on its other side. The phase row has room for two vdd guard
-            # tracks, tied beyond its end, and the reset row puts enb and ta_en there.
+            # Twin nets that meet in a single row run there over one span, each between two
+            # static tracks, so that neither sees the other switch. In the phase row these are
+            # vdd guard tracks tied beyond the row's end. In the reset row enb, ta_en and one
+            # guard track do it.
             reach, pins = {}, piece["pins"]
             names = {net for net, _ in pins}
             for marker, order in SINGLE_TRACKS.items():
@@ -1627,12 +1628,13 @@ def detector(name):
             for net_r, net_f in SINGLE_TWINS:
                 if len(row["pieces"]) == 1 and net_r in local and net_f in local:
                     xs = [x for net, (x, _) in pins if net in (net_r, net_f)]
-                    reach[net_r] = reach[net_f] = [min(xs + local[net_r] + local[net_f]),
-                                                   max(xs + local[net_r] + local[net_f])]
-            if "bo0" in names:
-                reach["guard_low"] = reach["guard_high"] = reach["qr"]
-                pins = pins + [("guard_low", (piece["width"] + 1.0, VDD_RAIL)),
-                               ("guard_high", (piece["width"] + 1.7, VDD_RAIL))]
+                    xs += local[net_r] + local[net_f]
+                    span = [min(xs), max(xs)]
+                    reach[net_r] = reach[net_f] = span
+                    guards = sorted(net for net in prefer if net.startswith("guard"))
+                    for k, guard in enumerate(guards):
+                        reach[guard] = span
+                        pins = pins + [(guard, (piece["width"] + 1.0 + 0.7 * k, VDD_RAIL))]
             landed = finish_row(piece["cell"], pins, piece["width"], local, assign, prefer,
                                 reach)
             for net, y_track in landed.items():
