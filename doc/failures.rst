@@ -1247,3 +1247,58 @@ Joined layout branches found no line for keep_r
   2.9 fF between qr and qf, and every other is under 0.4 fF. The static phase error deck at
   tt_1v80_27C with nominal devices reads +14.1 to +17.6 ps over the eight gain codes, so the
   target of 5 ps is still not met.
+
+Drawn channels still unequal, an offset of +18 ps at tt
+  Cause: with nominal devices the drawn-detector deck on the extracted cell read +14.1 to +17.9
+  ps over the gain codes at tt, +34.6 ps at ss and +12.8 ps at ff. A few femtofarads to vss on
+  one net of the r half, added to a copy of the extract and run through the deck with ngspice at
+  tt_1v80_27C on codes 0 and 7, moved the offset by 9.4 ps/fF on qr, 11.7 ps/fF on co at code 0
+  and 3.2 at code 7, about 5.4 on node A, 4.6 on armb, 3.9 to 4.1 on arm, 4.1 to 5.4 on g, 2.9
+  to 3.6 on t, 3.1 and 0.9 on cr, 2.3 and 0.8 on tr, and 1.2 and 0.1 on keep. The extract showed
+  where the nets differed. The armr line crossed the decoder and reset rows between two select lines
+  (33.8 fF against 30.2 on armf). The qf track in the phase row ran 15 um further than qr's (16.1
+  fF against 14.9). The input pair drew its A gate bar, dummy pads and drain strap wider than its
+  B ones (g 11.2 against 10.2, t 9.2 against 8.3). The select lines passed over the r half only
+  (co 8.3 against 7.9), cr ran beside rn in the reset row, and the resistor jogs crossed a_f and
+  keep_f only.
+  Fix: a channel's line keeps 2 um clear of every single row it passes, so armr now runs beside
+  the axis. The pair's B side mirrors its A side, and the M1 gate and drain stubs of both channels
+  reach both pin levels. In the phase row qr and qf run over one span, each between two vdd guard
+  tracks, and in the reset row cr runs between enb and ta_en and cf between ta_en and a vdd guard
+  track. A dummy line tied to vdd crosses the f half at the mirror slot of each select line, the
+  mirrored line of a shared net runs as far as the net's own, and each resistor jog runs on to the
+  mirror of its far end. The extract now gives 28.47 fF on armr against 28.29, 19.79 on qr against
+  19.91, 11.89 on g against 11.86, 9.45 on t against 9.44, 9.01 on co on both, 40.40 on node A
+  against 40.37, 11.39 on keep against 11.38, 23.49 on cr against 23.53 and 15.96 on tr against
+  15.73. The deck (``signoff sim`` on a scratch configuration of the drawn deck, ``--samples 0``)
+  reads -0.63 to -0.04 ps at tt, -1.71 to +0.30 ps at ss except code 6 (below) and -0.34 to
+  +0.09 ps at ff, where the schematic reads -0.91 to -0.55 ps at tt. The tadet deck on the
+  extract (``signoff sim`` on a scratch configuration with the layout key) gives a ta_offset_ps
+  of -0.85 ps at tt against 17.58 ps for the drawing before. DRC in both decks and LVS pass,
+  ``make layout-test`` passes, and the cell keeps its 156.0 by 180.6 um.
+
+Twin nets side by side compressed the time difference
+  Cause: the first pass of the fix above ran qr beside qf in the phase row and cr beside cf in
+  the reset row, each pair between static tracks. That balanced the two nets of each pair, but
+  put 4.7 fF between qr and qf and 6.8 fF between cr and cf, against 2.9 and 0.4 fF before. Two
+  edges close in time pull each other along through that capacitance, so the tadet deck on the
+  extract at tt read a bypass gain of 0.70 against 0.96 on the drawing before, a linearity error
+  of 16.5% against 3.9%, and code gains of 2.33 to 8.78 against 2.96 to 9.63.
+  Fix: each twin net runs between two static tracks of its own, so qr and qf, and cr and cf, are
+  0.50 and 0.34 fF apart. The tadet deck now reads a bypass gain of 1.03, a linearity error of
+  2.3% and code gains of 3.39 to 10.95 at tt. It still counts 3 sign errors and a least
+  large-skew ratio of -16.4, against 2 and -16.6 for the drawing before, and its ta_reset_ns reads
+  3.6e6 ns, against 1.2e7 ns before, values that no reset can take. These figures of the
+  large-skew pass are not traced yet.
+
+Code 6 at ss reads +7.3 ps (open)
+  Cause: not traced. In the ss run of the drawing above code 6 reads +7.32 ps while the other
+  codes read -1.71 to +0.30, and the schematic reads -1.12 to -0.63 ps at every code at ss. With
+  ref and fb exchanged, and up with dn, the same deck on the same extract reads +4.26 ps at code
+  6, so about 1.5 ps of it follows the channels and about 5.8 ps does not. On the first pass of
+  the fix, which read +4.78 ps at code 6, the deck run with ngspice outside signoff read code 6
+  at -2.28 ps as the second of codes 5, 6 and 7, -2.15 and -2.49 ps as the only code, -4.20 ps
+  right after code 7, and +3.99 ps after six blocks of code 4, while code 4 in the seventh block
+  read -4.15 ps. The reading seems to follow how long the code-7 segment has stood open at 125 C
+  rather than the time in the run. Repeats of code 4 within one ss run scatter from -2.29 to -4.55
+  ps.
