@@ -292,11 +292,11 @@ foreach pass 1 2
       let out[cycle] = (area_up[last] - area_up[first] - area_dn[last] + area_dn[first]) / vsupply
 
       * end of both pulses after the later input edge, interpolated; a window with no
-      * pulse reads as one that lasts it out
+      * pulse, or with a pulse still high at its end, reads as one that lasts it out
       let high = (upper gt half) and (time ge from) and (time le to)
       let ends = to
       let k = vecmax(high * index)
-      if k > 0 and k < length(time) - 1
+      if k > 0 and k < length(time) - 1 and upper[k + 1] le half
         let ends = time[k] + (upper[k] - half) / (upper[k] - upper[k + 1]) * (time[k + 1] - time[k])
       end
       let reset[cycle] = ends - tfirst - cycle * period - skew[cycle] * (skew[cycle] gt 0)
