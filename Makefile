@@ -115,6 +115,15 @@ model-test: model $(patsubst %,$(MODEL_BUILD)/%,$(MODEL_TESTS))
 	  --band 5 --ta-gain 4 --icp 8 --step-out $(MODEL_BUILD)/step_band5.txt 2>/dev/null; then \
 	  echo "pllmodel ran the step on a band the file lacks"; exit 1; fi
 	@echo "model-test: the step runs on the band it has and refuses one it lacks"
+	@rm -f $(MODEL_BUILD)/noise_bad.txt $(MODEL_BUILD)/lock_bad.txt
+	@for file in tests/cases/model_params_missing_r_ohm.txt tests/cases/model_params_bad_text_vhi_v.txt \
+	    tests/cases/model_params_absent.txt; do \
+	  if $(MODEL_BUILD)/pllmodel $$file --noise-out $(MODEL_BUILD)/noise_bad.txt \
+	      --lock-out $(MODEL_BUILD)/lock_bad.txt >/dev/null 2>&1 || \
+	      [ -e $(MODEL_BUILD)/noise_bad.txt ] || [ -e $(MODEL_BUILD)/lock_bad.txt ]; then \
+	    echo "pllmodel wrote a spectrum or a lock trace from $$file"; exit 1; fi; \
+	done
+	@echo "model-test: --noise-out and --lock-out refuse missing and bad parameter files"
 
 # shortest bench of each block once at the crossings of the specification's ranges, outside CI
 # (make -j8 crossings runs them side by side)

@@ -119,6 +119,16 @@ Per-N lines (``bw_n12_mhz``, ``bw_linear_n12_mhz``, ``bw_continuous_n12_mhz``,
 well. The random-jitter figures are estimates, because every block is noiseless in a transient
 and the noise comes from .noise runs and the ring's impulse sensitivity.
 
+Two files can be written alongside the figures, both at N = 16 and for the datasheet's plots.
+``--noise-out FILE`` writes ``offset_hz total osc det res phbuf``, the output phase noise of each
+source after the loop's shaping in dBc/Hz at 81 offsets from 10 kHz to 25 MHz, the same
+densities that ``rj_800_ps`` integrates, so it is an estimate as well. ``--lock-out FILE`` writes
+``time_s ring_hz phase_error_s band ta_gain icp state locked`` after every reference cycle of
+the lock from reset, with time 0 at the release of ``rst_n``. The state is the sequencer's
+(POWERUP to TRACK), read from the Verilated logic, and a cycle without a comparison has its error
+written ``-``. The traced run stops on every reference edge and takes the same steps as the
+untraced one, so it prints the same lock time.
+
 ``--trim-only --ratio N`` runs the calibration alone and prints the codes, the counts, the
 calibration time and ``cal_fail``. ``--step-ps PS --ratio N --band B --ta-gain G --icp C
 --step-out FILE`` holds those codes in place of the logic, starts the loop in lock, lets it

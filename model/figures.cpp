@@ -12,8 +12,6 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-int read_count(Loop& loop, int addr) { return loop.read(addr) | (loop.read(addr + 1) << 8); }
-
 double decibels(std::complex<double> value) { return 20 * std::log10(std::abs(value)); }
 
 // Least squares of offset, drift, cosine and sine at omega
@@ -50,7 +48,7 @@ std::array<double, 4> fit_sine(const std::vector<double>& t, const std::vector<d
 
 }
 
-Calibration calibrate(Loop& loop, int ratio, int max_cycles) {
+Calibration calibrate(Loop& loop, int ratio, int max_cycles, const CycleObserver& observe) {
     Calibration cal;
     cal.ratio = ratio;
     loop.reset(true);
@@ -67,7 +65,22 @@ Calibration calibrate(Loop& loop, int ratio, int max_cycles) {
         if (c.cal_done || c.cal_fail)
             break;
         loop.run_cycles(1);
+        if (observe)
+            observe(loop);
     }
+
+    // each read takes a reference cycle
+    auto read = [&](int addr) {
+        int value = loop.read(addr);
+        if (observe)
+            observe(loop);
+        return value;
+    };
+    auto read_count = [&](int addr) {
+        int low = read(addr);
+        return low | (read(addr + 1) << 8);
+    };
+
     Control c = loop.control();
     cal.done = c.cal_done;
     cal.failed = c.cal_fail;
@@ -75,10 +88,10 @@ Calibration calibrate(Loop& loop, int ratio, int max_cycles) {
     cal.band = c.band;
     cal.ta_gain = c.ta_gain;
     cal.icp = c.icp;
-    cal.fail_cause = (loop.read(reg::status) >> 4) & 7;
-    cal.count_low = read_count(loop, reg::count_low);
-    cal.count_mid = read_count(loop, reg::count_mid);
-    cal.count_high = read_count(loop, reg::count_high);
+    cal.fail_cause = (read(reg::status) >> 4) & 7;
+    cal.count_low = read_count(reg::count_low);
+    cal.count_mid = read_count(reg::count_mid);
+    cal.count_high = read_count(reg::count_high);
     return cal;
 }
 
@@ -112,13 +125,22 @@ double settling_time(const std::vector<Comparison>& comparisons, double start_s,
     return settled - start_s;
 }
 
-LockRun lock_run(Loop& loop, int ratio, double run_s) {
+LockRun lock_run(Loop& loop, int ratio, double run_s, const CycleObserver& observe) {
     LockRun run;
     loop.clear_comparisons();
-    run.calibration = calibrate(loop, ratio);
+    run.calibration = calibrate(loop, ratio, 3000, observe);
     if (!run.calibration.done)
         return run;
-    loop.run_until(run.calibration.release_s + run_s);
+
+    // A traced run stops on every reference edge, which is an event of the untraced run as
+    // well, so both take the same steps.
+    double end = run.calibration.release_s + run_s;
+    if (observe)
+        while (loop.time() < end) {
+            loop.run_until(std::min(end, loop.reference_edge(loop.reference_edges())));
+            observe(loop);
+        }
+    loop.run_until(end);
     run.lock_time_s = settling_time(loop.comparisons(), run.calibration.release_s, 20e-12, 5e-6,
                                     &run.final_error_s);
     run.locked = loop.control().locked;

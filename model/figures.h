@@ -5,6 +5,7 @@
 #include "loop.h"
 
 #include <complex>
+#include <functional>
 #include <vector>
 
 namespace pll {
@@ -37,8 +38,12 @@ struct Calibration {
     double done_s = 0;
 };
 
+// Called after every reference cycle of a traced run
+using CycleObserver = std::function<void(const Loop&)>;
+
 // Resets the logic, sets N and runs until calibration ends or max_cycles pass
-Calibration calibrate(Loop& loop, int ratio, int max_cycles = 3000);
+Calibration calibrate(Loop& loop, int ratio, int max_cycles = 3000,
+                      const CycleObserver& observe = {});
 
 // Time from start_s until every later error stays within tolerance_s of the final error,
 // which is the mean over the last final_window_s; negative if the run never settles
@@ -53,7 +58,7 @@ struct LockRun {
 };
 
 // Calibration from reset and lock, over run_s from the reset release
-LockRun lock_run(Loop& loop, int ratio, double run_s);
+LockRun lock_run(Loop& loop, int ratio, double run_s, const CycleObserver& observe = {});
 
 // Jitter transfer at one modulation frequency of the reference phase, loop in lock
 std::complex<double> measure_transfer(Loop& loop, double freq_hz, double amplitude_s,

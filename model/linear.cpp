@@ -106,44 +106,49 @@ double peaking_db(const LoopGain& loop, Form form) {
     return std::max(0.0, 20 * std::log10(std::abs(transfer(loop, peak_hz(loop, form), form))));
 }
 
-std::vector<JitterTerm> random_jitter(const Params& params, const LoopGain& loop, double low_hz,
-                                      double high_hz) {
+JitterDensity jitter_density(const Params& params, const LoopGain& loop, double freq_hz) {
+    double f = freq_hz;
     double carrier = loop.ratio * loop.fref_hz;
     double carrier_scale = 20 * std::log10(carrier / 800e6);
-    auto in_band = [&](double f) { return std::norm(transfer(loop, f)); };
-    auto out_band = [&](double f) { return std::norm(1.0 - transfer(loop, f)); };
-    std::vector<JitterTerm> terms;
+    double in_band = std::norm(transfer(loop, f));
+    double out_band = std::norm(1.0 - transfer(loop, f));
+    JitterDensity density;
 
     // ring, free-running phase noise scaled to the carrier, high-passed by the loop
-    double ring = integrate(
-        [&](double f) {
-            double phase = 2 * std::pow(10.0, (params.osc_noise(f) + carrier_scale) / 10);
-            return phase / std::pow(2 * pi * carrier, 2) * out_band(f);
-        },
-        low_hz, high_hz);
-    terms.push_back({"osc", std::sqrt(ring)});
+    double phase = 2 * std::pow(10.0, (params.osc_noise(f) + carrier_scale) / 10);
+    density.osc = phase / std::pow(2 * pi * carrier, 2) * out_band;
 
     // detector and pump, referred to the detector input
-    double detector = integrate([&](double f) { return params.det_noise_s2_per_hz * in_band(f); },
-                                low_hz, high_hz);
-    terms.push_back({"det", std::sqrt(detector)});
+    density.det = params.det_noise_s2_per_hz * in_band;
 
     // filter resistor through C1 and C2 to vctrl, then the ring's gain
     double kelvin = params.temp_c + 273.15;
     double c_sum = loop.c1_f + loop.c2_f;
     double tau = loop.r_ohm * loop.c1_f * loop.c2_f / c_sum;
-    double resistor = integrate(
-        [&](double f) {
-            double divider = std::norm(loop.c1_f / c_sum / (1.0 + 2 * pi * f * tau * j));
-            double vctrl = 4 * boltzmann * kelvin * loop.r_ohm * divider;
-            return vctrl * std::pow(loop.kvco_hz_per_v / (2 * pi * f * carrier), 2) * out_band(f);
-        },
-        low_hz, high_hz);
-    terms.push_back({"res", std::sqrt(resistor)});
+    double divider = std::norm(loop.c1_f / c_sum / (1.0 + 2 * pi * f * tau * j));
+    double vctrl = 4 * boltzmann * kelvin * loop.r_ohm * divider;
+    density.res = vctrl * std::pow(loop.kvco_hz_per_v / (2 * pi * f * carrier), 2) * out_band;
 
     // phase buffers after the loop
-    terms.push_back({"phbuf", std::sqrt(params.phbuf_noise_s2_per_hz * (high_hz - low_hz))});
-    return terms;
+    density.phbuf = params.phbuf_noise_s2_per_hz;
+    return density;
+}
+
+double phase_noise_dbc(const LoopGain& loop, double density_s2_per_hz) {
+    double carrier = loop.ratio * loop.fref_hz;
+    return 10 * std::log10(density_s2_per_hz * std::pow(2 * pi * carrier, 2) / 2);
+}
+
+std::vector<JitterTerm> random_jitter(const Params& params, const LoopGain& loop, double low_hz,
+                                      double high_hz) {
+    auto rms = [&](double JitterDensity::*source) {
+        return std::sqrt(integrate(
+            [&](double f) { return jitter_density(params, loop, f).*source; }, low_hz, high_hz));
+    };
+    return {{"osc", rms(&JitterDensity::osc)},
+            {"det", rms(&JitterDensity::det)},
+            {"res", rms(&JitterDensity::res)},
+            {"phbuf", std::sqrt(params.phbuf_noise_s2_per_hz * (high_hz - low_hz))}};
 }
 
 double supply_jitter_pp(const Params& params, const LoopGain& loop, double freq_hz,

@@ -41,6 +41,20 @@ struct JitterTerm {
     double rms_s;
 };
 
+// Output timing noise by source at one offset, one-sided s^2/Hz, at the ring frequency
+// ratio * fref
+struct JitterDensity {
+    double osc;
+    double det;
+    double res;
+    double phbuf;
+};
+
+JitterDensity jitter_density(const Params& params, const LoopGain& loop, double freq_hz);
+
+// Single-sideband phase noise in dBc/Hz of a timing noise density at the loop's carrier
+double phase_noise_dbc(const LoopGain& loop, double density_s2_per_hz);
+
 // Random jitter by source, integrated from low_hz to high_hz, at the ring frequency ratio * fref
 std::vector<JitterTerm> random_jitter(const Params& params, const LoopGain& loop, double low_hz,
                                       double high_hz);

@@ -2,6 +2,7 @@
 #include "loop.h"
 
 #include "Vpll_ctrl.h"
+#include "Vpll_ctrl___024root.h"
 #include "verilated.h"
 
 #include <algorithm>
@@ -92,6 +93,16 @@ int Loop::read(int addr) {
 }
 
 Control Loop::control() const { return effective(); }
+
+// The sequencer's state is internal to pll_ctrl, so it is read through Verilator's root under
+// its flattened name, which follows the RTL's signal name and the order of state_t.
+const char* Loop::state() const {
+    static const char* const names[] = {"OFF",     "POWERUP", "BAND",  "KVCO",
+                                        "TRIM",    "RELEASE", "TRACK", "FAIL"};
+    if (held_)
+        return "HELD";
+    return names[logic_->top.rootp->pll_ctrl__DOT__state & 7];
+}
 
 Control Loop::effective() const {
     if (!held_)

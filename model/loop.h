@@ -76,6 +76,7 @@ public:
     void write(int addr, int data);
     int read(int addr);
     Control control() const;
+    const char* state() const;
 
     // Bypasses the logic with fixed codes and starts the loop in lock
     void hold(const Codes& codes);

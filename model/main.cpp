@@ -18,7 +18,7 @@ namespace {
 
 void usage(FILE* out) {
     std::fprintf(out,
-                 "usage: pllmodel PARAMS\n"
+                 "usage: pllmodel PARAMS [--noise-out FILE] [--lock-out FILE]\n"
                  "       pllmodel PARAMS --trim-only --ratio N\n"
                  "       pllmodel PARAMS --step-ps PS --ratio N --band B --ta-gain G --icp C "
                  "--step-out FILE\n\n"
@@ -26,6 +26,11 @@ void usage(FILE* out) {
                  "deterministic jitter, and random jitter. Random jitter (rj_800_ps and every\n"
                  "rj_src_* line) is an estimate from block .noise and the ring's phase noise, each\n"
                  "source shaped by the sampled linear loop.\n"
+                 "--noise-out writes the output phase noise by source at N = 16, an estimate, as\n"
+                 "'offset_hz total osc det res phbuf' in dBc/Hz from 10 kHz to 25 MHz.\n"
+                 "--lock-out writes the lock from reset at N = 16 as 'time_s ring_hz\n"
+                 "phase_error_s band ta_gain icp state locked' after every reference cycle from\n"
+                 "the reset release; the phase error is '-' in a cycle without a comparison.\n"
                  "--trim-only runs the calibration alone and prints codes and counts.\n"
                  "--step-ps holds the codes, starts in lock, delays the reference by PS and\n"
                  "writes 'time_s error_s' at every comparison from the step on. It needs\n"
@@ -115,7 +120,71 @@ int run_step(const Params& params, const std::map<std::string, double>& options,
     return 0;
 }
 
-int run_figures(const Params& params) {
+std::ofstream open_output(const std::string& path) {
+    std::ofstream out(path);
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+    return out;
+}
+
+void close_output(std::ofstream& out, const std::string& path) {
+    out.close();
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+}
+
+struct TraceRow {
+    double time_s;
+    double ring_hz;
+    double error_s;
+    Control control;
+    const char* state;
+};
+
+// one row per reference cycle, the error of the comparison made in that cycle if any
+CycleObserver trace_into(std::vector<TraceRow>& rows) {
+    return [&rows, seen = size_t(0)](const Loop& loop) mutable {
+        const auto& comparisons = loop.comparisons();
+        double error = comparisons.size() > seen ? comparisons.back().error() : std::nan("");
+        seen = comparisons.size();
+        rows.push_back({loop.time(), loop.ring_hz(), error, loop.control(), loop.state()});
+    };
+}
+
+void write_lock_trace(const std::vector<TraceRow>& rows, double release_s, const std::string& path) {
+    std::ofstream out = open_output(path);
+    out << "# time_s ring_hz phase_error_s band ta_gain icp state locked\n";
+    char line[160];
+    for (const auto& row : rows) {
+        char error[32] = "-";
+        if (!std::isnan(row.error_s))
+            std::snprintf(error, sizeof error, "%.6e", row.error_s);
+        std::snprintf(line, sizeof line, "%.6e %.6e %s %d %d %d %s %d\n", row.time_s - release_s,
+                      row.ring_hz, error, row.control.band, row.control.ta_gain, row.control.icp,
+                      row.state, row.control.locked);
+        out << line;
+    }
+    close_output(out, path);
+}
+
+void write_noise(const Params& params, const LoopGain& gain, const std::string& path) {
+    std::ofstream out = open_output(path);
+    out << "# offset_hz total osc det res phbuf, dBc/Hz\n";
+    char line[160];
+    for (int k = 0; k <= 80; ++k) {
+        double f = 10e3 * std::pow(2500.0, k / 80.0);
+        JitterDensity d = jitter_density(params, gain, f);
+        double total = d.osc + d.det + d.res + d.phbuf;
+        std::snprintf(line, sizeof line, "%.6e %.3f %.3f %.3f %.3f %.3f\n", f,
+                      phase_noise_dbc(gain, total), phase_noise_dbc(gain, d.osc),
+                      phase_noise_dbc(gain, d.det), phase_noise_dbc(gain, d.res),
+                      phase_noise_dbc(gain, d.phbuf));
+        out << line;
+    }
+    close_output(out, path);
+}
+
+int run_figures(const Params& params, const std::string& noise_out, const std::string& lock_out) {
     std::vector<double> lock_times, bandwidths, peakings, linear_bandwidths, linear_peakings;
     std::vector<double> continuous_bandwidths;
     const double sweep_mhz[] = {1, 2, 3, 5, 7, 10, 14, 20};
@@ -125,8 +194,12 @@ int run_figures(const Params& params) {
     for (int ratio = 8; ratio <= 16; ++ratio) {
         std::string n = suffix(ratio);
         Loop loop(params);
-        LockRun run = lock_run(loop, ratio, 80e-6);
+        std::vector<TraceRow> trace;
+        bool traced = ratio == 16 && !lock_out.empty();
+        LockRun run = lock_run(loop, ratio, 80e-6, traced ? trace_into(trace) : CycleObserver());
         require_calibrated(run.calibration);
+        if (traced)
+            write_lock_trace(trace, run.calibration.release_s, lock_out);
         if (ratio % 4 == 0)
             print_calibration(run.calibration);
         if (run.lock_time_s < 0 || !run.locked)
@@ -160,6 +233,8 @@ int run_figures(const Params& params) {
     }
 
     // random jitter at 800 MHz, an estimate
+    if (!noise_out.empty())
+        write_noise(params, gains.at(16), noise_out);
     auto terms = random_jitter(params, gains.at(16), 10e3, 25e6);
     double total = 0;
     for (const auto& term : terms) {
@@ -211,7 +286,7 @@ int main(int argc, char** argv) {
     // options
     std::string params_path = argv[1];
     std::map<std::string, double> options;
-    std::string step_out;
+    std::string step_out, noise_out, lock_out;
     bool trim = false;
     for (int i = 2; i < argc; ++i) {
         std::string option = argv[i];
@@ -220,6 +295,10 @@ int main(int argc, char** argv) {
             trim = true;
         } else if (option == "--step-out" && i + 1 < argc) {
             step_out = argv[++i];
+        } else if (option == "--noise-out" && i + 1 < argc) {
+            noise_out = argv[++i];
+        } else if (option == "--lock-out" && i + 1 < argc) {
+            lock_out = argv[++i];
         } else if ((option == "--step-ps" || option == "--ratio" || option == "--band" ||
                     option == "--ta-gain" || option == "--icp") &&
                    i + 1 < argc && parse_number(argv[i + 1], value)) {
@@ -234,6 +313,10 @@ int main(int argc, char** argv) {
     bool step = options.count("--step-ps") != 0;
     if (trim && step) {
         std::fprintf(stderr, "pllmodel: --trim-only and --step-ps exclude each other\n");
+        return 2;
+    }
+    if ((trim || step) && !(noise_out.empty() && lock_out.empty())) {
+        std::fprintf(stderr, "pllmodel: --noise-out and --lock-out go with PARAMS alone\n");
         return 2;
     }
     if (trim && !options.count("--ratio")) {
@@ -271,7 +354,7 @@ int main(int argc, char** argv) {
             return run_trim(params, static_cast<int>(options["--ratio"]));
         if (step)
             return run_step(params, options, step_out);
-        return run_figures(params);
+        return run_figures(params, noise_out, lock_out);
     } catch (const ParamError& error) {
         std::fprintf(stderr, "pllmodel: %s\n", error.what());
         return 3;

@@ -50,6 +50,26 @@ int main() {
     double in_band = std::sqrt(1e-30 * bandwidth_hz(wide));
     check::that(detector > 0.8 * in_band && detector < 1.6 * in_band, "detector noise over the bandwidth");
 
+    // phase noise spectra: flat ring noise comes back as its own level with no loop action
+    JitterDensity open_ring = jitter_density(flat, idle, 1e6);
+    check::near(phase_noise_dbc(idle, open_ring.osc), -110, 0.01, "ring level without the loop");
+
+    // well inside the loop the ring is cut by the open-loop gain, at 10 kHz by about 73 dB
+    double omega = 2 * pi * 10e3;
+    double open_gain = 77e-6 * 120e6 * std::hypot(1.0, omega * 20e3 * 32e-12) /
+                       (16 * omega * omega * 32.7e-12);
+    double inside = phase_noise_dbc(wide, jitter_density(flat, wide, 10e3).osc);
+    check::near(inside, -110 - 20 * std::log10(open_gain), 0.2, "ring cut inside the loop");
+
+    // well outside the loop the ring passes, and the detector is cut
+    JitterDensity outside = jitter_density(flat, wide, 20e6);
+    check::near(phase_noise_dbc(wide, outside.osc), -110, 1.0, "ring passes outside the loop");
+    double detector_level = 10 * std::log10(1e-30 * std::pow(2 * pi * 800e6, 2) / 2);
+    check::near(phase_noise_dbc(wide, jitter_density(flat, wide, 10e3).det), detector_level, 0.05,
+                "detector passes inside the loop");
+    check::that(phase_noise_dbc(wide, outside.det) < detector_level - 15,
+                "detector cut outside the loop");
+
     // resistor noise: 4kTR through C1/(C1+C2) and the ring, slow loop, one decade at 1 to 10 MHz
     Params resistor = flat;
     resistor.temp_c = 27;

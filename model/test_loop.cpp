@@ -4,6 +4,9 @@
 #include "loop.h"
 #include "test_check.h"
 
+#include <algorithm>
+#include <string>
+
 using namespace pll;
 
 namespace {
@@ -106,6 +109,31 @@ int main() {
                     "ring at N times the reference");
         check::that(run.lock_time_s > 10e-6 && run.lock_time_s < 20e-6,
                     "lock time inside calibration plus acquisition");
+    }
+
+    // traced lock from reset: the same run as untraced, one row per reference cycle
+    {
+        Loop plain(tt()), traced(tt());
+        LockRun expected = lock_run(plain, 16, 40e-6);
+        std::vector<std::string> states;
+        std::vector<Comparison> errors;
+        size_t seen = 0;
+        LockRun run = lock_run(traced, 16, 40e-6, [&](const Loop& loop) {
+            states.push_back(loop.state());
+            if (loop.comparisons().size() > seen)
+                errors.push_back({loop.time(), loop.time() + loop.comparisons().back().error()});
+            seen = loop.comparisons().size();
+        });
+        check::near(run.lock_time_s, expected.lock_time_s, 1e-15, "traced run locks as untraced");
+        check::near(run.final_error_s, expected.final_error_s, 1e-18, "traced run ends as untraced");
+        check::that(run.locked && states.back() == "TRACK", "trace ends locked in TRACK");
+        check::near(states.size(), 1996, 0, "a row every reference cycle after the ratio is written");
+        auto cycles = [&](const char* name) { return std::count(states.begin(), states.end(), name); };
+        check::near(cycles("KVCO"), 420, 0, "KVCO cycles in the trace");
+        check::near(cycles("TRIM"), 21, 0, "TRIM cycles in the trace");
+        check::near(cycles("RELEASE"), 1, 0, "RELEASE cycles in the trace");
+        double settled = settling_time(errors, run.calibration.release_s, 20e-12, 5e-6, nullptr);
+        check::near(settled, run.lock_time_s, 20e-9, "lock time read from the trace");
     }
 
     // dead ring: back to power-up once, then cal_fail with the dead cause
