@@ -62,6 +62,14 @@ the same resistor type, the product A * icp * gain / N that the trim holds fixes
 whatever the corner. K resets to 380, set from the model bench's transistor parameters at the
 three corners.
 
+The plot below shows the model's lock from reset at N = 16 and tt, with the ring frequency and the
+phase error at the detector against time and the band search, KVCO counts and trim shaded. It
+comes from the loop model (``pllmodel --lock-out``) on the tt parameter file of the clean-clone
+CI run of commit e2a8656, drawn by ``python3 doc/plots.py`` on that run's spec folder.
+
+.. image:: lock_transient.png
+   :width: 600px
+
 Pins of pll_top
 ---------------
 
@@ -196,6 +204,14 @@ ring's supply path through the regulator only. A 20 MHz sine on vdd moves the ri
 more than that path predicts, through the ring's own vdd pin, so the figure reads low until that
 path is mended (``ring_vdd_path`` in ``signoff/pending``).
 
+The plot below shows the output phase noise at 800 MHz and tt by source after the loop's shaping,
+which is the model's estimate that ``rj_800_ps`` integrates (29.2 ps in this run). It comes from
+the loop model (``pllmodel --noise-out``) on the tt parameter file of the clean-clone CI run of
+commit e2a8656, drawn by ``python3 doc/plots.py`` on that run's spec folder.
+
+.. image:: phase_noise_sources.png
+   :width: 600px
+
 Area
 ----
 
@@ -315,6 +331,15 @@ through Kvco; the ring nodes' own devices give about -95 dBc/Hz at 1 MHz at tt. 
 over corners, which the bandwidth trim has to absorb. The osc deck reads each band's frequency from
 a half period of ck0 - ck4, which by the ring's symmetry is exact, so every band is read within
 6.5 ns of its switch in one transient.
+
+The tuning curves below are from schematic transistors in the clean-clone CI run of commit
+e2a8656 (``python3 doc/plots.py`` on that run's spec folder). The lines are the model bench's
+tuning deck at five vctrl points, and the circles are the osc deck's band table at 0.5 and
+1.3 V. The two decks agree within 1.6% at 0.5 V and within 1% at 1.3 V, except in band 0, where
+the band table reads 2.4 to 3.5% lower at 1.3 V. The cause is not traced.
+
+.. image:: tuning_curves.png
+   :width: 600px
 
 Detector, pump and filter (``tadet`` bench)
 

@@ -73,6 +73,7 @@ SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is
 | `make logic-bench` | the Icarus reset test and the self-checking logic bench closed around the model |
 | `make -j8 crossings` | each block's shortest bench at the four crossings of `benches/crossings.toml`, outside CI |
 | `make area` | the area estimate of every block from the netlists |
+| `python3 doc/plots.py SPEC` | redraws the datasheet's plots from a CI run's `build/signoff/pll/spec` folder, after `make model` and `python3 -m pip install matplotlib`; CI does not run it |
 | `make signoff-tadet` | draws the detector with `layout/pll_tadet.py` and runs its analog configuration (DRC, LVS, extraction) |
 
 ## Layout of the repository
