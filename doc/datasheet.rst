@@ -823,27 +823,30 @@ wiring.
 The drawn cell is judged in ``signoff/tadet.toml`` by its static phase error, the input skew at
 which its up and dn pulses are equally wide, worst over every gain code (``benches/tadet_drawn.sp``,
 one transient of sixteen comparisons at -30 and +30 ps). With nominal devices the extracted cell
-reads +17.9 ps at tt (code 0), +34.6 ps at ss (code 7) and +12.8 ps at ff (code 0), and +14.1 to
-+17.9 ps over the codes at tt (``signoff sim`` of the deck at each corner without samples, on the
-extraction of this release's drawing). The offset comes from the wiring and not the devices,
-because the schematic read 1.1, 1.2 and 1.0 ps in magnitude in the same deck. The first whole drawing read -120 ps at tt, because
-the f channel's arm line carried 48.8 fF against 29.7 fF and coupled 5.2 fF onto its node A, and
-mirroring the halves, the array and their lines took it to the figures above (doc/failures.rst,
-Detector layout). What is left is mostly the arm lines, 33.8 against 30.2 fF, and the two gate
-nets, 11.2 against 10.2 fF. Over the 30 mismatch seeds at tt the extracted cell reads 8.3 to
-82.4 ps, the worst at sample 20, and 9 seeds are over the 50 ps of static_phase_error_drawn
-(``signoff sim signoff/tadet.toml tadet``, 64 CPU-minutes for the 30 runs with four at once),
-against 1.0 to 22.6 ps on the schematic. The seeds spread far wider on the extracted cell, where
-every wide device is drawn as fingers, and the cause is not traced yet.
+now reads -0.63 to -0.04 ps over the codes at tt, -1.71 to +0.30 ps at ss except +7.32 ps at code
+6, and -0.34 to +0.09 ps at ff (``signoff sim`` of the deck at each corner without samples, on the
+extraction of this release's drawing). The mirrored drawing before it read +17.9 ps at tt, +34.6
+ps at ss and +12.8 ps at ff, from unequal wiring of the twin nets: a few femtofarads on one net of
+one half move the offset by 9.4 ps/fF on the edge-capture output, up to 11.7 ps/fF on the
+comparator output, about 5 ps/fF on node A and the gate of M1, and about 4 ps/fF on the arm
+lines. Each twin pair now runs the same length beside the same neighbours, and the arm lines read
+28.5 and 28.3 fF against 33.8 and 30.2 before (doc/failures.rst, Detector layout). The mismatch
+seeds spread about three times wider on the extracted cell than on the schematic, 33.1 against
+11.7 ps rms over ten seeds at tt, because its slower ramps turn each millivolt of mismatch into
+3.4 to 3.8 times the offset, while drawing the wide devices as fingers adds a factor of 1.2.
 
-The loop benches of ``signoff/pll.toml`` still simulate the detector's schematic, which now has
-no estimated wire loads, because the extracted cell's offset is over the +-10 ps of ta_offset at
-every corner, and its gains have not been refitted to the drawn parasitics. On the first whole
-drawing the extracted codes read 3.16 to 10.29 at tt (11.3% from the contract), because the
-drawing adds about 40 fF from node B to vss and 8 to 19 fF from node B to each segment's top
-plate, and the loop bench locked at that drawing's offset (static phase error -91.0 ps at tt,
-``signoff sim signoff/pll.toml loop`` with the drawn cell, commit 0a24154), in 2,287 CPU-seconds
-against 2,425 on the schematic.
+The extracted cell is about twice as slow as its schematic. At code 7 both pulses end 7.0 to 7.4
+ns after the later edge at tt, against 3.5 ns on the schematic, because node A carries about
+40 fF of wiring, node B 141 fF, each arm line about 30 fF and each comparator output 8 fF, and
+M1's four drawn fingers draw 17% less than one device of their total width. A comparison 9 ns
+after a slow one then falls inside its reset. On the extraction the tadet deck reads 3 wrong
+signs in its large-skew pass at tt and code gains of 3.39 to 10.95, 13.1% from the contract, so
+the loop benches of ``signoff/pll.toml`` still simulate the detector's schematic, which meets
+those rows (pending row tadet_layout, with its three attempts). With the extract of this
+release's drawing the loop bench at tt locks with a lock error of 9.37 ps, a static phase error
+of 9.09 ps and a model agreement of 6.6%, at codes 3 and 8 and a measured TA gain of 5.74, in
+1,829 CPU-seconds against 2,425 on the schematic in the clean-clone CI of commit 1cfafd4 (``signoff sim`` of ``signoff/pll.toml`` with
+the drawn cell's layout key, on this release's drawing).
 
 .. image:: pll_tadet_layout.png
    :width: 320px

@@ -1355,3 +1355,38 @@ Code 6 at ss reads +7.3 ps (open)
   read -4.15 ps. The reading seems to follow how long the code-7 segment has stood open at 125 C
   rather than the time in the run. Repeats of code 4 within one ss run scatter from -2.29 to -4.55
   ps.
+
+Drawn detector about twice as slow as its schematic (open)
+  Cause: in direct ngspice runs of a cut-down tadet deck at code 7 on the extracted netlist of
+  the drawing of commit 3339421, before its channels were equalised (tt_1v80_27C, nominal
+  devices, comparisons at -1, +1, -10, +10 ns and -50, +50 ps), both pump pulses end 7.0 to 7.4 ns after the later edge, against 3.5 ns for the
+  schematic in the same deck, and 12.3 ns at ss_1v71_125C. At +50 ps the arm line rises 0.62 ns
+  after the reference against 0.33 ns, phase 1 lasts 0.55 ns against 0.34, M1's gate sits at
+  0.894 V against 0.915 V, node A falls at 0.118 V/ns in phase 2 against 0.21, and the output
+  rises once node A is near 0.86 V against 0.975 V. Phase 2 takes 4.5 of the 7.3 ns, because the
+  late channel's node A enters it about 0.6 V above the trip. The drawn capacitance behind it is
+  about 40 fF on each node A, 141 fF on each node B, 30 to 34 fF on each arm line (28 fF on
+  this release's drawing) and 8 to 9 fF on each comparator output, and M1's four 2.5 um fingers draw 17% less than one 10 um device at
+  the same bias. A -10 ns comparison 9 ns after a +1 ns one then falls inside the reset and reads
+  the wrong sign, which is where the tadet deck's large-skew sign errors on the extraction come
+  from (2 at tt and 13 at ss). With each group's drawn capacitance removed in turn from a copy of
+  the extract, the reset after the later edge read 5.6 ns without the arm lines (85 fF in both
+  halves), 6.0 ns without node A's (80 fF), 6.7 ns without node B's, the segment plates', g and
+  vbh's or t's, and 7.1 ns without co's, against 7.4 ns.
+  Tried on copies of the extract (not in this release): the comparator tail at 16 um in place of
+  8 um gave 6.3 ns at tt and 9.2 ns at ss with the sign error; a 9.6 um phase-1 sink with it gave
+  5.6 ns at tt; halving the arm, co and node-A wiring with the doubled tail gave 4.25 ns at tt,
+  with code 7's gain at 9.89 and 0.435 mW, but still 6.7 to 7.4 ns and the sign error at ss; a
+  pfet beside the gate pass device added 0.2 ns, because the falling armb pulls g down through
+  it. At ss the comparator trips near 0.62 V on node A against a vthr near 1.01 V, because its
+  tail node follows node A down and the tail device leaves saturation, which is the schematic's
+  ss reset miss as well (ta_reset).
+  A refit of the node-B counts on the extraction (branch s6-refit: 18 rows of units, base 23,
+  segments 11, 14, 19, 22, 27, 27 and 37) read gains within 4.2% of the contract at tt and 4.1%
+  at ff on the extract, but 21.4% at ss, where the code-6 and code-7 comparisons ran 13 to 17 ns
+  into a 20 ns period, and the schematic with those counts read 13.3% with a step of 1.258. It is
+  not in this release, because the ta_* rows of signoff/pll.toml simulate the schematic, which
+  meets them with the present counts.
+  Not fixed. A comparator whose load follows its tail current and whose tail stays saturated at a
+  low node A, shorter arm lines and node-A wiring, and M1's schematic written as its drawn
+  fingers come next; the counts are then fitted again on the extract.
