@@ -8,12 +8,13 @@ sees a pulse A times wider than the phase error at its inputs. The pump current 
 only 1/A of what a plain PFD would need for the same bandwidth, and the pump's noise and mismatch
 reach the input divided by A.
 
-Every analog block is a schematic on the kit's devices with estimated wire loads, and nothing is
-drawn yet. The control logic ``pll_ctrl`` powers the loop up, finds the band, counts the ring's
+Every analog block is a schematic on the kit's devices with estimated wire loads, except the
+detector, which is drawn and whose schematic carries no wire loads now that its extraction
+exists. The control logic ``pll_ctrl`` powers the loop up, finds the band, counts the ring's
 gain and trims the TA gain and pump current, and the event-driven loop model around the
 Verilated logic gives lock time, bandwidth, jitter and peaking from block runs at each corner.
 Every figure below names the run that made it and says whether it comes from the model or from
-schematic transistors. None is from an extracted layout.
+schematic transistors, or from the detector's extracted layout where the section says so.
 
 Normal operation
 ----------------

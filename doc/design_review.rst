@@ -214,9 +214,10 @@ that covers a finding is not built yet, the row says so, and the part stands in
        node B alone, so A = 1 + C_B/C_A; one comparator per channel against a shared threshold.
      - ``tadet`` bench at every corner on the schematic: gain within 5.1% of the contract, steps
        at most 1.215, offset under 1.1 ps, linearity under 6.5%; ta_reset still misses at ss
-       (6.52 ns). The drawing is DRC clean and matched, but its wiring leaves +13 to +35 ps of
-       offset between the channels, so the loop benches still run the schematic
-       (``signoff/pending``).
+       (6.52 ns). The drawing is DRC clean and matched and its channels now agree within 2 ps
+       (7.3 ps at ss, code 6), but the extracted cell is about twice as slow as the schematic
+       and misses the gain contract and the large-skew signs, so the loop benches still run
+       the schematic after three recorded attempts (``tadet_layout`` in ``signoff/pending``).
    * - D11
      - ``make loop`` printed every figure and exited 2 on the unprinted ``step_mismatch_pct``.
      - the main command looks broken
