@@ -61,7 +61,8 @@ for corner in slow fast; do
   hold=$(figure "hold at $corner" "$(sed -n 's/^hold_slack_ns = //p' "$log")")
   echo "setup_${corner}_ns = $setup"
   echo "hold_${corner}_ns = $hold"
-  echo "slack_${corner}_ns = $(awk -v s="$setup" -v h="$hold" 'BEGIN { print (s < h ? s : h) }')"
+  slack=$(awk -v s="$setup" -v h="$hold" 'BEGIN { print (s < h ? s : h) }')
+  echo "slack_${corner}_ns = $slack"
 done
 
 # Logic cells and their area, without fill, tap and antenna cells
@@ -70,12 +71,15 @@ usage=$logs/6_report.log
 cells=$(awk '/Cell type report/ { found = 1; next }
   found && /^ *Total/ { print count, area; exit }
   found && !/Fill cell|Tap cell|Antenna cell/ && NF >= 3 { count += $(NF - 1); area += $NF }' "$usage")
-echo "cell_count = $(figure cell_count "${cells% *}")"
-echo "cell_area_um2 = $(figure cell_area "${cells#* }")"
+count=$(figure cell_count "${cells% *}")
+area=$(figure cell_area "${cells#* }")
+echo "cell_count = $count"
+echo "cell_area_um2 = $area"
 
 die=$(python3 -c "import json, sys; print(json.load(open(sys.argv[1]))['finish__design__die__area'])" \
   "$logs/6_report.json") || { echo "missing die area" >&2; exit 1; }
-echo "die_area_um2 = $(figure die_area "$die")"
+die=$(figure die_area "$die")
+echo "die_area_um2 = $die"
 
 # The flow's power estimate at the slow corner, with its default switching activity
 report=$reports/6_finish.rpt
@@ -83,4 +87,5 @@ report=$reports/6_finish.rpt
 watts=$(awk '/finish report_power/ { section = 1 } section && /^Corner: slow/ { found = 1 }
   found && /^Total/ { print $5; exit }' "$report")
 watts=$(figure logic_power "$watts")
-echo "logic_power_mw = $(awk -v w="$watts" 'BEGIN { printf "%.3f", w * 1000 }')"
+milliwatts=$(awk -v w="$watts" 'BEGIN { printf "%.3f", w * 1000 }')
+echo "logic_power_mw = $milliwatts"
