@@ -29,7 +29,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # what CI runs
-test: tests model-test rtl lock signoff signoff-tadet pending
+test: tests model-test rtl lock signoff reset-test-routed signoff-tadet pending
 
 # The loop bench at one corner, e.g. make loop CORNER=ss_1v71_125C. It builds the loop model
 # first, because the bench compares its settling run with the model's step response.
@@ -51,7 +51,7 @@ clean:
 RTL = rtl/pll_ctrl.sv
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: rtl reset-test logic-bench
+.PHONY: rtl reset-test logic-bench flow reset-test-routed
 
 rtl: $(RTL)
 	mkdir -p build/rtl
@@ -69,6 +69,23 @@ reset-test: $(RTL) tb/reset_tb.sv
 
 logic-bench: $(RTL) tb/logic_bench.cpp
 	sh benches/logic.sh
+
+# routed logic through the stock OpenROAD flow, and its reset test on the kit's cell models
+CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+ROUTED_NETLIST = build/flow/results/sky130hd/pll_ctrl/base/6_final.v
+
+flow: $(RTL) flow/config.mk flow/pll_ctrl.sdc flow/run.sh flow/timing.tcl
+	bash flow/run.sh
+
+$(ROUTED_NETLIST):
+	bash flow/run.sh
+
+reset-test-routed: $(ROUTED_NETLIST) tb/reset_tb.sv
+	mkdir -p build/reset_routed
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/reset_routed/reset_tb tb/reset_tb.sv \
+	  $(ROUTED_NETLIST) $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+	vvp -n build/reset_routed/reset_tb | tee build/reset_routed/reset.log
+	grep -q "^reset_unknown_outputs = 0$$" build/reset_routed/reset.log
 
 # loop model: Verilated pll_ctrl, library, pllmodel and its tests
 VERILATOR ?= verilator
