@@ -13,7 +13,7 @@ drawn yet. The control logic ``pll_ctrl`` powers the loop up, finds the band, co
 gain and trims the TA gain and pump current, and the event-driven loop model around the
 Verilated logic gives lock time, bandwidth, jitter and peaking from block runs at each corner.
 Every figure below names the run that made it and says whether it comes from the model or from
-schematic transistors. None is from an extracted layout.
+schematic transistors. None is from an extracted layout except the routed logic's timing.
 
 Normal operation
 ----------------
@@ -203,6 +203,35 @@ The area estimate of every block is in ``doc/area.rst``: 0.198 mm2 for the analo
 0.151 mm2 of it the regulator, against 0.25 mm2 for the whole PLL. The logic synthesises to
 0.053 mm2 of sky130_fd_sc_hd cells (``make rtl``, Yosys at tt, before placement), which the
 estimate does not count.
+
+Routed logic
+------------
+
+The stock OpenROAD flow routes ``pll_ctrl`` on sky130hd (``flow/run.sh``, run as ``signoff sim
+signoff/pll.toml flow`` on commit a7ebc35, whose flow inputs are unchanged since). It places 6,409
+cells of 61,779 um2 in a square die of 385 by 385 um (0.148 mm2, 40% core utilisation), and
+detailed routing ends with no DRC or antenna violation. The flow extracts the routed parasitics
+with OpenRCX, and the script then times the final layout with one corner loaded at a time, with the
+5% early and late derate of ``flow/pll_ctrl.sdc``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (Liberty)
+     - Worst setup slack
+     - Worst hold slack
+   * - slow (ss, 100 C, 1.60 V)
+     - 0.244 ns
+     - 0.216 ns
+   * - fast (ff, -40 C, 1.95 V)
+     - 3.562 ns
+     - 0.100 ns
+
+The worst setup path at the slow corner is the 10-bit counter at its 5 ns cnt_ck period. The
+flow's power report gives 6.6 mW at the slow corner, with OpenSTA's default switching activity
+and both clocks running all the time. The counter clock runs only while a count window is open,
+so the counter's share of this estimate reads high. The routed netlist also passes the reset test on the kit's
+functional cell models in Icarus (``make reset-test-routed``), with no unknown output.
 
 Results over corners
 --------------------
