@@ -8,8 +8,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/pll_ctrl.sdc
 
 # Corners
-# The kit has no Liberty at the supply range's ends, so slow takes 1.60 V at 100 C and fast
-# 1.95 V at -40 C, both outside the range.
+# The kit's Liberty stops at 100 C, so slow takes 1.60 V at 100 C, below the 1.71 V of the slow
+# corner, and fast takes 1.95 V at -40 C, above the 1.89 V of the fast one.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
