@@ -1381,7 +1381,7 @@ Drawn detector about twice as slow as its schematic (open)
   it. At ss the comparator trips near 0.62 V on node A against a vthr near 1.01 V, because its
   tail node follows node A down and the tail device leaves saturation, which is the schematic's
   ss reset miss as well (ta_reset).
-  A refit of the node-B counts on the extraction (branch s6-refit: 18 rows of units, base 23,
+  A refit of the node-B counts on the extraction (a trial drawing with 18 rows of units, base 23,
   segments 11, 14, 19, 22, 27, 27 and 37) read gains within 4.2% of the contract at tt and 4.1%
   at ff on the extract, but 21.4% at ss, where the code-6 and code-7 comparisons ran 13 to 17 ns
   into a 20 ns period, and the schematic with those counts read 13.3% with a step of 1.258. It is
