@@ -865,6 +865,9 @@ lines. Each twin pair now runs the same length beside the same neighbours, and t
 seeds spread about three times wider on the extracted cell than on the schematic, 33.1 against
 11.7 ps rms over ten seeds at tt, because its slower ramps turn each millivolt of mismatch into
 3.4 to 3.8 times the offset, while drawing the wide devices as fingers adds a factor of 1.2.
+Over the 30 seeds at tt the extracted cell reads 8.3 to 70.6 ps, the worst at sample 20, and 8
+seeds are over the 50 ps of static_phase_error_drawn (``signoff run signoff/tadet.toml`` on this
+release's drawing), against 82.4 ps on the mirrored drawing before.
 
 The extracted cell is about twice as slow as its schematic. At code 7 both pulses end 7.0 to 7.4
 ns after the later edge at tt, against 3.5 ns on the schematic, because node A carries about
