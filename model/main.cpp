@@ -81,6 +81,19 @@ int run_trim(const Params& params, int ratio) {
     return 0;
 }
 
+std::ofstream open_output(const std::string& path) {
+    std::ofstream out(path);
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+    return out;
+}
+
+void close_output(std::ofstream& out, const std::string& path) {
+    out.close();
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+}
+
 int run_step(const Params& params, const std::map<std::string, double>& options,
                   const std::string& out_path) {
     Loop loop(params);
@@ -93,9 +106,7 @@ int run_step(const Params& params, const std::map<std::string, double>& options,
     StepResponse response =
         step_response(loop, codes, options.at("--step-ps") * 1e-12, 10e-6, 4e-6);
 
-    std::ofstream out(out_path);
-    if (!out)
-        throw std::runtime_error("cannot write " + out_path);
+    std::ofstream out = open_output(out_path);
     const auto& comparisons = response.comparisons;
     double start = comparisons.front().ref_s;
     char line[64];
@@ -103,8 +114,7 @@ int run_step(const Params& params, const std::map<std::string, double>& options,
         std::snprintf(line, sizeof line, "%.6e %.6e\n", c.ref_s - start, c.error());
         out << line;
     }
-    if (!out)
-        throw std::runtime_error("cannot write " + out_path);
+    close_output(out, out_path);
 
     double final_error = 0;
     double settle = settling_time(comparisons, start, 1e-12, 0.5e-6, &final_error);
@@ -118,19 +128,6 @@ int run_step(const Params& params, const std::map<std::string, double>& options,
     print("bw_linear_mhz", bandwidth_hz(linear) * 1e-6);
     print("bw_continuous_mhz", bandwidth_hz(linear, Form::continuous) * 1e-6);
     return 0;
-}
-
-std::ofstream open_output(const std::string& path) {
-    std::ofstream out(path);
-    if (!out)
-        throw std::runtime_error("cannot write " + path);
-    return out;
-}
-
-void close_output(std::ofstream& out, const std::string& path) {
-    out.close();
-    if (!out)
-        throw std::runtime_error("cannot write " + path);
 }
 
 struct TraceRow {
