@@ -1390,3 +1390,12 @@ Drawn detector about twice as slow as its schematic (open)
   Not fixed. A comparator whose load follows its tail current and whose tail stays saturated at a
   low node A, shorter arm lines and node-A wiring, and M1's schematic written as its drawn
   fingers come next; the counts are then fitted again on the extract.
+
+tadet deck read a reset of 1.2e7 ns
+  Cause: on the extracted cell a pulse at code 7 stayed high past the end of its comparison's
+  window, and the deck interpolated the pulse's end between two samples that were both high, so
+  ta_reset_ns read 1.2e7 ns at tt and 9.4e7 ns at ss (``signoff sim`` of the tadet deck on a
+  scratch configuration with the layout key), a figure that is no time.
+  Fix: the end is interpolated only where the next sample is low; a pulse still high at the
+  window's end reads as lasting the window out. The extract now reads 19.5 ns at tt, which fails
+  the row as it should, and the schematic's figures are unchanged (3.598 ns at tt).
