@@ -160,6 +160,21 @@ $(CROSSING_RUNS): crossing-%: setup
 	  > build/crossings/$*.log 2>&1 || echo "failed: $$bench $$corner" >> build/crossings/$*.log; \
 	{ echo "== $$bench $$corner"; grep -E "^($$bench |row |failed)" build/crossings/$*.log; } > build/crossings/$*.rows
 
+# the temp_hold bench at the other end of each corner's supply, outside CI
+SUPPLY_CORNERS = tt_1v71_27C tt_1v89_27C ss_1v89_125C ff_1v71_m40C
+SUPPLY_RUNS = $(foreach corner,$(SUPPLY_CORNERS),temp-hold-$(corner))
+
+.PHONY: temp-hold-supplies $(SUPPLY_RUNS)
+
+temp-hold-supplies: $(SUPPLY_RUNS)
+	@cat $(patsubst %,build/crossings/%.rows,$(SUPPLY_RUNS))
+
+$(SUPPLY_RUNS): temp-hold-%: setup
+	@mkdir -p build/crossings
+	@$(SIGNOFF) sim benches/crossings.toml temp_hold --corner $* --out build/crossings/temp-hold-$* \
+	  > build/crossings/temp-hold-$*.log 2>&1 || echo "failed: temp_hold $*" >> build/crossings/temp-hold-$*.log; \
+	{ echo "== temp_hold $*"; grep -E "^(temp_hold |row |failed)" build/crossings/temp-hold-$*.log; } > build/crossings/temp-hold-$*.rows
+
 # area estimate of every block from the netlists
 .PHONY: area
 area:

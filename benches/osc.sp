@@ -1,6 +1,6 @@
 * pll_vco band table, start, supply step and power on pll_ldo
 
-.param t0=100n tband=6.5n edge=0.1n
+.param t0=100n tband=7.5n edge=0.1n
 
 * supply and controls
 vsup vdd 0 {vdd}
@@ -58,7 +58,7 @@ cdivtap divtap 0 5f
 .control
 set num_threads=1
 set noprintscale
-tran 20p 523n 0 20p
+tran 20p 588n 0 20p
 let dq = v(ck0) - v(ck4)
 
 * Periods are whole cycles of ck0 - ck4 between rising crossings. Helper
@@ -112,19 +112,19 @@ end
 * Each band at each end of the tuning window, from the first half period 2.5 ns
 * after the switch. ck0 - ck4 is odd over half a period by the ring's symmetry,
 * so any two adjacent crossings are half a period apart, and the slowest band
-* still fits its 6.5 ns.
+* (about 210 MHz at ss) still fits its 7.5 ns.
 let f_low = vector(32)
 let f_high = vector(32)
 let k = 0
 while k < 32
-  let from = 100n + k * 6.5n + 2.5n
+  let from = 100n + k * 7.5n + 2.5n
   unlet t_a t_b
   meas tran t_a when dq=0 cross=1 from=$&from > meas.log
   meas tran t_b when dq=0 cross=2 from=$&from > meas.log
   let f_low[k] = 0.5 / (t_b - t_a)
-  let from = 100n + (32 + k) * 6.5n + 2.5n
+  let from = 100n + (32 + k) * 7.5n + 2.5n
   if k = 0
-    let from = 100n + 64 * 6.5n + 2.5n
+    let from = 100n + 64 * 7.5n + 2.5n
   end
   unlet t_a t_b
   meas tran t_a when dq=0 cross=1 from=$&from > meas.log

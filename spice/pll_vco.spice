@@ -30,23 +30,25 @@ xmrun vgnd kickb vsink vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=2
 
 * ring current sink
 xmsk0 vsink nd vss vss sky130_fd_pr__nfet_01v8 w=290 l=0.5 ad=84.1 as=84.1 pd=580.6 ps=580.6  ; fixed share, wide for low vdsat
-xmsk1 vsink vn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 ad=43.5 as=43.5 pd=300.6 ps=300.6  ; vctrl share
+xmsk1 vsink vn vss vss sky130_fd_pr__nfet_01v8 w=182 l=0.5 ad=52.78 as=52.78 pd=364.58 ps=364.58  ; vctrl share, Kvco/f near 0.23 /V
 xcgnd vgnd vreg sky130_fd_pr__cap_mim_m3_1 w=45 l=45  ; 4 pF, well above the sink drains' own
 cw_vgnd vgnd 0 10f  ; 100 um of met2 to the eight nodes
 
 * V to I from vctrl
 * The mirror's gate is taken from its drain through the follower xmsf, so vx sits
 * a vgs above vg and xmvi stays saturated up to vctrl = 1.3 V, although the pfet
-* threshold is near 1 V on a 1.4 V supply.
+* threshold is near 1 V on a 1.4 V supply. The follower is wide so that its vgs
+* stays below the pfet threshold when hot; with a 4 um follower xmpm kept
+* sourcing about 15 uA at 125 C with xmvi off, which moved the band up by a tenth.
 xmvi vx vctrl vi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; low vt keeps 0.5 V vctrl in range
 xrvi vi vss vss sky130_fd_pr__res_high_po w=0.69 l=40
 xmpd vx vg vreg vreg sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; wide, low vsg
-xmsf vreg vx vg vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; level shift
+xmsf vreg vx vg vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; level shift, low vgs
 xmsh vg nb vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=1 ad=3.712 as=3.712 pd=26.18 ps=26.18  ; follower bias
 xmpm vn vg vreg vreg sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; matches xmpd
 xmnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* fixed current, beta multiplier on vreg
+* bias core, beta multiplier on vreg
 xcpb pb vreg sky130_fd_pr__cap_mim_m3_1 w=70 l=70  ; 10 pF against about 0.4 pF from pb to vss
 xmbp1 pb pb vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; wide for headroom, short for speed
 xmbp2 nb pb vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -54,13 +56,43 @@ xmbn2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps
 xmbn1 pb nb rb vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.6 ps=256.6  ; 4x xmbn2
 xrb rb vss vss sky130_fd_pr__res_high_po w=0.69 l=0.9
 
+* fixed current, a diode voltage over a resistor
+* The beta multiplier's current rises by a quarter from 27 to 125 C, and the ring
+* with it. The fixed share is instead the voltage of a diode held across xrf1 and
+* xrf2 by the amplifier. The diode runs at half its zero-temperature density, so
+* the share falls a little when hot and offsets the ring's swing, which shrinks
+* as vgnd rises. Both inputs are taken at nine tenths, so that the pair's tail
+* keeps 0.13 V at ss and -40 C while its drains sit a pfet vsg below vreg.
+xmgp vgr pb vreg vreg sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; copy of the core current
+xmgd vgr vgr vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 6 uA a square, zero-temperature point near 12
+xrg1 vgr vgd vss sky130_fd_pr__res_high_po w=0.69 l=20
+xrg2 vgd vss vss sky130_fd_pr__res_high_po w=0.69 l=180  ; 94 kOhm in all, 9 uA
+xma1 xo vgd tl vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xma2 xd sfd tl vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xml1 xd xd vreg vreg sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xml2 xo xd vreg vreg sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmt tl nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 3.5 uA
+xcc xo vreg sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; 3.2 pF, 66 to 75 degrees over corners
+xmo sf xo vreg vreg sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrf1 sf sfd vss sky130_fd_pr__res_high_po w=0.69 l=8
+xrf2 sfd vss vss sky130_fd_pr__res_high_po w=0.69 l=69  ; 37 kOhm in all, 22 uA at tt
+cw_sf sf 0 3f  ; 30 um of met1
+cw_xo xo 0 5f  ; 50 um of met1 to xmo and xmo2
+
+* amplifier start-up
+* The tail's 3.5 uA slews xo and its 3.2 pF down by 1 V in about 1.5 us, longer
+* than POWERUP, so xmsu3 pulls xo down until sf passes a threshold.
+xmsu1 su vss vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-up
+xmsu2 su sf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsu3 xo su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak, off once sf is up
+
 * sink gate driver
-* The sink gates hang on their own diode at four times the core current. Driven
-* straight from nb they took 20 ns to recover from the kick release.
-xmbp3 nd pb vreg vreg sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6  ; 4x xmbp2
+* xo sits on xcc, so both pfets keep their vsg through a vreg step. The sink
+* gates hang on their own diode at 13 times the fixed current.
+xmo2 nd xo vreg vreg sky130_fd_pr__pfet_01v8 w=260 l=0.5 ad=75.4 as=75.4 pd=520.58 ps=520.58  ; 13x xmo
 xmnd2 nd nd vss vss sky130_fd_pr__nfet_01v8 w=76 l=0.5 ad=22.04 as=22.04 pd=152.6 ps=152.6  ; mirror reference for xmsk0
 
-* start-up
+* core start-up
 xmst1 st vss vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-up
 xmst2 st nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmst3 pb st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pulls 10 pF of pb down within 0.2 us
