@@ -1,11 +1,11 @@
 * detector, pump and filter at the trim codes, with the ring's gain for the trim and the spur
 
-* The bench finds the trim codes itself. A nominal run takes the ring in band 2 at the ladder's
-* vmid, vhi and vlo in turn, fits the local gain at 800 MHz by the trim rule of pll_ctrl
-* (parabola through the three counts, counts unrounded, K = 380 as pll_ctrl resets it, N = 16),
-* picks ta_gain and icp, and only then runs the detector. Band 2 reaches 800 MHz inside the
-* window at every corner, so it stands in for the band search. With nominal devices this picks
-* ta_gain 4 and icp 7 at tt, 3 and 13 at ss, and 3 and 8 at ff; each run prints its codes.
+* The bench finds the trim codes itself. A nominal run first steps the band code from band 2
+* at vmid until the ring crosses 800 MHz and keeps the nearer band of that pair, as the search in
+* pll_ctrl ends. It then takes the ring in that band at the ladder's vmid, vhi and vlo in turn,
+* fits the local gain at 800 MHz by the trim rule of pll_ctrl (parabola through the three counts,
+* counts unrounded, K = 380 as pll_ctrl resets it, N = 16), picks ta_gain and icp, and only then
+* runs the detector. Each run prints its band and codes.
 
 * A mismatch sample (MC_MM_SWITCH = 1, typical corner only) feeds static_phase_error alone, so
 * it starts with the regulator off and runs neither the ring nor the spur. It runs the detector
@@ -18,8 +18,8 @@
 
 .param trim_k = 380
 .param ratio = 16
-.param sample_ta_gain = 4
-.param sample_icp = 7
+.param sample_ta_gain = 5
+.param sample_icp = 6
 .param fref = 50e6
 .param skew = 40p
 .csparam trim_k = {trim_k}
@@ -79,7 +79,7 @@ vpre pre_en 0 0
 vsel0 pre_sel0 0 {vdd}
 vsel1 pre_sel1 0 0
 
-* ring, band 2, kick released at 1 ns
+* ring, kick released at 1 ns; the band is set in the control section
 vkick kick_s 0 pwl(0 {vdd} 1n {vdd} {1n + edge} 0)
 rkick kick_s kick 1k
 vb0 band0 0 0
@@ -173,9 +173,77 @@ if sample_run = 0
 
 save v(clk_q0) v(vlo) v(vmid) v(vhi) v(vdd) v(up) v(dn) v(vz) i(vhold_lo) i(vhold_mid) i(vhold_hi)
 
+* band search at vmid
+let half = vdd_nominal/2
+let target_hz = ratio*fref
+let band = 2
+let band_before = -1
+let f_before = 0
+let step = 0
+let searching = 1
+while searching = 1
+  let code = band
+  let level = (code - 2*floor(code/2))*vdd_nominal
+  alter @vb0[dc] = $&level
+  let code = floor(code/2)
+  let level = (code - 2*floor(code/2))*vdd_nominal
+  alter @vb1[dc] = $&level
+  let code = floor(code/2)
+  let level = (code - 2*floor(code/2))*vdd_nominal
+  alter @vb2[dc] = $&level
+  let code = floor(code/2)
+  let level = (code - 2*floor(code/2))*vdd_nominal
+  alter @vb3[dc] = $&level
+  let code = floor(code/2)
+  let level = (code - 2*floor(code/2))*vdd_nominal
+  alter @vb4[dc] = $&level
+  tran 5p 20n 0 50p
+  unlet band_a band_b
+  meas tran band_a when v(clk_q0)=$&half rise=1 td=10n
+  meas tran band_b when v(clk_q0)=$&half rise=3 td=10n
+  let f_band = 2/(band_b - band_a)
+  if step = 0
+    let step = 1
+    if f_band < target_hz
+      let step = -1
+    end
+  end
+  let searching = 0
+  if step*(f_band - target_hz) >= 0 & band + step >= 0 & band + step <= 31
+    let searching = 1
+  end
+  if searching = 1
+    let band_before = band
+    let f_before = f_band
+    let band = band + step
+  end
+end
+if band_before >= 0 & step*(f_band - target_hz) < 0
+  if abs(f_before - target_hz) < abs(f_band - target_hz)
+    let band = band_before
+  end
+end
+let code = band
+let level = (code - 2*floor(code/2))*vdd_nominal
+alter @vb0[dc] = $&level
+let code = floor(code/2)
+let level = (code - 2*floor(code/2))*vdd_nominal
+alter @vb1[dc] = $&level
+let code = floor(code/2)
+let level = (code - 2*floor(code/2))*vdd_nominal
+alter @vb2[dc] = $&level
+let code = floor(code/2)
+let level = (code - 2*floor(code/2))*vdd_nominal
+alter @vb3[dc] = $&level
+let code = floor(code/2)
+let level = (code - 2*floor(code/2))*vdd_nominal
+alter @vb4[dc] = $&level
+let trim_band = band
+print trim_band
+
 * ring
 tran 5p 38n 0 50p
-let half = v(vdd)[0]/2
+set ring_plot = $curplot
 meas tran mid_a when v(clk_q0)=$&half rise=1 td=10n
 meas tran mid_b when v(clk_q0)=$&half rise=3 td=10n
 meas tran hi_a when v(clk_q0)=$&half rise=1 td=22n
@@ -363,7 +431,7 @@ meas tran b_cos integ v_cos from=47n to=67n
 meas tran b_sin integ v_sin from=47n to=67n
 let filter_ohm = 2*fref*sqrt(b_cos^2 + b_sin^2)/1u
 let ripple_v = ripple_current*filter_ohm
-let ref_spur_dbc = 20*log10(tran1.kvco_mhz_per_v*1e6*ripple_v/(2*fref))
+let ref_spur_dbc = 20*log10({$ring_plot}.kvco_mhz_per_v*1e6*ripple_v/(2*fref))
 print ripple_current filter_ohm ripple_v ref_spur_dbc
 
 end

@@ -25,8 +25,8 @@ PREFERRED_GAIN_CODES = range(2, 6)
 GAIN_CODES = range(8)
 PUMP_CODES = range(1, 16)
 
-# The band search is emulated over bands 0 to 6, and fails where they miss 800 MHz at vmid.
-BAND_CANDIDATES = range(7)
+# The band search is emulated over bands 0 to 8, and fails where they miss 800 MHz at vmid.
+BAND_CANDIDATES = range(9)
 
 # tuning run of bias, regulator, ring and phase buffers; the ring's frequency lags a step of
 # vctrl or band by about 5 ns (its bias node follows vreg), so each point settles 6 ns

@@ -139,7 +139,9 @@ let crossing = before_time + (half - before) * (after_time - before_time) / (aft
 
 * Ring start: from kick falling to the first edge after which every period lies within
 * 2% of the final one, the mean period of the last half of the edges up to the preset step.
-let edge_count = mean(rising and (crossing gt 1.2u) and (crossing le 1.264u)) * length(rising)
+* Counts are rounded, because a mean times a length can land just under a whole number, which
+* then cut the edge vector one short at the low-resistance ss crossing.
+let edge_count = floor(mean(rising and (crossing gt 1.2u) and (crossing le 1.264u)) * length(rising) + 0.5)
 if edge_count < 12
   echo "fewer than 12 rising edges after kick fell"
   quit 1
@@ -172,11 +174,11 @@ end
 let ring_start_ns = 1e9 * (edges[off] - 1.2u)
 
 * mean frequency over the last 60 ns at vlo and at vhi
-let vlo_count = mean(rising and (crossing ge 1.204u) and (crossing le 1.264u)) * length(rising)
+let vlo_count = floor(mean(rising and (crossing ge 1.204u) and (crossing le 1.264u)) * length(rising) + 0.5)
 meas tran vlo_first when v(clk_q0)=$&half rise=1 from=1.204u > meas.log
 meas tran vlo_last when v(clk_q0)=$&half rise=$&vlo_count from=1.204u > meas.log
 let f_vlo_mhz = 1e-6 * (vlo_count - 1) / (vlo_last - vlo_first)
-let vhi_count = mean(rising and (crossing ge 1.454u) and (crossing le 1.514u)) * length(rising)
+let vhi_count = floor(mean(rising and (crossing ge 1.454u) and (crossing le 1.514u)) * length(rising) + 0.5)
 meas tran vhi_first when v(clk_q0)=$&half rise=1 from=1.454u > meas.log
 meas tran vhi_last when v(clk_q0)=$&half rise=$&vhi_count from=1.454u > meas.log
 let f_vhi_mhz = 1e-6 * (vhi_count - 1) / (vhi_last - vhi_first)

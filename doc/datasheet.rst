@@ -64,6 +64,17 @@ the same resistor type, the product A * icp * gain / N that the trim holds fixes
 whatever the corner. K resets to 380, set from the model bench's transistor parameters at the
 three corners.
 
+The band is searched once, at the temperature of the calibration, and held through TRACK. The
+ring's fixed sink share is a diode voltage over a res_high_po resistor, so at a fixed band and
+vctrl the ring moves by only a few percent from -40 to 125 C, and the loop can follow a die that
+warms or cools through the whole range without a new search. The ``temp_hold`` bench picks the
+band as the search does at -40, 27 and 125 C for N = 8, 12 and 16 and reads each pick at vctrl
+0.5 and 1.3 V at all three temperatures. N * 50 MHz stays at least TEMP_HOLD_MARGIN inside the held
+band's window at tt, ss and ff (CI run of this release), and 3.10% at tt 1.71 and 1.89 V, 3.17% at
+ss 1.89 V and 5.61% at ff 1.71 V (``make temp-hold-supplies``). All are schematic figures. A die
+that moves further than the margin allows raises ``lol``, and with auto recalibration set the
+sequencer searches again.
+
 The plot below shows the model's lock from reset at N = 16 and tt, with the ring frequency and the
 phase error at the detector against time and the band search, KVCO counts and trim shaded. It
 comes from the loop model (``pllmodel --lock-out``) on the tt parameter file of the clean-clone
@@ -867,7 +878,9 @@ seeds spread about three times wider on the extracted cell than on the schematic
 3.4 to 3.8 times the offset, while drawing the wide devices as fingers adds a factor of 1.2.
 Over the 30 seeds at tt the extracted cell reads 8.3 to 70.6 ps, the worst at sample 20, and 8
 seeds are over the 50 ps of static_phase_error_drawn (``signoff run signoff/tadet.toml`` on this
-release's drawing), against 82.4 ps on the mirrored drawing before.
+release's drawing), against 82.4 ps on the mirrored drawing before. These figures are the cell
+alone at fixed codes and leave the pump out. The specification's static phase error includes the
+pump, and the drawn detector with the pump at the codes the trim picks on it misses 50 ps as well.
 
 The extracted cell is about twice as slow as its schematic. At code 7 both pulses end 7.0 to 7.4
 ns after the later edge at tt, against 3.5 ns on the schematic, because node A carries about
@@ -892,7 +905,7 @@ The whole transistor loop took 45 minutes of CPU for 0.9 us at tt, over the 30 m
 that CI allows, so the ``loop`` bench runs the specification's two-run form at every corner, at
 N = 16, with the codes that the trim picks at that corner.
 
-1. A tuning run of bias, regulator, ring and phase buffers steps bands 0 to 6 through the ladder
+1. A tuning run of bias, regulator, ring and phase buffers steps bands 0 to 8 through the ladder
    taps vlo, vmid and vhi. The band whose vmid frequency lies nearest 800 MHz is kept, as the
    band search keeps it. The counts at the three taps give the gain at the vctrl of lock through
    a parabola, and the trim rule of the logic (K = 380, the reset default of ``pll_ctrl``,

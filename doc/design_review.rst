@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 They worked concrete cases through it and reported faults they could show. The plan was then
 fixed. Rows R1 to R12 are the first review, C1 to C4 a second one. Rows D1 to D11 come from the
-review of the first cut, and E1 to E5 from the review of the plan revised after it. Where the part
-that covers a finding is not built yet, the row says so, and the part stands in
-``signoff/pending``.
+review of the first cut, E1 to E5 from the review of the plan revised after it, and F1 from a
+later finding. Where the part that covers a finding is not built yet, the row says so, and the
+part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -265,3 +265,8 @@ that covers a finding is not built yet, the row says so, and the part stands in
        node-B segment on the wrong code line, caught by ta_gain_contract) and the layout fault
        (a keeper via left out on one channel, caught by LVS).
      - ``[[fault]]`` entries; ``doc/crossings.rst``.
+   * - F1
+     - A band picked at 27 C can't reach 800 MHz at 125 C or -40 C.
+     - breaks lock over temperature
+     - Fixed sink share from a diode voltage over res_high_po.
+     - ``temp_hold`` bench, ``osc_temp_hold``.

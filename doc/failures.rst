@@ -185,7 +185,8 @@ Band windows inside the tuning settling
   Cause: the first plain osc deck switched vctrl between 0.5 and 1.3 V inside each band's slot,
   and the tuning path takes about 5 ns to settle to 1%, so the spans read short.
   Fix: the deck sweeps all 32 bands at 0.5 V and then again at 1.3 V, so only the band switch
-  settles within a slot, and it reads a half period, which fits the slowest band in 6.5 ns.
+  settles within a slot, and it reads a half period. The slots are now 7.5 ns (see the slowest
+  band below).
 
 Ring current follows the resistor corner
   Cause: the fixed share of the sink current comes from a beta multiplier on res_high_po, whose
@@ -194,6 +195,59 @@ Ring current follows the resistor corner
   the ring draws up to 3.57 mW, and with high R at ff 1.89 V -40 C the fastest band reaches only
   785.9 MHz (osc deck, doc/crossings.rst).
   Fix: none yet; the sink needs a reference that does not follow the resistor corner.
+
+Band lost when the die warms
+  Cause: the fixed share of the sink current came from the beta multiplier on vreg, whose current
+  rises by a quarter from 27 to 125 C. At a fixed band and vctrl the ring ran about half faster at
+  125 C than at -40 C, against a band's tuning range of about 17%, so a band picked at one
+  temperature missed N*50 MHz at another inside vctrl 0.5 to 1.3 V (temp_hold bench: -47.0% at
+  tt, -46.5% at ss, -41.3% at ff). Every other bench picks its codes at the temperature where it
+  runs, and the corners pair slow with hot and fast with cold, so nothing held a calibration while
+  the temperature moved.
+  Fix: the fixed share is a diode voltage held across a res_high_po pair by a small amplifier. The
+  diode runs at half its zero-temperature density, so the share falls a little when hot and offsets
+  the swing the ring loses as vgnd rises (0.27 to 0.31 V at tt from -40 to 125 C). With an ideal
+  constant sink current the ring itself stays within 2% over temperature at band 2.
+
+Tuning converter floor when hot
+  Cause: the 4 um level-shift follower's vgs of about 0.86 V set the least vsg of the converter's
+  mirror. At 125 C the pfet threshold is lower, so xmpm sourced about 15 uA with xmvi off and the
+  vctrl share never fell below about 140 uA (15 uA at 27 C, band 2, vctrl 0.5 V, tt).
+  Fix: a 40 um follower, whose vgs stays below the pfet threshold.
+
+Reference amplifier loop
+  Cause: the first amplifier drove the output pfets through an nfet follower for headroom, and the
+  follower's body effect passed a fifth of each vreg step to the pfets' vsg, which moved the fixed
+  share by 2% after the ring's start. A Miller capacitor to the resistor's top passed vreg steps
+  straight through. A 14 uA tail with 0.8 pF oscillated, because xmo's transconductance times the
+  resistor adds a gain of about 20 inside the loop. The 3.5 uA tail then slewed xo down by 1 V in
+  about 1.5 us, so the ring had no fixed share at the end of POWERUP in the startup bench.
+  Fix: both inputs taken at nine tenths of the diode and of the resistor, which gives the pair's
+  tail 0.13 V at ss and -40 C with xo driving the pfets directly, 3.2 pF from xo to vreg (66 to
+  75 degrees of phase margin), and a weak start-up device that pulls xo down until the resistor's
+  top is up.
+
+Slowest band outside its osc slot
+  Cause: with the ring no longer fast when hot, band 31 reads about 210 MHz at ss, so the two
+  crossings taken from 2.5 ns after its switch ran past the 6.5 ns slot into the step to 1.3 V.
+  Band 31 at 0.5 V read 242 MHz, above band 30, and the deck counted a reversal.
+  Fix: 7.5 ns slots.
+
+Fixed benches stopped bracketing 800 MHz
+  Cause: with the ring no longer slow when cold, N = 16 at ff needs band 7 at vmid, while the loop
+  bench tuned bands 0 to 6 only and the detector bench held band 2, which its comment said reaches
+  800 MHz at every corner. The loop bench stopped at ff, and the detector's trim at ff found no
+  lock point in band 2.
+  Fix: the loop bench tunes bands 0 to 8, and the detector bench steps the band from 2 at vmid
+  until the ring crosses 800 MHz and keeps the nearer of the pair, as pll_ctrl does. Its nominal
+  tt codes, which the mismatch seeds run, are now ta_gain 5 and icp 6 in band 3.
+
+Quadrature seed over 4 degrees
+  Cause: with the faster fixed share band 0 runs at about 956 MHz at tt, and the phase buffers'
+  2 um first inverters turned the worst of the 20 quad seeds into 4.16 deg there (sample 18), above
+  the 4 deg row.
+  Fix: 4 um first inverters, 3.47 deg at the same seed; the ring's extra load is made up by a
+  fixed share 7% larger.
 
 Phase noise attempt 2 held back
   Cause: a ring with the kick inverter and band keepers on vreg, the sink mirror at L = 1 um with
@@ -970,6 +1024,12 @@ Step ceiling biased the figure
 
 Block benches (benches/div.sp, ldo.sp, startup.sp and the tadet bench)
 ----------------------------------------------------------------------
+
+Startup edge count one short
+  Cause: the deck counted the ring's edges as a mean of a 0/1 vector times its length, which can
+  land just under a whole number. With the faster ring at ss 1.71 V 125 C with low R and C there
+  were 31 edges, the count read a hair under 31, and ngspice stopped on an index out of range.
+  Fix: the counts are rounded.
 
 A vector of an earlier analysis is gone
   Cause: the regulator deck kept 99% of vreg at the corner's supply in a vector of its operating

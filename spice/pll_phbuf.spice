@@ -24,8 +24,8 @@ xcd7 dummy7 vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * vdd. At an input of vreg its pfet has under 0.5 V of gate drive against a
 * threshold near 1 V, so it stays off and a chain draws under 0.5 uA (ff, -40 C).
 .subckt pll_phbuf_chain in out vdd vss
-xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; threshold at the ring's mid swing
-xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2 um for offset against the ring edge
+xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; threshold at the ring's mid swing
+xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 4 um for offset against the ring edge
 xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -30,7 +30,7 @@ xmrun vgnd kickb vsink vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=2
 
 * ring current sink
 xmsk0 vsink nd vss vss sky130_fd_pr__nfet_01v8 w=290 l=0.5 ad=84.1 as=84.1 pd=580.6 ps=580.6  ; fixed share, wide for low vdsat
-xmsk1 vsink vn vss vss sky130_fd_pr__nfet_01v8 w=182 l=0.5 ad=52.78 as=52.78 pd=364.58 ps=364.58  ; vctrl share, Kvco/f near 0.23 /V
+xmsk1 vsink vn vss vss sky130_fd_pr__nfet_01v8 w=194 l=0.5 ad=56.26 as=56.26 pd=388.58 ps=388.58  ; vctrl share, Kvco/f near 0.23 /V
 xcgnd vgnd vreg sky130_fd_pr__cap_mim_m3_1 w=45 l=45  ; 4 pF, well above the sink drains' own
 cw_vgnd vgnd 0 10f  ; 100 um of met2 to the eight nodes
 
@@ -74,8 +74,8 @@ xml2 xo xd vreg vreg sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 p
 xmt tl nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 3.5 uA
 xcc xo vreg sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; 3.2 pF, 66 to 75 degrees over corners
 xmo sf xo vreg vreg sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrf1 sf sfd vss sky130_fd_pr__res_high_po w=0.69 l=8
-xrf2 sfd vss vss sky130_fd_pr__res_high_po w=0.69 l=69  ; 37 kOhm in all, 22 uA at tt
+xrf1 sf sfd vss sky130_fd_pr__res_high_po w=0.69 l=7.4
+xrf2 sfd vss vss sky130_fd_pr__res_high_po w=0.69 l=64  ; 35 kOhm in all, 24 uA at tt
 cw_sf sf 0 3f  ; 30 um of met1
 cw_xo xo 0 5f  ; 50 um of met1 to xmo and xmo2
 

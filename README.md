@@ -47,7 +47,7 @@ ff corners unless the row says otherwise. A figure in bold misses its limit and 
 | power of the analog blocks in the locked loop at 800 MHz, tt | at most 14 mW | 7.53 mW | `loop` bench, schematic |
 | logic bench, cases and failed checks | at least 10, none | 19 cases, 0 failed | `logic` bench |
 | routed logic: violations, worst slack at slow and at fast | none, at least 0 ns | 0, 0.216 ns, 0.100 ns | `flow` bench, routed layout |
-| drawn detector's static phase error, worst of 30 seeds at tt | at most 50 ps | **70.6 ps** | `tadet` bench of `signoff/tadet.toml`, extracted layout |
+| drawn detector's static phase error without the pump, worst of 30 seeds at tt (with the pump at the trim's codes it misses 50 ps as well) | at most 50 ps | **70.6 ps** | `tadet` bench of `signoff/tadet.toml`, extracted layout |
 
 Every figure in the table comes from one clean-clone `.ci/run` (`signoff run signoff/pll.toml`)
 of commit 379d505, and the drawn detector's row from `signoff run signoff/tadet.toml` in the same run. The loop's
