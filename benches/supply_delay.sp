@@ -7,7 +7,9 @@
 * rising through half of the present vdd, averaged over eight edges at each
 * level. The divider delay is ck1, the ring node whose dummy chain carries the
 * tap, to fb rising, on the first fb edge after reset (low) and the third
-* (high), so it holds the dummy chain and the divider. Each per-volt figure is
+* (high), so it holds the dummy chain and the divider. Edges are counted from
+* 4 ns, because at ff the divider gives a spurious edge at its release while the
+* ring is still starting. Each per-volt figure is
 * the high delay less the low one over 20 mV.
 * The noise is an estimate from .noise of the clk_q0 chain held at its trip
 * point, with the ring off. The chain's input-referred white floor, the least
@@ -113,8 +115,8 @@ meas tran ring_ninth when v(ck1)=0.7 rise=9 td=8n
 let ring_period = (ring_ninth - ring_first)/8
 
 * divider delay from the ring edge that launched fb
-meas tran fb_low when v(fb)=$&half_low rise=1
-meas tran fb_high when v(fb)=$&half_high rise=3
+meas tran fb_low when v(fb)=$&half_low rise=1 td=4n
+meas tran fb_high when v(fb)=$&half_high rise=3 td=4n
 if fb_low > step
   echo error: the first fb edge comes after the vdd step
 end

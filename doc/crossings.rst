@@ -91,6 +91,9 @@ cause of either miss is not diagnosed yet.
 Start-up (``startup`` bench)
 ----------------------------
 
+The figures below come from ``make crossing-startup-CORNER``, one run each on the circuits of this
+release.
+
 .. list-table::
    :header-rows: 1
 
@@ -108,16 +111,16 @@ Start-up (``startup`` bench)
      - 285.2 ns
    * - vreg ready after ``pd`` falls
      - at most 1000 ns
-     - 802.5 ns
-     - 523.8 ns
-     - 763.3 ns
-     - 622.1 ns
+     - 852.0 ns
+     - 526.0 ns
+     - 878.9 ns
+     - 649.0 ns
    * - ring start after ``kick``
      - at most 20 ns
-     - 6.62 ns
-     - 2.69 ns
-     - 2.94 ns
-     - 5.74 ns
+     - 5.25 ns
+     - 3.01 ns
+     - 3.26 ns
+     - 4.53 ns
    * - preset vlo to vhi, to 1 mV
      - at most 160 ns
      - **165.7 ns**
@@ -130,65 +133,75 @@ The preset misses at both cold crossings with high resistance. The cause is not 
 Oscillator (``osc`` bench)
 --------------------------
 
-At ss_1v71_m40C the ring is too slow. Band 0 reaches only 696.6 MHz at vctrl 1.3 V, against the
-800 MHz that the range row asks for, and band 31 reads 213 MHz at vctrl 0.5 V, above its 186 MHz at
-1.3 V, so the deck stops on a band that does not rise with vctrl and prints no row. The band
-frequencies at 0.5 and 1.3 V are in the run's ``osc_bands.txt``. The slow cold ring is not mended
-yet.
-
-At the other three crossings the osc deck ran to the end (``make crossing-osc-CORNER``, one run each,
-on the circuits of this release):
+The osc deck ran to the end at every crossing, and at ss 1.89 V -40 C with high R and C as well
+(``make crossing-osc-CORNER``, and ``signoff sim benches/crossings.toml osc --corner ss_1v89_m40C``
+for the last, one run each on the circuits of this release). The ring's fixed share no longer
+follows temperature, so the slow cold ring reaches 800 MHz at both ends of the supply.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Row
+     - ss_1v71_m40C
+     - ss_1v89_m40C
      - ff_1v71_125C
      - ss_1v71_125C_rclow
      - ff_1v89_m40C_rchigh
    * - lowest frequency
      - at most 400 MHz
-     - **438.0 MHz**
-     - **416.2 MHz**
-     - 156.2 MHz
+     - 201.0 MHz
+     - 200.9 MHz
+     - 369.0 MHz
+     - 355.6 MHz
+     - 213.2 MHz
    * - highest frequency
      - at least 800 MHz
-     - 1323.5 MHz
-     - 1227.0 MHz
-     - **785.9 MHz**
+     - 880.0 MHz
+     - 877.8 MHz
+     - 1175.6 MHz
+     - 1102.1 MHz
+     - 988.0 MHz
    * - least band overlap
      - at least 10%
-     - 28.9%
-     - **8.96%**
-     - 67.7%
+     - 56.3%
+     - 56.2%
+     - 65.8%
+     - 62.1%
+     - 62.6%
    * - band reversals
      - 0
      - 0
      - 0
-     - **1**
+     - 0
+     - 0
+     - 0
    * - start from p = n
      - at most 20 ns
-     - 3.18 ns
-     - 3.43 ns
-     - 5.67 ns
+     - 3.90 ns
+     - 3.83 ns
+     - 6.53 ns
+     - 4.85 ns
+     - 5.90 ns
    * - vreg sensitivity
      - at most 0.3 /V
-     - **0.54 /V**
-     - **0.64 /V**
-     - **0.57 /V**
+     - **0.85 /V**
+     - **0.86 /V**
+     - **0.44 /V**
+     - **0.48 /V**
+     - **0.71 /V**
    * - ring power from vreg
      - at most 3 mW
-     - **3.25 mW**
-     - **3.57 mW**
-     - 1.30 mW
+     - 2.06 mW
+     - 2.06 mW
+     - 2.99 mW
+     - **3.33 mW**
+     - 1.86 mW
 
-The ring's current follows the resistor corner. The fixed share of the sink current comes from a
-beta multiplier on high-resistance poly, whose current goes as 1/R squared, and the vctrl share
-from a resistor-degenerated converter. With low R the ring runs fast, its slowest band stays above
-400 MHz and it draws more than 3 mW, and at ss with low R the bands also stop overlapping. With
-high R and fast cold transistors the fastest band falls short of 800 MHz. The sink needs a
-reference that does not follow the resistor corner, which is not built yet.
+The fixed share is a diode voltage over high-resistance poly, so the ring's current still follows
+the resistor corner as 1/R. With low R at ss and 125 C the ring draws 3.33 mW from vreg in band 2
+at vctrl 0.9 V, against 3 mW. The supply sensitivity misses as it does at the three corners
+(``osc_vreg_sensitivity`` in ``signoff/pending``).
 
 Detector (``tadet`` bench)
 --------------------------

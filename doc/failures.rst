@@ -189,12 +189,14 @@ Band windows inside the tuning settling
   band below).
 
 Ring current follows the resistor corner
-  Cause: the fixed share of the sink current comes from a beta multiplier on res_high_po, whose
+  Cause: the fixed share of the sink current came from a beta multiplier on res_high_po, whose
   current goes as 1/R squared, and the vctrl share from a resistor-degenerated converter. At the
-  crossings with low R the slowest band stays above 400 MHz (438.0 MHz at ff 1.71 V 125 C) and
-  the ring draws up to 3.57 mW, and with high R at ff 1.89 V -40 C the fastest band reaches only
+  crossings with low R the slowest band stayed above 400 MHz (438.0 MHz at ff 1.71 V 125 C) and
+  the ring drew up to 3.57 mW, and with high R at ff 1.89 V -40 C the fastest band reached only
   785.9 MHz (osc deck, doc/crossings.rst).
-  Fix: none yet; the sink needs a reference that does not follow the resistor corner.
+  Fix: in part. The fixed share is now a diode voltage over res_high_po, which goes as 1/R, and it
+  no longer adds the beta multiplier's temperature slope to the corner's. Range and overlap hold
+  at every crossing, while the ring draws 3.33 mW at ss 1.71 V 125 C with low R and C.
 
 Band lost when the die warms
   Cause: the fixed share of the sink current came from the beta multiplier on vreg, whose current
@@ -853,6 +855,14 @@ Regulator start counted from bias ready
 
 Model bench (benches/model.py and its decks)
 --------------------------------------------
+
+Spurious divider edge read as the low-supply delay
+  Cause: the supply-delay deck releases the divider 0.5 ns after the kick, while the ring is still
+  starting. At ff, with the ring's new bias and the phase buffers' 4 um first inverters, the
+  divider gave a spurious edge 0.46 ns after its release, and the deck took that as the first
+  feedback edge, so div_delay_per_v read -2.34 ns/V against -0.2 and the model's deterministic
+  jitter read 109 ps at 1 MHz (clean-clone CI of 1e97281).
+  Fix: the deck counts feedback edges from 4 ns; -0.195 ns/V at ff on the same run's deck.
 
 Feedback pulses out of order
   Cause: ngspice's ``vector(n)`` holds 0 to n - 1, not zeros, so the skew and code tables of the TA
