@@ -23,9 +23,9 @@ where a transistor serves as a gate capacitor, and each MIM capacitor counts as 
      - 0.1484
      - 0.1512
    * - ``pll_vco``
-     - 0.0031
-     - 0.0084
-     - 0.0115
+     - 0.0043
+     - 0.0101
+     - 0.0144
    * - ``pll_phbuf``
      - 0.0005
      - 0.0002
@@ -35,9 +35,9 @@ where a transistor serves as a gate capacitor, and each MIM capacitor counts as 
      - 0.0000
      - 0.0007
    * - ``pll_tadet``
-     - 0.0013
-     - 0.0003
-     - 0.0016
+     - 0.0011
+     - 0.0039
+     - 0.0050
    * - ``pll_cp``
      - 0.0060
      - 0.0005
@@ -47,9 +47,9 @@ where a transistor serves as a gate capacitor, and each MIM capacitor counts as 
      - 0.0167
      - 0.0188
    * - whole PLL
-     - 0.0209
-     - 0.1774
-     - 0.1983
+     - 0.0219
+     - 0.1826
+     - 0.2045
 
 The budget is 0.25 mm2 for the whole PLL, of which the regulator's capacitance may take 0.15 mm2.
 The regulator's 1.35 nF is 340 nfet gate units of 20 by 20 um (1.06 nF) with two 270 by 270 um MIM

@@ -69,16 +69,19 @@ ring's fixed sink share is a diode voltage over a res_high_po resistor, so at a 
 vctrl the ring moves by only a few percent from -40 to 125 C, and the loop can follow a die that
 warms or cools through the whole range without a new search. The ``temp_hold`` bench picks the
 band as the search does at -40, 27 and 125 C for N = 8, 12 and 16 and reads each pick at vctrl
-0.5 and 1.3 V at all three temperatures. N * 50 MHz stays at least TEMP_HOLD_MARGIN inside the held
-band's window at tt, ss and ff (CI run of this release), and 3.10% at tt 1.71 and 1.89 V, 3.17% at
-ss 1.89 V and 5.61% at ff 1.71 V (``make temp-hold-supplies``). All are schematic figures. A die
-that moves further than the margin allows raises ``lol``, and with auto recalibration set the
-sequencer searches again.
+0.5 and 1.3 V at all three temperatures. N * 50 MHz stays at least 3.46% inside the held band's
+window at tt, 4.95% at ss and 1.34% at ff (clean-clone CI run of commit fcd11d1). The least at ff
+is N = 16 in band 8, picked at 27 C and held at 125 C. At the supply ends the margin reads 3.48%
+at tt 1.71 V, 3.43% at tt 1.89 V, 4.95% at ss 1.89 V and 1.30% at ff 1.71 V (``make
+temp-hold-supplies`` on commit fcd11d1). All are schematic figures. A die that moves further
+than the margin allows raises ``lol``, and with auto recalibration set the sequencer searches
+again.
 
 The plot below shows the model's lock from reset at N = 16 and tt, with the ring frequency and the
-phase error at the detector against time and the band search, KVCO counts and trim shaded. It
-comes from the loop model (``pllmodel --lock-out``) on the tt parameter file of the clean-clone
-CI run of commit e2a8656, drawn by ``python3 doc/plots.py`` on that run's spec folder.
+phase error at the detector against time and the band search, KVCO counts and trim shaded. The
+loop is within 20 ps at 15.18 us. The plot comes from the loop model (``pllmodel --lock-out``) on
+the tt parameter file of the clean-clone CI run of commit fcd11d1, drawn by ``python3
+doc/plots.py`` on that run's spec folder.
 
 .. image:: lock_transient.png
    :width: 600px
@@ -136,9 +139,9 @@ The ``model`` bench runs short block decks at each corner (tuning table of every
 vctrl points, TA gain per code, pump current per code, filter values, divider delay, start-up
 times, the ring's supply transfer, the regulator's rejection, noise and supply delays), writes the
 model's parameter file and runs ``pllmodel`` with the Verilated ``pll_ctrl``. The figures below
-come from the model bench in the clean-clone ``.ci/run`` of commit 1cfafd4. They
-are model figures on parameters from schematic transistors. Random jitter is an estimate from
-.noise and the ring's impulse sensitivity.
+come from the model bench in the clean-clone ``.ci/run`` of commit fcd11d1. They are model figures
+on parameters from schematic transistors. Random jitter is an estimate from .noise and the ring's
+impulse sensitivity.
 
 .. list-table::
    :header-rows: 1
@@ -150,41 +153,42 @@ are model figures on parameters from schematic transistors. Random jitter is an 
      - ff
    * - lock time from reset, worst of N = 8, 12, 16
      - at most 20 us
-     - 15.06 us
-     - 15.40 us
-     - 15.96 us
+     - 15.18 us
+     - 15.28 us
+     - 15.92 us
    * - least -3 dB bandwidth after trim, N = 8 to 16
      - at least 2 MHz
-     - 2.70 MHz
-     - 2.69 MHz
-     - 2.58 MHz
+     - 2.90 MHz
+     - 2.77 MHz
+     - 2.68 MHz
    * - greatest -3 dB bandwidth after trim, N = 8 to 16
      - at most 4 MHz
-     - 2.86 MHz
-     - 3.39 MHz
-     - 2.76 MHz
+     - 3.06 MHz
+     - 3.05 MHz
+     - 2.82 MHz
    * - jitter peaking, worst N (stretch)
      - at most 1.5 dB
-     - 0.82 dB
-     - 0.67 dB
-     - 1.08 dB
+     - 0.79 dB
+     - 0.65 dB
+     - 1.05 dB
    * - random jitter, 10 kHz to 25 MHz at 800 MHz (estimate)
      - at most 12 ps
-     - **30.8 ps**
-     - **37.4 ps**
-     - **34.0 ps**
+     - **19.3 ps**
+     - **14.0 ps**
+     - **22.1 ps**
    * - deterministic jitter, 20 mV on vdd, worst of 1 to 20 MHz
      - at most 40 ps
-     - 25.0 ps
-     - 36.9 ps
-     - 19.7 ps
+     - 22.4 ps
+     - 26.0 ps
+     - 16.3 ps
    * - trim at N = 16: band, TA code, pump code
      -
-     - 2, 3, 8
-     - 2, 2, 15
-     - 3, 2, 9
+     - 3, 3, 8
+     - 0, 3, 7
+     - 7, 2, 11
 
-The random-jitter estimate by source, in ps rms at 800 MHz, each source shaped by the loop:
+The random-jitter estimate by source, in ps rms at 800 MHz, each source shaped by the loop, from
+the same run (model estimate):
 
 .. list-table::
    :header-rows: 1
@@ -194,33 +198,33 @@ The random-jitter estimate by source, in ps rms at 800 MHz, each source shaped b
      - ss
      - ff
    * - ring (phase noise of the free-running ring)
-     - 30.82
-     - 37.37
-     - 33.98
+     - 19.31
+     - 13.90
+     - 22.09
    * - detector and pump, referred to the detector input
-     - 0.46
-     - 0.60
-     - 0.34
+     - 0.91
+     - 0.91
+     - 0.79
    * - filter resistor
-     - 0.63
-     - 0.38
-     - 0.64
+     - 0.59
+     - 0.73
+     - 0.52
    * - phase buffers
-     - 0.005
-     - 0.008
      - 0.004
+     - 0.006
+     - 0.002
 
-The ring sets the random jitter. Its L(1 MHz) is about -77 dBc/Hz at 800 MHz against the -95
-dBc/Hz of its budget, because the flicker noise of its sink and bias devices reaches the frequency
-through the tuning gain. The row stands in ``signoff/pending``. The deterministic jitter takes the
-ring's supply path through the regulator only. A 20 MHz sine on vdd moves the ring 3 to 4 times
-more than that path predicts, through the ring's own vdd pin, so the figure reads low until that
-path is mended (``ring_vdd_path`` in ``signoff/pending``).
+The ring sets the random jitter. Its L(1 MHz) at 800 MHz is estimated at -82.5 dBc/Hz at tt,
+-85.6 dBc/Hz at ss and -81.2 dBc/Hz at ff against the -95 dBc/Hz of its budget, because the noise
+of its sink and bias devices reaches the frequency through the tuning gain. The row stands in
+``signoff/pending``. The deterministic jitter takes the ring's supply path through the regulator
+only. A 20 MHz sine on vdd also reaches the ring through its own vdd pin, so the figure reads low
+until that path is mended (``ring_vdd_path`` in ``signoff/pending``).
 
 The plot below shows the output phase noise at 800 MHz and tt by source after the loop's shaping,
-which is the model's estimate that ``rj_800_ps`` integrates (29.2 ps in this run). It comes from
+which is the model's estimate that ``rj_800_ps`` integrates (19.3 ps in this run). It comes from
 the loop model (``pllmodel --noise-out``) on the tt parameter file of the clean-clone CI run of
-commit e2a8656, drawn by ``python3 doc/plots.py`` on that run's spec folder.
+commit fcd11d1, drawn by ``python3 doc/plots.py`` on that run's spec folder.
 
 .. image:: phase_noise_sources.png
    :width: 600px
@@ -228,8 +232,9 @@ commit e2a8656, drawn by ``python3 doc/plots.py`` on that run's spec folder.
 Area
 ----
 
-The area estimate of every block is in ``doc/area.rst``: 0.198 mm2 for the analog blocks,
-0.151 mm2 of it the regulator, against 0.25 mm2 for the whole PLL. The logic synthesises to
+The area estimate from the schematic netlists (``python3 benches/area.py`` on commit fcd11d1, by
+the method of ``doc/area.rst``) is 0.204 mm2 for the analog blocks, 0.151 mm2 of it the regulator
+and 0.014 mm2 the ring, against 0.25 mm2 for the whole PLL. The logic synthesises to
 0.053 mm2 of sky130_fd_sc_hd cells (``make rtl``, Yosys at tt, before placement), which the
 estimate does not count.
 
@@ -269,14 +274,12 @@ Each table below names the run that made it. The corners are tt at 1.80 V and 27
 1.71 V and 125 C with high R and C, and ff at 1.89 V and -40 C with low R and C. Every figure is
 from schematic transistors. A figure in bold misses its limit and stands in ``signoff/pending``.
 
-Oscillator and phases (``osc``, ``ring_supply`` and ``ring_noise`` benches)
+Oscillator and phases (``osc``, ``ring_supply``, ``ring_noise`` and ``temp_hold`` benches)
 
-The figures in this table come from ``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the
-circuits of commit dcae937, with the regulator of that commit feeding the ring, and are from
-schematic transistors. Phase noise is an estimate; at ff it comes from the ``ring_noise`` deck of
-commit 89567e4, which took the sink noise from a second ring with its nodes held, and at tt and ss
-from this release's deck, which holds the ring itself (the older deck gave -77.2 and -76.2 dBc/Hz
-at 1 MHz there).
+The figures in this table come from the clean-clone ``.ci/run`` of commit fcd11d1, from the
+``osc``, ``ring_noise`` and ``temp_hold`` benches and the model bench's copy of the
+``ring_supply`` deck at each corner. They are from schematic transistors, and phase noise is an
+estimate.
 
 .. list-table::
    :header-rows: 1
@@ -288,102 +291,120 @@ at 1 MHz there).
      - ff
    * - lowest frequency, band 31 at vctrl 0.5 V
      - at most 400 MHz
-     - 245.7 MHz
-     - 246.3 MHz
-     - 274.4 MHz
+     - 269.7 MHz
+     - 214.7 MHz
+     - 356.0 MHz
    * - highest frequency, band 0 at vctrl 1.3 V
      - at least 800 MHz
-     - 960.6 MHz
-     - 929.2 MHz
-     - 1064.5 MHz
-   * - least overlap of adjacent bands
+     - 1025.6 MHz
+     - 842.2 MHz
+     - 1289.3 MHz
+   * - least overlap of adjacent bands, read 2.5 ns after each band switch
      - at least 10%
-     - 60.6%
-     - 21.5%
-     - 72.3%
+     - 63.8%
+     - 60.7%
+     - 69.4%
+   * - least margin of N * 50 MHz inside vctrl 0.5 to 1.3 V, band picked at -40, 27 or 125 C
+       and held at the others, N = 8, 12, 16 (``temp_hold``)
+     - at least 0%
+     - 3.46%
+     - 4.95%
+     - 1.34%
    * - start from p = n after kick, band 2
      - at most 20 ns
-     - 3.42 ns
-     - 4.86 ns
-     - 4.16 ns
+     - 3.22 ns
+     - 3.82 ns
+     - 4.46 ns
    * - ring supply sensitivity, worse of 0.3 ns and 50 ns after a 25 mV step
      - at most 0.3 /V
-     - **0.44 /V**
-     - **0.60 /V**
-     - **0.53 /V**
+     - **0.63 /V**
+     - **0.54 /V**
+     - **0.70 /V**
+   * - the same 50 ns after the step
+     -
+     - 0.26 /V
+     - 0.21 /V
+     - 0.26 /V
    * - the same settled (``ring_supply``)
      -
-     - 0.38 /V
-     - 0.60 /V
-     - 0.45 /V
+     - 0.26 /V
+     - 0.23 /V
+     - 0.25 /V
    * - the same just after the step, one-pole fit (``ring_supply``)
      -
-     - 0.44 /V
-     - 0.55 /V
-     - 0.54 /V
+     - 0.79 /V
+     - 0.67 /V
+     - 0.88 /V
    * - time constant of the fit (``ring_supply``)
      -
-     - 22.4 ns
-     - 7.7 ns
-     - 11.7 ns
-   * - 20 mV at 20 MHz on vdd, (1/f) df per volt of vdd (``ring_supply``)
-     -
-     - 0.0180 /V
-     - 0.0211 /V
-     - 0.0182 /V
-   * - the same predicted from vreg ripple and the step fit
-     -
-     - 0.0047 /V
-     - 0.0078 /V
-     - 0.0047 /V
+     - 4.6 ns
+     - 5.2 ns
+     - 4.4 ns
    * - Kvco in band 2 at vctrl 0.9 V (``ring_noise``)
      -
-     - 204 MHz/V
-     - 142 MHz/V
-     - 272 MHz/V
+     - 199 MHz/V
+     - 101 MHz/V
+     - 311 MHz/V
    * - ring power from vreg, band 2 at vctrl 0.9 V
      - at most 3 mW
-     - 1.96 mW
-     - 2.17 mW
-     - 1.94 mW
+     - 2.35 mW
+     - 2.11 mW
+     - 2.72 mW
    * - phase noise at 1 MHz, scaled to 800 MHz, estimate
      - at most -95 dBc/Hz
-     - **-77.1 dBc/Hz**
-     - **-76.0 dBc/Hz**
-     - **-76.6 dBc/Hz**
+     - **-82.5 dBc/Hz**
+     - **-85.6 dBc/Hz**
+     - **-81.2 dBc/Hz**
    * - phase noise at 100 kHz and 10 MHz, estimate
      -
-     - -50.9 and -105.0 dBc/Hz
-     - -50.3 and -104.3 dBc/Hz
-     - -49.9 and -104.0 dBc/Hz
+     - -56.6 and -104.8 dBc/Hz
+     - -60.4 and -108.5 dBc/Hz
+     - -54.7 and -103.9 dBc/Hz
 
-The ring's supply sensitivity still misses its budget. In the first cut the bias node pb and the
-shared pull-down node vgnd were decoupled to vss and lagged a vreg step by 4 to 5 ns, so a fast
-step read up to 1.5 /V. Both now hold to vreg, and a fast step reads within 0.1 /V of a slow one,
-but the settled figure stays near 0.38 /V at tt and 0.6 /V at ss. With the sink's gate held still
-the ring alone reads 0.14 /V at tt and 0.52 /V at ss, so the rest is the ring itself: the
-pull-ups on 1.4 V have about 0.4 V of overdrive against a pfet threshold near 1 V.
+The ring's supply sensitivity misses the budget only in the first nanoseconds after a vreg step.
+Settled, 50 ns after a 25 mV step, the ring reads 0.21 to 0.26 /V, under 0.3 /V, because its
+fixed sink share is a diode voltage held across a res_high_po pair (xrf1, xrf2) by a small
+amplifier on vreg rather than a current from the beta multiplier. That amplifier lets the first
+nanoseconds of the step through, so 0.3 ns after it the ring reads 0.54 to 0.70 /V, and the
+one-pole fit puts 0.67 to 0.88 /V at the step, with a time constant of 4.4 to 5.2 ns.
 
-The 20 MHz sine on vdd moves the ring three to four times more than the regulator's ripple on vreg
-and the ring's step response predict, so a path from vdd to the ring's frequency that bypasses the
-regulator dominates at 20 MHz. Hand runs of the ``ring_supply`` deck at tt with one block on a clean
-vdd point at the ring's own vdd pin, which drives the run switch's gate through the kick inverter:
-0.0110 /V with that pin clean and 0.0271 /V with the phase buffers clean. The phase noise estimate is set by the sink and bias flicker noise
-through Kvco; the ring nodes' own devices give about -95 dBc/Hz at 1 MHz at tt. The ring's gain spreads
-over corners, which the bandwidth trim has to absorb. The osc deck reads each band's frequency from
-a half period of ck0 - ck4, which by the ring's symmetry is exact, so every band is read within
-6.5 ns of its switch in one transient.
+A 20 MHz sine on vdd moves the ring about three times more than the regulator's ripple on vreg
+and the ring's step response predict, because the ring's own vdd pin drives the run switch's gate
+through the kick inverter. The ``ring_supply`` deck's sine check is not part of CI and has not
+been run on this release's circuits. On the ring of commit f0073ef it read 0.0139 /V of vdd at
+tt, 0.0193 /V at ss and 0.0152 /V at ff, against 0.0054, 0.0051 and 0.0046 /V predicted
+(``signoff sim signoff/pll.toml ring_supply`` at each corner, schematic).
+
+The phase noise estimate is set by the sink and bias noise through Kvco. The ring nodes' own
+devices give about -96 dBc/Hz at 1 MHz at every corner (the node spectra of the same
+``ring_noise`` runs). The ``ring_noise`` deck reads Kvco 8 to 9 ns after the kick release and
+after its vctrl step. At tt its 199 MHz/V agrees with the slope of the model bench's tuning table
+in band 2 from 0.7 to 1.1 V (196 MHz/V), but at ss and ff its 101 and 311 MHz/V stand against
+155 and 264 MHz/V there. On the tuning table's slope the estimate would read about 3.7 dB higher
+at ss and 1.4 dB lower at ff.
+
+The ring's gain spreads over corners, which the bandwidth trim absorbs. The osc deck sweeps all 32
+bands at vctrl 0.5 V and then at 1.3 V in one transient, 7.5 ns a band, and reads each band's
+frequency from the first two crossings of ck0 - ck4 from 2.5 ns after its switch. They lie a half
+period of ck0 - ck4 apart, which the ring's symmetry makes half the ring's period. The overlap in
+the table is read there. With each band held 40 ns at vctrl 0.5 and 1.3 V the least overlap at ss
+reads 59.2%, between bands 1 and 2, against the deck's 60.7% between the same bands (hand ngspice
+runs of the osc deck's circuit at ss on commit fcd11d1, schematic).
 
 The tuning curves below are from schematic transistors in the clean-clone CI run of commit
-e2a8656 (``python3 doc/plots.py`` on that run's spec folder). The lines are the model bench's
+fcd11d1 (``python3 doc/plots.py`` on that run's spec folder). The lines are the model bench's
 tuning deck at five vctrl points, and the circles are the osc deck's band table at 0.5 and
-1.3 V. The two decks agree within 1.6% at 0.5 V and within 1% at 1.3 V, except in band 0, where
-the band table reads 2.4 to 3.5% lower at 1.3 V. The cause is not traced.
+1.3 V. The two decks agree within 0.9% at 0.5 V. At 1.3 V they agree within 0.7% except in the
+fastest bands, where the band table reads lower, by 1.7 to 4.3% in band 0 and by 1.7% in band 1
+at ss. The cause is not traced.
 
 .. image:: tuning_curves.png
    :width: 600px
 
 Detector, pump and filter (``tadet`` bench)
+
+The figures in this table come from the ``tadet``, ``cp`` and ``lpf`` benches in the clean-clone
+``.ci/run`` of commit fcd11d1, from schematic transistors.
 
 .. list-table::
    :header-rows: 1
@@ -467,9 +488,8 @@ the same figures to seven digits. With the pump's reference diode at four units 
 (``tests/faults/circuit_pump_mirror.patch``, applied to a copy and run by hand at each corner),
 the current error reads 99.93% at tt, 99.90% at ss and 99.95% at ff against 4%.
 
-The TA figures come from the plain ``tadet`` deck on the charge-transfer TA (``signoff sim
-signoff/pll.toml tadet`` at each corner, this release's deck and schematic without wire-load
-estimates, segments of 10 to 30 units). It drives the detector into copies of the pump's steering switches, runs the
+The TA figures come from the plain ``tadet`` deck on the charge-transfer TA (schematic without
+wire-load estimates, segments of 10 to 30 units). It drives the detector into copies of the pump's steering switches, runs the
 skews within 100 ps of every code at a 50 ps step ceiling and the 1 and 10 ns skews, the power and
 the edge cases at 200 ps, and reads each comparison's output as the up area less the dn area. With
 up and dn swapped in a copy of the detector, every code's gain reads negative, the gain error
@@ -480,20 +500,22 @@ gain error reads 17.9%, the largest step 1.45 and the least step 0.99996. The pr
 comes from the ``lpf`` deck, which reads the Python bench's figures
 to four digits at every corner.
 
-Static phase error of the detector, pump and filter (``detector`` bench, schematic, at the codes
-the trim rule picks with K = 380, the reset value of pll_ctrl, from the bench's own ring run at
-each corner, figures from the clean-clone ``.ci/run`` of commit e2a8656 with the charge-transfer
-TA and its refitted segments). With nominal devices at tt the trim picks ta_gain 4 and icp 7 from a
-ring gain of 174 MHz/V, and the error is 3.5 ps, with 1.1 ps between vctrl 0.5 and 1.3 V. At ss it
-picks 3 and 13 from 93 MHz/V (6.3 ps), and at ff 3 and 8 from 219 MHz/V (5.5 ps). The 30 mismatch
-seeds at tt run at the nominal tt codes. With the first-cut TA they gave 5.6 to 36.6 ps, the worst
-at sample 17, and with the charge-transfer TA of this release 2.8 to 36.5 ps, the worst at sample
-6, against 50 ps.
+Static phase error of the detector, pump and filter (``detector`` bench, schematic, figures from
+the clean-clone ``.ci/run`` of commit fcd11d1). A nominal run steps the ring's band from 2 at vmid
+until the ring crosses 800 MHz, keeps the nearer band of that pair as ``pll_ctrl`` does, and picks
+the codes by the trim rule with K = 380, the reset value of ``pll_ctrl``, from its own ring run.
+With nominal devices at tt it keeps band 3 and picks ta_gain 5 and icp 6 from a ring gain of
+169 MHz/V, and the error is 3.5 ps, with 1.0 ps between vctrl 0.5 and 1.3 V. At ss it keeps band
+0 and picks 4 and 7 from 142 MHz/V (8.1 ps), and at ff band 7 with 4 and 8 from 179 MHz/V
+(5.2 ps). The 30 mismatch seeds at tt run at the nominal tt codes and give 4.5 to 41.4 ps, the
+worst at sample 18, against 50 ps.
 Over 10 seeds at codes 0, 3 and 7 the TA alone moves its zero by 6.0 ps rms, nearly the same at
 every code, so the spread comes from the input buffers, edge capture and arm drivers that both
-TAs share rather than from the comparators. The reference spur, from the pump's ripple through the filter and
-the ring gain measured at that corner, is -81.5 dBc at tt, -80.2 dBc at ss and -73.1 dBc at ff
-(stretch limit -35 dBc, same run).
+TAs share rather than from the comparators. The pump's net charge where up and dn are equally
+wide, referred to the input through the measured A*Icp, is **4.3 ps** at tt, **9.4 ps** at ss and
+**5.4 ps** at ff against the 2 ps that the static phase error budget gives the pump. The reference
+spur, from the pump's ripple through the filter and the ring gain measured at that corner, is
+-80.4 dBc at tt, -103.6 dBc at ss and -74.5 dBc at ff (stretch limit -35 dBc, same run).
 
 A mismatch seed of the bench skips the ring run and the spur, and starts its operating point from
 node guesses. It took 50 to 79 CPU-seconds (59 on average) on a machine loaded with other runs,
@@ -501,14 +523,17 @@ where a nominal run took 187 at tt, 175 at ss and 339 at ff. The 33 runs took 41
 still over the bench's 30-minute share (``signoff sim signoff/pll.toml detector -j 2``, commit
 f6ab74a). The node guesses moved no seed's error by more than 0.19 ps.
 
-The detector and pump timing noise at the detector input (``det_noise`` deck, ``signoff sim
-signoff/pll.toml det_noise`` at each corner on commit 464b212, schematic, an estimate from .noise
-at the bias points, ta_gain 4 and icp 7 at every corner) is 2.05e-31 s^2/Hz at tt, 2.09e-31 at ss
-and 1.66e-31 at ff, one-sided and white, about 0.45 fs/sqrt(Hz) at tt, and the TA gives 89% of
+The detector and pump timing noise at the detector input (the model bench's copy of the
+``det_noise`` deck in the clean-clone CI run of commit fcd11d1, schematic, an estimate from .noise
+at the bias points, ta_gain 4 and icp 7 at every corner) is 2.09e-31 s^2/Hz at tt, 2.29e-31 at ss
+and 1.55e-31 at ff, one-sided and white, about 0.46 fs/sqrt(Hz) at tt, and the TA gives 90% of
 the variance there. The reference buffer's delay changes by -7.4 ps/V of vdd at tt, -4.5 at ss and
 -6.9 at ff.
 
 Divider (``div`` bench)
+
+The figures in this table come from the ``div`` bench in the clean-clone ``.ci/run`` of commit
+fcd11d1, from schematic transistors.
 
 .. list-table::
    :header-rows: 1
@@ -545,10 +570,9 @@ clear on ``cnt_clr``, so the count is 8 times the ``cnt_ck`` edges plus ``cnt_ls
 
 Bias, regulator and start-up (``ldo`` and ``startup`` benches)
 
-The regulator rows come from ``signoff sim signoff/pll.toml ldo --corner CORNER`` on the circuits of
-commit dcae937, with 1.35 nF of output capacitance, and the bench of this release reads the same
-figures. The start-up rows come from ``signoff sim signoff/pll.toml startup --corner CORNER`` on
-the schematic transistors of this release at all three corners.
+The regulator rows come from the ``ldo`` bench and the start-up rows from the ``startup`` bench
+in the clean-clone ``.ci/run`` of commit fcd11d1, with 1.35 nF of output capacitance, all from
+schematic transistors.
 
 .. list-table::
    :header-rows: 1
@@ -590,9 +614,14 @@ the schematic transistors of this release at all three corners.
      - 253 ns
    * - vreg ready after pd falls
      - at most 1000 ns
-     - 567 ns
-     - 682 ns
-     - 419 ns
+     - 580 ns
+     - 759 ns
+     - 426 ns
+   * - kick release to steady oscillation after power-up
+     - at most 20 ns
+     - 3.80 ns
+     - 4.74 ns
+     - 3.00 ns
    * - preset vlo to vhi after power-up
      - at most 160 ns
      - 127 ns
@@ -602,9 +631,9 @@ the schematic transistors of this release at all three corners.
 The regulator's output capacitor is 1.35 nF: 340 nfet gate units of 20 by 20 um (1.06 nF) with two
 270 by 270 um MIM tiles over them (0.29 nF), 0.15 mm2 in all, where the first cut's 1.2 nF of MIM
 alone took 0.60 mm2. Gate capacitance alone (0.99 nF) cost 7 degrees of phase margin at 3 mA.
-``ldo_psrr`` gives the rejection at 1, 2, 3, 5, 10 and 20 MHz for the model: 45.4, 42.3, 42.1, 43.9,
-45.0 and 38.9 dB at tt, 42.4, 40.6, 41.3, 43.4, 42.1 and 37.0 dB at ss, and 47.9, 43.7, 42.6, 43.3,
-47.1 and 41.0 dB at ff. The area of every block
+In the same run the model bench's ``ldo_psrr`` deck gives the model a rejection at 1, 2, 3, 5, 10
+and 20 MHz of 45.4, 42.3, 42.1, 43.9, 45.0 and 38.9 dB at tt, 42.4, 40.6, 41.3, 43.4, 42.1 and
+37.0 dB at ss, and 47.9, 43.7, 42.6, 43.3, 47.1 and 41.0 dB at ff. The area of every block
 is in ``doc/area.rst``. The preset after power-up meets 160 ns at ss with 2 ns to spare.
 
 Each point of a DC sweep costs a whole operating point under the runs' HSPICE compatibility
@@ -615,7 +644,7 @@ tt. The ``startup`` bench runs on KLU, which took the same tt deck from 258 to 2
 two runs one after the other on the same loaded machine, and it takes 205 CPU-seconds at tt, 234 at ss
 and 293 at ff.
 
-TA gain per code (``tadet`` bench, charge-transfer TA, ``signoff sim`` at each corner on this release's deck and
+TA gain per code (``tadet`` bench, charge-transfer TA, clean-clone ``.ci/run`` of commit fcd11d1,
 schematic, chgtol 3e-15)
 
 .. list-table::
@@ -753,9 +782,9 @@ The last column is a continuous-time figure for a ramp that runs at 1 MHz offset
 the TA's noise once a reference period, as the crossing-time error of each comparison. The
 ``det_noise`` deck takes that view. It integrates M1's noise current over the two phases of the
 transient, counts the first phase at full weight and the second divided by the gain, and samples
-the result at 50 MHz. At tt with the trim codes (4 and 7) the detector reads 0.45 fs/sqrt(Hz) at
-its input, 0.43 of it from the TA and 0.15 from the pump (``signoff sim signoff/pll.toml
-det_noise --corner tt_1v80_27C`` on commit 56d8af8, schematic, estimate). That is well below the
+the result at 50 MHz. At tt with ta_gain 4 and icp 7 the detector reads 0.46 fs/sqrt(Hz) at its
+input, 0.43 of it from the TA and 0.15 from the pump (the model bench's copy of the ``det_noise``
+deck in the clean-clone CI run of commit fcd11d1, schematic, estimate). That is well below the
 detector's share of the random-jitter budget. A longer input device (20/2 um) would cut the TA's
 part by about 2.7 but needs four times the gate charge and a larger hold capacitor, so it is left
 for the next pass.
@@ -945,13 +974,9 @@ N = 16, with the codes that the trim picks at that corner.
    run does, and ``step_mismatch_pct`` is the largest difference of the two responses after the
    step, each less its mean over the settling run's last ten cycles, in percent of the step.
 
-The figures below are from ``signoff sim signoff/pll.toml loop --corner ...`` at each corner on
-this release's bench, two corners at a time on a machine loaded by other runs, so the CPU figures
-vary by about a third with the load (the unchanged tuning deck took 1.3 times its CPU of the
-clean-clone CI run). The clean-clone ``.ci/run`` of commit 1cfafd4 printed the same figures at
-every corner and took 2425, 1843 and 1984 CPU-seconds at tt, ss and ff. All are from schematic
-transistors; the settling run's oscillator and divider are behavioural, and
-``step_mismatch_pct`` compares it with the loop model.
+The figures below are from the ``loop`` bench in the clean-clone ``.ci/run`` of commit fcd11d1 at
+each corner. All are from schematic transistors. The settling run's oscillator and divider are
+behavioural, and ``step_mismatch_pct`` compares that run with the loop model.
 
 .. list-table::
    :header-rows: 1
@@ -963,24 +988,24 @@ transistors; the settling run's oscillator and divider are behavioural, and
      - ff
    * - band, TA gain code, pump code (trim rule, K = 380)
      -
-     - 2, 3, 8
-     - 2, 3, 12
-     - 3, 3, 8
+     - 3, 5, 6
+     - 0, 2, 8
+     - 7, 4, 8
    * - ring gain near lock, counted at the taps / ``pll_top`` secant
      -
-     - 189 / 184 MHz/V
-     - 101 / 100 MHz/V
-     - 225 / 232 MHz/V
+     - 171 / 193 MHz/V
+     - 186 / 178 MHz/V
+     - 184 / 205 MHz/V
    * - ring's mean vreg current at the lock voltage, tuning run
      -
-     - 1.46 mA
-     - 1.65 mA
-     - 1.36 mA
+     - 1.72 mA
+     - 1.57 mA
+     - 1.88 mA
    * - A, Icp and A*Icp, TA and pump runs
      -
-     - 5.38, 10.01 uA, 53.9 uA
-     - 5.48, 15.71 uA, 86.2 uA
-     - 5.14, 10.09 uA, 51.9 uA
+     - 7.75, 7.51 uA, 58.2 uA
+     - 4.39, 10.47 uA, 46.0 uA
+     - 6.46, 10.09 uA, 65.2 uA
    * - filter R, C1 and C2, pump run
      -
      - 19.99 kOhm, 32.17 pF, 0.716 pF
@@ -988,24 +1013,24 @@ transistors; the settling run's oscillator and divider are behavioural, and
      - 16.69 kOhm, 28.48 pF, 0.631 pF
    * - lock error, last ten cycles, settling run
      - at most 20 ps
-     - 8.28 ps
-     - 10.09 ps
-     - 17.78 ps
+     - 12.15 ps
+     - 8.66 ps
+     - 16.78 ps
    * - static phase error, settling run
      - at most 50 ps
-     - 8.21 ps
-     - 10.02 ps
-     - 17.53 ps
+     - 12.06 ps
+     - 8.50 ps
+     - 16.56 ps
    * - settling drift over the last ten cycles
      - within 0.5 ps
-     - 0.14 ps
-     - 0.03 ps
-     - 0.09 ps
+     - +0.16 ps
+     - -0.08 ps
+     - -0.18 ps
    * - step response against the loop model (``step_mismatch_pct``)
      - within 20%
-     - 6.2%
-     - 6.3%
-     - 13.6%
+     - 7.2%
+     - 5.8%
+     - 16.1%
    * - ring cycles per feedback period, check run
      - 16
      - 16
@@ -1013,46 +1038,55 @@ transistors; the settling run's oscillator and divider are behavioural, and
      - 16
    * - worst filter charge against A*Icp*dt, check run
      - within 20%
-     - **33.3%**
-     - **67.3%**
-     - 14.0%
+     - **24.0%**
+     - 19.0%
+     - 15.5%
+   * - every judged cycle corrects with the right charge and the error falls under half, check run
+     - yes
+     - **no**
+     - **no**
+     - yes
    * - phase error at the ten cycles of the check run
      -
-     - +41.4, +38.9, +32.6, +26.9, +21.8, +17.3, +14.4, +11.9, +10.0, +8.5 ps
-     - +41.3, +37.9, +30.7, +23.6, +16.5, +11.1, +6.5, +3.1, +1.0, -0.5 ps
-     - +44.1, +40.0, +35.3, +30.9, +27.3, +23.9, +22.2, +20.4, +18.4, +17.2 ps
+     - +46.7, +43.5, +37.7, +30.4, +25.4, +20.3, +17.0, +14.6, +12.8, +11.3 ps
+     - +29.1, +65.2, +92.9, +112.5, +125.2, +133.5, +138.0, +139.7, +139.9, +139.0 ps
+     - +47.8, +44.6, +38.1, +33.4, +27.6, +25.0, +22.7, +20.3, +17.7, +16.4 ps
    * - power of the analog blocks, check run
      - at most 14 mW
-     - 7.45 mW
-     - 7.44 mW
-     - 7.66 mW
+     - 8.10 mW
+     - 7.40 mW
+     - 8.87 mW
    * - CPU of the bench (tune, preset, TA, settle, check)
      -
-     - 1880 s (149, 279, 62, 657, 728)
-     - 1761 s (125, 221, 57, 644, 710)
-     - 2350 s (182, 446, 71, 755, 892)
+     - 612 s (66, 87, 14, 171, 272)
+     - 546 s (48, 80, 14, 157, 245)
+     - 775 s (94, 153, 18, 179, 327)
 
-The settling run's oscillator was XSPICE's ``d_osc`` until this release. That model loses phase
-when its control input moves, so the settling run answered the 50 ps step at about half the
-model's rate at ff and ``step_mismatch_pct`` read 30.7% there (clean-clone CI run of 0e30e45).
-With the ``square`` model the three corners read 6.2%, 6.3% and 13.6%. What is left at ff is
-mostly the pump: in the settling run each extra picosecond of up pulse moves 0.76 of the charge
-that the pump run's DC current gives the model (design failures, Closed loop).
+The settling run's oscillator is XSPICE's analog ``square`` model, because ``d_osc`` loses phase
+when its control input moves. What is left of ``step_mismatch_pct`` at ff is mostly the pump. In
+the settling run each extra picosecond of up pulse moves 0.76 of the charge that the pump run's DC
+current gives the model (design failures, Closed loop).
 
-The ten cycles of the check run fall steadily at every corner, and every judged charge has the
-right sign. A line through the ten charges gives 97%, 88% and 87% of A*Icp at tt, ss and ff,
-but crosses zero at +4.2, +1.9 and +16.5 ps, against the settling run's static errors of 8.2,
-10.0 and 17.5 ps. The check judges each charge against the settling run's static error, so at
-tt and ss the cycles nearest it miss by up to 33% and 67%. The settling run's static error
-follows the shape of its feedback edge, which is a ramp where the divider's edge is not (design
-failures, Closed loop).
+At tt and ff the ten cycles of the check run fall steadily, and every judged charge has the right
+sign. A line through the ten charges gives 90% and 86% of A*Icp at tt and ff, and crosses zero at
++7.5 and +15.8 ps, against the settling run's static errors of 12.1 and 16.6 ps. The check judges
+each charge against the settling run's static error, so at tt the cycles nearest it miss by up to
+24%. The settling run's static error follows the shape of its feedback edge, which is a ramp where
+the divider's edge is not (design failures, Closed loop).
 
-With the pump code of the check run cut from 8 to 2 (``tests/faults/loop_weak_pump.patch``,
-which takes a fifth of the trimmed code rounded, applied to a copy and run by hand at tt with
-``signoff sim signoff/pll.toml loop --corner tt_1v80_27C``; schematic), the check fails as it
-must: the worst charge error reads 148.3% against 20%, two judged cycles move the charge the
-wrong way, and the error falls only from +42.7 ps to +30.4 ps over the ten cycles. The other
-loop figures of that run are those of the unpatched bench.
+At ss the error of the check run grows from +29.1 to +139.0 ps and levels off, while every judged
+charge lies within 19% of A*Icp times the error less the static error. The first steps, about
+36 ps a cycle, are those of a ring about 0.2% off its frequency. The ``pll_top`` tuning run,
+whose end state the check run starts from, drifts by -2,907 ppm over its last hold at ss, against
+-214 ppm at tt and -106 ppm at ff. The cause is not traced. The settling run at ss, with its
+fitted oscillator in place of the ring, settles (lock error 8.66 ps).
+
+With the pump code of the check run cut to a fifth of the trimmed code, rounded
+(``tests/faults/loop_weak_pump.patch``, applied to a copy and run by hand at tt with ``signoff
+sim signoff/pll.toml loop --corner tt_1v80_27C`` on commit d7c48ff, where it cut the code from 8
+to 2, schematic), the check fails as it must. The worst charge error reads 148.3% against 20%, two
+judged cycles move the charge the wrong way, and the error falls only from +42.7 ps to +30.4 ps
+over the ten cycles. This fault is not part of CI.
 
 Bring-up
 --------
@@ -1107,7 +1141,8 @@ through 0.5 Ohm with 50 pF, and vctrl sits at vmid behind the filter's 20 kOhm a
 transient releases the kick at 0.5 ns and steps the band from 31 down to 0. Each band is held
 0.4 ns plus 2.4 ring periods and read over one whole cycle after one period of settling. The
 figure is the largest error of any spacing of adjacent outputs against 90 deg, on rising and on
-falling edges, over every band. The figures below are from schematic transistors at tt.
+falling edges, over every band. The figures below are from the ``quad`` bench's 20 mismatch
+seeds at tt in the clean-clone ``.ci/run`` of commit fcd11d1, from schematic transistors.
 
 .. list-table::
    :header-rows: 1
@@ -1115,30 +1150,32 @@ falling edges, over every band. The figures below are from schematic transistors
    * - Run
      - Largest spacing error
      - Worst band
-   * - nominal devices (``signoff sim signoff/pll.toml quad --corner tt_1v80_27C --samples 0``)
-     - 0.42 deg
-     - 15
-   * - 20 mismatch seeds (the clean-clone ``signoff run`` of this release)
-     - 1.03 to 3.61 deg
-     - 0 to 15
-   * - worst seed (sample 10)
-     - 3.61 deg (limit 4 deg)
-     -
+   * - 20 mismatch seeds
+     - 0.93 to 3.47 deg
+     - 0 to 31
+   * - worst seed (sample 18)
+     - 3.47 deg (limit 4 deg)
+     - 0
 
-A seed costs about 78 CPU-seconds, and the 20 seeds 26 CPU-minutes. The error in degrees hardly
-changes from band 31 to band 0, so the ring's own mismatch sets most of it. Driven by one common
-edge, the phase buffers alone give 3.9 ps rms between adjacent outputs over 10 seeds, against a
-budget of 2 ps. A first inverter of 8 um by 8 um would meet it (2.0 ps) but slows the ring by 15%,
-so the buffers keep their sizes while the quadrature row holds.
+Averaged over the seeds the error rises only from 1.59 deg in band 31 (about 290 MHz) to 1.91 deg
+in band 0 (about 940 MHz), so the ring's own mismatch sets most of it. The phase buffers' skew is
+a time, so its share grows with the frequency, and at the worst seed the error rises from 2.35
+deg in band 31 to 3.47 deg in band 0. The phase buffers' first inverters are 4 um. Driven by one
+common edge, buffers with 2 um first inverters gave 3.9 ps rms between adjacent outputs over 10
+seeds against a budget of 2 ps, and a first inverter of 8 um by 8 um gave 2.0 ps but slowed the
+ring by 15%. The 4 um buffers have not been run alone.
 
 Supply sensitivity and buffer noise (``supply_delay`` deck)
 -----------------------------------------------------------
 
 The deck runs the ring in band 0 at vmid with the phase buffers and the divider at N = 8, and
-steps vdd by 20 mV in one transient. The noise figure is an estimate from .noise of one buffer
-chain held at its trip point, referred to timing by the ring's edge slope there. The figures are
-from schematic transistors (``signoff sim signoff/pll.toml supply_delay``), and the three corners
-took 409 CPU-seconds.
+steps vdd by 20 mV in one transient. It counts feedback edges from 4 ns, after the ring has
+started from its kick, so the first edge it reads is the divider's edge N + 2 ring cycles after
+its release. The noise figure is
+an estimate from .noise of one buffer chain held at its trip point, referred to timing by the
+ring's edge slope there. The figures are from the model bench's copy of the deck in the
+clean-clone ``.ci/run`` of commit fcd11d1, from schematic transistors, and the three corners took
+105 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -1148,14 +1185,14 @@ took 409 CPU-seconds.
      - ss
      - ff
    * - divider delay per volt of vdd, ring tap to fb
-     - -294 ps/V
-     - -371 ps/V
-     - -208 ps/V
+     - -301 ps/V
+     - -369 ps/V
+     - -194 ps/V
    * - phase buffer delay per volt of vdd
-     - -132 ps/V
-     - -143 ps/V
-     - -113 ps/V
+     - -124 ps/V
+     - -118 ps/V
+     - -103 ps/V
    * - phase buffer timing noise, one-sided white (estimate)
-     - 1.16e-36 s2/Hz
-     - 2.31e-36 s2/Hz
-     - 5.22e-37 s2/Hz
+     - 4.92e-37 s2/Hz
+     - 1.57e-36 s2/Hz
+     - 1.54e-37 s2/Hz

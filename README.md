@@ -32,25 +32,26 @@ ff corners unless the row says otherwise. A figure in bold misses its limit and 
 
 | figure | limit | value | from |
 |---|---|---|---|
-| lock time from reset, band search and trim included, worst of N = 8, 12, 16 | at most 20 us | 16.46 us (ff) | `model` bench, model |
-| closed-loop bandwidth after trim, N = 8 to 16 | 2 to 4 MHz | 2.50 to 3.11 MHz | `model` bench, model |
-| jitter peaking (stretch) | at most 1.5 dB | 1.04 dB (ff) | `model` bench, model |
-| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 12 ps | **39.0 ps** (ss), estimate | `model` bench, model |
-| deterministic jitter, 20 mV on vdd, 1 to 20 MHz | at most 40 ps | 37.6 ps (ss), regulator path only | `model` bench, model |
-| static phase error, worst of 30 mismatch seeds at tt | at most 50 ps | 36.5 ps | `detector` bench, schematic |
-| quadrature spacing error, worst band and worst of 20 seeds at tt | at most 4 deg | 3.61 deg | `quad` bench, schematic |
-| output range | 400 to 800 MHz | 245.7 to 929.2 MHz | `osc` bench, schematic |
-| least band overlap | at least 10% | 21.5% (ss) | `osc` bench, schematic |
-| reference spur (stretch) | at most -35 dBc | -73.1 dBc (ff) | `detector` bench, schematic |
-| lock error of the transistor loop, last ten cycles after a 50 ps step | at most 20 ps | 16.5 ps (ff) | `loop` bench, schematic around a fitted oscillator |
-| step response of the model against the transistor loop | within 20% | 14.7% (ff) | `loop` bench, model and schematic |
-| power of the analog blocks in the locked loop at 800 MHz, tt | at most 14 mW | 7.53 mW | `loop` bench, schematic |
+| lock time from reset, band search and trim included, worst of N = 8, 12, 16 | at most 20 us | 15.92 us (ff) | `model` bench, model |
+| closed-loop bandwidth after trim, N = 8 to 16 | 2 to 4 MHz | 2.68 to 3.06 MHz | `model` bench, model |
+| jitter peaking (stretch) | at most 1.5 dB | 1.05 dB (ff) | `model` bench, model |
+| random jitter, 10 kHz to 25 MHz at 800 MHz | at most 12 ps | **22.1 ps** (ff), estimate | `model` bench, model |
+| deterministic jitter, 20 mV on vdd, 1 to 20 MHz | at most 40 ps | 26.0 ps (ss), regulator path only | `model` bench, model |
+| static phase error, worst of 30 mismatch seeds at tt | at most 50 ps | 41.4 ps | `detector` bench, schematic |
+| quadrature spacing error, worst band and worst of 20 seeds at tt | at most 4 deg | 3.47 deg | `quad` bench, schematic |
+| output range | 400 to 800 MHz | covered at every corner; the tightest ends are 356.0 MHz at ff and 842.2 MHz at ss | `osc` bench, schematic |
+| a band picked at -40, 27 or 125 C and held at the others: least margin of N * 50 MHz inside vctrl 0.5 to 1.3 V | at least 0% | 1.34% (ff) | `temp_hold` bench, schematic |
+| least band overlap | at least 10% | 60.7% (ss), read 2.5 ns after each band switch; 59.2% with each band held 40 ns | `osc` bench, schematic; the held figure from hand runs of its circuit at ss |
+| reference spur (stretch) | at most -35 dBc | -74.5 dBc (ff) | `detector` bench, schematic |
+| lock error of the transistor loop, last ten cycles after a 50 ps step | at most 20 ps | 16.8 ps (ff) | `loop` bench, schematic around a fitted oscillator |
+| step response of the model against the transistor loop | within 20% | 16.1% (ff) | `loop` bench, model and schematic |
+| power of the analog blocks in the locked loop at 800 MHz, tt | at most 14 mW | 8.10 mW | `loop` bench, schematic |
 | logic bench, cases and failed checks | at least 10, none | 19 cases, 0 failed | `logic` bench |
 | routed logic: violations, worst slack at slow and at fast | none, at least 0 ns | 0, 0.216 ns, 0.100 ns | `flow` bench, routed layout |
 | drawn detector's static phase error without the pump, worst of 30 seeds at tt (with the pump at the trim's codes it misses 50 ps as well) | at most 50 ps | **70.6 ps** | `tadet` bench of `signoff/tadet.toml`, extracted layout |
 
 Every figure in the table comes from one clean-clone `.ci/run` (`signoff run signoff/pll.toml`)
-of commit 379d505, and the drawn detector's row from `signoff run signoff/tadet.toml` in the same run. The loop's
+of commit fcd11d1, and the drawn detector's row from `signoff run signoff/tadet.toml` in the same run. The loop's
 detector is the charge-transfer TA simulated as a schematic, whose drawing is judged on its own in
 `signoff/tadet.toml` (DRC clean, matched, and its static phase error row pending). The datasheet in `doc/datasheet.rst` gives every figure over corners with its run, and
 `signoff/pending` lists every row of the specification that is not met or not built yet.
