@@ -75,6 +75,7 @@ SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is
 | `make rtl` | lints `pll_ctrl` in Verilator and synthesises it with Yosys on sky130_fd_sc_hd |
 | `make model`, `make model-test` | builds the C++ loop model around the Verilated logic, and runs its tests |
 | `make logic-bench` | the Icarus reset test and the self-checking logic bench closed around the model |
+| `make -j4 temp-hold-supplies` | the `temp_hold` bench at the other end of each corner's supply (tt at 1.71 and 1.89 V, ss at 1.89 V, ff at 1.71 V), outside CI |
 | `make -j8 crossings` | each block's shortest bench at the four crossings of `benches/crossings.toml`, outside CI |
 | `make area` | the area estimate of every block from the netlists |
 | `python3 doc/plots.py SPEC` | redraws the datasheet's plots from a CI run's `build/signoff/pll/spec` folder, after `make model` and `python3 -m pip install matplotlib`; CI does not run it |
